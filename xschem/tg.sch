@@ -29,10 +29,10 @@ C {devices/lab_pin.sym} 220 -230 0 1 {name=lM1d lab=a}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=lM1g lab=en}
 C {devices/lab_pin.sym} 220 -170 0 1 {name=lM1s lab=b}
 C {devices/lab_pin.sym} 220 -200 0 1 {name=lM1b lab=vssa}
-T {unit n, lvt for overdrive near mid-rail at ss_cold} 260 -210 0 0 0.2 0.2 {}
+T {unit n, W/L 2/0.15, lvt for overdrive near mid-rail at ss_cold} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -80 0 0 {name=M2
 L=0.35
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,4 +48,4 @@ C {devices/lab_pin.sym} 220 -110 0 1 {name=lM2d lab=a}
 C {devices/lab_pin.sym} 180 -80 0 0 {name=lM2g lab=en_b}
 C {devices/lab_pin.sym} 220 -50 0 1 {name=lM2s lab=b}
 C {devices/lab_pin.sym} 220 -80 0 1 {name=lM2b lab=vdda}
-T {unit p, twice n for mobility, L at lvt minimum} 260 -90 0 0 0.2 0.2 {}
+T {unit p, W/L 8/0.35, four times n to flatten Ron mid-rail at ss_cold} 260 -90 0 0 0.2 0.2 {}
