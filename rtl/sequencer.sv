@@ -25,6 +25,7 @@ module sequencer (
     localparam logic [2:0] LAST  = 3'd7;
 
     logic [1:0] start_sync;
+    logic       go;
     logic [2:0] cycle;
     logic [2:0] cycle_next;
     logic       track_n;
@@ -41,9 +42,11 @@ module sequencer (
     // A frame runs c0 to c6 and the next one starts only if start is still
     // high at the end of c6, so a conversion in progress always completes.
 
+    assign go = start_sync[1];
+
     always_comb begin
         if (cycle == LAST || cycle == IDLE)
-            cycle_next = start_sync[1] ? FIRST : IDLE;
+            cycle_next = go ? FIRST : IDLE;
         else
             cycle_next = cycle + 3'd1;
     end

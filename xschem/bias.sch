@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 220 1190 0 1 {name=lM6s lab=vdda}
 C {devices/lab_pin.sym} 180 1220 0 0 {name=lM6g lab=vbpc}
 C {devices/lab_pin.sym} 220 1250 0 1 {name=lM6d lab=vbpc}
 C {devices/lab_pin.sym} 220 1220 0 1 {name=lM6b lab=vdda}
-T {p cascode bias diode, long for about 0.3 V across the load} 260 1210 0 0 0.2 0.2 {}
+T {p cascode bias diode, weak to leave about 0.25 V across the load} 260 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M7
 L=1
 W=5.2

@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 220 1190 0 1 {name=lM8s lab=vdda}
 C {devices/lab_pin.sym} 180 1220 0 0 {name=lM8g lab=vcmfb}
 C {devices/lab_pin.sym} 220 1250 0 1 {name=lM8d lab=yn}
 C {devices/lab_pin.sym} 220 1220 0 1 {name=lM8b lab=vdda}
-T {load, L 1 and 0.3 V overdrive for low offset and noise} 260 1210 0 0 0.2 0.2 {}
+T {load, L 1 and about 0.2 V overdrive for low offset and noise} 260 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M9
 L=1
 W=30
@@ -185,4 +185,4 @@ C {devices/lab_pin.sym} 640 70 0 1 {name=lM9s lab=vdda}
 C {devices/lab_pin.sym} 600 100 0 0 {name=lM9g lab=vcmfb}
 C {devices/lab_pin.sym} 640 130 0 1 {name=lM9d lab=yp}
 C {devices/lab_pin.sym} 640 100 0 1 {name=lM9b lab=vdda}
-T {load, L 1 and 0.3 V overdrive for low offset and noise} 680 90 0 0 0.2 0.2 {}
+T {load, L 1 and about 0.2 V overdrive for low offset and noise} 680 90 0 0 0.2 0.2 {}

@@ -1,0 +1,223 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# convert.tcl    stage pattern and whole-converter conversion bench
+# ==============================================================================
+
+set root [pwd]
+foreach file {recovery convert jobs decks} {
+    source [file join $root measure $file.tcl]
+}
+decks::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD}
+set work    $env(SIGNOFF_DIR)
+set vdd     $env(SIGNOFF_VDD)
+set vddd    $env(SIGNOFF_VDDD)
+set period  $decks::period
+set started [clock milliseconds]
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+set settle_clocks  4
+set stage_points   64
+set stage_runs     4
+set levels_per_run 2
+set parallel       4
+set levels {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend levels [expr {-0.55 + $k * 1.1 / 7.0}]
+}
+set leaf_spice {spice/mdac_core.spice spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}
+
+# ------------------------------------------------------------------------------
+# Stage pattern
+# ------------------------------------------------------------------------------
+# Stage A amplifies while clk is high, into stage B sampling, with the front
+# end tracking the bench input. Each input is held through one sampling phase,
+# and the residue is read 1 ns before the amplify phase ends.
+
+set stage_inputs {}
+for {set k 0} {$k < $stage_points} {incr k} {
+    lappend stage_inputs [expr {-0.6 + ($k + 0.5) * 1.2 / $stage_points}]
+}
+set per_run [expr {$stage_points / $stage_runs}]
+set decks {}
+set stage_reads {}
+for {set run 0} {$run < $stage_runs} {incr run} {
+    set inputs [lrange $stage_inputs [expr {$run * $per_run}] [expr {($run + 1) * $per_run - 1}]]
+    set changes {}
+    set reads {}
+    set k 0
+    foreach volts $inputs {
+        set cycle [expr {$settle_clocks + $k}]
+        lappend changes [list [expr {($cycle + 0.25) * $period}] $volts]
+        lappend reads [list [expr {($cycle + 1.5) * $period - 1e-9}] $volts]
+        incr k
+    }
+    set stop [expr {[lindex $reads end 0] + 2e-9}]
+    set folder [file join $work stage$run]
+    file mkdir $folder
+    set deck [file join $folder stage.sp]
+    set channel [open $deck w]
+    puts $channel "* stage pattern, run $run"
+    puts $channel [decks::includes $leaf_spice]
+    puts $channel [decks::sources $vdd $vddd]
+    puts $channel [decks::input [decks::staircase $changes]]
+    puts $channel [decks::control a_en $vddd {{0 1}}]
+    puts $channel [decks::control b_en $vddd {{0 1}}]
+    puts $channel [decks::control trk  $vddd {{0 1}}]
+    puts $channel [decks::control trkb $vddd {{0 0}}]
+    puts $channel [decks::control fin  $vddd {{0 0}}]
+    puts $channel [decks::analog_path]
+    puts $channel [subst {
+.control
+set wr_singlescale
+set wr_vecnames
+save v(aoutp) v(aoutn) v(hia) v(loa)
+tran 0.1n $stop 0 0.5n
+wrdata stage.txt v(aoutp) v(aoutn) v(hia) v(loa)
+.endc
+.end
+}]
+    close $channel
+    lappend decks $deck
+    lappend stage_reads [list [file join $folder stage.txt] $reads]
+}
+
+# ------------------------------------------------------------------------------
+# Conversions from start
+# ------------------------------------------------------------------------------
+# Each run resets the converter, raises start and converts its levels back to
+# back. The input moves to the next level in the middle of a frame, while the
+# front end is off; the waveform shows whether it was.
+
+set reset_end  0.3e-6
+set start_time 0.5e-6
+set frame      [expr {7 * $period}]
+set raws {}
+for {set bit 18} {$bit >= 0} {incr bit -1} {
+    lappend raws raw$bit
+}
+set probes [concat {v(raw_done) v(xadc.track)} [lmap name $raws {format "v($name)"}] \
+    {i(vdda_src) i(vrefp_src) i(vrefn_src)}]
+set convert_runs {}
+for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
+    set mine [lrange $levels [expr {$run * $levels_per_run}] [expr {($run + 1) * $levels_per_run - 1}]]
+    set changes {}
+    set k 0
+    foreach volts $mine {
+        lappend changes [list [expr {$start_time + ($k + 0.45) * $frame}] $volts]
+        incr k
+    }
+    set stop [expr {$start_time + ([llength $mine] + 0.75) * $frame}]
+    set folder [file join $work convert$run]
+    file mkdir $folder
+    set deck [file join $folder convert.sp]
+    set channel [open $deck w]
+    puts $channel "* conversions from start, run $run"
+    puts $channel [decks::includes [concat $leaf_spice {build/netlist/sequencer.spice spice/adc_core.spice}]]
+    puts $channel [decks::sources $vdd $vddd]
+    puts $channel [decks::input [decks::staircase $changes]]
+    puts $channel [decks::control rst_n $vddd [list {0 0} [list $reset_end 1]]]
+    puts $channel [decks::control start $vddd [list {0 0} [list $start_time 1]]]
+    puts $channel [subst {
+xadc vinp vinn vrefp vrefn ibias clk rst_n start
++ [join $raws " "]
++ raw_done vdda 0 vddd 0 adc_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+save [join $probes " "]
+tran 0.1n $stop 0 0.5n
+wrdata convert.txt [join $probes " "]
+.endc
+.end
+}]
+    close $channel
+    lappend decks $deck
+    lappend convert_runs [list [file join $folder convert.txt] $mine $changes]
+}
+
+if {[catch {jobs::run $decks $parallel} message]} {
+    puts stderr $message
+    exit 1
+}
+
+# ------------------------------------------------------------------------------
+# Stage fit
+# ------------------------------------------------------------------------------
+
+set points {}
+foreach entry $stage_reads {
+    lassign $entry path reads
+    set table [convert::read_table $path]
+    set times [lmap read $reads {lindex $read 0}]
+    set outp [convert::sample $table v_aoutp $times]
+    set outn [convert::sample $table v_aoutn $times]
+    set hi   [convert::sample $table v_hia $times]
+    set lo   [convert::sample $table v_loa $times]
+    foreach read $reads p $outp n $outn h $hi l $lo {
+        set volts [lindex $read 1]
+        if {$h > $vddd / 2 && $l > $vddd / 2} {
+            puts stderr "convert: stage A decided hi and lo at input $volts V"
+            exit 1
+        }
+        set d [expr {($h > $vddd / 2) - ($l > $vddd / 2)}]
+        lappend points [list $volts $d [expr {$p - $n}]]
+        puts [format "stage input %+.5f V: d %+d, residue %+.5f V" $volts $d [expr {$p - $n}]]
+    }
+}
+set fit [recovery::fit_subranges $points]
+foreach d {-1 0 1} {
+    set label [dict get {-1 minus 0 zero 1 plus} $d]
+    puts [format "stage_gain_%s = %.5f" $label [dict get $fit $d gain]]
+    puts [format "stage_offset_%s_mv = %.3f" $label [expr {1e3 * [dict get $fit $d offset]}]]
+    puts [format "fit_residual_%s_mv = %.3f" $label [dict get $fit $d residual_mv]]
+}
+
+# Both stages share one schematic and mirrored loading, so stage A's pattern
+# stands for both until mismatch enters the model.
+set fits [dict create A $fit B $fit]
+
+# ------------------------------------------------------------------------------
+# Codes and power
+# ------------------------------------------------------------------------------
+
+set errors {}
+set power_samples {}
+foreach entry $convert_runs {
+    lassign $entry path mine changes
+    set table [convert::read_table $path]
+    set dones [convert::rising_edges $table v_raw_done [expr {$vddd / 2}]]
+    if {[llength $dones] < [llength $mine]} {
+        puts stderr "convert: [file tail [file dirname $path]] gave [llength $dones] conversions for [llength $mine] levels"
+        exit 1
+    }
+    foreach change $changes {
+        set track [convert::sample $table v_xadc.track [list [lindex $change 0]]]
+        if {$track > $vddd / 2} {
+            puts stderr "convert: the input moved at [lindex $change 0] s while the front end tracked"
+            exit 1
+        }
+    }
+    foreach volts $mine done [lrange $dones 0 [expr {[llength $mine] - 1}]] {
+        set raw 0
+        foreach name $raws {
+            set level [convert::sample $table v_$name [list [expr {$done + $period / 2}]]]
+            set raw [expr {($raw << 1) | ($level > $vddd / 2)}]
+        }
+        set code  [recovery::code_of [recovery::recover_volts $raw $fits]]
+        set ideal [recovery::ideal_code $volts]
+        lappend errors [expr {$code - $ideal}]
+        puts [format "level %d: %+.4f V, code %d, ideal %d, raw %05x, error %+d" \
+            [llength $errors] $volts $code $ideal $raw [lindex $errors end]]
+    }
+    lappend power_samples [convert::average_power $table \
+        [list [list i_vdda_src $vdd] [list i_vrefp_src $decks::vref_p] [list i_vrefn_src $decks::vref_n]] \
+        [expr {$start_time + $frame}] [lindex $dones [expr {[llength $mine] - 1}]]]
+}
+
+puts [format "error_lsb = %d" [expr {abs([convert::worst_abs $errors])}]]
+puts [format "power_mw = %.4f" [expr {1e3 * [tcl::mathfunc::max {*}$power_samples]}]]
+puts [format "run_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

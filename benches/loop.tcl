@@ -1,0 +1,250 @@
+# ==============================================================================
+# loop.tcl    OTA loop phase margins in the amplify phase
+# ==============================================================================
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)]} { fail "$name is not set" }
+}
+set pdk   [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set dir   $::env(SIGNOFF_DIR)
+set cells "$pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+file mkdir $dir
+
+# ------------------------------------------------------------------------------
+# Core with its loops opened
+# ------------------------------------------------------------------------------
+# The OTA instance of mdac_core is reconnected so that its input gates and its
+# load gates become ports. Everything else in the core is used as written.
+
+set handle [open spice/mdac_core.spice]
+set source [read $handle]
+close $handle
+
+set core    {}
+set reached 0
+foreach line [split $source \n] {
+    if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
+        regsub -nocase {mdac_core} $line {mdac_core_open} line
+        incr reached
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set line ".ends mdac_core_open"
+    } elseif {[regexp -nocase {^xota\s} $line]} {
+        set pins [regexp -all -inline {\S+} $line]
+        if {[llength $pins] != 12} { fail "unexpected OTA instance: $line" }
+        set sumn  [lindex $pins 1]
+        set sump  [lindex $pins 2]
+        set cmfb  [lindex $pins 5]
+        set line  [lreplace $pins 1 2 gaten gatep]
+        set line  [lreplace $line 5 5 gatecm]
+        incr reached
+    }
+    lappend core $line
+}
+if {$reached != 2} { fail "mdac_core or its OTA instance was not found" }
+
+# Expose the opened nodes after the last continuation line of the header.
+set header [lsearch -regexp $core {^\.subckt}]
+set last   $header
+while {[string match "+*" [lindex $core [expr {$last + 1}]]]} { incr last }
+set core [linsert $core [expr {$last + 1}] "+ $sump $sumn gatep gaten $cmfb gatecm"]
+
+set handle [open $dir/mdac_core_open.spice w]
+puts $handle [join $core \n]
+close $handle
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+# Control levels: amplify with d = 0 for the core, sampling for the next stage.
+
+set amplify {smp 0 smp_b 1 smpe 0 smpe_b 1 amp 1 amp_b 0 ph_ref 0 ph_ref_b 1
+             ph_sh 1 ph_sh_b 0 dp 0 dp_b 1 dz 1 dz_b 0 dn 0 dn_b 1}
+set sample  {smp 1 smp_b 0 smpe 1 smpe_b 0 amp 0 amp_b 1 ph_ref 1 ph_ref_b 0
+             ph_sh 0 ph_sh_b 1 dp 0 dp_b 1 dz 0 dz_b 1 dn 0 dn_b 1}
+set order   {smp smp_b smpe smpe_b amp amp_b ph_ref ph_ref_b ph_sh ph_sh_b dp dp_b dz dz_b dn dn_b}
+
+proc drivers {prefix levels} {
+    set lines {}
+    foreach {name level} $levels {
+        set input [expr {$level ? "vssd" : "vddd"}]
+        lappend lines "x${prefix}_$name $input vssd vssd vddd vddd ${prefix}_$name sky130_fd_sc_hd__inv_2"
+    }
+    return [join $lines \n]
+}
+
+proc controls {prefix} {
+    set nets {}
+    foreach name $::order { lappend nets ${prefix}_$name }
+    return [join $nets]
+}
+
+set deck "* loop phase margins of mdac_core in the amplify phase
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.include $cells
+.include $dir/mdac_core_open.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vssd  vssd 0 0
+vrefp refp 0 1.2
+vrefn refn 0 0.6
+vcm   cmsrc 0 0.9
+rrefp refp vrefp 50
+rrefn refn vrefn 50
+rcm   cmsrc vcm 50
+ibias vdda ibsrc 10u
+rbsrc vdda ibsrc 10meg
+rbias ibsrc ibias 1k
+xbias ibias vbn vbnc vbpc vbcm vcmi vdda 0 bias
+
+* ------------------------------------------------------------------------------
+* Gate drive
+* ------------------------------------------------------------------------------
+
+[drivers a $amplify]
+[drivers b $sample]
+
+* ------------------------------------------------------------------------------
+* Core under test and the next stage as its load
+* ------------------------------------------------------------------------------
+* The next stage samples the core's outputs and drives its inputs, as in the
+* ring. The comparators of the next stage are estimated at 20 fF a side.
+
+xa bp bn ap an vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm [controls a] vdda 0
++ asump asumn agatep agaten acmfb agatecm mdac_core_open
+xb ap an bp bn vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm [controls b] vdda 0
++ bsump bsumn bsump bsumn bcmfb bcmfb mdac_core_open
+ccmpp ap 0 20f
+ccmpn an 0 20f
+
+* ------------------------------------------------------------------------------
+* Loop openings (Tian)
+* ------------------------------------------------------------------------------
+
+vxp  asump agatep dc 0 ac 0
+vxn  asumn agaten dc 0 ac 0
+ixp  0 asump dc 0 ac 0
+ixn  0 asumn dc 0 ac 0
+vxcm acmfb agatecm dc 0 ac 0
+ixcm 0 acmfb dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Operating point paths, open at the loop frequencies
+* ------------------------------------------------------------------------------
+* The summing nodes and the cmfb nodes float at DC in this state. A servo sets
+* each output common mode to vcm through an inductor on its cmfb node. The
+* servo's gain over the inductor's reactance must stay far below the sense
+* capacitors' admittance above 100 kHz, so the inductor is 1 MH.
+
+lsump asump vcmi 1k
+lsumn asumn vcmi 1k
+basrv asrv 0 v = 'v(vbcm) + 100 * ((v(ap) + v(an)) / 2 - v(vcm))'
+lacm  asrv acmfb 1meg
+bbsrv bsrv 0 v = 'v(vbcm) + 100 * ((v(bp) + v(bn)) / 2 - v(vcm))'
+lbcm  bsrv bcmfb 1meg
+
+* ------------------------------------------------------------------------------
+* Analyses
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads = 1
+option sparse
+save ap an vcm vcmi asump asumn acmfb i(vxp) i(vxn) i(vxcm)
+op
+let cm_error = 1000 * ((v(ap) + v(an)) / 2 - v(vcm))
+let sum_error = 1000 * ((v(asump) + v(asumn)) / 2 - v(vcmi))
+echo \"op_cm_error_mv = \$&cm_error\"
+echo \"op_sum_error_mv = \$&sum_error\"
+
+alter vxp acmag = 0.5
+alter vxn acmag = 0.5
+alter vxn acphase = 180
+ac dec 40 100k 2g
+alter vxp acmag = 0
+alter vxn acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = 0.5
+alter ixn acphase = 180
+ac dec 40 100k 2g
+alter ixp acmag = 0
+alter ixn acmag = 0
+alter vxcm acmag = 1
+ac dec 40 100k 2g
+alter vxcm acmag = 0
+alter ixcm acmag = 1
+ac dec 40 100k 2g
+
+let dv1 = ac1.v(asump) - ac1.v(asumn)
+let di1 = ac1.i(vxp) - ac1.i(vxn)
+let dv2 = ac2.v(asump) - ac2.v(asumn)
+let di2 = ac2.i(vxp) - ac2.i(vxn)
+let tdiff = -1 / (1 - 1 / (2 * (di1 * dv2 - dv1 * di2) + dv1 + di2))
+let cv1 = ac3.v(acmfb)
+let ci1 = ac3.i(vxcm)
+let cv2 = v(acmfb)
+let ci2 = i(vxcm)
+let tcm = -1 / (1 - 1 / (2 * (ci1 * cv2 - cv1 * ci2) + cv1 + ci2))
+
+let tdiff_mag = abs(tdiff)
+let tdiff_ph = cph(tdiff) * 180 / pi
+let tcm_mag = abs(tcm)
+let tcm_ph = cph(tcm) * 180 / pi
+let tdiff_dc = db(tdiff_mag\[0\])
+let tcm_dc = db(tcm_mag\[0\])
+echo \"loop_gain_diff_100k_db = \$&tdiff_dc\"
+echo \"loop_gain_cm_100k_db = \$&tcm_dc\"
+meas ac unity_diff when tdiff_mag = 1 fall = last
+meas ac phase_diff find tdiff_ph when tdiff_mag = 1 fall = last
+meas ac unity_cm when tcm_mag = 1 fall = last
+meas ac phase_cm find tcm_ph when tcm_mag = 1 fall = last
+let pm_diff = 180 + phase_diff
+let pm_cm = 180 + phase_cm
+echo \"unity_diff_hz = \$&unity_diff\"
+echo \"unity_cm_hz = \$&unity_cm\"
+echo \"pm_diff_deg = \$&pm_diff\"
+echo \"pm_cm_deg = \$&pm_cm\"
+.endc
+.end
+"
+
+set handle [open $dir/loop.sp w]
+puts $handle $deck
+close $handle
+
+# ------------------------------------------------------------------------------
+# Run and judge
+# ------------------------------------------------------------------------------
+
+if {[catch {exec ngspice -b $dir/loop.sp >& $dir/loop.log} message]} {
+    puts stderr [exec tail -n 20 $dir/loop.log]
+    fail "ngspice failed: $message"
+}
+set handle [open $dir/loop.log]
+set log [read $handle]
+close $handle
+
+set names {op_cm_error_mv op_sum_error_mv loop_gain_diff_100k_db loop_gain_cm_100k_db
+           unity_diff_hz unity_cm_hz pm_diff_deg pm_cm_deg}
+foreach name $names {
+    set pattern "(?n)^$name = (\[-+0-9.eE\]+)\\s*\$"
+    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
+        fail "$name was not measured"
+    }
+    set figure($name) $value
+    puts "$name = $value"
+}
+
+foreach name {op_cm_error_mv op_sum_error_mv} {
+    if {abs($figure($name)) > 10} { fail "operating point off: $name = $figure($name)" }
+}

@@ -1,0 +1,182 @@
+=============================
+spipwl design review findings
+=============================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who read only the
+requirements and the plan. Each finding below names the failing case, its
+severity, the change made and the test or run that covers it. A finding whose
+covering part is not built yet names that part, and the part stands in
+signoff/pending until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Regular-threshold transmission gates near mid-rail at ss, -40 C, 1.71 V
+       are kilohms and signal dependent, so the tracking delay moves by about
+       1.7 ns and HD3 reaches -58 dBc at 490 kHz.
+     - serious
+     - Every gate that passes 0.6 to 1.2 V, vcm, vcmi or vrefp uses
+       nfet_01v8_lvt and pfet_01v8_lvt (cell tg). On-resistance spread of
+       the front-end switch is budgeted at 270 ohm.
+     - frontend bench, row frontend_ron at every corner. The model's
+       front-end term comes with the model.
+   * - R2
+     - Recovery that takes the final residue as +-Vref/2 merges raw codes
+       into 1.035 LSB bins, so about 35 codes go missing.
+     - serious
+     - The final bit stands for +-Vref/4, the recovered value keeps its
+       fraction, and code = floor(x + 512) clipped to 0 to 1023.
+     - tests/recovery.test (ideal and uneven stages recovered within 0.3
+       LSB over 4001 inputs), convert bench. The sweep of every code in the
+       logic bench comes with the calibration unit.
+   * - R3
+     - Quantisation, thermal noise and 0.5 mV of distortion sum to 55.25 dB
+       at -1 dBFS, under the SNDR limit.
+     - serious
+     - Residual distortion budgeted at 0.2 mV rms (dispersion residual at
+       most 0.3 mV per sub-range), test sine at -1 dBFS.
+     - convert bench prints the fit residual of each sub-range. The shares
+       of the SNDR row come with the model.
+   * - R4
+     - In the amplify phase the summing nodes and the cmfb node have no DC
+       path, so .op places them through gmin and the margins belong to
+       another circuit.
+     - serious
+     - Bench-only DC paths (1 kH to vcmi, a servo through an inductor on the
+       cmfb node) and a bench failure unless the operating point sits within
+       10 mV of vcm and vcmi.
+     - loop bench (op_cm_error_mv, op_sum_error_mv beside pm_diff, pm_cm).
+   * - R5
+     - A 2 mV stage offset gives 2.98 mV converter sigma, so the 30-sample
+       row passes or fails on the seed.
+     - serious
+     - Stage offset sigma budget 1.65 mV (input pair at most 1.05 mV,
+       top-plate injection at most 0.5 mV).
+     - offset bench, 30 samples at typical, stage offsets printed for each
+       sample.
+   * - R6
+     - A cmfb that refreshes only while converting leaves the output common
+       mode 0.3 V off after power-up, so the first conversions clip.
+     - serious
+     - The cmfb switches run from the free-running phases ph1 and ph2 in
+       every sequencer state. The outputs are shorted while a stage samples.
+     - startup bench on adc_core with clkgen and the synthesised sequencer,
+       reset held through the ramp. The convert bench judges the first
+       conversion after start in every run.
+   * - R7
+     - Calibration stops at its own noise floor and keeps its last vector.
+     - serious
+     - Unrounded metric, best vector kept and loaded, bound from the model,
+       cal_fail output.
+     - calibration unit and logic bench, not built yet (pending).
+   * - R8
+     - Feedback factor 0.46 is not reachable with the input pair that the
+       offset budget needs, and settling starts from the charge that the
+       next stage still holds.
+     - serious
+     - beta about 0.33, load 1.5 pF, gm at least 0.83 mS, settling budget
+       from the charge-shared start, one non-overlap range of 1.5 to 3 ns,
+       and stage B samples A's shorted outputs through the idle window.
+     - convert bench (stage residue and conversions from start), clkgen
+       bench rows nonoverlap_min and nonoverlap_max.
+   * - R9
+     - cal_unit without clock or reset starts unknown.
+     - minor
+     - cal_unit gets clk and rst_n, and reset loads the ideal vector.
+     - logic_reset row with the calibration unit, not built yet (pending).
+   * - R10
+     - mon_valid before the first conversion pairs with the reset raw code.
+     - minor
+     - Superseded by case 2 of the second review below.
+     - calibration unit, not built yet (pending).
+   * - R11
+     - The INL budget did not close with the first recovery.
+     - serious
+     - Recovery of R2 and an INL budget of 0.72 LSB.
+     - tests/recovery.test. The model's INL row comes with the model.
+   * - R12
+     - Bench run times were several times too low, and a whole converter
+       with a 2300-transistor sequencer does not fit CI.
+     - serious
+     - Lean sequencer (43 kit cells), offset on the analog path with
+       bench-driven controls, conversions split into parallel runs, and
+       every bench's run time recorded.
+     - README table of results (run time of each bench).
+   * - R13
+     - No budget for reference settling.
+     - minor
+     - The benches drive vrefp and vrefn through 50 ohm, and adc_core
+       decouples them on chip.
+     - convert bench.
+   * - R14
+     - No evaluation count for the adaptation.
+     - minor
+     - At least 4096 evaluations.
+     - calibration unit, not built yet (pending).
+   * - R15
+     - Recovery throughput not stated.
+     - minor
+     - Two multiply-adds a clock.
+     - calibration unit and flow, not built yet (pending).
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. Each one held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Change
+     - Covered by
+   * - 1
+     - done rises when the raw code is complete, before the calibrated code
+       of the same conversion exists, so code and raw belong to different
+       conversions.
+     - The sequencer's flag is raw_done and stays inside the converter. The
+       done pin will be driven by the calibration unit once recovery ends,
+       with code and a held copy of raw from the same conversion.
+     - calibration unit, not built yet (pending).
+   * - 2
+     - Pairing a monitor code with the next conversion that starts tracking
+       skips the conversion meant for it when start is low between
+       conversions.
+     - Each monitor code pairs with the first sampling instant after its
+       mon_valid, whether start is low or high. The sequencer will bring the
+       sampling instant to the calibration unit.
+     - calibration unit, not built yet (pending).
+   * - 3
+     - start, cal_en and mon_valid arrive asynchronously, and a long
+       mon_valid read as a level fills the 40 pairs from a few levels.
+     - start passes two synchronising flops in the sequencer. cal_en and
+       mon_valid get the same, and one pair is taken per rising edge of
+       mon_valid.
+     - sequencer testbench (asynchronous start). cal_en and mon_valid with
+       the calibration unit (pending).
+   * - 4
+     - The model's stages are identical and free of comparator error, so a
+       unit that applies stage A's vector to B's cycles still passes.
+     - Stages A and B get unequal capacitor ratios, offsets and comparator
+       thresholds from fixed-seed block mismatch runs, and the worst INL and
+       SNDR over several sets is reported.
+     - model, not built yet (pending). tests/recovery.test already fails a
+       recovery with the stages swapped.
+   * - 5
+     - With cal_en held high the end of a calibration may never be visible.
+     - Each rising edge of cal_en starts one calibration. cal_busy rises with
+       it and falls when the vector is loaded or the pairs are discarded.
+     - calibration unit, not built yet (pending).

@@ -1,0 +1,123 @@
+# ==============================================================================
+# decks.tcl    deck pieces shared by the command benches
+# ==============================================================================
+
+namespace eval decks {
+    variable period [expr {1e-6 / 7.0}]
+    variable vref_p 1.2
+    variable vref_n 0.6
+    variable vcm    0.9
+}
+
+proc decks::includes {files} {
+    global env
+    # the header brings the kit's standard cells through spice.include
+    set text ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    foreach file $files {
+        append text ".include [file join [pwd] $file]\n"
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Bench sources
+# ------------------------------------------------------------------------------
+# References through 50 ohm, the bias current drawn from vdda so that it
+# counts in the supply current, and a clock with 0.2 ns edges through 50 ohm
+# that first rises at one period.
+
+proc decks::sources {vdd vddd} {
+    variable period
+    variable vref_p
+    variable vref_n
+    set high [expr {$period / 2 - 0.2e-9}]
+    return [subst {
+vdda_src  vdda    0 $vdd
+vddd_src  vddd    0 $vddd
+vrefp_src vrefp_s 0 $vref_p
+rrefp     vrefp_s vrefp 50
+vrefn_src vrefn_s 0 $vref_n
+rrefn     vrefn_s vrefn 50
+ibias_src vdda ibias 10u
+vclk_src  clk_s 0 pulse(0 $vddd $period 0.2n 0.2n $high $period)
+rclk      clk_s clk 50
+}]
+}
+
+# Differential input through 1 kOhm per side, from a list of {time volts}.
+proc decks::input {steps} {
+    variable vcm
+    set plus {}
+    set minus {}
+    foreach step $steps {
+        lassign $step time volts
+        lappend plus  $time [expr {$vcm + $volts / 2}]
+        lappend minus $time [expr {$vcm - $volts / 2}]
+    }
+    return "vinp_src vinp_s 0 pwl($plus)\nrinp vinp_s vinp 1k\nvinn_src vinn_s 0 pwl($minus)\nrinn vinn_s vinn 1k\n"
+}
+
+# Levels that each hold from their time to the next change, with 1 ns edges.
+proc decks::staircase {changes} {
+    set steps {}
+    set previous {}
+    foreach change $changes {
+        lassign $change time volts
+        if {$previous eq ""} {
+            lappend steps [list 0 $volts]
+        } else {
+            lappend steps [list $time $previous] [list [expr {$time + 1e-9}] $volts]
+        }
+        set previous $volts
+    }
+    return $steps
+}
+
+# A logic control driven by the bench through 1 kOhm: a list of {time level}
+# with level 0 or 1, each change taking 1 ns.
+proc decks::control {name vddd changes} {
+    set points {}
+    set previous {}
+    foreach change $changes {
+        lassign $change time level
+        set volts [expr {$level ? $vddd : 0.0}]
+        if {$previous eq ""} {
+            lappend points 0 $volts
+        } else {
+            lappend points $time $previous [expr {$time + 1e-9}] $volts
+        }
+        set previous $volts
+    }
+    return "v${name}_src ${name}_s 0 pwl($points)\nr$name ${name}_s $name 1k\n"
+}
+
+# ------------------------------------------------------------------------------
+# Analog path with bench-driven controls
+# ------------------------------------------------------------------------------
+# The ladder, bias, clock generator, front end and both stages, with the
+# sequencer's outputs (a_en, b_en, trk, trkb, fin) left to the bench.
+
+proc decks::analog_path {} {
+    return {
+xladder vrefp vrefn vcm thp thn 0 ladder
+xbias   ibias vbn vbnc vbpc vbcm vcmi vdda 0 bias
+xclk clk a_en b_en a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b
++ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b vddd 0 clkgen
+xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm trk trkb vdda 0 frontend
+xsa ainp ainn aoutp aoutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
++ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph2 ph2_b ph1 ph1_b
++ 0 hia loa vdda 0 vddd 0 mdac_stage
+xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
++ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b
++ fin hib lob vdda 0 vddd 0 mdac_stage
+}
+}
+
+proc decks::require_env {names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
