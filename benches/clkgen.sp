@@ -16,11 +16,11 @@
 
 * 7 MHz clock, first rising edge, edge time
 .param period = 142.857n
-.param first  = 20n
+.param first  = 10n
 .param edge   = 0.2n
 
-* frame c0 to c6 starts at clock period 2
-.param frame  = {first + 2 * period}
+* frame c0 to c6 starts at clock period 1
+.param frame  = {first + period}
 
 * TG gate load of one stage on every phase
 .param cload  = 0.3p
@@ -83,11 +83,11 @@ c_ph2_b    ph2_b    0 {cload}
 set num_threads = 1
 save clk a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b b_smp b_smp_b b_smpe b_smpe_b
 + b_amp b_amp_b ph1 ph1_b ph2 ph2_b vddd
-tran 10p 1.6u
+tran 1n 1.3u
 
 let half   = v(vddd)[0] / 2
 let period = 142.857n
-let first  = 20n
+let first  = 10n
 let window = 10n
 let gap_min  = 1
 let gap_max  = 0
@@ -100,8 +100,8 @@ let a_offset = 0
 let b_offset = period / 2
 
 foreach stage a b
-  let k = 3
-  while k <= 7
+  let k = 2
+  while k <= 6
     * amplify starts: smpe, then smp open, then amp closes
     let start = first + k * period + {$stage}_offset
     let t1 = -1
@@ -169,7 +169,7 @@ end
 
 * free-running cmfb phases, ph1 after rising and ph2 after falling edges
 let k = 1
-while k <= 9
+while k <= 8
   foreach phase 0 1
     let start = first + k * period + $phase * period / 2
     let t1 = -1

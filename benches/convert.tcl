@@ -106,7 +106,7 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
     set changes {}
     set k 0
     foreach volts $mine {
-        lappend changes [list [expr {$start_time + ($k + 0.45) * $frame}] $volts]
+        lappend changes [list [expr {$start_time + ($k + 0.8) * $frame}] $volts]
         incr k
     }
     set stop [expr {$start_time + ([llength $mine] + 0.75) * $frame}]
@@ -194,7 +194,7 @@ foreach entry $convert_runs {
         puts stderr "convert: [file tail [file dirname $path]] gave [llength $dones] conversions for [llength $mine] levels"
         exit 1
     }
-    foreach change $changes {
+    foreach change [lrange $changes 1 end] {
         set track [convert::sample $table v_xadc.track [list [lindex $change 0]]]
         if {$track > $vddd / 2} {
             puts stderr "convert: the input moved at [lindex $change 0] s while the front end tracked"

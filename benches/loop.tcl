@@ -62,10 +62,10 @@ close $handle
 # ------------------------------------------------------------------------------
 # Control levels: amplify with d = 0 for the core, sampling for the next stage.
 
-set amplify {smp 0 smp_b 1 smpe 0 smpe_b 1 amp 1 amp_b 0 ph_ref 0 ph_ref_b 1
-             ph_sh 1 ph_sh_b 0 dp 0 dp_b 1 dz 1 dz_b 0 dn 0 dn_b 1}
-set sample  {smp 1 smp_b 0 smpe 1 smpe_b 0 amp 0 amp_b 1 ph_ref 1 ph_ref_b 0
-             ph_sh 0 ph_sh_b 1 dp 0 dp_b 1 dz 0 dz_b 1 dn 0 dn_b 1}
+set amplify {smp 0 smp_b 1 smpe 0 smpe_b 1 amp 1 amp_b 0 ph_ref 1 ph_ref_b 0
+             ph_sh 0 ph_sh_b 1 dp 0 dp_b 1 dz 1 dz_b 0 dn 0 dn_b 1}
+set sample  {smp 1 smp_b 0 smpe 1 smpe_b 0 amp 0 amp_b 1 ph_ref 0 ph_ref_b 1
+             ph_sh 1 ph_sh_b 0 dp 0 dp_b 1 dz 0 dz_b 1 dn 0 dn_b 1}
 set order   {smp smp_b smpe smpe_b amp amp_b ph_ref ph_ref_b ph_sh ph_sh_b dp dp_b dz dz_b dn dn_b}
 
 proc drivers {prefix levels} {

@@ -105,10 +105,10 @@ xclk clk a_en b_en a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b
 + b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b vddd 0 clkgen
 xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm trk trkb vdda 0 frontend
 xsa ainp ainn aoutp aoutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
-+ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph2 ph2_b ph1 ph1_b
++ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph1 ph1_b ph2 ph2_b
 + 0 hia loa vdda 0 vddd 0 mdac_stage
 xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
-+ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b
++ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph2 ph2_b ph1 ph1_b
 + fin hib lob vdda 0 vddd 0 mdac_stage
 }
 }

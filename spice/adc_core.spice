@@ -36,16 +36,19 @@ xtrack_inv track vssd vssd vddd vddd track_b sky130_fd_sc_hd__inv_2
 * ------------------------------------------------------------------------------
 * Front end and the stage ring
 * ------------------------------------------------------------------------------
+* Each cmfb refreshes while its stage amplifies and shares while the stage
+* samples with its outputs shorted, so the refresh capacitors never load an
+* amplify phase.
 
 xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm track track_b
 + vdda vssa frontend
 
 xstage_a ainp ainn aoutp aoutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
-+ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph2 ph2_b ph1 ph1_b
++ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph1 ph1_b ph2 ph2_b
 + vssd hia loa vdda vssa vddd vssd mdac_stage
 
 xstage_b binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
-+ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b
++ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph2 ph2_b ph1 ph1_b
 + final hib lob vdda vssa vddd vssd mdac_stage
 
 .ends adc_core

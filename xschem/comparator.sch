@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l0 lab=tail}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l2 lab=vssa}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l3 lab=vssa}
-T {tail switch, W 4 for a fast start at ss_cold} 270 -310 0 0 0.2 0.2 {}
+T {tail switch, W 4 for decisions within 1 ns at ss_cold} 270 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=M2
 L=0.5
 W=4
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 220 -530 0 1 {name=l4 lab=dp}
 C {devices/lab_pin.sym} 180 -500 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 220 -500 0 1 {name=l7 lab=vssa}
-T {input pair, W/L 4/0.5 for about 10 mV offset sigma} 270 -510 0 0 0.2 0.2 {}
+T {input pair, W/L 4/0.5, comparator offset sigma 7.7 mV} 270 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=M3
 L=0.5
 W=4
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1020 -930 0 1 {name=l36 lab=vdda}
 C {devices/lab_pin.sym} 980 -900 0 0 {name=l37 lab=clk}
 C {devices/lab_pin.sym} 1020 -870 0 1 {name=l38 lab=xp}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l39 lab=vdda}
-T {reset, W 1 for a 2 ns reset at ss_cold} 1070 -910 0 0 0.2 0.2 {}
+T {reset, W 1, small to limit clock load} 1070 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -900 0 0 {name=M11
 L=0.15
 W=1

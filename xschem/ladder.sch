@@ -94,7 +94,7 @@ T {unit 5k} 270 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -930 0 1 {name=l24 lab=vcm}
 C {devices/lab_pin.sym} 700 -870 0 1 {name=l25 lab=vssa}
-T {vcm decoupling, 8 x 1.8 pF, 20 fC kick back within 1 mV in 70 ns} 770 -910 0 0 0.2 0.2 {}
+T {vcm decoupling, 8 x 1.8 pF, a 20 fC kick is within 1 mV after 70 ns} 770 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -700 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -730 0 1 {name=l26 lab=thp}
 C {devices/lab_pin.sym} 700 -670 0 1 {name=l27 lab=vssa}
