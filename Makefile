@@ -15,9 +15,12 @@ LEAF_SPICE := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
 export TMPDIR := /tmp
 
-.PHONY: all netlist sequencer bench test signoff clean
+.PHONY: all setup netlist sequencer bench convert test signoff clean
 
-all: netlist sequencer
+all: setup netlist sequencer
+
+setup:
+	bash scripts/setup.sh
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -36,11 +39,39 @@ $(NETLIST)/%.spice: xschem/%.sch
 	cp $(BUILD)/xschem/$*/$*.spice $@
 
 # ------------------------------------------------------------------------------
-# One bench at one corner
+# Sequencer in kit cells
+# ------------------------------------------------------------------------------
+
+sequencer: $(NETLIST)/sequencer.spice
+
+$(BUILD)/synth/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p $(BUILD)/synth
+	yosys -q -l $(BUILD)/synth/yosys.log -c scripts/synth_sequencer.tcl
+
+$(NETLIST)/sequencer.spice: $(BUILD)/synth/sequencer.v scripts/verilog_to_spice.tcl
+	@mkdir -p $(NETLIST)
+	tclsh scripts/verilog_to_spice.tcl $< $@
+
+# ------------------------------------------------------------------------------
+# Benches
 # ------------------------------------------------------------------------------
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The converter at typical, with its table of figures
+convert: all
+	signoff sim $(CONFIG) convert --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: setup sequencer
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -83,7 +83,7 @@ c_ph2_b    ph2_b    0 {cload}
 set num_threads = 1
 save clk a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b b_smp b_smp_b b_smpe b_smpe_b
 + b_amp b_amp_b ph1 ph1_b ph2 ph2_b vddd
-tran 1n 1.3u
+tran 1n 1.3u 0 0.1n
 
 let half   = v(vddd)[0] / 2
 let period = 142.857n

@@ -74,7 +74,7 @@ for {set run 0} {$run < $stage_runs} {incr run} {
 set wr_singlescale
 set wr_vecnames
 save v(aoutp) v(aoutn) v(hia) v(loa)
-tran 0.1n $stop 0 0.5n
+tran 0.5n $stop 0 2n
 wrdata stage.txt v(aoutp) v(aoutn) v(hia) v(loa)
 .endc
 .end
@@ -129,7 +129,7 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 set wr_singlescale
 set wr_vecnames
 save [join $probes " "]
-tran 0.1n $stop 0 0.5n
+tran 0.5n $stop 0 2n
 wrdata convert.txt [join $probes " "]
 .endc
 .end

@@ -63,7 +63,7 @@ puts $channel [subst {
 set wr_singlescale
 set wr_vecnames
 save [join $probes " "]
-tran 0.1n $stop 0 0.5n
+tran 0.5n $stop 0 2n
 wrdata offset.txt [join $probes " "]
 .endc
 .end

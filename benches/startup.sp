@@ -85,7 +85,7 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 
 .control
 save v(xadc.aoutp) v(xadc.aoutn) v(xadc.boutp) v(xadc.boutn) v(raw_done)
-tran 0.1n 11.002u 0 0.5n
+tran 0.5n 11.002u 0 2n
 let worst = abs(cm_a_high)
 if abs(cm_a_low) > worst
   let worst = abs(cm_a_low)
