@@ -78,6 +78,7 @@ c_ph2_b    ph2_b    0 {cload}
 * as on once either has, so the gaps below are the worst of true and
 * complement. Each edge is searched for within 10 ns after its clock edge,
 * and a time that is missing or outside that window withholds every figure.
+* Edge times go to /dev/null so that only the figures print as name = value.
 
 .control
 set num_threads = 1
@@ -110,12 +111,12 @@ foreach stage a b
     let t4 = -1
     let t5 = -1
     let t6 = -1
-    meas tran t1 when v({$stage}_smpe)=half   fall=1 td=$&start
-    meas tran t2 when v({$stage}_smpe_b)=half rise=1 td=$&start
-    meas tran t3 when v({$stage}_smp)=half    fall=1 td=$&start
-    meas tran t4 when v({$stage}_smp_b)=half  rise=1 td=$&start
-    meas tran t5 when v({$stage}_amp)=half    rise=1 td=$&start
-    meas tran t6 when v({$stage}_amp_b)=half  fall=1 td=$&start
+    meas tran t1 when v({$stage}_smpe)=half   fall=1 td=$&start > /dev/null
+    meas tran t2 when v({$stage}_smpe_b)=half rise=1 td=$&start > /dev/null
+    meas tran t3 when v({$stage}_smp)=half    fall=1 td=$&start > /dev/null
+    meas tran t4 when v({$stage}_smp_b)=half  rise=1 td=$&start > /dev/null
+    meas tran t5 when v({$stage}_amp)=half    rise=1 td=$&start > /dev/null
+    meas tran t6 when v({$stage}_amp_b)=half  fall=1 td=$&start > /dev/null
     let times = vector(6)
     let times[0] = t1
     let times[1] = t2
@@ -143,12 +144,12 @@ foreach stage a b
     let t4 = -1
     let t5 = -1
     let t6 = -1
-    meas tran t1 when v({$stage}_amp)=half    fall=1 td=$&start
-    meas tran t2 when v({$stage}_amp_b)=half  rise=1 td=$&start
-    meas tran t3 when v({$stage}_smp)=half    rise=1 td=$&start
-    meas tran t4 when v({$stage}_smp_b)=half  fall=1 td=$&start
-    meas tran t5 when v({$stage}_smpe)=half   rise=1 td=$&start
-    meas tran t6 when v({$stage}_smpe_b)=half fall=1 td=$&start
+    meas tran t1 when v({$stage}_amp)=half    fall=1 td=$&start > /dev/null
+    meas tran t2 when v({$stage}_amp_b)=half  rise=1 td=$&start > /dev/null
+    meas tran t3 when v({$stage}_smp)=half    rise=1 td=$&start > /dev/null
+    meas tran t4 when v({$stage}_smp_b)=half  fall=1 td=$&start > /dev/null
+    meas tran t5 when v({$stage}_smpe)=half   rise=1 td=$&start > /dev/null
+    meas tran t6 when v({$stage}_smpe_b)=half fall=1 td=$&start > /dev/null
     let times = vector(6)
     let times[0] = t1
     let times[1] = t2
@@ -177,15 +178,15 @@ while k <= 8
     let t3 = -1
     let t4 = -1
     if $phase = 0
-      meas tran t1 when v(ph2)=half   fall=1 td=$&start
-      meas tran t2 when v(ph2_b)=half rise=1 td=$&start
-      meas tran t3 when v(ph1)=half   rise=1 td=$&start
-      meas tran t4 when v(ph1_b)=half fall=1 td=$&start
+      meas tran t1 when v(ph2)=half   fall=1 td=$&start > /dev/null
+      meas tran t2 when v(ph2_b)=half rise=1 td=$&start > /dev/null
+      meas tran t3 when v(ph1)=half   rise=1 td=$&start > /dev/null
+      meas tran t4 when v(ph1_b)=half fall=1 td=$&start > /dev/null
     else
-      meas tran t1 when v(ph1)=half   fall=1 td=$&start
-      meas tran t2 when v(ph1_b)=half rise=1 td=$&start
-      meas tran t3 when v(ph2)=half   rise=1 td=$&start
-      meas tran t4 when v(ph2_b)=half fall=1 td=$&start
+      meas tran t1 when v(ph1)=half   fall=1 td=$&start > /dev/null
+      meas tran t2 when v(ph1_b)=half rise=1 td=$&start > /dev/null
+      meas tran t3 when v(ph2)=half   rise=1 td=$&start > /dev/null
+      meas tran t4 when v(ph2_b)=half fall=1 td=$&start > /dev/null
     end
     let times = vector(4)
     let times[0] = t1

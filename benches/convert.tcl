@@ -88,8 +88,8 @@ wrdata stage.txt v(aoutp) v(aoutn) v(hia) v(loa)
 # Conversions from start
 # ------------------------------------------------------------------------------
 # Each run resets the converter, raises start and converts its levels back to
-# back. The input moves to the next level in the middle of a frame, while the
-# front end is off; the waveform shows whether it was.
+# back. The input moves to the next level in c3 of the conversion before, while
+# the front end is off, and the waveform shows whether it was.
 
 set reset_end  0.3e-6
 set start_time 0.5e-6
@@ -106,7 +106,7 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
     set changes {}
     set k 0
     foreach volts $mine {
-        lappend changes [list [expr {$start_time + ($k + 0.8) * $frame}] $volts]
+        lappend changes [list [expr {$start_time + ($k - 0.2) * $frame}] $volts]
         incr k
     }
     set stop [expr {$start_time + ([llength $mine] + 0.75) * $frame}]

@@ -36,3 +36,29 @@ The first common-mode margin came out at 57 degrees with unity gain at
 gain of 1000, outweighed the sense capacitors below about 300 kHz and made a
 crossing of its own. The servo is now 1 MH with a gain of 100, and the bench
 takes the last crossing in a 100 kHz to 2 GHz sweep.
+
+4. Delay cell that stops ngspice at ss_cold
+===========================================
+
+A first clock generator used sky130_fd_sc_hd__dlygate4sd3_1 for its delays.
+ngspice aborts on that cell at ss, -40 C, because the model bin of its
+0.42/0.5 um high-threshold pfet gives a negative Pclm there. The delays use
+the clkdlybuf4s cells instead.
+
+5. Switch and complement skewed by the drivers
+==============================================
+
+With inv_8 drivers a switch phase and its complement were up to 0.16 ns apart,
+because inv_8 rises much more slowly than it falls. The non-overlap then moved
+by 0.26 ns at tt alone, too much to hold 1.5 to 3 ns over the corners. Clock
+inverters with stronger pull-ups (clkinv_1 to clkinv_8 for the true output,
+clkinv_2, clkinv_2 and clkinv_8 for the complement) bring the skew to 0.06 ns
+or less (clkgen bench, tt).
+
+6. Unequal gaps around the amplify phase
+========================================
+
+The gap after an amplify phase was 0.33 ns longer than the one before it,
+because the early-edge delay sits in the path of smp. A shorter delay in the
+amp feedback (clkdlybuf4s50 and clkdlybuf4s18) evens the two gaps out
+(clkgen bench, tt).
