@@ -26,32 +26,14 @@ foreach file [lsort [glob -directory $here *.test]] {
 # ------------------------------------------------------------------------------
 # Sequencer testbench in Icarus
 # ------------------------------------------------------------------------------
-# The bench counts its own checks. Each netlist counts here as one test, passed
-# only if the bench reports no failed check and no unknown output.
+# The bench counts its own checks. Each netlist counts here as one test,
+# passed only with no failed check and no unknown output.
 
-set sim [file join $root build sim]
-file mkdir $sim
-set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set netlists [list \
-    rtl  [list [file join $root rtl sequencer.sv]] \
-    gate [list -DFUNCTIONAL -DUNIT_DELAY=#1 [file join $cells primitives.v] \
-              [file join $cells sky130_fd_sc_hd.v] [file join $root build synth sequencer.v]]]
-
-foreach {name sources} $netlists {
-    set binary [file join $sim sequencer_$name]
-    set status [catch {
-        exec iverilog -g2012 -o $binary {*}$sources [file join $here sequencer_tb.sv] 2>@1
-        exec vvp -n $binary 2>@1
-    } output]
-    foreach line [split [string trim $output] \n] {
-        if {[regexp {^(\d+) passed, (\d+) failed$} $line]} {
-            puts "sequencer_tb $name checks: $line"
-        } else {
-            puts $line
-        }
-    }
-    if {$status == 0 && [regexp -line {^(\d+) passed, 0 failed$} $output] \
-            && [regexp -line {^unknown outputs: 0$} $output]} {
+set status [catch {exec tclsh [file join $root benches sequencer.tcl] 2>@1} output]
+puts $output
+foreach name {rtl gate} {
+    if {$status == 0 && [regexp -line "^${name}_failures = 0$" $output]
+            && [regexp -line "^${name}_unknown_outputs = 0$" $output]} {
         incr passed
     } else {
         puts "sequencer_tb $name: failed"
