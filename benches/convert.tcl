@@ -69,16 +69,7 @@ for {set run 0} {$run < $stage_runs} {incr run} {
     puts $channel [decks::control trkb $vddd {{0 0}}]
     puts $channel [decks::control fin  $vddd {{0 0}}]
     puts $channel [decks::analog_path]
-    puts $channel [subst {
-.control
-set wr_singlescale
-set wr_vecnames
-save v(aoutp) v(aoutn) v(hia) v(loa)
-tran 0.5n $stop 0 2n
-wrdata stage.txt v(aoutp) v(aoutn) v(hia) v(loa)
-.endc
-.end
-}]
+    puts $channel [decks::transient $stop {v(aoutp) v(aoutn) v(hia) v(loa)} stage.txt]
     close $channel
     lappend decks $deck
     lappend stage_reads [list [file join $folder stage.txt] $reads]
@@ -124,16 +115,8 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
 xadc vinp vinn vrefp vrefn ibias clk rst_n start
 + [join $raws " "]
 + raw_done vdda 0 vddd 0 adc_core
-
-.control
-set wr_singlescale
-set wr_vecnames
-save [join $probes " "]
-tran 0.5n $stop 0 2n
-wrdata convert.txt [join $probes " "]
-.endc
-.end
 }]
+    puts $channel [decks::transient $stop $probes convert.txt]
     close $channel
     lappend decks $deck
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]

@@ -58,16 +58,7 @@ foreach {name changes} $controls {
 }
 puts $channel [decks::analog_path]
 set probes {v(aoutp) v(aoutn) v(boutp) v(boutn) v(hia) v(loa) v(hib) v(lob)}
-puts $channel [subst {
-.control
-set wr_singlescale
-set wr_vecnames
-save [join $probes " "]
-tran 0.5n $stop 0 2n
-wrdata offset.txt [join $probes " "]
-.endc
-.end
-}]
+puts $channel [decks::transient $stop $probes offset.txt]
 close $channel
 
 if {[catch {jobs::run [list $deck] 1} message]} {

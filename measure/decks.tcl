@@ -113,6 +113,14 @@ xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 }
 }
 
+# Transient to stop, then the probes written as a table for convert::read_table.
+# The largest step is 2 ns, because the clock edges set the step near every
+# switching event and a finer limit only slows the runs.
+proc decks::transient {stop probes table} {
+    set names [join $probes " "]
+    return ".control\nset wr_singlescale\nset wr_vecnames\nsave $names\ntran 0.5n $stop 0 2n\nwrdata $table $names\n.endc\n.end\n"
+}
+
 proc decks::require_env {names} {
     global env
     foreach name $names {
