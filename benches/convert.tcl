@@ -18,7 +18,7 @@ set started [clock milliseconds]
 # Settings
 # ------------------------------------------------------------------------------
 
-set settle_clocks  4
+set settle_clocks  6
 set stage_points   64
 set stage_runs     4
 set levels_per_run 2

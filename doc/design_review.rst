@@ -108,7 +108,8 @@ signoff/pending until it lands.
      - Bench run times were several times too low, and a whole converter
        with a 2300-transistor sequencer does not fit CI.
      - serious
-     - Lean sequencer (43 kit cells), offset on the analog path with
+     - Lean sequencer (43 kit cells, 978 transistors) and clock generator
+       (50 cells, 318 transistors), offset on the analog path with
        bench-driven controls, conversions split into parallel runs, and
        every bench's run time recorded.
      - README table of results (run time of each bench).

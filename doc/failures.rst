@@ -62,3 +62,26 @@ The gap after an amplify phase was 0.33 ns longer than the one before it,
 because the early-edge delay sits in the path of smp. A shorter delay in the
 amp feedback (clkdlybuf4s50 and clkdlybuf4s18) evens the two gaps out
 (clkgen bench, tt).
+
+7. Clock generator too heavy to simulate
+========================================
+
+The first clock generator had 79 cells and 678 transistors, more than the two
+MDAC stages together, and cost about 40 s of CPU for each microsecond of
+transient at tt on its own. Every whole-converter bench pays that at every
+time point. One delay line on the clock now serves both stages and the free
+phases, each phase is a NAND2 of two taps, each stage holds its request in a
+latch until its gap tap falls, and the drivers are clkinv_4. That is 50 cells
+and 318 transistors, about 11 s of CPU per microsecond, with the non-overlap
+and early lead still inside their limits at tt, ss_cold and ff_hot (clkgen
+bench). Its edges are about 0.8 ns (10 to 90 %) into 0.3 pF, twice the first
+design's.
+
+8. Skew between a phase and its complement
+==========================================
+
+Making a complement through one inv_1 put the output and its complement 0.14
+to 0.21 ns apart, which spread the early lead over 0.33 to 0.69 ns at tt.
+Delay cells also rise about 0.08 ns slower than they fall. An inv_2 makes
+each complement, and an inverter alternates with every delay cell, so both
+clock edges see the same delay (skew 0.07 ns or less, clkgen bench, tt).
