@@ -26,8 +26,6 @@
 * reset release and start, after the ramp
 .param reset_end  = 1.5u
 .param start_time = 2u
-* judged 10 us after the ramp ends
-.param judge  = 11u
 
 * ------------------------------------------------------------------------------
 * Force
@@ -69,23 +67,25 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 * Probe
 * ------------------------------------------------------------------------------
 * Each stage's output common mode at the end of both clock halves before the
-* judging time, against the 0.9 V midpoint of the bench references.
+* judging time (11 us, 1 ns before the clock edges at 10.9286 and 11 us),
+* against the 0.9 V midpoint of the bench references. The converter must also
+* have finished seven conversions by then.
 
-.meas tran cm_a_high find par('(v(xadc.aoutp) + v(xadc.aoutn)) / 2 - 0.9') at={judge - period / 2 - 1n}
-.meas tran cm_a_low  find par('(v(xadc.aoutp) + v(xadc.aoutn)) / 2 - 0.9') at={judge - 1n}
-.meas tran cm_b_high find par('(v(xadc.boutp) + v(xadc.boutn)) / 2 - 0.9') at={judge - period / 2 - 1n}
-.meas tran cm_b_low  find par('(v(xadc.boutp) + v(xadc.boutn)) / 2 - 0.9') at={judge - 1n}
+.meas tran seventh_done when v(raw_done)=0.9 rise=7
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 
-* the converter must have finished seven conversions by then
-.meas tran seventh_done when v(raw_done)=0.9 rise=7
-
 .control
 save v(xadc.aoutp) v(xadc.aoutn) v(xadc.boutp) v(xadc.boutn) v(raw_done)
 tran 0.5n 11.002u 0 2n
+let common_a = (v(xadc.aoutp) + v(xadc.aoutn)) / 2 - 0.9
+let common_b = (v(xadc.boutp) + v(xadc.boutn)) / 2 - 0.9
+meas tran cm_a_high find common_a at=10.927571e-6
+meas tran cm_a_low  find common_a at=10.999e-6
+meas tran cm_b_high find common_b at=10.927571e-6
+meas tran cm_b_low  find common_b at=10.999e-6
 let worst = abs(cm_a_high)
 if abs(cm_a_low) > worst
   let worst = abs(cm_a_low)

@@ -21,7 +21,7 @@ xcmfb outp outn vcmfb vcm vbcm ph_ref ph_ref_b ph_sh ph_sh_b vdda vssa cmfb
 * inside a ring of dummies. Unit order, two rows:
 *   c1p1 c2n1 c2p1 c1n1
 *   c1n2 c2p2 c2n2 c1p2
-* The top plate (c1) of every unit is on the summing node.
+* Terminal c0 of every unit is on its switched node, c1 on the summing node.
 
 xc1p1 b1p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p2 b1p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
