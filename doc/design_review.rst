@@ -181,3 +181,34 @@ plan as written.
      - Each rising edge of cal_en starts one calibration. cal_busy rises with
        it and falls when the vector is loaded or the pairs are discarded.
      - calibration unit, not built yet (pending).
+
+3. Changes from the plan
+========================
+
+The first cut departs from the plan in the points below. They change no
+limit. They have not yet had a review by readers outside the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - The cmfb refreshes while its stage amplifies and shares while the
+       stage samples with its outputs shorted.
+     - The refresh capacitors (twice the sense capacitors, for a fast start)
+       then never load an amplify phase. The loop bench holds the cmfb in
+       refresh during amplify to match.
+   * - The cmfb has a second phase pair (ph_sh, ph_sh_b) beside ph_ref.
+     - Refresh and share run from the two non-overlapping free phases, so
+       the capacitors never connect vcm to an output.
+   * - The ladder has a vssa port.
+     - The resistor bodies and the MIM decoupling need the substrate.
+   * - Comparator outputs are both low while the strobe is low, and the
+       decoder closes a DAC switch only on a positive decision.
+     - A missing or slow decision leaves every DAC switch open instead of
+       applying the previous level (plan Section 3).
+   * - The sequencer's flag is raw_done, and the converter has no done pin
+       yet.
+     - Case 1 of the second review: the done pin belongs to the calibration
+       unit.

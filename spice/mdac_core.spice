@@ -36,6 +36,8 @@ xc2n2 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * Sampling switches
 * ------------------------------------------------------------------------------
 * Top-plate switches are one unit each to keep their charge injection small.
+* Two units give about 1.4 kOhm at ss_cold (the front end measures 177 ohm at
+* m = 16), so each switch settles 0.5 pF with a time constant under 1 ns.
 
 xs1p  b1p  inp  smp  smp_b  vdda vssa tg m=2
 xs2p  b2p  inp  smp  smp_b  vdda vssa tg m=2

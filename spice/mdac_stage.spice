@@ -49,7 +49,7 @@ xinv_p  dp vssd vssd vddd vddd dp_b sky130_fd_sc_hd__inv_2
 xinv_n  dn vssd vssd vddd vddd dn_b sky130_fd_sc_hd__inv_2
 xinv_z  dz vssd vssd vddd vddd dz_b sky130_fd_sc_hd__inv_2
 
-* raw code bits
+* raw code bits, buffered off the comparator latches
 xbuf_hi hi_p vssd vssd vddd vddd hi sky130_fd_sc_hd__buf_1
 xbuf_lo lo_n vssd vssd vddd vddd lo sky130_fd_sc_hd__buf_1
 
