@@ -46,7 +46,49 @@ The converter is built from the blocks below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below holds every locked row and the project's own rows, as the
+last `signoff run signoff/spipwl.toml` on a clean clone measured them. Every
+figure is from the schematic (no block is drawn yet), at the corner named,
+the worst over the corners that the row covers. Run times are wall times of
+one run on eight shared cores, with every bench of the run in parallel.
+
+| Row | Limit | Value | Bench | Corner | Netlist | Run time |
+|---|---|---|---|---|---|---|
+| convert_tt, worst code error | at most 2 LSB | 1 LSB | convert | tt | schematic | 26 min |
+| convert, worst code error | at most 3 LSB | 1 LSB | convert | tt, ss_cold (ff_hot 0) | schematic | 25 to 28 min a corner |
+| power while converting | at most 1.0 mW | 0.491 mW | convert | tt | schematic | with convert |
+| offset, sigma of 30 samples | at most 3.0 mV | 2.47 mV | offset | tt, 30 seeds | schematic | 2.7 min a sample |
+| pm_diff | at least 60 deg | 89.3 deg | loop | ff_hot | schematic | 9 to 19 s |
+| pm_cm | at least 50 deg | 100.3 deg | loop | tt | schematic | with loop |
+| startup, common-mode error at 11 us | at most 20 mV | 18.5 mV | startup | tt (ss_cold 11.9, ff_hot 7.9) | schematic | 27 to 33 min a corner |
+| inl, sndr, residue | 1 LSB, 56 dB, 2 mV | not built | model | | | |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | not built | model | | | |
+| logic_bench, logic_reset | 0, 0 | not built | logic | | | |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | flow | | | |
+| frontend_ron (own) | at most 270 ohm | 123 ohm | frontend | ss_cold | schematic | 2 s |
+| comparator_decision (own) | at most 2 ns | 0.89 ns | comparator | ss_cold | schematic | 2 min |
+| comparator_threshold (own) | at most 30 mV | 9.0 mV | comparator | ff_hot | schematic | 2 min |
+| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | clkgen | ff_hot, ss_cold | schematic | 4 min |
+| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | clkgen | ff_hot, ss_cold | schematic | with clkgen |
+| sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | sequencer | no corner (Icarus) | RTL and gates | 1 s |
+
+The convert bench also prints the stage pattern that recovery uses. Its fit
+residual (largest distance of a stage point from its sub-range line) is 0.14,
+0.07 and 0.18 mV at tt for the minus, zero and plus sub-ranges, 0.10, 0.08
+and 0.10 mV at ss_cold, and 0.64, 0.39 and 0.36 mV at ff_hot. The ff_hot
+figures are over the 0.3 mV dispersion budget of the plan. No row judges this
+yet, and it bears on the model's INL row.
+
+The startup row is met with little margin at tt. There stage B's output common
+mode sits 18.5 mV above 0.9 V at the end of the last clock-low half before
+11 us, with the converter converting.
+
+The planted fault (a transmission gate in regular-threshold devices) is caught
+by frontend_ron at ss_cold, at 89.7 kOhm.
+
+A whole CI run took 49 minutes on eight cores, over the 30 minutes aimed at.
+The whole converter costs about 2.5 to 3 CPU minutes for each microsecond of
+transient in ngspice, and the startup row needs 11 us at each corner.
 
 ## 3. Use
 
