@@ -68,11 +68,12 @@ amp feedback (clkdlybuf4s50 and clkdlybuf4s18) evens the two gaps out
 
 The first clock generator had 79 cells and 678 transistors, more than the two
 MDAC stages together, and cost about 40 s of CPU for each microsecond of
-transient at tt on its own. Every whole-converter bench pays that at every
+transient at tt on its own (a 1 us transient of the clock generator alone,
+both enables high, 0.3 pF on every output, run outside CI). Every whole-converter bench pays that at every
 time point. One delay line on the clock now serves both stages and the free
 phases, each phase is a NAND2 of two taps, each stage holds its request in a
 latch until its gap tap falls, and the drivers are clkinv_4. That is 50 cells
-and 318 transistors, about 11 s of CPU per microsecond, with the non-overlap
+and 318 transistors, about 11 s of CPU per microsecond in the same run, with the non-overlap
 and early lead still inside their limits at tt, ss_cold and ff_hot (clkgen
 bench). Its edges are about 0.8 ns (10 to 90 %) into 0.3 pF, twice the first
 design's.

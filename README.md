@@ -87,8 +87,9 @@ The planted fault (a transmission gate in regular-threshold devices) is caught
 by frontend_ron at ss_cold, at 89.7 kOhm.
 
 A whole CI run took 49 minutes on eight cores, over the 30 minutes aimed at.
-The whole converter costs about 2.5 to 3 CPU minutes for each microsecond of
-transient in ngspice, and the startup row needs 11 us at each corner.
+The startup bench, 11 us of the whole converter, took 27 to 33 minutes a
+corner in that run, so the whole converter costs about 2.5 to 3 CPU minutes
+for each microsecond of transient in ngspice.
 
 ## 3. Use
 
