@@ -21,16 +21,17 @@ xcmfb outp outn vcmfb vcm vbcm ph_ref ph_ref_b ph_sh ph_sh_b vdda vssa cmfb
 * inside a ring of dummies. Unit order, two rows:
 *   c1p1 c2n1 c2p1 c1n1
 *   c1n2 c2p2 c2n2 c1p2
-* Terminal c0 of every unit is on its switched node, c1 on the summing node.
+* Top plates (c0) on the summing nodes, away from the substrate, and the met3
+* bottom plates (c1) on the switched nodes, which are driven.
 
-xc1p1 b1p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p2 b1p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2p1 b2p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2p2 b2p sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n1 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n2 b1n sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2n1 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc2n2 b2n sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p1 sump b1p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p2 sump b1p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p1 sump b2p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p2 sump b2p sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n1 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n2 sumn b1n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n1 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n2 sumn b2n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * ------------------------------------------------------------------------------
 * Sampling switches

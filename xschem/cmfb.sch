@@ -17,20 +17,20 @@ C {devices/ipin.sym} 40 -60 0 0 {name=p8 lab=ph_sh_b}
 C {devices/iopin.sym} 40 -40 0 0 {name=p9 lab=vdda}
 C {devices/iopin.sym} 40 -20 0 0 {name=p10 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CC1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 70 0 1 {name=lCC1a lab=outp}
-C {devices/lab_pin.sym} 200 130 0 1 {name=lCC1b lab=vcmfb}
+C {devices/lab_pin.sym} 200 70 0 1 {name=lCC1a lab=vcmfb}
+C {devices/lab_pin.sym} 200 130 0 1 {name=lCC1b lab=outp}
 T {sense, 0.1 pF, small against the 1.5 pF load} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 260 0 0 {name=CC2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 230 0 1 {name=lCC2a lab=outn}
-C {devices/lab_pin.sym} 200 290 0 1 {name=lCC2b lab=vcmfb}
+C {devices/lab_pin.sym} 200 230 0 1 {name=lCC2a lab=vcmfb}
+C {devices/lab_pin.sym} 200 290 0 1 {name=lCC2b lab=outn}
 T {sense, 0.1 pF, small against the 1.5 pF load} 260 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 390 0 1 {name=lCS1a lab=sp}
-C {devices/lab_pin.sym} 200 450 0 1 {name=lCS1b lab=sgp}
+C {devices/lab_pin.sym} 200 390 0 1 {name=lCS1a lab=sgp}
+C {devices/lab_pin.sym} 200 450 0 1 {name=lCS1b lab=sp}
 T {refresh, twice the sense capacitor, so a share cuts the error to a third} 260 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 580 0 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 550 0 1 {name=lCS2a lab=sn}
-C {devices/lab_pin.sym} 200 610 0 1 {name=lCS2b lab=sgn}
+C {devices/lab_pin.sym} 200 550 0 1 {name=lCS2a lab=sgn}
+C {devices/lab_pin.sym} 200 610 0 1 {name=lCS2b lab=sn}
 T {refresh, twice the sense capacitor, so a share cuts the error to a third} 260 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 740 0 0 {name=M1n
 L=0.15
