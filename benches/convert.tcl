@@ -158,6 +158,8 @@ foreach d {-1 0 1} {
     puts [format "stage_offset_%s_mv = %.3f" $label [expr {1e3 * [dict get $fit $d offset]}]]
     puts [format "fit_residual_%s_mv = %.3f" $label [dict get $fit $d residual_mv]]
 }
+set residuals [lmap d {-1 0 1} {dict get $fit $d residual_mv}]
+puts [format "fit_residual_mv = %.3f" [tcl::mathfunc::max {*}$residuals]]
 
 # Both stages share one schematic and mirrored loading, so stage A's pattern
 # stands for both until mismatch enters the model.
