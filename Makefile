@@ -15,9 +15,9 @@ LEAF_SPICE := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlist sequencer bench convert test signoff clean
+.PHONY: all setup netlist sequencer layout layout_png bench convert test signoff clean
 
-all: setup netlist sequencer
+all: setup netlist sequencer layout
 
 setup:
 	bash scripts/setup.sh
@@ -37,6 +37,32 @@ $(NETLIST)/%.spice: xschem/%.sch
 	  -o $(CURDIR)/$(BUILD)/xschem/$* $(CURDIR)/$< > xschem.log 2>&1
 	@test -s $(BUILD)/xschem/$*/$*.spice || { cat $(BUILD)/xschem/$*/xschem.log; exit 1; }
 	cp $(BUILD)/xschem/$*/$*.spice $@
+
+# mdac_core for LVS: its leaves and then the core itself
+$(NETLIST)/mdac_core.spice: $(NETLIST)/tg.spice $(NETLIST)/ota.spice $(NETLIST)/cmfb.spice spice/mdac_core.spice
+	cat $^ > $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Magic stops at the first script error without an exit code, so the GDS is
+# removed first and must exist afterwards.
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/mdac_core.gds $(NETLIST)/mdac_core.spice
+
+$(BUILD)/layout/mdac_core.gds: layout/mdac_core.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
+
+layout_png: doc/mdac_core.png
+
+doc/mdac_core.png: $(BUILD)/layout/mdac_core.gds layout/mdac_core_png.py
+	$(PYTHON_EXE) layout/mdac_core_png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Sequencer in kit cells

@@ -61,19 +61,4 @@ xdzn  b2n  vcm   dz  dz_b  vdda vssa tg m=2
 xdnp  b2p  vrefn dn  dn_b  vdda vssa tg m=2
 xdnn  b2n  vrefp dn  dn_b  vdda vssa tg m=2
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-* Estimated wire loads until the core is drawn.
-
-cw_sump sump vssa 15f
-cw_sumn sumn vssa 15f
-cw_outp outp vssa 40f
-cw_outn outn vssa 40f
-cw_b1p  b1p  vssa 10f
-cw_b1n  b1n  vssa 10f
-cw_b2p  b2p  vssa 10f
-cw_b2n  b2n  vssa 10f
-cw_cmfb vcmfb vssa 10f
-
 .ends mdac_core

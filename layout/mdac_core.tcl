@@ -1,0 +1,647 @@
+# ==============================================================================
+# mdac_core.tcl    Magic script that draws the MDAC core
+# ==============================================================================
+
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+foreach stale [glob -nocomplain $out/*.mag] { file delete $stale }
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+# One line per drawn group: name, kit device, w per finger, l, fingers and
+# instances. Widths are per finger as the kit's generator takes them.
+
+array set device {
+    tg_n      {nfet_01v8_lvt 2    0.15 1  1}
+    tg_p2     {pfet_01v8_lvt 8    0.35 2  1}
+    tg_p1     {pfet_01v8_lvt 8    0.35 1  1}
+    cmfb_n    {nfet_01v8_lvt 2    0.15 1  1}
+    cmfb_p    {pfet_01v8_lvt 4    0.35 1  1}
+    tail      {nfet_01v8     11.5 1    8  1}
+    pair      {nfet_01v8     10   1    20 1}
+    ncas      {nfet_01v8     5    0.5  2  4}
+    pcas      {pfet_01v8     5    0.5  2  4}
+    load      {pfet_01v8     5    1    12 1}
+}
+
+# MIM units (w l) and the array pitch
+set unit_size    {11 11}
+set sense_size   {7 7}
+set refresh_size {10 10}
+set pitch_x      14.0
+set pitch_y      12.6
+
+# Unit order of the schematic, two rows in a ring of dummies: name column row
+# net of the top plate and of the bottom plate.
+set units {
+    c1p1 1 2 sump b1p
+    c2n1 2 2 sumn b2n
+    c2p1 3 2 sump b2p
+    c1n1 4 2 sumn b1n
+    c1n2 1 1 sumn b1n
+    c2p2 2 1 sump b2p
+    c2n2 3 1 sumn b2n
+    c1p2 4 1 sump b1p
+}
+
+# ------------------------------------------------------------------------------
+# Wiring rules
+# ------------------------------------------------------------------------------
+# Links are met3 columns and tracks met2 rows, both on a 0.8 um pitch, so that
+# a via2 fits on either with the enclosures of the kit's deck.
+
+set wire     0.38
+set pitch    0.8
+set link_gap 0.7
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+
+proc q {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [q [expr {min($x1, $x2)}]]
+    set xb [q [expr {max($x1, $x2)}]]
+    set ya [q [expr {min($y1, $y2)}]]
+    set yb [q [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Contacts with their metal pads, centred on a point
+proc via {type x y} {
+    switch $type {
+        via1 { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+        via2 { square metal2 $x $y 0.38; square metal3 $x $y 0.38; square via2 $x $y 0.28 }
+        via3 { square metal3 $x $y 0.42; square metal4 $x $y 0.42; square via3 $x $y 0.32 }
+        via4 { square metal4 $x $y 1.40; square metal5 $x $y 1.80; square via4 $x $y 1.20 }
+    }
+}
+
+proc hwire {layer y x1 x2 {width 0.38}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.38}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+# Each generated cell is saved and read back, so that the wiring below finds
+# its diffusion stripes, gate contacts and guard ring wherever the generator
+# put them.
+
+proc mag_shapes {file} {
+    set shapes {}
+    set layer ""
+    set fixed {}
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                                            [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                            [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $handle
+    dict set shapes fixed [list $fixed]
+    return $shapes
+}
+
+proc shift {boxes dx dy} {
+    set moved {}
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        lappend moved [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return [lsort -real -index 0 $moved]
+}
+
+# Place a kit cell with the lower left corner of its fixed box at x y
+proc place {inst kind params x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$kind $inst {*}$params
+    set def [instance list celldef $inst]
+    if {![file exists $::out/$def.mag]} {
+        cellname filepath $def $::out
+        load $def
+        save
+        load mdac_core
+    }
+    set shapes [mag_shapes $::out/$def.mag]
+    lassign [lindex [dict get $shapes fixed] 0] fx1 fy1 fx2 fy2
+    set dx [expr {$x - $fx1}]
+    set dy [expr {$y - $fy1}]
+    set info [dict create fixed [lindex [shift [list [list $fx1 $fy1 $fx2 $fy2]] $dx $dy] 0]]
+    foreach {key layers} {
+        stripes {ndiffc pdiffc} pads polycont ring {psubdiffcont nsubdiffcont}
+        plate metal3 capm mimcap top mimcapcontact
+    } {
+        set boxes {}
+        foreach layer $layers {
+            if {[dict exists $shapes $layer]} { lappend boxes {*}[dict get $shapes $layer] }
+        }
+        dict set info $key [shift $boxes $dx $dy]
+    }
+    return $info
+}
+
+proc bounds {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        set x1 [expr {min($x1, [lindex $b 0])}]
+        set y1 [expr {min($y1, [lindex $b 1])}]
+        set x2 [expr {max($x2, [lindex $b 2])}]
+        set y2 [expr {max($y2, [lindex $b 3])}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# ------------------------------------------------------------------------------
+# Links and tracks
+# ------------------------------------------------------------------------------
+# A link runs from a point of a device or capacitor to the track of its net in
+# the channel below (tracks B) or above (tracks T) the transistor rows. Every
+# link is kept so that two that overlap on met3 stop the script.
+
+set links {}
+array set reach {}
+
+proc track_y {channel net} {
+    set index [lsearch -exact $::tracks($channel) $net]
+    if {$index < 0} { error "net $net has no track in channel $channel" }
+    if {$channel eq "B"} {
+        return [expr {$::channel_b - $index * $::pitch}]
+    }
+    return [expr {$::channel_t + $index * $::pitch}]
+}
+
+proc meets {net x y1 y2} {
+    foreach other $::links {
+        lassign $other onet ox oy1 oy2
+        if {$onet ne $net && abs($ox - $x) < $::pitch - 0.01
+            && min($y1, $y2) < $oy2 + 0.4 && max($y1, $y2) > $oy1 - 0.4} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# First column from x1 on where a link to the track would meet no other
+proc free_x {channel net x1 x2 y} {
+    set yt [track_y $channel $net]
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.1}]} {
+        if {![meets $net $x $y $yt]} { return $x }
+    }
+    error "no free column for $net between x $x1 and $x2"
+}
+
+# A link from x y, with a via2 there unless it starts on met3
+proc link {channel net x y {start via2}} {
+    set yt [track_y $channel $net]
+    if {[meets $net $x $y $yt]} { error "link of $net at x $x meets another" }
+    lappend ::links [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+    if {$start eq "via2"} { via via2 $x $y }
+    via via2 $x $yt
+    vwire metal3 $x $y $yt
+    lappend ::reach($channel,$net) $x
+}
+
+proc draw_tracks {} {
+    foreach channel {B T} {
+        foreach net $::tracks($channel) {
+            if {![info exists ::reach($channel,$net)]} { continue }
+            set xs [lsort -real $::reach($channel,$net)]
+            set y [track_y $channel $net]
+            hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Transistor groups
+# ------------------------------------------------------------------------------
+# A group is one or more kit cells side by side that share their wiring. Each
+# terminal is a met2 bar across the group with via1 on its own stripes or gate
+# contacts, ended by a link to the right of the group. Terminals are
+#   net sd {instance stripe ...}   diffusion stripes by index
+#   net gate {instance ...}        every gate contact of those instances
+#   net fingers {side instance {finger ...}}   gate contacts of some fingers
+# and the guard rings sit on the row's supply rail.
+
+proc group {row name x terminals {copies ""}} {
+    lassign $::device($name) kind w l nf count
+    if {$copies ne ""} { set count $copies }
+    set params [list w $w l $l nf $nf viagb 100]
+    if {$name ne "pair"} { lappend params botc 0 }
+    set y [expr {$row eq "N" ? $::row_n : $::row_p}]
+    set cells {}
+    for {set i 0} {$i < $count} {incr i} {
+        set info [place ${name}_[incr ::serial] $kind $params $x $y]
+        lappend cells $info
+        set x [expr {[lindex [dict get $info fixed] 2] + 0.5}]
+    }
+    set right [expr {$x - 0.5}]
+
+    # bars across the stripes, spread over the stripe height
+    set stripe0 [lindex [dict get [lindex $cells 0] stripes] 0]
+    set sy1 [lindex $stripe0 1]
+    set sy2 [lindex $stripe0 3]
+    set sd {}
+    foreach {net kind spec} $terminals { if {$kind eq "sd"} { lappend sd $net } }
+    set slots [llength $sd]
+
+    set xl [expr {$right + $::link_gap}]
+    set k 0
+    foreach {net kind spec} $terminals {
+        set points {}
+        if {$kind eq "sd"} {
+            set yb [expr {$sy1 + ($k + 1) * ($sy2 - $sy1) / ($slots + 1.0)}]
+            incr k
+            foreach {index stripes} $spec {
+                foreach s $stripes {
+                    set b [lindex [dict get [lindex $cells $index] stripes] $s]
+                    set xs [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+                    via via1 $xs $yb
+                    lappend points $xs
+                }
+            }
+            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
+            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [expr {$xl + $::pitch}]
+        } else {
+            # gate contacts of the listed fingers on one side
+            if {$kind eq "gate"} {
+                set side top
+                set chosen {}
+                foreach index $spec { lappend chosen $index all }
+            } else {
+                set chosen [lassign $spec side]
+            }
+            set yb ""
+            set mid [expr {([lindex $stripe0 1] + [lindex $stripe0 3]) / 2.0}]
+            foreach {index fingers} $chosen {
+                set pads {}
+                foreach p [dict get [lindex $cells $index] pads] {
+                    if {($side eq "top") == ([lindex $p 1] > $mid)} { lappend pads $p }
+                }
+                if {$fingers eq "all"} {
+                    set fingers {}
+                    for {set f 0} {$f < [llength $pads]} {incr f} { lappend fingers $f }
+                }
+                foreach f $fingers {
+                    lassign [lindex $pads $f] px1 py1 px2 py2
+                    set xp [expr {($px1 + $px2) / 2.0}]
+                    if {$side eq "top"} {
+                        set yb [expr {$py1 - 0.03 + 0.16}]
+                    } else {
+                        set yb [expr {$py2 + 0.03 - 0.16}]
+                    }
+                    via via1 $xp $yb
+                    lappend points $xp
+                }
+            }
+            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
+            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [expr {$xl + $::pitch}]
+        }
+    }
+
+    # guard rings on the rail
+    foreach info $cells {
+        set ring [lindex [lsort -real -index 1 [dict get $info ring]] 0]
+        lappend ::rail($row) [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    }
+    lappend ::row_boxes($row) {*}[lmap c $cells {dict get $c fixed}]
+    return [expr {$xl - $::pitch + 0.9}]
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# Channel B (controls and the nmos nets) lies under the nmos row, channel T
+# (complements, pmos nets and the capacitors) over the pmos row. Nets in both
+# are joined at the right end.
+
+set tracks(B) {
+    smp smpe amp dp dz dn ph_ref ph_sh
+    inp inn vrefp vrefn vcm vcmi b1p b1n b2p b2n sp sn sgp sgn
+    vcmfb vbcm outp outn tail xn xp vbnc vbn sump vssa sumn
+}
+set tracks(T) {
+    sumn vdda sump vbpc yn yp
+    vssa vcmfb vbcm sp sn sgp sgn b1p b1n b2p b2n inp inn outp outn
+    vrefp vrefn vcm vcmi smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
+}
+
+# Nets in both channels, joined in columns at the left end
+set joined {}
+foreach net $tracks(T) {
+    if {[lsearch -exact $tracks(B) $net] >= 0} { lappend joined $net }
+}
+set channel_b [expr {[llength $tracks(B)] * $pitch}]
+set row_n     [expr {$channel_b + 1.2}]
+set row_p     [expr {$row_n + 14.6}]
+set channel_t [expr {$row_p + 10.8}]
+set serial    0
+
+drc off
+snap internal
+load mdac_core
+
+# ------------------------------------------------------------------------------
+# Joins
+# ------------------------------------------------------------------------------
+# One met3 column per net from channel B to channel T, left of every device.
+
+set x 1.0
+foreach net $joined {
+    link T $net $x [track_y B $net]
+    lappend reach(B,$net) $x
+    set x [expr {$x + $pitch}]
+}
+set x_amp [expr {$x + 0.6}]
+
+# ------------------------------------------------------------------------------
+# Amplifier
+# ------------------------------------------------------------------------------
+# Input pair in one diffusion with shared sources: fingers of M2 (drain xn) and
+# M3 (drain xp) alternate in pairs around the middle, so both have their
+# centroid at finger 9.5. Loads are split the same way, cascodes ABBA.
+
+set x [group N pair $x_amp {
+    xn   sd {0 {0 4 8 12 16 20}}
+    xp   sd {0 {2 6 10 14 18}}
+    tail sd {0 {1 3 5 7 9 11 13 15 17 19}}
+    sumn fingers {top 0 {0 3 4 7 8 11 12 15 16 19}}
+    sump fingers {bottom 0 {1 2 5 6 9 10 13 14 17 18}}
+}]
+set x [group N tail [expr {$x + 0.6}] {
+    tail sd {0 {1 3 5 7}}
+    vssa sd {0 {0 2 4 6 8}}
+    vbn  gate {0}
+}]
+set x [group N ncas [expr {$x + 0.6}] {
+    xn   sd {0 {0 2} 3 {0 2}}
+    xp   sd {1 {0 2} 2 {0 2}}
+    outn sd {0 1 3 1}
+    outp sd {1 1 2 1}
+    vbnc gate {0 1 2 3}
+}]
+set x_n $x
+
+set x [group P load $x_amp {
+    yn   sd {0 {0 4 8 12}}
+    yp   sd {0 {2 6 10}}
+    vdda sd {0 {1 3 5 7 9 11}}
+    vcmfb gate {0}
+}]
+set x [group P pcas [expr {$x + 0.6}] {
+    yn   sd {0 {0 2} 3 {0 2}}
+    yp   sd {1 {0 2} 2 {0 2}}
+    outn sd {0 1 3 1}
+    outp sd {1 1 2 1}
+    vbpc gate {0 1 2 3}
+}]
+set x [expr {max($x_n, $x) + 0.6}]
+
+# ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+# Transmission gates: a b en en_b and copies, nmos below, pmos above, both
+# groups starting at the same column.
+
+set gates {
+    xtp  sump vcmi  smpe   smpe_b   1
+    xtn  sumn vcmi  smpe   smpe_b   1
+    xs1p b1p  inp   smp    smp_b    2
+    xs2p b2p  inp   smp    smp_b    2
+    xs1n b1n  inn   smp    smp_b    2
+    xs2n b2n  inn   smp    smp_b    2
+    xsho outp outn  smp    smp_b    2
+    xfp  b1p  outp  amp    amp_b    2
+    xfn  b1n  outn  amp    amp_b    2
+    xdpp b2p  vrefp dp     dp_b     2
+    xdpn b2n  vrefn dp     dp_b     2
+    xdzp b2p  vcm   dz     dz_b     2
+    xdzn b2n  vcm   dz     dz_b     2
+    xdnp b2p  vrefn dn     dn_b     2
+    xdnn b2n  vrefp dn     dn_b     2
+    xm1  sp   vcm   ph_ref ph_ref_b c
+    xm3  sgp  vbcm  ph_ref ph_ref_b c
+    xm5  sn   vcm   ph_ref ph_ref_b c
+    xm7  sgn  vbcm  ph_ref ph_ref_b c
+    xm9  sp   outp  ph_sh  ph_sh_b  c
+    xm11 sgp  vcmfb ph_sh  ph_sh_b  c
+    xm13 sn   outn  ph_sh  ph_sh_b  c
+    xm15 sgn  vcmfb ph_sh  ph_sh_b  c
+}
+
+foreach {name a b en en_b copies} $gates {
+    if {$copies eq "c"} {
+        set xn [group N cmfb_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
+        set xp [group P cmfb_p $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
+    } else {
+        if {$copies == 2} {
+            set xn [group N tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
+            set xp [group P tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
+        } else {
+            set xn [group N tg_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
+            set xp [group P tg_p1 $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
+        }
+    }
+    set x [expr {max($xn, $xp) + 0.6}]
+}
+
+set x_right [expr {$x - 0.6}]
+
+# Supply rails over the guard rings, nwell over the pmos row
+foreach {row net channel} {N vssa B P vdda T} {
+    set y [lindex $rail($row) 0]
+    set box [bounds $row_boxes($row)]
+    hwire metal1 $y [lindex $box 0] [expr {$x_right + 0.2}] 0.32
+    via via1 [expr {$x_right + 0.2}] $y
+    hwire metal2 $y [expr {$x_right + 0.2}] [expr {$x_right + 0.9}] 0.32
+    link $channel $net [expr {$x_right + 0.9}] $y
+}
+set box [bounds $row_boxes(P)]
+rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
+           [expr {$x_right + 0.2}] [expr {[lindex $box 3] + 0.3}]
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+# Bottom plates reach met2 lines under each row through via2 beside the MIM
+# edge, where the kit allows it. Top plates reach met5 lines through via4 and
+# leave at the left, sump down a met4 column and sumn down a met5 column.
+
+set array_x  [expr {$x_amp + 4.0}]
+set array_y  [expr {$channel_t + [llength $tracks(T)] * $pitch + 2.0}]
+set line_off {b1p -3.6 b2p -1.2 b1n 1.2 b2n 3.6}
+set mim      [list w [lindex $unit_size 0] l [lindex $unit_size 1]]
+
+array set unit_net {}
+foreach {name column row top bottom} $units {
+    set unit_net($column,$row) [list $name $top $bottom]
+}
+
+set centroid {}
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 6} {incr column} {
+        set px [expr {$array_x + $column * $pitch_x}]
+        set py [expr {$array_y + $row * $pitch_y}]
+        set info [place mim_${column}_$row cap_mim_m3_1 $mim $px $py]
+        set cell($column,$row) $info
+        lassign [bounds [dict get $info capm]] cx1 cy1 cx2 cy2
+        lassign [bounds [dict get $info top]] tx1 ty1 tx2 ty2
+        lassign [bounds [dict get $info plate]] mx1 my1 mx2 my2
+        set cy [expr {($cy1 + $cy2) / 2.0}]
+        set row_y($row) $cy
+        set via_x($column) [expr {$cx2 + 0.3}]
+        set top_x($column) [expr {($tx1 + $tx2) / 2.0}]
+        if {[info exists unit_net($column,$row)]} {
+            lassign $unit_net($column,$row) name top bottom
+            via via2 $via_x($column) [expr {$cy + [dict get $line_off $bottom]}]
+            via via4 $top_x($column) [expr {$cy + ($top eq "sump" ? 2.5 : -2.5)}]
+            lappend line_end($row,$bottom) $via_x($column)
+        } else {
+            # dummy: top plate onto its own bottom plate, bottom plates in a ring
+            rect metal4 [expr {$tx2 - 0.2}] [expr {$cy - 3.0}] [expr {$mx2 - 0.1}] [expr {$cy + 3.0}]
+            if {$column < 5 && ($row == 0 || $row == 3)} {
+                rect metal3 $mx2 [expr {$cy - 3.0}] [expr {$mx2 + $pitch_x - ($mx2 - $mx1)}] [expr {$cy + 3.0}]
+            }
+            if {$row < 3 && ($column == 0 || $column == 5)} {
+                set cx [expr {($mx1 + $mx2) / 2.0}]
+                rect metal3 [expr {$cx - 3.0}] $my2 [expr {$cx + 3.0}] [expr {$my2 + $pitch_y - ($my2 - $my1)}]
+            }
+        }
+        if {$row == 0 && $column == 0} {
+            link T vssa [free_x T vssa [expr {$mx1 + 0.5}] [expr {$mx2 - 0.5}] $my1] $my1 plain
+        }
+        set array_right $mx2
+    }
+}
+
+# bottom plate lines, joined at the left by one link per net
+set x [expr {$array_x - 1.6}]
+foreach net {b2n b1n b2p b1p} {
+    set y2 [expr {$row_y(2) + [dict get $line_off $net]}]
+    while {[meets $net $x $y2 [track_y T $net]]} { set x [expr {$x - 0.1}] }
+    foreach row {1 2} {
+        set y [expr {$row_y($row) + [dict get $line_off $net]}]
+        hwire metal2 $y $x [lindex [lsort -real $line_end($row,$net)] end]
+    }
+    via via2 $x [expr {$row_y(1) + [dict get $line_off $net]}]
+    link T $net $x $y2
+    set x [expr {$x - $pitch}]
+}
+# top plate lines and their drops to channel T
+set drop_x [expr {$x - 1.0}]
+while {[meets sump $drop_x [track_y T sump] [track_y T sump]]
+       || [meets sumn [expr {$drop_x - 3.8}] [track_y T sumn] [track_y T sumn]]} {
+    set drop_x [expr {$drop_x - 0.1}]
+}
+foreach row {1 2} {
+    set y [expr {$row_y($row) + 2.5}]
+    hwire metal5 $y $drop_x $top_x(4) 2.0
+    via via4 $drop_x $y
+    hwire metal5 [expr {$row_y($row) - 2.5}] [expr {$drop_x - 3.8}] $top_x(4) 2.0
+}
+foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] metal5] {
+    set yt [track_y T $net]
+    set sign [expr {$net eq "sump" ? 1 : -1}]
+    vwire $layer $xd $yt [expr {$row_y(2) + $sign * 2.5}] [expr {$layer eq "metal4" ? 1.4 : 2.0}]
+    if {$layer eq "metal5"} { via via4 $xd $yt }
+    via via3 $xd $yt
+    square metal3 $xd $yt 0.6
+    via via2 $xd $yt
+    lappend links [list $net $xd [expr {$yt - 0.3}] [expr {$yt + 0.3}]]
+    lappend reach(T,$net) $xd
+}
+
+# ------------------------------------------------------------------------------
+# Common-mode capacitors
+# ------------------------------------------------------------------------------
+# Top plate, bottom plate and size of each. The top plate leaves through a
+# met4 tab below the MIM, clear of the bottom plate.
+
+set x [expr {$array_right + 3.0}]
+foreach {name top bottom size} [list \
+        cc1 vcmfb outp $sense_size cc2 vcmfb outn $sense_size \
+        cs1 sgp sp $refresh_size cs2 sgn sn $refresh_size] {
+    set info [place $name cap_mim_m3_1 [list w [lindex $size 0] l [lindex $size 1]] $x $array_y]
+    lassign [bounds [dict get $info capm]] cx1 cy1 cx2 cy2
+    lassign [bounds [dict get $info top]] tx1 ty1 tx2 ty2
+    lassign [bounds [dict get $info plate]] mx1 my1 mx2 my2
+    set xb [free_x T $bottom [expr {$mx1 + 0.5}] [expr {$mx2 - 0.5}] $my1]
+    link T $bottom $xb $my1 plain
+    set yv [expr {$my1 - 1.7}]
+    set xt [free_x T $top [expr {$tx1 + 0.6}] [expr {$tx2 - 0.6}] $yv]
+    while {abs($xt - $xb) < 1.2 || [meets $top $xt $yv [track_y T $top]]} {
+        set xt [expr {$xt + 0.1}]
+    }
+    rect metal4 [expr {$xt - 0.5}] [expr {$yv - 0.2}] [expr {$xt + 0.5}] [expr {$ty1 + 1.0}]
+    via via3 $xt $yv
+    link T $top $xt $yv
+    set x [expr {$mx2 + 2.0}]
+}
+set cap_right $x
+
+# ------------------------------------------------------------------------------
+# Tracks and ports
+# ------------------------------------------------------------------------------
+
+draw_tracks
+
+proc label_track {channel net} {
+    set x [lindex [lsort -real $::reach($channel,$net)] 0]
+    set y [track_y $channel $net]
+    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $net c metal2
+}
+
+set ports {
+    inp inn outp outn vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm
+    smp smp_b smpe smpe_b amp amp_b ph_ref ph_ref_b ph_sh ph_sh_b
+    dp dp_b dz dz_b dn dn_b vdda vssa
+}
+set index 0
+foreach net $ports {
+    set channel [expr {[info exists reach(B,$net)] ? "B" : "T"}]
+    label_track $channel $net
+    port make [incr index]
+}
+
+# inner nets named too, for reading the extraction
+foreach channel {B T} {
+    foreach net $tracks($channel) {
+        if {[lsearch -exact $ports $net] >= 0 || ![info exists reach($channel,$net)]} { continue }
+        label_track $channel $net
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "mdac_core: [box width] x [box height] (internal units)"
+cellname filepath mdac_core $out
+save
+gds write $out/mdac_core.gds
+quit -noprompt
