@@ -18,40 +18,52 @@ file mkdir $dir
 # ------------------------------------------------------------------------------
 # Core with its loops opened
 # ------------------------------------------------------------------------------
-# The OTA instance of mdac_core is reconnected so that its input gates and its
-# load gates become ports. Everything else in the core is used as written.
+# mdac_core comes flat from the netlist under test. The gates of the input
+# pair (on sump and sumn) and of the cmfb loads (on vcmfb) move to new ports,
+# so each loop opens at a transistor gate and the wiring stays on its net.
 
-set handle [open spice/mdac_core.spice]
+set handle [open $::env(SIGNOFF_NETLIST)]
 set source [read $handle]
 close $handle
+regsub -all {\n\+} $source { } source
 
 set core    {}
-set reached 0
+set inside  0
+set moved   {sump 0 sumn 0 vcmfb 0}
+set wiring  {sump 0.0 sumn 0.0}
+set gate_of {sump gatep sumn gaten vcmfb gatecm}
 foreach line [split $source \n] {
     if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
         regsub -nocase {mdac_core} $line {mdac_core_open} line
-        incr reached
+        append line " sump sumn gatep gaten vcmfb gatecm"
+        set inside 1
+    } elseif {!$inside} {
+        continue
     } elseif {[regexp -nocase {^\.ends} $line]} {
-        set line ".ends mdac_core_open"
-    } elseif {[regexp -nocase {^xota\s} $line]} {
-        set pins [regexp -all -inline {\S+} $line]
-        if {[llength $pins] != 12} { fail "unexpected OTA instance: $line" }
-        set sumn  [lindex $pins 1]
-        set sump  [lindex $pins 2]
-        set cmfb  [lindex $pins 5]
-        set line  [lreplace $pins 1 2 gaten gatep]
-        set line  [lreplace $line 5 5 gatecm]
-        incr reached
+        lappend core ".ends mdac_core_open"
+        break
+    } else {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^x} [lindex $fields 0]] && [regexp {_[np]fet_} [lindex $fields 5]]} {
+            set gate [lindex $fields 2]
+            if {[dict exists $gate_of $gate]} {
+                set line [join [lreplace $fields 2 2 [dict get $gate_of $gate]]]
+                dict incr moved $gate
+            }
+        } elseif {[regexp -nocase {^c} [lindex $fields 0]]} {
+            foreach net {sump sumn} {
+                if {$net in [lrange $fields 1 2]} {
+                    dict set wiring $net [expr {[dict get $wiring $net] + [lindex $fields 3]}]
+                }
+            }
+        }
     }
     lappend core $line
 }
-if {$reached != 2} { fail "mdac_core or its OTA instance was not found" }
-
-# Expose the opened nodes after the last continuation line of the header.
-set header [lsearch -regexp $core {^\.subckt}]
-set last   $header
-while {[string match "+*" [lindex $core [expr {$last + 1}]]]} { incr last }
-set core [linsert $core [expr {$last + 1}] "+ $sump $sumn gatep gaten $cmfb gatecm"]
+if {!$inside} { fail "mdac_core is not in $::env(SIGNOFF_NETLIST)" }
+dict for {net count} $moved {
+    if {$count == 0} { fail "no transistor gate on $net in mdac_core" }
+}
 
 set handle [open $dir/mdac_core_open.spice w]
 puts $handle [join $core \n]
@@ -243,6 +255,10 @@ foreach name $names {
     }
     set figure($name) $value
     puts "$name = $value"
+}
+
+foreach net {sump sumn} {
+    puts [format "${net}_wiring_ff = %.2f" [expr {[dict get $wiring $net] * 1e15}]]
 }
 
 foreach name {op_cm_error_mv op_sum_error_mv} {

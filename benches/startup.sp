@@ -8,7 +8,6 @@
 * Include
 * ------------------------------------------------------------------------------
 
-.include spice/mdac_core.spice
 .include spice/mdac_stage.spice
 .include spice/frontend.spice
 .include spice/clkgen.spice
