@@ -30,7 +30,7 @@ set unit_size    {11 11}
 set sense_size   {7 7}
 set refresh_size {10 10}
 set pitch_x      14.0
-set pitch_y      12.6
+set pitch_y      14.6
 
 # Unit order of the schematic, two rows in a ring of dummies: name column row
 # net of the top plate and of the bottom plate.
@@ -487,8 +487,10 @@ rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
 # Capacitor array
 # ------------------------------------------------------------------------------
 # Bottom plates reach met2 lines under each row through via2 beside the MIM
-# edge, where the kit allows it. Top plates reach met5 lines through via4 and
-# leave at the left, sump down a met4 column and sumn down a met5 column.
+# edge, where the kit allows it. Top plates reach met5 lines in the gaps between
+# the rows through via4, sump in the middle gap and sumn in the outer two, so
+# no line crosses a plate of the other side. Both leave at the left, sump down
+# a met4 column and sumn down a met5 column.
 
 set array_x  [expr {$x_amp + 4.0}]
 set array_y  [expr {$channel_t + [llength $tracks(T)] * $pitch + 2.0}]
@@ -517,7 +519,11 @@ for {set row 0} {$row < 4} {incr row} {
         if {[info exists unit_net($column,$row)]} {
             lassign $unit_net($column,$row) name top bottom
             via via2 $via_x($column) [expr {$cy + [dict get $line_off $bottom]}]
-            via via4 $top_x($column) [expr {$cy + ($top eq "sump" ? 2.5 : -2.5)}]
+            # top plate to the met5 line in the gap beside it
+            set toward [expr {($top eq "sump") == ($row == 1) ? 1 : -1}]
+            set yv [expr {$cy + $toward * 3.8}]
+            via via4 $top_x($column) $yv
+            vwire metal5 $top_x($column) $yv [expr {$cy + $toward * $pitch_y / 2.0}] 1.8
             lappend line_end($row,$bottom) $via_x($column)
         } else {
             # dummy: top plate onto its own bottom plate, bottom plates in a ring
@@ -556,16 +562,18 @@ while {[meets sump $drop_x [track_y T sump] [track_y T sump]]
        || [meets sumn [expr {$drop_x - 3.8}] [track_y T sumn] [track_y T sumn]]} {
     set drop_x [expr {$drop_x - 0.1}]
 }
-foreach row {1 2} {
-    set y [expr {$row_y($row) + 2.5}]
+set gap(sump) [list [expr {($row_y(1) + $row_y(2)) / 2.0}]]
+set gap(sumn) [list [expr {$row_y(1) - $pitch_y / 2.0}] [expr {$row_y(2) + $pitch_y / 2.0}]]
+foreach y $gap(sump) {
     hwire metal5 $y $drop_x $top_x(4) 2.0
     via via4 $drop_x $y
-    hwire metal5 [expr {$row_y($row) - 2.5}] [expr {$drop_x - 3.8}] $top_x(4) 2.0
+}
+foreach y $gap(sumn) {
+    hwire metal5 $y [expr {$drop_x - 3.8}] $top_x(4) 2.0
 }
 foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] metal5] {
     set yt [track_y T $net]
-    set sign [expr {$net eq "sump" ? 1 : -1}]
-    vwire $layer $xd $yt [expr {$row_y(2) + $sign * 2.5}] [expr {$layer eq "metal4" ? 1.4 : 2.0}]
+    vwire $layer $xd $yt [lindex $gap($net) end] [expr {$layer eq "metal4" ? 1.4 : 2.0}]
     if {$layer eq "metal5"} { via via4 $xd $yt }
     via via3 $xd $yt
     square metal3 $xd $yt 0.6

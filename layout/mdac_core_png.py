@@ -44,6 +44,7 @@ for layer, datatype, colour in LAYERS:
 view.max_hier()
 view.zoom_fit()
 
-box = view.box()
-height = int(width * box.height() / box.width())
+box = view.cellview(index).layout().top_cell().dbbox()
+view.zoom_box(box.enlarged(1.0, 1.0))
+height = int(width * (box.height() + 2.0) / (box.width() + 2.0))
 view.save_image(target, width, height)
