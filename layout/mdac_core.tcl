@@ -341,18 +341,22 @@ proc group {row name x terminals {copies ""}} {
 set tracks(B) {
     smp smpe amp dp dz dn ph_ref ph_sh
     inp inn vrefp vrefn vcm vcmi b1p b1n b2p b2n sp sn sgp sgn
-    vcmfb vbcm outp outn tail xn xp vbnc vbn sump vssa sumn
+    vcmfb vbcm - outp - outn - tail xn xp vbnc vbn - sump - vssa - sumn
 }
 set tracks(T) {
-    sumn vdda sump vbpc yn yp
-    vssa vcmfb vbcm sp sn sgp sgn b1p b1n b2p b2n inp inn outp outn
+    sumn - vdda - sump - vbpc yn yp vssa - outp - outn -
+    vcmfb vbcm sp sn sgp sgn b1p b1n b2p b2n inp inn
     vrefp vrefn vcm vcmi smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
 }
 
-# Nets in both channels, joined in columns at the left end
-set joined {}
+# Nets in both channels, joined in two blocks of columns: the summing nodes
+# left of the amplifier, the rest right of it
+set joined_left {sumn sump vcmi vssa}
+set joined_right {}
 foreach net $tracks(T) {
-    if {[lsearch -exact $tracks(B) $net] >= 0} { lappend joined $net }
+    if {$net ne "-" && [lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
+        lappend joined_right $net
+    }
 }
 set channel_b [expr {[llength $tracks(B)] * $pitch}]
 set row_n     [expr {$channel_b + 1.2}]
@@ -365,17 +369,70 @@ snap internal
 load mdac_core
 
 # ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+# Transmission gates: a b en en_b and copies, nmos below, pmos above, both
+# groups starting at the same column.
+
+set gates {
+    xtp  sump vcmi  smpe   smpe_b   1
+    xtn  sumn vcmi  smpe   smpe_b   1
+    xm9  sp   outp  ph_sh  ph_sh_b  c
+    xm13 sn   outn  ph_sh  ph_sh_b  c
+    xm11 sgp  vcmfb ph_sh  ph_sh_b  c
+    xm15 sgn  vcmfb ph_sh  ph_sh_b  c
+    xm1  sp   vcm   ph_ref ph_ref_b c
+    xm5  sn   vcm   ph_ref ph_ref_b c
+    xm3  sgp  vbcm  ph_ref ph_ref_b c
+    xm7  sgn  vbcm  ph_ref ph_ref_b c
+    xsho outp outn  smp    smp_b    2
+    xfp  b1p  outp  amp    amp_b    2
+    xfn  b1n  outn  amp    amp_b    2
+    xs1p b1p  inp   smp    smp_b    2
+    xs1n b1n  inn   smp    smp_b    2
+    xs2p b2p  inp   smp    smp_b    2
+    xs2n b2n  inn   smp    smp_b    2
+    xdpp b2p  vrefp dp     dp_b     2
+    xdpn b2n  vrefn dp     dp_b     2
+    xdzp b2p  vcm   dz     dz_b     2
+    xdzn b2n  vcm   dz     dz_b     2
+    xdnp b2p  vrefn dn     dn_b     2
+    xdnn b2n  vrefp dn     dn_b     2
+}
+
+# ------------------------------------------------------------------------------
 # Joins
 # ------------------------------------------------------------------------------
-# One met3 column per net from channel B to channel T, left of every device.
+# One met3 column per net from channel B to channel T, between device groups.
 
-set x 1.0
-foreach net $joined {
-    link T $net $x [track_y B $net]
-    lappend reach(B,$net) $x
-    set x [expr {$x + $pitch}]
+proc joins {nets x} {
+    foreach net $nets {
+        link T $net $x [track_y B $net]
+        lappend ::reach(B,$net) $x
+        set x [expr {$x + $::pitch}]
+    }
+    return [expr {$x + 0.6}]
 }
-set x_amp [expr {$x + 0.6}]
+
+proc tgate {name a b en en_b copies x} {
+    if {$copies eq "c"} {
+        set xn [group N cmfb_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
+        set xp [group P cmfb_p $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
+    } elseif {$copies == 2} {
+        set xn [group N tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
+        set xp [group P tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
+    } else {
+        set xn [group N tg_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
+        set xp [group P tg_p1 $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
+    }
+    return [expr {max($xn, $xp) + 0.6}]
+}
+
+set x [joins $joined_left 1.0]
+foreach {name a b en en_b copies} [lrange $gates 0 11] {
+    set x [tgate $name $a $b $en $en_b $copies $x]
+}
+set x_amp $x
 
 # ------------------------------------------------------------------------------
 # Amplifier
@@ -420,52 +477,9 @@ set x [group P pcas [expr {$x + 0.6}] {
 }]
 set x [expr {max($x_n, $x) + 0.6}]
 
-# ------------------------------------------------------------------------------
-# Switches
-# ------------------------------------------------------------------------------
-# Transmission gates: a b en en_b and copies, nmos below, pmos above, both
-# groups starting at the same column.
-
-set gates {
-    xtp  sump vcmi  smpe   smpe_b   1
-    xtn  sumn vcmi  smpe   smpe_b   1
-    xs1p b1p  inp   smp    smp_b    2
-    xs2p b2p  inp   smp    smp_b    2
-    xs1n b1n  inn   smp    smp_b    2
-    xs2n b2n  inn   smp    smp_b    2
-    xsho outp outn  smp    smp_b    2
-    xfp  b1p  outp  amp    amp_b    2
-    xfn  b1n  outn  amp    amp_b    2
-    xdpp b2p  vrefp dp     dp_b     2
-    xdpn b2n  vrefn dp     dp_b     2
-    xdzp b2p  vcm   dz     dz_b     2
-    xdzn b2n  vcm   dz     dz_b     2
-    xdnp b2p  vrefn dn     dn_b     2
-    xdnn b2n  vrefp dn     dn_b     2
-    xm1  sp   vcm   ph_ref ph_ref_b c
-    xm3  sgp  vbcm  ph_ref ph_ref_b c
-    xm5  sn   vcm   ph_ref ph_ref_b c
-    xm7  sgn  vbcm  ph_ref ph_ref_b c
-    xm9  sp   outp  ph_sh  ph_sh_b  c
-    xm11 sgp  vcmfb ph_sh  ph_sh_b  c
-    xm13 sn   outn  ph_sh  ph_sh_b  c
-    xm15 sgn  vcmfb ph_sh  ph_sh_b  c
-}
-
-foreach {name a b en en_b copies} $gates {
-    if {$copies eq "c"} {
-        set xn [group N cmfb_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
-        set xp [group P cmfb_p $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
-    } else {
-        if {$copies == 2} {
-            set xn [group N tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
-            set xp [group P tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
-        } else {
-            set xn [group N tg_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
-            set xp [group P tg_p1 $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
-        }
-    }
-    set x [expr {max($xn, $xp) + 0.6}]
+set x [joins $joined_right $x]
+foreach {name a b en en_b copies} [lrange $gates 12 end] {
+    set x [tgate $name $a $b $en $en_b $copies $x]
 }
 
 set x_right [expr {$x - 0.6}]
@@ -543,21 +557,23 @@ for {set row 0} {$row < 4} {incr row} {
     }
 }
 
-# bottom plate lines, joined at the left by one link per net
-set x [expr {$array_x - 1.6}]
-foreach net {b2n b1n b2p b1p} {
+# bottom plate lines, joined at the right by one link per net
+set x [expr {$array_right + 1.6}]
+foreach net {b1p b2p b1n b2n} {
     set y2 [expr {$row_y(2) + [dict get $line_off $net]}]
-    while {[meets $net $x $y2 [track_y T $net]]} { set x [expr {$x - 0.1}] }
+    while {[meets $net $x $y2 [track_y T $net]]} { set x [expr {$x + 0.1}] }
     foreach row {1 2} {
         set y [expr {$row_y($row) + [dict get $line_off $net]}]
-        hwire metal2 $y $x [lindex [lsort -real $line_end($row,$net)] end]
+        hwire metal2 $y [lindex [lsort -real $line_end($row,$net)] 0] $x
     }
     via via2 $x [expr {$row_y(1) + [dict get $line_off $net]}]
     link T $net $x $y2
-    set x [expr {$x - $pitch}]
+    set x [expr {$x + $pitch}]
 }
+set b_right $x
+
 # top plate lines and their drops to channel T
-set drop_x [expr {$x - 1.0}]
+set drop_x [expr {$array_x - 2.6}]
 while {[meets sump $drop_x [track_y T sump] [track_y T sump]]
        || [meets sumn [expr {$drop_x - 3.8}] [track_y T sumn] [track_y T sumn]]} {
     set drop_x [expr {$drop_x - 0.1}]
@@ -588,7 +604,7 @@ foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] met
 # Top plate, bottom plate and size of each. The top plate leaves through a
 # met4 tab below the MIM, clear of the bottom plate.
 
-set x [expr {$array_right + 3.0}]
+set x [expr {$b_right + 2.0}]
 foreach {name top bottom size} [list \
         cc1 vcmfb outp $sense_size cc2 vcmfb outn $sense_size \
         cs1 sgp sp $refresh_size cs2 sgn sn $refresh_size] {
