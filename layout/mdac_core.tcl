@@ -10,7 +10,8 @@ foreach stale [glob -nocomplain $out/*.mag] { file delete $stale }
 # Device table
 # ------------------------------------------------------------------------------
 # One line per drawn group: name, kit device, w per finger, l, fingers and
-# instances. Widths are per finger as the kit's generator takes them.
+# instances, as in the schematics, which give the reasons. Widths are per
+# finger as the kit's generator takes them, so W = w x fingers x instances.
 
 array set device {
     tg_n      {nfet_01v8_lvt 2    0.15 1  1}
@@ -51,7 +52,6 @@ set units {
 # Links are met3 columns and tracks met2 rows, both on a 0.8 um pitch, so that
 # a via2 fits on either with the enclosures of the kit's deck.
 
-set wire     0.38
 set pitch    0.8
 set link_gap 0.7
 
