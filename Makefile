@@ -48,7 +48,8 @@ $(NETLIST)/mdac_core.spice: $(NETLIST)/tg.spice $(NETLIST)/ota.spice $(NETLIST)/
 # Magic stops at the first script error without an exit code, so the GDS is
 # removed first and must exist afterwards.
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 layout: $(BUILD)/layout/mdac_core.gds $(NETLIST)/mdac_core.spice
 

@@ -160,9 +160,9 @@ ixcm 0 acmfb dc 0 ac 0
 
 lsump asump vcmi 1k
 lsumn asumn vcmi 1k
-basrv asrv 0 v = 'v(vbcm) + 100 * ((v(ap) + v(an)) / 2 - v(vcm))'
+basrv asrv 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(ap) + v(an)) / 2 - v(vcm))))'
 lacm  asrv acmfb 1meg
-bbsrv bsrv 0 v = 'v(vbcm) + 100 * ((v(bp) + v(bn)) / 2 - v(vcm))'
+bbsrv bsrv 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(bp) + v(bn)) / 2 - v(vcm))))'
 lbcm  bsrv bcmfb 1meg
 
 * ------------------------------------------------------------------------------

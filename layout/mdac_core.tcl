@@ -247,8 +247,15 @@ proc draw_tracks {} {
 proc group {row name x terminals {copies ""}} {
     lassign $::device($name) kind w l nf count
     if {$copies ne ""} { set count $copies }
+    # Stripes shorter than two bars take their bars above the device, on met1
+    # raised from each stripe, with the gate contact moved below.
+    set narrow [expr {$w < 1.5}]
     set params [list w $w l $l nf $nf viagb 100]
-    if {$name ne "pair"} { lappend params botc 0 }
+    if {$narrow} {
+        lappend params topc 0 botc 1
+    } elseif {$name ne "pair"} {
+        lappend params botc 0
+    }
     set y [expr {$row eq "N" ? $::row_n : $::row_p}]
     set cells {}
     for {set i 0} {$i < $count} {incr i} {
@@ -271,12 +278,17 @@ proc group {row name x terminals {copies ""}} {
     foreach {net kind spec} $terminals {
         set points {}
         if {$kind eq "sd"} {
-            set yb [expr {$sy1 + ($k + 1) * ($sy2 - $sy1) / ($slots + 1.0)}]
+            if {$narrow} {
+                set yb [expr {[lindex [dict get [lindex $cells 0] fixed] 3] + 0.45 + $k * 0.65}]
+            } else {
+                set yb [expr {$sy1 + ($k + 1) * ($sy2 - $sy1) / ($slots + 1.0)}]
+            }
             incr k
             foreach {index stripes} $spec {
                 foreach s $stripes {
                     set b [lindex [dict get [lindex $cells $index] stripes] $s]
                     set xs [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+                    if {$narrow} { vwire metal1 $xs [lindex $b 3] $yb 0.23 }
                     via via1 $xs $yb
                     lappend points $xs
                 }
@@ -287,7 +299,7 @@ proc group {row name x terminals {copies ""}} {
         } else {
             # gate contacts of the listed fingers on one side
             if {$kind eq "gate"} {
-                set side top
+                set side [expr {$narrow ? "bottom" : "top"}]
                 set chosen {}
                 foreach index $spec { lappend chosen $index all }
             } else {
