@@ -352,13 +352,15 @@ proc group {row name x terminals {copies ""}} {
 
 set tracks(B) {
     smp smpe amp dp dz dn ph_ref ph_sh
-    inp inn vrefp vrefn vcm vcmi b1p b1n b2p b2n sp sn sgp sgn
-    vcmfb vbcm - outp - outn - tail xn xp vbnc vbn - sump - vssa - sumn
+    inp inn vrefp vrefn vcm vcmi sp sn sgp sgn vcmfb vbcm
+    - b1p - b2p - b1n - b2n - outp - outn -
+    tail xn xp vbnc vbn - sump - vssa - sumn
 }
 set tracks(T) {
-    sumn - vdda - sump - vbpc yn yp vssa - outp - outn -
-    vcmfb vbcm sp sn sgp sgn b1p b1n b2p b2n inp inn
-    vrefp vrefn vcm vcmi smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
+    sumn - vdda - sump - vbpc yn yp vssa
+    - outp - outn - b1p - b2p - b1n - b2n -
+    vcmfb vbcm sp sn sgp sgn inp inn vrefp vrefn vcm vcmi
+    smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
 }
 
 # Nets in both channels, joined in two blocks of columns: the summing nodes
@@ -366,7 +368,9 @@ set tracks(T) {
 set joined_left {sumn sump vcmi vssa}
 set joined_right {}
 foreach net $tracks(T) {
-    if {$net ne "-" && [lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
+    if {$net eq "-" && [lindex $joined_right end] ni {- ""}} {
+        lappend joined_right -
+    } elseif {[lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
         lappend joined_right $net
     }
 }
@@ -389,17 +393,11 @@ load mdac_core
 set gates {
     xtp  sump vcmi  smpe   smpe_b   1
     xtn  sumn vcmi  smpe   smpe_b   1
-    xm9  sp   outp  ph_sh  ph_sh_b  c
-    xm13 sn   outn  ph_sh  ph_sh_b  c
-    xm11 sgp  vcmfb ph_sh  ph_sh_b  c
-    xm15 sgn  vcmfb ph_sh  ph_sh_b  c
-    xm1  sp   vcm   ph_ref ph_ref_b c
-    xm5  sn   vcm   ph_ref ph_ref_b c
-    xm3  sgp  vbcm  ph_ref ph_ref_b c
-    xm7  sgn  vbcm  ph_ref ph_ref_b c
     xsho outp outn  smp    smp_b    2
     xfp  b1p  outp  amp    amp_b    2
     xfn  b1n  outn  amp    amp_b    2
+    xm9  sp   outp  ph_sh  ph_sh_b  c
+    xm13 sn   outn  ph_sh  ph_sh_b  c
     xs1p b1p  inp   smp    smp_b    2
     xs1n b1n  inn   smp    smp_b    2
     xs2p b2p  inp   smp    smp_b    2
@@ -410,17 +408,26 @@ set gates {
     xdzn b2n  vcm   dz     dz_b     2
     xdnp b2p  vrefn dn     dn_b     2
     xdnn b2n  vrefp dn     dn_b     2
+    xm11 sgp  vcmfb ph_sh  ph_sh_b  c
+    xm15 sgn  vcmfb ph_sh  ph_sh_b  c
+    xm1  sp   vcm   ph_ref ph_ref_b c
+    xm5  sn   vcm   ph_ref ph_ref_b c
+    xm3  sgp  vbcm  ph_ref ph_ref_b c
+    xm7  sgn  vbcm  ph_ref ph_ref_b c
 }
 
 # ------------------------------------------------------------------------------
 # Joins
 # ------------------------------------------------------------------------------
-# One met3 column per net from channel B to channel T, between device groups.
+# One met3 column per net from channel B to channel T, between device groups,
+# with a free column wherever channel T has a free track.
 
 proc joins {nets x} {
     foreach net $nets {
-        link T $net $x [track_y B $net]
-        lappend ::reach(B,$net) $x
+        if {$net ne "-"} {
+            link T $net $x [track_y B $net]
+            lappend ::reach(B,$net) $x
+        }
         set x [expr {$x + $::pitch}]
     }
     return [expr {$x + 0.6}]
@@ -580,7 +587,7 @@ foreach net {b1p b2p b1n b2n} {
     }
     via via2 $x [expr {$row_y(1) + [dict get $line_off $net]}]
     link T $net $x $y2
-    set x [expr {$x + $pitch}]
+    set x [expr {$x + 2 * $pitch}]
 }
 set b_right $x
 
