@@ -4,7 +4,7 @@
 # ==============================================================================
 
 set root [pwd]
-foreach file {recovery convert jobs decks} {
+foreach file {recovery waveform jobs decks} {
     source [file join $root measure $file.tcl]
 }
 decks::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD}
@@ -22,7 +22,7 @@ set settle_clocks  6
 set stage_points   64
 set stage_runs     4
 set levels_per_run 2
-set parallel       4
+set parallel       [expr {[info exists env(SPIPWL_JOBS)] ? $env(SPIPWL_JOBS) : 4}]
 set levels {}
 for {set k 0} {$k < 8} {incr k} {
     lappend levels [expr {-0.55 + $k * 1.1 / 7.0}]
@@ -122,8 +122,8 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]
 }
 
-if {[catch {jobs::run $decks $parallel} message]} {
-    puts stderr $message
+if {[catch {jobs::run $decks $parallel} cpu]} {
+    puts stderr $cpu
     exit 1
 }
 
@@ -134,12 +134,12 @@ if {[catch {jobs::run $decks $parallel} message]} {
 set points {}
 foreach entry $stage_reads {
     lassign $entry path reads
-    set table [convert::read_table $path]
+    set table [waveform::read_table $path]
     set times [lmap read $reads {lindex $read 0}]
-    set outp [convert::sample $table v_aoutp $times]
-    set outn [convert::sample $table v_aoutn $times]
-    set hi   [convert::sample $table v_hia $times]
-    set lo   [convert::sample $table v_loa $times]
+    set outp [waveform::sample $table v_aoutp $times]
+    set outn [waveform::sample $table v_aoutn $times]
+    set hi   [waveform::sample $table v_hia $times]
+    set lo   [waveform::sample $table v_loa $times]
     foreach read $reads p $outp n $outn h $hi l $lo {
         set volts [lindex $read 1]
         if {$h > $vddd / 2 && $l > $vddd / 2} {
@@ -173,14 +173,14 @@ set errors {}
 set power_samples {}
 foreach entry $convert_runs {
     lassign $entry path mine changes
-    set table [convert::read_table $path]
-    set dones [convert::rising_edges $table v_raw_done [expr {$vddd / 2}]]
+    set table [waveform::read_table $path]
+    set dones [waveform::rising_edges $table v_raw_done [expr {$vddd / 2}]]
     if {[llength $dones] < [llength $mine]} {
         puts stderr "convert: [file tail [file dirname $path]] gave [llength $dones] conversions for [llength $mine] levels"
         exit 1
     }
     foreach change [lrange $changes 1 end] {
-        set track [convert::sample $table v_xadc.track [list [lindex $change 0]]]
+        set track [waveform::sample $table v_xadc.track [list [lindex $change 0]]]
         if {$track > $vddd / 2} {
             puts stderr "convert: the input moved at [lindex $change 0] s while the front end tracked"
             exit 1
@@ -189,7 +189,7 @@ foreach entry $convert_runs {
     foreach volts $mine done [lrange $dones 0 [expr {[llength $mine] - 1}]] {
         set raw 0
         foreach name $raws {
-            set level [convert::sample $table v_$name [list [expr {$done + $period / 2}]]]
+            set level [waveform::sample $table v_$name [list [expr {$done + $period / 2}]]]
             set raw [expr {($raw << 1) | ($level > $vddd / 2)}]
         }
         set code  [recovery::code_of [recovery::recover_volts $raw $fits]]
@@ -198,11 +198,20 @@ foreach entry $convert_runs {
         puts [format "level %d: %+.4f V, code %d, ideal %d, raw %05x, error %+d" \
             [llength $errors] $volts $code $ideal $raw [lindex $errors end]]
     }
-    lappend power_samples [convert::average_power $table \
+    lappend power_samples [waveform::average_power $table \
         [list [list i_vdda_src $vdd] [list i_vrefp_src $decks::vref_p] [list i_vrefn_src $decks::vref_n]] \
         [expr {$start_time + $frame}] [lindex $dones [expr {[llength $mine] - 1}]]]
 }
 
-puts [format "error_lsb = %d" [expr {abs([convert::worst_abs $errors])}]]
+puts [format "error_lsb = %d" [expr {abs([waveform::worst_abs $errors])}]]
 puts [format "power_mw = %.4f" [expr {1e3 * [tcl::mathfunc::max {*}$power_samples]}]]
+foreach entry $stage_reads {
+    set deck [file join [file dirname [lindex $entry 0]] stage.sp]
+    puts [format "cpu %s: %.0f s" [file tail [file dirname $deck]] [dict get $cpu $deck]]
+}
+foreach entry $convert_runs {
+    set deck [file join [file dirname [lindex $entry 0]] convert.sp]
+    puts [format "cpu %s: %.0f s" [file tail [file dirname $deck]] [dict get $cpu $deck]]
+}
+puts [format "cpu_minutes = %.2f" [expr {[jobs::total $cpu] / 60.0}]]
 puts [format "run_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

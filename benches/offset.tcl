@@ -4,7 +4,7 @@
 # ==============================================================================
 
 set root [pwd]
-foreach file {convert jobs decks} {
+foreach file {waveform jobs decks} {
     source [file join $root measure $file.tcl]
 }
 decks::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD}
@@ -72,16 +72,16 @@ if {[catch {jobs::run [list $deck] 1} message]} {
 # With gain 2 taken as exact, v = sum of d_k vref / 2^k plus r9 / 2^9. Each
 # stage offset is referred to its own input from its first cycle.
 
-set table [convert::read_table [file join $work offset.txt]]
+set table [waveform::read_table [file join $work offset.txt]]
 set estimate 0.0
 set previous 0.0
 foreach read $reads {
     lassign $read k stage time
     set side [string tolower $stage]
-    lassign [convert::sample $table v_${side}outp [list $time]] plus
-    lassign [convert::sample $table v_${side}outn [list $time]] minus
-    lassign [convert::sample $table v_hi$side [list $time]] hi
-    lassign [convert::sample $table v_lo$side [list $time]] lo
+    lassign [waveform::sample $table v_${side}outp [list $time]] plus
+    lassign [waveform::sample $table v_${side}outn [list $time]] minus
+    lassign [waveform::sample $table v_hi$side [list $time]] hi
+    lassign [waveform::sample $table v_lo$side [list $time]] lo
     if {$hi > $vddd / 2 && $lo > $vddd / 2} {
         puts stderr "offset: stage $stage decided hi and lo in cycle $k"
         exit 1

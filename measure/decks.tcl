@@ -113,7 +113,7 @@ xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 }
 }
 
-# Transient to stop, then the probes written as a table for convert::read_table.
+# Transient to stop, then the probes written as a table for waveform::read_table.
 # The largest step is 2 ns, because the clock edges set the step near every
 # switching event and a finer limit only slows the runs.
 proc decks::transient {stop probes table} {

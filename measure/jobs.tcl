@@ -4,38 +4,49 @@
 
 namespace eval jobs {}
 
-# Runs each deck as `ngspice -b -o LOG DECK` in its own folder, at most
-# `parallel` at once, and fails if any run exits non-zero, leaves no exit
-# status, or logs an error. Each run writes its exit status to a file once
-# ngspice has ended, and the caller polls for those files.
-proc jobs::run {decks parallel} {
-    set queue $decks
-    set running {}
-    while {[llength $queue] > 0 || [llength $running] > 0} {
-        while {[llength $queue] > 0 && [llength $running] < $parallel} {
-            set queue [lassign $queue deck]
-            set folder [file dirname $deck]
-            set stem [file rootname $deck]
-            file delete -force $stem.status $stem.log
-            exec sh -c "cd '$folder' && ngspice -b -o '$stem.log' '$deck' </dev/null >/dev/null 2>&1; echo \$? > '$stem.status.part' && mv '$stem.status.part' '$stem.status'" &
-            lappend running $deck
-        }
-        after 1000
-        set still {}
-        foreach deck $running {
-            if {![file exists [file rootname $deck].status]} {
-                lappend still $deck
-            }
-        }
-        set running $still
-    }
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+# xargs runs this script once per deck. It writes the exit status and the CPU
+# seconds of the run beside the deck.
 
-    set failures {}
+set jobs::one_run {
+deck=$1
+stem=${deck%.*}
+cd "$(dirname "$deck")" || { echo 1 > "$stem.status"; exit 0; }
+/usr/bin/time -f '%U %S' -o "$stem.cpu" ngspice -b -o "$stem.log" "$deck" </dev/null >/dev/null 2>&1
+echo $? > "$stem.status"
+}
+
+# ------------------------------------------------------------------------------
+# Queue
+# ------------------------------------------------------------------------------
+# The queue runs in the foreground through xargs, at most `parallel` decks at
+# once, so every ngspice run is waited for and its CPU time reaches the
+# caller's own rusage. A run in the background would escape it.
+#
+# Fails if any run exits non-zero, leaves no status or CPU time, or logs an
+# error. Returns a dict of deck to CPU seconds (user and system).
+
+proc jobs::run {decks parallel} {
+    variable one_run
     foreach deck $decks {
         set stem [file rootname $deck]
-        set channel [open $stem.status]
-        set status [string trim [read $channel]]
-        close $channel
+        file delete -force $stem.status $stem.log $stem.cpu
+    }
+    catch {
+        exec xargs -d \n -n 1 -P $parallel sh -c $one_run sh << [join $decks \n] 2>@ stderr
+    } message
+
+    set failures {}
+    set seconds [dict create]
+    foreach deck $decks {
+        set stem [file rootname $deck]
+        if {![file exists $stem.status]} {
+            lappend failures "[file tail $deck]: no exit status ($message)"
+            continue
+        }
+        set status [string trim [jobs::slurp $stem.status]]
         if {$status ne "0"} {
             lappend failures "[file tail $deck]: ngspice exited with '$status'"
             continue
@@ -44,17 +55,41 @@ proc jobs::run {decks parallel} {
             lappend failures "[file tail $deck]: no log"
             continue
         }
-        set channel [open $stem.log]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text \n] {
+        foreach line [split [jobs::slurp $stem.log] \n] {
             if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command} $line]} {
                 lappend failures "[file tail $deck]: $line"
                 break
             }
         }
+        set times [lindex [split [string trim [jobs::slurp $stem.cpu]] \n] end]
+        if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]
+                || ![string is double -strict [lindex $times 1]]} {
+            lappend failures "[file tail $deck]: no CPU time in [file tail $stem.cpu]"
+            continue
+        }
+        dict set seconds $deck [expr {[lindex $times 0] + [lindex $times 1]}]
     }
     if {[llength $failures] > 0} {
         error "ngspice failed:\n[join $failures \n]"
     }
+    return $seconds
+}
+
+# Total CPU seconds of a result of jobs::run
+proc jobs::total {seconds} {
+    set sum 0.0
+    foreach value [dict values $seconds] {
+        set sum [expr {$sum + $value}]
+    }
+    return $sum
+}
+
+proc jobs::slurp {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
 }

@@ -5,7 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. measure recovery.tcl]
-source [file join [file dirname [info script]] .. measure convert.tcl]
+source [file join [file dirname [info script]] .. measure waveform.tcl]
 
 # ------------------------------------------------------------------------------
 # Forward stage model for the cases

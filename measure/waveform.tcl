@@ -1,8 +1,8 @@
 # ==============================================================================
-# convert.tcl    waveform reading and converter figures
+# waveform.tcl    waveform reading and converter figures
 # ==============================================================================
 
-namespace eval convert {
+namespace eval waveform {
     namespace export read_table sample worst_abs average_power
 }
 
@@ -12,7 +12,7 @@ namespace eval convert {
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 # Returns a dict: names -> column names, rows -> list of rows.
 
-proc convert::read_table {path} {
+proc waveform::read_table {path} {
     if {![file exists $path]} {
         error "waveform file $path is missing"
     }
@@ -51,7 +51,7 @@ proc convert::read_table {path} {
 
 # Linear interpolation of one column at the given times, which must be in
 # increasing order and inside the record.
-proc convert::sample {table column times} {
+proc waveform::sample {table column times} {
     set index [lsearch -exact [dict get $table names] $column]
     if {$index < 0} {
         error "no column $column in the waveform"
@@ -80,7 +80,7 @@ proc convert::sample {table column times} {
 }
 
 # Times at which a column crosses half of swing, rising.
-proc convert::rising_edges {table column threshold} {
+proc waveform::rising_edges {table column threshold} {
     set index [lsearch -exact [dict get $table names] $column]
     if {$index < 0} {
         error "no column $column in the waveform"
@@ -103,7 +103,7 @@ proc convert::rising_edges {table column threshold} {
 # Figures
 # ------------------------------------------------------------------------------
 
-proc convert::worst_abs {values} {
+proc waveform::worst_abs {values} {
     if {[llength $values] == 0} {
         error "no values to take the worst of"
     }
@@ -119,7 +119,7 @@ proc convert::worst_abs {values} {
 # Mean power from the sources between two times. Each source is given as
 # {current_column volts}, where the current is ngspice's branch current
 # (negative while the source delivers).
-proc convert::average_power {table sources from to} {
+proc waveform::average_power {table sources from to} {
     set rows [dict get $table rows]
     set names [dict get $table names]
     if {$to <= $from} {
