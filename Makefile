@@ -15,9 +15,9 @@ LEAF_SPICE := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlist sequencer bench convert test signoff clean
+.PHONY: all setup netlist sequencer cosim cosim-check bench convert test signoff clean
 
-all: setup netlist sequencer
+all: setup netlist sequencer cosim
 
 setup:
 	bash scripts/setup.sh
@@ -51,6 +51,30 @@ $(BUILD)/synth/sequencer.v: rtl/sequencer.sv scripts/synth_sequencer.tcl
 $(NETLIST)/sequencer.spice: $(BUILD)/synth/sequencer.v scripts/verilog_to_spice.tcl
 	@mkdir -p $(NETLIST)
 	tclsh scripts/verilog_to_spice.tcl $< $@
+
+# ------------------------------------------------------------------------------
+# Sequencer gates for d_cosim
+# ------------------------------------------------------------------------------
+# The kit's functional cell models with a unit delay of 0.3 ns, about the
+# clock-to-output delay of the flops at tt. The convert bench loads this
+# through ngspice's ivlng.
+
+COSIM_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+cosim: $(BUILD)/cosim/sequencer.vvp
+
+$(BUILD)/cosim/sequencer.vvp: $(BUILD)/synth/sequencer.v
+	@mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -s sequencer -DFUNCTIONAL '-DUNIT_DELAY=#0.3' -o $@ \
+	  $(COSIM_CELLS)/primitives.v $(COSIM_CELLS)/sky130_fd_sc_hd.v $<
+
+# Raw codes of the convert bench at tt with the transistor sequencer and with
+# the co-simulated one, level by level. Outside CI: about 80 CPU minutes.
+cosim-check: all
+	@mkdir -p $(BUILD)/cosim
+	SPIPWL_SEQUENCER=transistor signoff sim $(CONFIG) convert --corner tt > $(BUILD)/cosim/transistor.log 2>&1
+	SPIPWL_SEQUENCER=cosim signoff sim $(CONFIG) convert --corner tt > $(BUILD)/cosim/cosim.log 2>&1
+	tclsh scripts/compare_raw.tcl $(BUILD)/cosim/transistor.log $(BUILD)/cosim/cosim.log
 
 # ------------------------------------------------------------------------------
 # Benches

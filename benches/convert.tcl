@@ -29,6 +29,34 @@ for {set k 0} {$k < 8} {incr k} {
 }
 set leaf_spice {spice/mdac_core.spice spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}
 
+# The conversions run the synthesised sequencer in Icarus through d_cosim,
+# because the codes do not depend on its transistors and the gate netlist is
+# about 60 % of a whole-converter run in ngspice. SPIPWL_SEQUENCER=transistor
+# runs its kit-cell netlist instead, for the comparison of raw codes.
+set sequencer [expr {[info exists env(SPIPWL_SEQUENCER)] ? $env(SPIPWL_SEQUENCER) : "cosim"}]
+switch -- $sequencer {
+    cosim {
+        set vvp [file join $root build cosim sequencer.vvp]
+        if {![file exists $vvp]} {
+            puts stderr "convert: $vvp is missing, run make cosim"
+            exit 1
+        }
+        set sequencer_spice [file join $work sequencer_cosim.spice]
+        set channel [open $sequencer_spice w]
+        puts $channel "* sequencer gate netlist in Icarus through d_cosim"
+        puts $channel [decks::sequencer_cosim $vvp $vddd]
+        close $channel
+    }
+    transistor {
+        set sequencer_spice build/netlist/sequencer.spice
+    }
+    default {
+        puts stderr "convert: SPIPWL_SEQUENCER is '$sequencer', not cosim or transistor"
+        exit 1
+    }
+}
+puts "sequencer: $sequencer"
+
 # ------------------------------------------------------------------------------
 # Stage pattern
 # ------------------------------------------------------------------------------
@@ -106,7 +134,7 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
     set deck [file join $folder convert.sp]
     set channel [open $deck w]
     puts $channel "* conversions from start, run $run"
-    puts $channel [decks::includes [concat $leaf_spice {build/netlist/sequencer.spice spice/adc_core.spice}]]
+    puts $channel [decks::includes [concat $leaf_spice [list $sequencer_spice spice/adc_core.spice]]]
     puts $channel [decks::sources $vdd $vddd]
     puts $channel [decks::input [decks::staircase $changes]]
     puts $channel [decks::control rst_n $vddd [list {0 0} [list $reset_end 1]]]

@@ -129,3 +129,47 @@ proc decks::require_env {names} {
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Co-simulated sequencer
+# ------------------------------------------------------------------------------
+# A stand-in for build/netlist/sequencer.spice with the same ports, which runs
+# the synthesised gate netlist in Icarus through d_cosim. Every input enters
+# through a buf_1, so each net still sees a kit-cell input. Every output
+# leaves through an inv_1 pair (inv_1 and clkinv_1 for track), the output
+# stage of the flops and of the inverter that drive these nets in the gate
+# netlist, so no bridge edge reaches a switch gate or a port.
+
+proc decks::sequencer_cosim {vvp vddd} {
+    set inputs {clk rst_n start hia loa hib lob}
+    set outputs {a_amp_en b_amp_en track final raw_done}
+    for {set bit 18} {$bit >= 0} {incr bit -1} {
+        lappend outputs raw$bit
+    }
+    set half [expr {$vddd / 2}]
+
+    set text ".subckt sequencer [join $inputs] [join $outputs] vddd vssd\n"
+    append text [subst {
+.model sequencer_logic d_cosim simulation="ivlng" delay=1p sim_args=\["$vvp"\]
+.model sequencer_in  adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+.model sequencer_out dac_bridge out_low=0 out_high=$vddd out_undef=$half t_rise=0.3n t_fall=0.3n
+}]
+    foreach name $inputs {
+        append text "xin_$name $name vssd vssd vddd vddd ${name}_k sky130_fd_sc_hd__buf_1\n"
+    }
+    set kit [lmap name $inputs {format %s_k $name}]
+    set logic_in [lmap name $inputs {format %s_d $name}]
+    set logic_out [lmap name $outputs {format %s_q $name}]
+    set bridged [lmap name $outputs {format %s_a $name}]
+    append text "a_in \[[join $kit]\] \[[join $logic_in]\] sequencer_in\n"
+    # raw is a vector, listed most significant bit first as d_cosim expects
+    append text "a_logic \[[join $logic_in]\] \[[join $logic_out]\] sequencer_logic\n"
+    append text "a_out \[[join $logic_out]\] \[[join $bridged]\] sequencer_out\n"
+    foreach name $outputs {
+        set last [expr {$name eq "track" ? "clkinv_1" : "inv_1"}]
+        append text "xout1_$name ${name}_a vssd vssd vddd vddd ${name}_i sky130_fd_sc_hd__inv_1\n"
+        append text "xout2_$name ${name}_i vssd vssd vddd vddd $name sky130_fd_sc_hd__$last\n"
+    }
+    append text ".ends sequencer\n"
+    return $text
+}
