@@ -18,10 +18,12 @@ set started [clock milliseconds]
 # Settings
 # ------------------------------------------------------------------------------
 
+# Every run pays for its own settling clocks, or its own reset and start, so
+# the stage pattern takes two runs and the conversions four levels a run.
 set settle_clocks  6
 set stage_points   64
-set stage_runs     4
-set levels_per_run 2
+set stage_runs     2
+set levels_per_run 4
 set parallel       [expr {[info exists env(SPIPWL_JOBS)] ? $env(SPIPWL_JOBS) : 4}]
 set levels {}
 for {set k 0} {$k < 8} {incr k} {
