@@ -71,7 +71,7 @@ for {set k 0} {$k < $stage_points} {incr k} {
     lappend stage_inputs [expr {-0.6 + ($k + 0.5) * 1.2 / $stage_points}]
 }
 set per_run [expr {$stage_points / $stage_runs}]
-set decks {}
+set stage_decks {}
 set stage_reads {}
 for {set run 0} {$run < $stage_runs} {incr run} {
     set inputs [lrange $stage_inputs [expr {$run * $per_run}] [expr {($run + 1) * $per_run - 1}]]
@@ -101,7 +101,7 @@ for {set run 0} {$run < $stage_runs} {incr run} {
     puts $channel [decks::analog_path]
     puts $channel [decks::transient $stop {v(aoutp) v(aoutn) v(hia) v(loa)} stage.txt]
     close $channel
-    lappend decks $deck
+    lappend stage_decks $deck
     lappend stage_reads [list [file join $folder stage.txt] $reads]
 }
 
@@ -122,6 +122,7 @@ for {set bit 18} {$bit >= 0} {incr bit -1} {
 set probes [concat {v(raw_done) v(xadc.track)} [lmap name $raws {format "v($name)"}] \
     {i(vdda_src) i(vrefp_src) i(vrefn_src)}]
 set convert_runs {}
+set convert_decks {}
 for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
     set mine [lrange $levels [expr {$run * $levels_per_run}] [expr {($run + 1) * $levels_per_run - 1}]]
     set changes {}
@@ -130,7 +131,9 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
         lappend changes [list [expr {$start_time + ($k - 0.2) * $frame}] $volts]
         incr k
     }
-    set stop [expr {$start_time + ([llength $mine] + 0.75) * $frame}]
+    # The last code is read half a period after its done, which comes 1.21
+    # frames after start for the first level at tt.
+    set stop [expr {$start_time + ([llength $mine] + 0.35) * $frame}]
     set folder [file join $work convert$run]
     file mkdir $folder
     set deck [file join $folder convert.sp]
@@ -148,11 +151,12 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 }]
     puts $channel [decks::transient $stop $probes convert.txt]
     close $channel
-    lappend decks $deck
+    lappend convert_decks $deck
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]
 }
 
-if {[catch {jobs::run $decks $parallel} cpu]} {
+# Longest runs first, so that fewer cores than runs still finish early
+if {[catch {jobs::run [concat $convert_decks $stage_decks] $parallel} cpu]} {
     puts stderr $cpu
     exit 1
 }

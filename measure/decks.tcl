@@ -116,9 +116,14 @@ xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 # Transient to stop, then the probes written as a table for waveform::read_table.
 # The largest step is 2 ns, because the clock edges set the step near every
 # switching event and a finer limit only slows the runs.
+#
+# ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, so a
+# deck with the co-simulated sequencer would take far more steps than the
+# same circuit on transistors. xtrtol keeps the truncation tolerance of the
+# transistor decks.
 proc decks::transient {stop probes table} {
     set names [join $probes " "]
-    return ".control\nset wr_singlescale\nset wr_vecnames\nsave $names\ntran 0.5n $stop 0 2n\nwrdata $table $names\n.endc\n.end\n"
+    return ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\nsave $names\ntran 0.5n $stop 0 2n\nwrdata $table $names\n.endc\n.end\n"
 }
 
 proc decks::require_env {names} {
