@@ -69,7 +69,7 @@ $(BUILD)/cosim/sequencer.vvp: $(BUILD)/synth/sequencer.v
 	  $(COSIM_CELLS)/primitives.v $(COSIM_CELLS)/sky130_fd_sc_hd.v $<
 
 # Raw codes of the convert bench at tt with the transistor sequencer and with
-# the co-simulated one, level by level. Outside CI: about 80 CPU minutes.
+# the co-simulated one, level by level. Outside CI: about 55 CPU minutes.
 cosim-check: all
 	@mkdir -p $(BUILD)/cosim
 	SPIPWL_SEQUENCER=transistor signoff sim $(CONFIG) convert --corner tt > $(BUILD)/cosim/transistor.log 2>&1

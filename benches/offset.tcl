@@ -20,10 +20,11 @@ set period $decks::period
 # 8, so their input-referred offsets reach the converter's input with the
 # weights 1 + 1/4 + ... + 1/256 and 1/2 + 1/8 + ... + 1/128.
 
-# The first frame starts after eight clocks. With four, the offsets of a
-# sample moved by up to 0.1 mV against eight, while eight and twelve agree
-# within 0.01 mV.
-set first    8
+# The stage offsets are read in the second frame, after eight clocks. With
+# four, the offsets of a sample moved by up to 0.1 mV against eight, while
+# eight and twelve agree within 0.01 mV. The step frame, whose difference to
+# the zero frame only sets the gains, goes first.
+set first    6
 set step     0.04
 set weight_a [expr {1 + 1 / 4.0 + 1 / 16.0 + 1 / 64.0 + 1 / 256.0}]
 set weight_b [expr {1 / 2.0 + 1 / 8.0 + 1 / 32.0 + 1 / 128.0}]
@@ -33,10 +34,10 @@ set weight_b [expr {1 / 2.0 + 1 / 8.0 + 1 / 32.0 + 1 / 128.0}]
 # ------------------------------------------------------------------------------
 # Each frame tracks its input, then stage A amplifies once (clk high) into
 # stage B, which amplifies once (clk low). The first frame starts at clock
-# edge `first` with 0 V, the second two periods later with `step`, which
-# keeps both residues inside the zero sub-range and gives the stage gains.
-# Each control moves a quarter period away from the clock edges, on the side
-# that the sequencer would move it.
+# edge `first` with `step`, which keeps both residues inside the zero
+# sub-range, and the second two periods later with 0 V. Each control moves a
+# quarter period away from the clock edges, on the side that the sequencer
+# would move it.
 
 proc edge {cycles} {
     global first period
@@ -48,14 +49,14 @@ set controls [list \
     trk  [list {0 1} [list [edge 1.25] 0] [list [edge 2.25] 1] [list [edge 3.25] 0]] \
     trkb [list {0 0} [list [edge 1.25] 1] [list [edge 2.25] 0] [list [edge 3.25] 1]] \
     fin  {{0 0}}]
-set input [decks::staircase [list {0 0.0} [list [edge 2.0] $step]]]
+set input [decks::staircase [list [list 0 $step] [list [edge 2.0] 0.0]]]
 
 # Each amplify phase is read 1 ns before it ends
 set reads [list \
-    zero A [expr {[edge 1.5] - 1e-9}] \
-    zero B [expr {[edge 2.0] - 1e-9}] \
-    step A [expr {[edge 3.5] - 1e-9}] \
-    step B [expr {[edge 4.0] - 1e-9}]]
+    step A [expr {[edge 1.5] - 1e-9}] \
+    step B [expr {[edge 2.0] - 1e-9}] \
+    zero A [expr {[edge 3.5] - 1e-9}] \
+    zero B [expr {[edge 4.0] - 1e-9}]]
 set stop [expr {[edge 4.0] + 2e-9}]
 
 set deck [file join $work offset.sp]
