@@ -156,7 +156,7 @@ with the levers of section 4. Parts of the next issue are estimates.
 
 The planned total is still about 60 CPU minutes over the aim. The rates of
 the co-simulated converter and of the offset deck are the least certain
-entries, and the measured table below replaces them.
+entries, and the measured table of section 5 replaces them.
 
 4. Levers
 =========
@@ -177,11 +177,195 @@ Sequencer in Icarus
 Offset on two amplify phases
    The offset bench reads stage A's residue after the first amplify phase and
    stage B's after the second, at 0 V, and refers them to the input with the
-   stage gains measured in the same run. The converter offset is
-   1.332 dA + 0.664 dB, the weights of stage A's five and stage B's four
-   cycles.
+   stage gains measured in the same run from a frame at 40 mV. The converter
+   offset is 1.332 dA + 0.664 dB, the weights of stage A's five and stage B's
+   four cycles.
+
+Truncation tolerance
+   ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The
+   decks set xtrtol to 7, so the co-simulated conversions take the steps of
+   the transistor decks.
 
 Levels and points a run
    Each run of the convert bench pays for its own start (0.5 us of reset and
    start, and the settling clocks of the stage pattern), so fewer, longer
-   runs cost less in all.
+   runs cost less in all. A conversion run stops 0.35 frames after its last
+   level instead of 0.75, and the conversion runs are queued first.
+
+5. Measured table
+=================
+
+The runs below were made on this machine with ``signoff sim`` on the
+schematic of mdac_core, while other work shared the cores, so a figure may
+move by about 10 % from run to run. CPU is the user plus system time of the
+ngspice runs that each bench prints. The column for the CI run is filled from
+the closing line of .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 12 12
+
+   * - Bench and runs
+     - Corner
+     - Planned (CPU min)
+     - Measured (CPU min)
+     - CI run (CPU min)
+   * - convert as landed: 4 stage runs, 4 conversion runs of 2 levels,
+       transistor sequencer
+     - tt (stage 681 s, conversions 1885 s)
+     - 49.3
+     - 42.8
+     -
+   * - convert: 2 stage runs, 2 conversion runs of 4 levels, transistor
+       sequencer
+     - tt (stage 558 s, conversions 1515 s)
+     -
+     - 34.6
+     -
+   * - convert: 2 stage runs, 2 conversion runs of 4 levels, sequencer in
+       Icarus
+     - tt (stage 586 s, conversions 634 s)
+     - 32
+     - 20.3
+     -
+   * -
+     - ss_cold (stage 523 s, conversions 534 s)
+     - 32
+     - 17.6
+     -
+   * -
+     - ff_hot (stage 446 s, conversions 467 s)
+     - 32
+     - 15.2
+     -
+   * - offset as landed: one frame of nine cycles after four clocks
+     - tt, one sample (49.5 s)
+     - 2.7 a sample
+     - 0.83 a sample
+     -
+   * - offset: step frame, then zero frame after eight clocks
+     - tt, samples 1 and 2 (64.4 s, 61.3 s)
+     - 1.7 a sample
+     - 1.05 a sample
+     -
+   * - build and tests (make all, make test, without ngspice)
+     - none
+     - 1
+     - 0.06
+     -
+
+The conversions cost 157 CPU s per us of transient with the transistor
+sequencer and 65 s per us with the sequencer in Icarus at tt, so the
+co-simulated run of the convert bench takes 20.3 CPU minutes where the
+transistor run of the same levels takes 34.6. The three corners of the
+convert bench together take 53 CPU minutes against the 96 planned.
+
+The landed offset deck cost 49.5 CPU s a sample, not the 2.7 minutes of the
+predicted table, which was a wall time of a loaded CI run. The new deck costs
+about 63 s a sample, because the zero frame now comes after eight clocks
+instead of four. At four clocks the stage offsets of a sample were still
+moving by up to 0.1 mV (sample 2: 2.248 mV for stage B against 2.154 mV at
+eight clocks and 2.148 mV at twelve), so the landed figure carried that error
+as well as the 1 % of the gain taken as 2.
+
+With the measured convert and offset figures and the other entries as
+predicted, the total comes to about 230 CPU minutes, under the aim. The
+startup bench, the clock generator, the extraction and the next issue's
+parts are still estimates, and the CI run decides.
+
+6. Counting
+===========
+
+The job runner's fix was checked on a small deck before any bench used it.
+Two RC decks of about 5 CPU s each, run through measure/jobs.tcl under
+``bash -c 'time tclsh ...'``, showed 0.001 s of user time with the landed
+runner, which started ngspice in the background, and 15.5 s with the new one.
+
+signoff counts the commands of its benches. ``/usr/bin/time signoff sim`` of
+the landed convert bench at tt reported 2571 CPU s against the 2565 s that the
+bench's own ngspice runs printed, and of two offset samples 112 s against
+110 s.
+
+The closing line of .ci/run was checked on a subset of CI (the two RC decks
+through the job runner and ``signoff sim`` of the frontend bench). It printed
+0.3 CPU minutes, and bash's ``time`` around the same script gave 18.7 s of
+user and 0.4 s of system time.
+
+7. Sequencer comparison
+=======================
+
+``make cosim-check`` ran the convert bench at tt with the transistor sequencer
+and with the sequencer in Icarus, both in two conversion runs of four levels.
+Every raw code agreed, as the table below shows. The codes also agreed with
+the landed run of two levels a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 22 22 12 12
+
+   * - Level
+     - Input (V)
+     - Raw, transistor
+     - Raw, Icarus
+     - Code
+     - Error (LSB)
+   * - 1
+     - -0.5500
+     - 2accc
+     - 2accc
+     - 42
+     - 0
+   * - 2
+     - -0.3929
+     - 2cc01
+     - 2cc01
+     - 176
+     - 0
+   * - 3
+     - -0.2357
+     - 3230c
+     - 3230c
+     - 311
+     - +1
+   * - 4
+     - -0.0786
+     - 0c032
+     - 0c032
+     - 444
+     - 0
+   * - 5
+     - +0.0786
+     - 12043
+     - 12043
+     - 579
+     - 0
+   * - 6
+     - +0.2357
+     - 424c8
+     - 424c8
+     - 712
+     - -1
+   * - 7
+     - +0.3929
+     - 53200
+     - 53200
+     - 847
+     - 0
+   * - 8
+     - +0.5500
+     - 55333
+     - 55333
+     - 981
+     - 0
+
+Power while converting was 0.491 mW in both runs, and the stage fit was the
+same to the printed digits. The comparison holds for the circuit that it ran
+on, so ``make cosim-check`` is repeated after any change to the sequencer,
+the clock generator, the front end or the stages.
+
+Before that run, the sequencer alone was run on both netlists for 3 us with
+random comparator decisions at tt. Every output agreed at every half period.
+The done edge of the co-simulated netlist came 2.1 ns after the transistor
+one with d_cosim's default output delay of 1 ns and the kit models' unit
+delay of 1 ns, and 0.38 ns after it with a 1 ps output delay and a 0.3 ns
+unit delay, which the bench uses.

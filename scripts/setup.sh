@@ -9,6 +9,7 @@ packages=()
 command -v tclsh >/dev/null || packages+=(tcl8.6)
 command -v patch >/dev/null || packages+=(patch)
 command -v make  >/dev/null || packages+=(make)
+[ -x /usr/bin/time ]        || packages+=(time)
 echo 'package require tcltest' | tclsh >/dev/null 2>&1 || packages+=(tcl8.6)
 if [ "${#packages[@]}" -gt 0 ]; then
     export DEBIAN_FRONTEND=noninteractive
@@ -24,6 +25,12 @@ for tool in ngspice xschem yosys iverilog vvp signoff; do
         missing=1
     fi
 done
+# d_cosim loads Icarus through ngspice's own ivlng library
+if command -v ngspice >/dev/null \
+        && [ ! -f "$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so" ]; then
+    echo "setup: ngspice has no ivlng.so for d_cosim with Icarus" >&2
+    missing=1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A" ]; then
     echo "setup: the sky130A kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
     missing=1
