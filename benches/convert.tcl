@@ -29,7 +29,7 @@ set levels {}
 for {set k 0} {$k < 8} {incr k} {
     lappend levels [expr {-0.55 + $k * 1.1 / 7.0}]
 }
-set leaf_spice {spice/mdac_core.spice spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}
+set leaf_spice {spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}
 
 # The conversions run the synthesised sequencer in Icarus through d_cosim,
 # because the codes do not depend on its transistors and the gate netlist is

@@ -62,7 +62,7 @@ set stop [expr {[edge 4.0] + 2e-9}]
 set deck [file join $work offset.sp]
 set channel [open $deck w]
 puts $channel "* offset at 0 V, analog path with bench-driven controls"
-puts $channel [decks::includes {spice/mdac_core.spice spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}]
+puts $channel [decks::includes {spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}]
 puts $channel [decks::sources $vdd $vddd]
 puts $channel [decks::input $input]
 foreach {name changes} $controls {

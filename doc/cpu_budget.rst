@@ -244,9 +244,9 @@ the closing line of .ci/run.
      - 0.83 a sample
      -
    * - offset: step frame, then zero frame after eight clocks
-     - tt, samples 1 and 2 (64.4 s, 61.3 s)
-     - 1.7 a sample
-     - 1.05 a sample
+     - tt, 30 samples (1731 s, 44 to 78 s a sample)
+     - 51
+     - 28.8
      -
    * - build and tests (make all, make test, without ngspice)
      - none
@@ -262,14 +262,17 @@ convert bench together take 53 CPU minutes against the 96 planned.
 
 The landed offset deck cost 49.5 CPU s a sample, not the 2.7 minutes of the
 predicted table, which was a wall time of a loaded CI run. The new deck costs
-about 63 s a sample, because the zero frame now comes after eight clocks
-instead of four. At four clocks the stage offsets of a sample were still
+58 s a sample on average, because the zero frame now comes after eight
+clocks instead of four. At four clocks the stage offsets of a sample were still
 moving by up to 0.1 mV (sample 2: 2.248 mV for stage B against 2.154 mV at
 eight clocks and 2.148 mV at twelve), so the landed figure carried that error
-as well as the 1 % of the gain taken as 2.
+as well as the 1 % of the gain taken as 2. Over the 30 samples the sigma of
+the converter offset is 2.470 mV (the landed deck gave 2.47 mV), with mean
+stage gains of 1.9924 (A) and 1.9927 (B).
 
 With the measured convert and offset figures and the other entries as
-predicted, the total comes to about 230 CPU minutes, under the aim. The
+predicted, the total comes to about 227 CPU minutes, under the aim. On two
+cores that is still close to CI's 120-minute limit. The
 startup bench, the clock generator, the extraction and the next issue's
 parts are still estimates, and the CI run decides.
 
