@@ -71,10 +71,10 @@ $(BUILD)/cosim/sequencer.vvp: $(BUILD)/synth/sequencer.v
 # Raw codes of the convert bench at tt with the transistor sequencer and with
 # the co-simulated one, level by level. Outside CI: about 55 CPU minutes.
 cosim-check: all
-	@mkdir -p $(BUILD)/cosim
-	SPIPWL_SEQUENCER=transistor signoff sim $(CONFIG) convert --corner tt > $(BUILD)/cosim/transistor.log 2>&1
-	SPIPWL_SEQUENCER=cosim signoff sim $(CONFIG) convert --corner tt > $(BUILD)/cosim/cosim.log 2>&1
-	tclsh scripts/compare_raw.tcl $(BUILD)/cosim/transistor.log $(BUILD)/cosim/cosim.log
+	SPIPWL_SEQUENCER=transistor signoff sim $(CONFIG) convert --corner tt --out $(BUILD)/cosim/transistor
+	SPIPWL_SEQUENCER=cosim signoff sim $(CONFIG) convert --corner tt --out $(BUILD)/cosim/icarus
+	tclsh scripts/compare_raw.tcl $(BUILD)/cosim/transistor/spec/convert/tt/command.log \
+	  $(BUILD)/cosim/icarus/spec/convert/tt/command.log
 
 # ------------------------------------------------------------------------------
 # Benches

@@ -297,9 +297,11 @@ user and 0.4 s of system time.
 7. Sequencer comparison
 =======================
 
-``make cosim-check`` ran the convert bench at tt with the transistor sequencer
-and with the sequencer in Icarus, both in two conversion runs of four levels.
-Every raw code agreed, as the table below shows. The codes also agreed with
+The convert bench was run at tt with the transistor sequencer and with the
+sequencer in Icarus, both in two conversion runs of four levels, as
+``make cosim-check`` runs it (here through ``signoff sim`` by hand, before
+that target existed in its present form). Every raw code agreed, as the
+table below shows. The codes also agreed with
 the landed run of two levels a run.
 
 .. list-table::
