@@ -298,10 +298,9 @@ user and 0.4 s of system time.
 =======================
 
 The convert bench was run at tt with the transistor sequencer and with the
-sequencer in Icarus, both in two conversion runs of four levels, as
-``make cosim-check`` runs it (here through ``signoff sim`` by hand, before
-that target existed in its present form). Every raw code agreed, as the
-table below shows. The codes also agreed with
+sequencer in Icarus, both in two conversion runs of four levels, through the
+same two ``signoff sim`` commands that ``make cosim-check`` runs. Every raw
+code agreed, as the table below shows. The codes also agreed with
 the landed run of two levels a run.
 
 .. list-table::
