@@ -4,7 +4,7 @@
 # ==============================================================================
 
 set root [pwd]
-foreach file {recovery convert jobs decks} {
+foreach file {recovery waveform jobs decks} {
     source [file join $root measure $file.tcl]
 }
 decks::require_env {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD}
@@ -18,16 +18,46 @@ set started [clock milliseconds]
 # Settings
 # ------------------------------------------------------------------------------
 
+# Every run pays for its own settling clocks, or its own reset and start, so
+# the stage pattern takes two runs and the conversions four levels a run.
 set settle_clocks  6
 set stage_points   64
-set stage_runs     4
-set levels_per_run 2
-set parallel       4
+set stage_runs     2
+set levels_per_run 4
+set parallel       [expr {[info exists env(SPIPWL_JOBS)] ? $env(SPIPWL_JOBS) : 4}]
 set levels {}
 for {set k 0} {$k < 8} {incr k} {
     lappend levels [expr {-0.55 + $k * 1.1 / 7.0}]
 }
 set leaf_spice {spice/mdac_stage.spice spice/frontend.spice spice/clkgen.spice}
+
+# The conversions run the synthesised sequencer in Icarus through d_cosim,
+# because the codes do not depend on its transistors and the gate netlist is
+# about 60 % of a whole-converter run in ngspice. SPIPWL_SEQUENCER=transistor
+# runs its kit-cell netlist instead, for the comparison of raw codes.
+set sequencer [expr {[info exists env(SPIPWL_SEQUENCER)] ? $env(SPIPWL_SEQUENCER) : "cosim"}]
+switch -- $sequencer {
+    cosim {
+        set vvp [file join $root build cosim sequencer.vvp]
+        if {![file exists $vvp]} {
+            puts stderr "convert: $vvp is missing, run make cosim"
+            exit 1
+        }
+        set sequencer_spice [file join $work sequencer_cosim.spice]
+        set channel [open $sequencer_spice w]
+        puts $channel "* sequencer gate netlist in Icarus through d_cosim"
+        puts $channel [decks::sequencer_cosim $vvp $vddd]
+        close $channel
+    }
+    transistor {
+        set sequencer_spice build/netlist/sequencer.spice
+    }
+    default {
+        puts stderr "convert: SPIPWL_SEQUENCER is '$sequencer', not cosim or transistor"
+        exit 1
+    }
+}
+puts "sequencer: $sequencer"
 
 # ------------------------------------------------------------------------------
 # Stage pattern
@@ -41,7 +71,7 @@ for {set k 0} {$k < $stage_points} {incr k} {
     lappend stage_inputs [expr {-0.6 + ($k + 0.5) * 1.2 / $stage_points}]
 }
 set per_run [expr {$stage_points / $stage_runs}]
-set decks {}
+set stage_decks {}
 set stage_reads {}
 for {set run 0} {$run < $stage_runs} {incr run} {
     set inputs [lrange $stage_inputs [expr {$run * $per_run}] [expr {($run + 1) * $per_run - 1}]]
@@ -71,7 +101,7 @@ for {set run 0} {$run < $stage_runs} {incr run} {
     puts $channel [decks::analog_path]
     puts $channel [decks::transient $stop {v(aoutp) v(aoutn) v(hia) v(loa)} stage.txt]
     close $channel
-    lappend decks $deck
+    lappend stage_decks $deck
     lappend stage_reads [list [file join $folder stage.txt] $reads]
 }
 
@@ -92,6 +122,7 @@ for {set bit 18} {$bit >= 0} {incr bit -1} {
 set probes [concat {v(raw_done) v(xadc.track)} [lmap name $raws {format "v($name)"}] \
     {i(vdda_src) i(vrefp_src) i(vrefn_src)}]
 set convert_runs {}
+set convert_decks {}
 for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
     set mine [lrange $levels [expr {$run * $levels_per_run}] [expr {($run + 1) * $levels_per_run - 1}]]
     set changes {}
@@ -100,13 +131,15 @@ for {set run 0} {$run * $levels_per_run < [llength $levels]} {incr run} {
         lappend changes [list [expr {$start_time + ($k - 0.2) * $frame}] $volts]
         incr k
     }
-    set stop [expr {$start_time + ([llength $mine] + 0.75) * $frame}]
+    # The last code is read half a period after its done, which comes 1.21
+    # frames after start for the first level at tt.
+    set stop [expr {$start_time + ([llength $mine] + 0.35) * $frame}]
     set folder [file join $work convert$run]
     file mkdir $folder
     set deck [file join $folder convert.sp]
     set channel [open $deck w]
     puts $channel "* conversions from start, run $run"
-    puts $channel [decks::includes [concat $leaf_spice {build/netlist/sequencer.spice spice/adc_core.spice}]]
+    puts $channel [decks::includes [concat $leaf_spice [list $sequencer_spice spice/adc_core.spice]]]
     puts $channel [decks::sources $vdd $vddd]
     puts $channel [decks::input [decks::staircase $changes]]
     puts $channel [decks::control rst_n $vddd [list {0 0} [list $reset_end 1]]]
@@ -118,12 +151,13 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 }]
     puts $channel [decks::transient $stop $probes convert.txt]
     close $channel
-    lappend decks $deck
+    lappend convert_decks $deck
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]
 }
 
-if {[catch {jobs::run $decks $parallel} message]} {
-    puts stderr $message
+# Longest runs first, so that fewer cores than runs still finish early
+if {[catch {jobs::run [concat $convert_decks $stage_decks] $parallel} cpu]} {
+    puts stderr $cpu
     exit 1
 }
 
@@ -134,12 +168,12 @@ if {[catch {jobs::run $decks $parallel} message]} {
 set points {}
 foreach entry $stage_reads {
     lassign $entry path reads
-    set table [convert::read_table $path]
+    set table [waveform::read_table $path]
     set times [lmap read $reads {lindex $read 0}]
-    set outp [convert::sample $table v_aoutp $times]
-    set outn [convert::sample $table v_aoutn $times]
-    set hi   [convert::sample $table v_hia $times]
-    set lo   [convert::sample $table v_loa $times]
+    set outp [waveform::sample $table v_aoutp $times]
+    set outn [waveform::sample $table v_aoutn $times]
+    set hi   [waveform::sample $table v_hia $times]
+    set lo   [waveform::sample $table v_loa $times]
     foreach read $reads p $outp n $outn h $hi l $lo {
         set volts [lindex $read 1]
         if {$h > $vddd / 2 && $l > $vddd / 2} {
@@ -173,14 +207,14 @@ set errors {}
 set power_samples {}
 foreach entry $convert_runs {
     lassign $entry path mine changes
-    set table [convert::read_table $path]
-    set dones [convert::rising_edges $table v_raw_done [expr {$vddd / 2}]]
+    set table [waveform::read_table $path]
+    set dones [waveform::rising_edges $table v_raw_done [expr {$vddd / 2}]]
     if {[llength $dones] < [llength $mine]} {
         puts stderr "convert: [file tail [file dirname $path]] gave [llength $dones] conversions for [llength $mine] levels"
         exit 1
     }
     foreach change [lrange $changes 1 end] {
-        set track [convert::sample $table v_xadc.track [list [lindex $change 0]]]
+        set track [waveform::sample $table v_xadc.track [list [lindex $change 0]]]
         if {$track > $vddd / 2} {
             puts stderr "convert: the input moved at [lindex $change 0] s while the front end tracked"
             exit 1
@@ -189,7 +223,7 @@ foreach entry $convert_runs {
     foreach volts $mine done [lrange $dones 0 [expr {[llength $mine] - 1}]] {
         set raw 0
         foreach name $raws {
-            set level [convert::sample $table v_$name [list [expr {$done + $period / 2}]]]
+            set level [waveform::sample $table v_$name [list [expr {$done + $period / 2}]]]
             set raw [expr {($raw << 1) | ($level > $vddd / 2)}]
         }
         set code  [recovery::code_of [recovery::recover_volts $raw $fits]]
@@ -198,11 +232,20 @@ foreach entry $convert_runs {
         puts [format "level %d: %+.4f V, code %d, ideal %d, raw %05x, error %+d" \
             [llength $errors] $volts $code $ideal $raw [lindex $errors end]]
     }
-    lappend power_samples [convert::average_power $table \
+    lappend power_samples [waveform::average_power $table \
         [list [list i_vdda_src $vdd] [list i_vrefp_src $decks::vref_p] [list i_vrefn_src $decks::vref_n]] \
         [expr {$start_time + $frame}] [lindex $dones [expr {[llength $mine] - 1}]]]
 }
 
-puts [format "error_lsb = %d" [expr {abs([convert::worst_abs $errors])}]]
+puts [format "error_lsb = %d" [expr {abs([waveform::worst_abs $errors])}]]
 puts [format "power_mw = %.4f" [expr {1e3 * [tcl::mathfunc::max {*}$power_samples]}]]
+foreach entry $stage_reads {
+    set deck [file join [file dirname [lindex $entry 0]] stage.sp]
+    puts [format "cpu %s: %.0f s" [file tail [file dirname $deck]] [dict get $cpu $deck]]
+}
+foreach entry $convert_runs {
+    set deck [file join [file dirname [lindex $entry 0]] convert.sp]
+    puts [format "cpu %s: %.0f s" [file tail [file dirname $deck]] [dict get $cpu $deck]]
+}
+puts [format "cpu_minutes = %.2f" [expr {[jobs::total $cpu] / 60.0}]]
 puts [format "run_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -1,0 +1,375 @@
+=================
+spipwl CPU budget
+=================
+
+1. Aim
+======
+
+A CI run of spipwl aims at 30 minutes on eight cores and 240 CPU minutes in
+all. A later machine may have two cores against CI's 120-minute limit, so
+the CPU total is the figure that must hold. Every corner, every mismatch
+sample and every rerun of a planted fault counts, and a [[fault]] reruns its
+row at every corner.
+
+The CPU figures below are user plus system seconds of ngspice. The job runner
+of the command benches (measure/jobs.tcl) runs its queue in the foreground
+through xargs and /usr/bin/time, so every ngspice run is waited for, its time
+reaches the rusage of signoff and of .ci/run, and each bench prints the CPU
+seconds of each run. .ci/run prints the CPU minutes of the whole run at its
+end from bash's ``times``.
+
+2. Rates
+========
+
+The predictions are built from the costs of one microsecond of transient at
+tt, measured on this machine with the 2 ns maximum step of the command
+benches, which was the fastest setting tried (4 ns took 237 s and 1 ns 323 s
+for a 1.5 us deck that took 248 to 267 s at 2 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Netlist
+     - CPU s per us
+     - Source
+   * - adc_core with the transistor sequencer (978 transistors)
+     - 172
+     - 248 to 267 s for 1.5 us at tt
+   * - analog path with bench-driven controls
+     - 60
+     - 90 s for 1.5 us at tt
+   * - adc_core with the sequencer in Icarus through d_cosim
+     - 122
+     - 220 s for 1.8 us at tt, the RTL with 0.3 ns bridges
+
+The other corners are taken at the tt rate until measured, and the extracted
+mdac_core is taken as 15 % dearer than its schematic.
+
+3. Predicted table
+==================
+
+The table below was written before the levers of section 4 were built. The
+present column holds the benches as they stood after the first circuit (with
+the startup judged at 4 us after the ramp), and the planned column holds them
+with the levers of section 4. Parts of the next issue are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 10 10 20
+
+   * - Bench
+     - Runs counted
+     - Present (CPU min)
+     - Planned (CPU min)
+     - Lever
+   * - convert, stage pattern
+     - 3 corners x 4 runs of 3.2 us, analog path
+     - 36
+     - 32
+     - 2 runs of 32 points, so the 6 settling clocks are paid twice a corner
+   * - convert, conversions
+     - 3 corners x 4 runs of 3.25 us, whole converter
+     - 112
+     - 64
+     - sequencer in Icarus (122 s per us), 4 levels a run
+   * - offset
+     - 30 samples at tt, 1.36 us, analog path
+     - 81
+     - 51
+     - deck ends after the first two amplify phases (0.86 us)
+   * - startup
+     - 3 corners x 5.1 us, whole converter on transistors
+     - 44
+     - 44
+     - judged 4 us after the ramp (was 11 us, 95 CPU min)
+   * - loop
+     - 3 corners, ac and dc of mdac_core
+     - 1
+     - 1
+     -
+   * - frontend, with the planted switch fault
+     - 3 corners, and 3 corners again for the fault
+     - 0.3
+     - 0.3
+     -
+   * - comparator
+     - 3 corners
+     - 6
+     - 6
+     -
+   * - clkgen
+     - 3 corners, 1.3 us of kit cells at 0.1 ns steps
+     - 12
+     - 12
+     -
+   * - sequencer
+     - Icarus, no corner
+     - 0.1
+     - 0.1
+     -
+   * - comparator threshold under mismatch
+     - 30 samples on a short deck
+     - 6
+     - 6
+     - new row, estimate
+   * - extracted mdac_core
+     - convert, offset, startup and loop on the extraction
+     - 32
+     - 29
+     - estimate, 15 % of those benches
+   * - mdac_core layout
+     - DRC, LVS, extraction and one row
+     - 3
+     - 3
+     - estimate
+   * - model (next issue)
+     - 3 corners, block simulations and Icarus
+     - 15
+     - 15
+     - 5 CPU min a corner in the plan
+   * - logic (next issue)
+     - Icarus, no corner
+     - 1
+     - 1
+     - estimate
+   * - flow (next issue)
+     - OpenROAD, no corner
+     - 15
+     - 15
+     - the plan's figure
+   * - three more faults
+     - model fault at 3 corners (15), layout fault (2), logic fault (1)
+     - 18
+     - 18
+     - estimate
+   * - build, tests and signoff's own work
+     - xschem, Yosys, Icarus, tcltest, kit loading
+     - 5
+     - 5
+     - estimate
+   * - Total
+     -
+     - 388
+     - 303
+     -
+
+The planned total is still about 60 CPU minutes over the aim. The rates of
+the co-simulated converter and of the offset deck are the least certain
+entries, and the measured table of section 5 replaces them.
+
+4. Levers
+=========
+
+The levers below shorten the runs without easing a limit or dropping a
+corner, sample or level.
+
+Sequencer in Icarus
+   The conversions of the convert bench run the synthesised gate netlist of
+   the sequencer in Icarus through ngspice's d_cosim. Every input reaches the
+   logic through a kit buf_1 and every output leaves through an inv_1 pair
+   (inv_1 and clkinv_1 for track), the output stage of the cells that drive
+   these nets in the gate netlist, so no bridge drives a switch gate. The
+   startup bench keeps the transistor sequencer, so power-up and reset stay
+   on transistors. ``make cosim-check`` runs the convert bench at tt with
+   both sequencers and compares every raw code.
+
+Offset on two amplify phases
+   The offset bench reads stage A's residue after the first amplify phase and
+   stage B's after the second, at 0 V, and refers them to the input with the
+   stage gains measured in the same run from a frame at 40 mV. The converter
+   offset is 1.332 dA + 0.664 dB, the weights of stage A's five and stage B's
+   four cycles.
+
+Truncation tolerance
+   ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device. The
+   decks set xtrtol to 7, so the co-simulated conversions take the steps of
+   the transistor decks.
+
+Levels and points a run
+   Each run of the convert bench pays for its own start (0.5 us of reset and
+   start, and the settling clocks of the stage pattern), so fewer, longer
+   runs cost less in all. A conversion run stops 0.35 frames after its last
+   level instead of 0.75, and the conversion runs are queued first.
+
+5. Measured table
+=================
+
+The runs below were made on this machine with ``signoff sim`` on the
+schematic of mdac_core, while other work shared the cores, so a figure may
+move by about 10 % from run to run. CPU is the user plus system time of the
+ngspice runs that each bench prints. The column for the CI run is filled from
+the closing line of .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 12 12
+
+   * - Bench and runs
+     - Corner
+     - Planned (CPU min)
+     - Measured (CPU min)
+     - CI run (CPU min)
+   * - convert as landed: 4 stage runs, 4 conversion runs of 2 levels,
+       transistor sequencer
+     - tt (stage 681 s, conversions 1885 s)
+     - 49.3
+     - 42.8
+     -
+   * - convert: 2 stage runs, 2 conversion runs of 4 levels, transistor
+       sequencer
+     - tt (stage 558 s, conversions 1515 s)
+     -
+     - 34.6
+     -
+   * - convert: 2 stage runs, 2 conversion runs of 4 levels, sequencer in
+       Icarus
+     - tt (stage 586 s, conversions 634 s)
+     - 32
+     - 20.3
+     -
+   * -
+     - ss_cold (stage 523 s, conversions 534 s)
+     - 32
+     - 17.6
+     -
+   * -
+     - ff_hot (stage 446 s, conversions 467 s)
+     - 32
+     - 15.2
+     -
+   * - offset as landed: one frame of nine cycles after four clocks
+     - tt, one sample (49.5 s)
+     - 2.7 a sample
+     - 0.83 a sample
+     -
+   * - offset: step frame, then zero frame after eight clocks
+     - tt, 30 samples (1731 s, 44 to 78 s a sample)
+     - 51
+     - 28.8
+     -
+   * - build and tests (make all, make test, without ngspice)
+     - none
+     - 1
+     - 0.06
+     -
+
+The conversions cost 157 CPU s per us of transient with the transistor
+sequencer and 65 s per us with the sequencer in Icarus at tt, so the
+co-simulated run of the convert bench takes 20.3 CPU minutes where the
+transistor run of the same levels takes 34.6. The three corners of the
+convert bench together take 53 CPU minutes against the 96 planned.
+
+The landed offset deck cost 49.5 CPU s a sample, not the 2.7 minutes of the
+predicted table, which was a wall time of a loaded CI run. The new deck costs
+58 s a sample on average, because the zero frame now comes after eight
+clocks instead of four. At four clocks the stage offsets of a sample were still
+moving by up to 0.1 mV (sample 2: 2.248 mV for stage B against 2.154 mV at
+eight clocks and 2.148 mV at twelve), so the landed figure carried that error
+as well as the 1 % of the gain taken as 2. Over the 30 samples the sigma of
+the converter offset is 2.470 mV (the landed deck gave 2.47 mV), with mean
+stage gains of 1.9924 (A) and 1.9927 (B).
+
+With the measured convert and offset figures and the other entries as
+predicted, the total comes to about 227 CPU minutes, under the aim. On two
+cores that is still close to CI's 120-minute limit. The
+startup bench, the clock generator, the extraction and the next issue's
+parts are still estimates, and the CI run decides.
+
+6. Counting
+===========
+
+The job runner's fix was checked on a small deck before any bench used it.
+Two RC decks of about 5 CPU s each, run through measure/jobs.tcl under
+``bash -c 'time tclsh ...'``, showed 0.001 s of user time with the landed
+runner, which started ngspice in the background, and 15.5 s with the new one.
+
+signoff counts the commands of its benches. ``/usr/bin/time signoff sim`` of
+the landed convert bench at tt reported 2571 CPU s against the 2565 s that the
+bench's own ngspice runs printed, and of two offset samples 112 s against
+110 s.
+
+The closing line of .ci/run was checked on a subset of CI (the two RC decks
+through the job runner and ``signoff sim`` of the frontend bench). It printed
+0.3 CPU minutes, and bash's ``time`` around the same script gave 18.7 s of
+user and 0.4 s of system time.
+
+7. Sequencer comparison
+=======================
+
+The convert bench was run at tt with the transistor sequencer and with the
+sequencer in Icarus, both in two conversion runs of four levels, through the
+same two ``signoff sim`` commands that ``make cosim-check`` runs. Every raw
+code agreed, as the table below shows. The codes also agreed with
+the landed run of two levels a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 22 22 12 12
+
+   * - Level
+     - Input (V)
+     - Raw, transistor
+     - Raw, Icarus
+     - Code
+     - Error (LSB)
+   * - 1
+     - -0.5500
+     - 2accc
+     - 2accc
+     - 42
+     - 0
+   * - 2
+     - -0.3929
+     - 2cc01
+     - 2cc01
+     - 176
+     - 0
+   * - 3
+     - -0.2357
+     - 3230c
+     - 3230c
+     - 311
+     - +1
+   * - 4
+     - -0.0786
+     - 0c032
+     - 0c032
+     - 444
+     - 0
+   * - 5
+     - +0.0786
+     - 12043
+     - 12043
+     - 579
+     - 0
+   * - 6
+     - +0.2357
+     - 424c8
+     - 424c8
+     - 712
+     - -1
+   * - 7
+     - +0.3929
+     - 53200
+     - 53200
+     - 847
+     - 0
+   * - 8
+     - +0.5500
+     - 55333
+     - 55333
+     - 981
+     - 0
+
+Power while converting was 0.491 mW in both runs, and the stage fit was the
+same to the printed digits. The comparison holds for the circuit that it ran
+on, so ``make cosim-check`` is repeated after any change to the sequencer,
+the clock generator, the front end or the stages.
+
+Before that run, the sequencer alone was run on both netlists for 3 us with
+random comparator decisions at tt. Every output agreed at every half period.
+The done edge of the co-simulated netlist came 2.1 ns after the transistor
+one with d_cosim's default output delay of 1 ns and the kit models' unit
+delay of 1 ns, and 0.38 ns after it with a 1 ps output delay and a 0.3 ns
+unit delay, which the bench uses.
