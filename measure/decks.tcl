@@ -95,7 +95,8 @@ proc decks::control {name vddd changes} {
 # Analog path with bench-driven controls
 # ------------------------------------------------------------------------------
 # The ladder, bias, clock generator, front end and both stages, with the
-# sequencer's outputs (a_en, b_en, trk, trkb, fin) left to the bench.
+# sequencer's outputs (a_en, b_en, trk, fin) left to the bench. The front end
+# makes its own complement of trk.
 
 proc decks::analog_path {} {
     return {
@@ -103,7 +104,7 @@ xladder vrefp vrefn vcm thp thn 0 ladder
 xbias   ibias vbn vbnc vbpc vbcm vcmi vdda 0 bias
 xclk clk a_en b_en a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b
 + b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b ph1 ph1_b ph2 ph2_b vddd 0 clkgen
-xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm trk trkb vdda 0 frontend
+xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm trk vdda 0 vddd 0 frontend
 xsa ainp ainn aoutp aoutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 + a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph1 ph1_b ph2 ph2_b
 + 0 hia loa vdda 0 vddd 0 mdac_stage

@@ -31,8 +31,6 @@ xclk clk a_amp_en b_amp_en
 + b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b
 + ph1 ph1_b ph2 ph2_b vddd vssd clkgen
 
-xtrack_inv track vssd vssd vddd vddd track_b sky130_fd_sc_hd__inv_2
-
 * ------------------------------------------------------------------------------
 * Front end and the stage ring
 * ------------------------------------------------------------------------------
@@ -40,8 +38,8 @@ xtrack_inv track vssd vssd vddd vddd track_b sky130_fd_sc_hd__inv_2
 * samples with its outputs shorted, so the refresh capacitors never load an
 * amplify phase.
 
-xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm track track_b
-+ vdda vssa frontend
+xfront vinp vinn ainp ainn aoutp aoutn binp binn boutp boutn vcm track
++ vdda vssa vddd vssd frontend
 
 xstage_a ainp ainn aoutp aoutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 + a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b ph1 ph1_b ph2 ph2_b

@@ -18,13 +18,15 @@ xcore inp inn outp outn vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm
 * Threshold select
 * ------------------------------------------------------------------------------
 * The upper comparator moves to 0 V for the final bit. Stage A has the same
-* switches with final tied low, so both stages load the ladder alike.
+* switches with final tied low, so both stages load the ladder alike. final
+* reaches the switch gates only through kit cells of the stage.
 
-xfinal_inv final vssd vssd vddd vddd final_b sky130_fd_sc_hd__inv_2
-xsel_thp   thp thh_p final_b final vdda vssa tg
-xsel_cmp   vcm thh_p final final_b vdda vssa tg
-xsel_thn   thn thh_n final_b final vdda vssa tg
-xsel_cmn   vcm thh_n final final_b vdda vssa tg
+xfinal_buf final   vssd vssd vddd vddd final_d sky130_fd_sc_hd__buf_2
+xfinal_inv final_d vssd vssd vddd vddd final_b sky130_fd_sc_hd__inv_2
+xsel_thp   thp thh_p final_b final_d vdda vssa tg
+xsel_cmp   vcm thh_p final_d final_b vdda vssa tg
+xsel_thn   thn thh_n final_b final_d vdda vssa tg
+xsel_cmn   vcm thh_n final_d final_b vdda vssa tg
 
 * ------------------------------------------------------------------------------
 * Comparators
