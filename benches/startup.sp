@@ -1,4 +1,4 @@
-* startup: output common mode 10 us after a 1 us supply ramp
+* startup: output common mode 4 us after a 1 us supply ramp
 
 * ==============================================================================
 * startup.sp    adc_core from a supply ramp, reset held through it
@@ -67,11 +67,9 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 * Probe
 * ------------------------------------------------------------------------------
 * Each stage's output common mode at the end of both clock halves before the
-* judging time (11 us, 1 ns before the clock edges at 10.9286 and 11 us),
+* judging time (5 us, 1 ns before the clock edges at 4.9286 and 5 us),
 * against the 0.9 V midpoint of the bench references. The converter must also
-* have finished seven conversions by then.
-
-.meas tran seventh_done when v(raw_done)=0.9 rise=7
+* have finished two conversions by then.
 
 * ------------------------------------------------------------------------------
 * Control
@@ -79,13 +77,18 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 
 .control
 save v(xadc.aoutp) v(xadc.aoutn) v(xadc.boutp) v(xadc.boutn) v(raw_done)
-tran 0.5n 11.002u 0 2n
+tran 0.5n 5.002u 0 2n
+let judge  = 5e-6
+let high   = judge - 1e-6 / 14 - 1e-9
+let low    = judge - 1e-9
 let common_a = (v(xadc.aoutp) + v(xadc.aoutn)) / 2 - 0.9
 let common_b = (v(xadc.boutp) + v(xadc.boutn)) / 2 - 0.9
-meas tran cm_a_high find common_a at=10.927571e-6
-meas tran cm_a_low  find common_a at=10.999e-6
-meas tran cm_b_high find common_b at=10.927571e-6
-meas tran cm_b_low  find common_b at=10.999e-6
+meas tran cm_a_high find common_a at=$&high
+meas tran cm_a_low  find common_a at=$&low
+meas tran cm_b_high find common_b at=$&high
+meas tran cm_b_low  find common_b at=$&low
+meas tran second_done when v(raw_done)=0.9 rise=2
+let second_done_us = second_done * 1e6
 let worst = abs(cm_a_high)
 if abs(cm_a_low) > worst
   let worst = abs(cm_a_low)
@@ -97,6 +100,9 @@ if abs(cm_b_low) > worst
   let worst = abs(cm_b_low)
 end
 let worst_mv = 1e3 * worst
+let judge_time_us = judge * 1e6
 echo "cm_error_mv = $&worst_mv"
+echo "judge_time_us = $&judge_time_us"
+echo "second_done_us = $&second_done_us"
 .endc
 .end
