@@ -15,7 +15,7 @@ C {devices/iopin.sym} 40 -40 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} 40 -20 0 0 {name=p7 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1
 L=1
-W=7.5
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=lM1d lab=ibias}
 C {devices/lab_pin.sym} 180 100 0 0 {name=lM1g lab=ibias}
 C {devices/lab_pin.sym} 220 130 0 1 {name=lM1s lab=vssa}
 C {devices/lab_pin.sym} 220 100 0 1 {name=lM1b lab=vssa}
-T {input diode, 10 uA, W 7.5 so the tail gets about 116 uA at a Vds of 0.15 V} 260 90 0 0 0.2 0.2 {}
+T {input diode, 10 uA, unit of the tail mirror} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 260 0 0 {name=R1
 W=0.35
 L=40
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 220 550 0 1 {name=lM2d lab=vbcm}
 C {devices/lab_pin.sym} 180 580 0 0 {name=lM2g lab=vbn}
 C {devices/lab_pin.sym} 220 610 0 1 {name=lM2s lab=vssa}
 C {devices/lab_pin.sym} 220 580 0 1 {name=lM2b lab=vssa}
-T {load replica sink, 10.7 uA, at the OTA load density} 260 570 0 0 0.2 0.2 {}
+T {load replica sink, 10 uA} 260 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 740 0 0 {name=M3
 L=0.5
 W=3.5
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 220 1030 0 1 {name=lM5d lab=vbpc}
 C {devices/lab_pin.sym} 180 1060 0 0 {name=lM5g lab=vbn}
 C {devices/lab_pin.sym} 220 1090 0 1 {name=lM5s lab=vssa}
 C {devices/lab_pin.sym} 220 1060 0 1 {name=lM5b lab=vssa}
-T {p cascode bias sink, 5.3 uA} 260 1050 0 0 0.2 0.2 {}
+T {p cascode bias sink, 5 uA} 260 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1220 0 0 {name=M6
 L=2
 W=1
@@ -181,14 +181,14 @@ C {devices/lab_pin.sym} 640 260 0 1 {name=lM8b lab=vdda}
 T {replica source cascode} 680 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 420 0 0 {name=R2
 W=0.35
-L=28
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 390 0 1 {name=lR2p lab=vbnc}
 C {devices/lab_pin.sym} 620 450 0 1 {name=lR2n lab=vcmi}
 C {devices/lab_pin.sym} 600 420 0 0 {name=lR2b lab=vssa}
-T {n cascode gate 0.3 V over vcmi, for input pair Vds at the swing edges} 680 410 0 0 0.2 0.2 {}
+T {n cascode gate about 0.37 V over vcmi, input pair Vds for flat gain and fast settling at ff_hot} 680 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M9
 L=1
 W=17.4
@@ -210,14 +210,14 @@ C {devices/lab_pin.sym} 640 580 0 1 {name=lM9b lab=vssa}
 T {input pair replica at the OTA density} 680 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 740 0 0 {name=R3
 W=0.35
-L=14
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 710 0 1 {name=lR3p lab=xr}
 C {devices/lab_pin.sym} 620 770 0 1 {name=lR3n lab=vssa}
 C {devices/lab_pin.sym} 600 740 0 0 {name=lR3b lab=vssa}
-T {tail Vds about 0.15 V, leaves the headroom to the cascodes} 680 730 0 0 0.2 0.2 {}
+T {tail Vds about 0.19 V, shorter slows settling at ss_cold} 680 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 900 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=lC2a lab=vssa}
 C {devices/lab_pin.sym} 620 930 0 1 {name=lC2b lab=vcmi}
