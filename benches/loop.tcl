@@ -248,3 +248,240 @@ foreach name $names {
 foreach name {op_cm_error_mv op_sum_error_mv} {
     if {abs($figure($name)) > 10} { fail "operating point off: $name = $figure($name)" }
 }
+
+# ------------------------------------------------------------------------------
+# Settling from the charge-shared start
+# ------------------------------------------------------------------------------
+# Stage A amplifies into stage B sampling, with clocked controls and inputs
+# that swing the residue between -0.28 V and +0.28 V each cycle, so the next
+# stage's capacitors start every amplify phase from the other extreme. The
+# last amplify phase is held four half periods longer, and the error is the
+# output at its normal end less the output at the held end.
+
+set period     [expr {1e-6 / 7.0}]
+set half       [expr {$period / 2}]
+set cycles     8
+set hold       [expr {4 * $half}]
+set input_step 0.16
+
+# flat extraction of the core where there is one, else the schematic core
+set handle [open $::env(SIGNOFF_NETLIST)]
+set netlist [read $handle]
+close $handle
+if {[regexp -nocase -line {^\s*\.subckt\s+mdac_core\s} $netlist]} {
+    set core_source ""
+} else {
+    set core_source ".include [file join [pwd] spice/mdac_core.spice]"
+}
+
+# High intervals {start end} of one control over the run, in seconds.
+proc intervals {stage name decisions} {
+    global period half cycles hold
+    set stop  [expr {$cycles * $period + $half + $hold}]
+    set last  [expr {$cycles * $period}]
+    set spans {}
+    for {set k 0} {$k <= $cycles} {incr k} {
+        set rise [expr {$k * $period}]
+        set fall [expr {$rise + $half}]
+        set next [expr {$rise + $period}]
+        set d    [lindex $decisions $k]
+        if {$stage eq "a"} {
+            set amplify [list [expr {$rise + 3e-9}] [expr {$fall + 0.5e-9}]]
+            set sample  [list [expr {$fall + 2.5e-9}] [expr {$next + 1e-9}]]
+            set early   [list [expr {$fall + 2.5e-9}] [expr {$next + 0.3e-9}]]
+            set refresh [list [expr {$rise + 2.5e-9}] [expr {$fall + 0.5e-9}]]
+            set share   [list [expr {$fall + 2.5e-9}] [expr {$next + 0.5e-9}]]
+            if {$k == $cycles} {
+                lset amplify 1 $stop
+                lset refresh 1 $stop
+                set sample {} ; set early {} ; set share {}
+            }
+            if {$k == 0} {
+                set amplify {} ; set refresh {}
+                set sample [list 0 [expr {$next + 1e-9}]]
+                set early  [list 0 [expr {$next + 0.3e-9}]]
+                set share  [list 0 [expr {$next + 0.5e-9}]]
+            }
+        } else {
+            set d 0
+            set sample  [list [expr {$rise + 2.5e-9}] [expr {$fall + 1e-9}]]
+            set early   [list [expr {$rise + 2.5e-9}] [expr {$fall + 0.3e-9}]]
+            set share   [list [expr {$rise + 2.5e-9}] [expr {$fall + 0.5e-9}]]
+            set amplify [list [expr {$fall + 3e-9}] [expr {$next + 0.5e-9}]]
+            set refresh [list [expr {$fall + 2.5e-9}] [expr {$next + 0.5e-9}]]
+            if {$k == $cycles} {
+                lset sample 1 $stop
+                lset early 1 $stop
+                lset share 1 $stop
+                set amplify {} ; set refresh {}
+            }
+            if {$k == 0} {
+                set sample {} ; set early {} ; set share {}
+                set amplify [list 3e-9 [expr {$next + 0.5e-9}]]
+                set refresh [list 2.5e-9 [expr {$next + 0.5e-9}]]
+            }
+        }
+        set dac {}
+        if {[llength $amplify] > 0} {
+            set dac [list [expr {[lindex $amplify 0] + 0.5e-9}] [lindex $amplify 1]]
+        }
+        switch -- $name {
+            smp    { set span $sample }
+            smpe   { set span $early }
+            amp    { set span $amplify }
+            ph_ref { set span $refresh }
+            ph_sh  { set span $share }
+            dp     { set span [expr {$d == 1 ? $dac : {}}] }
+            dz     { set span [expr {$d == 0 ? $dac : {}}] }
+            dn     { set span [expr {$d == -1 ? $dac : {}}] }
+        }
+        if {[llength $span] > 0} { lappend spans $span }
+    }
+    return $spans
+}
+
+# PWL of the inverter input that makes a control high over its spans.
+proc drive {spans vddd} {
+    set points [list 0 [expr {[lindex $spans 0 0] <= 0 ? 0 : $vddd}]]
+    foreach span $spans {
+        lassign $span start end
+        if {$start > 0} {
+            lappend points $start $vddd [expr {$start + 0.2e-9}] 0
+        }
+        lappend points $end 0 [expr {$end + 0.2e-9}] $vddd
+    }
+    return $points
+}
+
+proc control_lines {stage decisions vddd} {
+    set lines {}
+    foreach name {smp smpe amp ph_ref ph_sh dp dz dn} {
+        set spans [intervals $stage $name $decisions]
+        if {[llength $spans] == 0} {
+            set on  "0"
+            set off "$vddd"
+            lappend lines "v${stage}_${name}_in  ${stage}_${name}_in  0 $off"
+            lappend lines "v${stage}_${name}_bin ${stage}_${name}_bin 0 $on"
+        } else {
+            set points [drive $spans $vddd]
+            set inverse {}
+            foreach {time level} $points {
+                lappend inverse $time [expr {$vddd - $level}]
+            }
+            lappend lines "v${stage}_${name}_in  ${stage}_${name}_in  0 pwl($points)"
+            lappend lines "v${stage}_${name}_bin ${stage}_${name}_bin 0 pwl($inverse)"
+        }
+        lappend lines "x${stage}_$name   ${stage}_${name}_in  vssd vssd vddd vddd ${stage}_$name   sky130_fd_sc_hd__inv_2"
+        lappend lines "x${stage}_${name}_b ${stage}_${name}_bin vssd vssd vddd vddd ${stage}_${name}_b sky130_fd_sc_hd__inv_2"
+    }
+    return [join $lines \n]
+}
+
+# Input levels and the decisions they give, alternating each cycle. Cycle k
+# amplifies at k periods the level set a quarter period into cycle k - 1.
+set levels {}
+set decisions {0}
+for {set k 1} {$k <= $cycles} {incr k} {
+    set level [expr {$k % 2 ? $input_step : -$input_step}]
+    lappend levels $level
+    lappend decisions [expr {$level > 0 ? 1 : -1}]
+}
+set plus  [list 0 [expr {0.9 + [lindex $levels 0] / 2}]]
+set minus [list 0 [expr {0.9 - [lindex $levels 0] / 2}]]
+for {set k 1} {$k < $cycles} {incr k} {
+    set time [expr {$k * $period + $period / 4}]
+    set level [lindex $levels $k]
+    lappend plus  $time [lindex $plus end] [expr {$time + 1e-9}] [expr {0.9 + $level / 2}]
+    lappend minus $time [lindex $minus end] [expr {$time + 1e-9}] [expr {0.9 - $level / 2}]
+}
+
+set vddd_level [expr {[info exists ::env(SIGNOFF_VDDD)] ? $::env(SIGNOFF_VDDD) : 1.8}]
+set normal_end [expr {$cycles * $period + $half - 1e-9}]
+set held_end   [expr {$cycles * $period + $half + $hold - 1e-9}]
+set stop       [expr {$held_end + 1e-9}]
+
+set deck "* settling of mdac_core from the charge-shared start
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+.include $cells
+$core_source
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+vssd  vssd 0 0
+vrefp refp 0 1.2
+vrefn refn 0 0.6
+vcm   cmsrc 0 0.9
+rrefp refp vrefp 50
+rrefn refn vrefn 50
+rcm   cmsrc vcm 50
+xdec_refp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+xdec_refn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+ibias vdda ibsrc 10u
+rbsrc vdda ibsrc 10meg
+rbias ibsrc ibias 1k
+xbias ibias vbn vbnc vbpc vbcm vcmi vdda 0 bias
+
+* ------------------------------------------------------------------------------
+* Input through 1 kOhm and clocked controls
+* ------------------------------------------------------------------------------
+
+vinp inp_s 0 pwl($plus)
+vinn inn_s 0 pwl($minus)
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+[control_lines a $decisions $vddd_level]
+[control_lines b $decisions $vddd_level]
+
+* ------------------------------------------------------------------------------
+* Stage A amplifying into stage B
+* ------------------------------------------------------------------------------
+* The comparators of stage B are estimated at 20 fF a side.
+
+xa inp inn ap an vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm
++ a_smp a_smp_b a_smpe a_smpe_b a_amp a_amp_b a_ph_ref a_ph_ref_b a_ph_sh a_ph_sh_b
++ a_dp a_dp_b a_dz a_dz_b a_dn a_dn_b vdda 0 mdac_core
+xb ap an bp bn vrefp vrefn vcm vcmi vbn vbnc vbpc vbcm
++ b_smp b_smp_b b_smpe b_smpe_b b_amp b_amp_b b_ph_ref b_ph_ref_b b_ph_sh b_ph_sh_b
++ b_dp b_dp_b b_dz b_dz_b b_dn b_dn_b vdda 0 mdac_core
+ccmpp ap 0 20f
+ccmpn an 0 20f
+
+.control
+set num_threads = 1
+save ap an
+tran 0.5n $stop 0 1n
+let residue = v(ap) - v(an)
+meas tran settling_normal find residue at = $normal_end
+meas tran settling_held find residue at = $held_end
+let settling_error = 1e3 * abs(settling_normal - settling_held)
+let settling_residue = 1e3 * settling_held
+echo \"settling_error_mv = \$&settling_error\"
+echo \"settling_residue_mv = \$&settling_residue\"
+.endc
+.end
+"
+
+set handle [open $dir/settling.sp w]
+puts $handle $deck
+close $handle
+
+if {[catch {exec ngspice -b $dir/settling.sp >& $dir/settling.log} message]} {
+    puts stderr [exec tail -n 20 $dir/settling.log]
+    fail "settling: ngspice failed: $message"
+}
+set handle [open $dir/settling.log]
+set log [read $handle]
+close $handle
+foreach name {settling_error_mv settling_residue_mv} {
+    set pattern "(?n)^$name = (\[-+0-9.eE\]+)\\s*\$"
+    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
+        fail "$name was not measured"
+    }
+    puts "$name = $value"
+}

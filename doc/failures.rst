@@ -86,3 +86,70 @@ to 0.21 ns apart, which spread the early lead over 0.33 to 0.69 ns at tt.
 Delay cells also rise about 0.08 ns slower than they fall. An inv_2 makes
 each complement, and an inverter alternates with every delay cell, so both
 clock edges see the same delay (skew 0.07 ns or less, clkgen bench, tt).
+
+9. Stage dispersion at ff_hot
+=============================
+
+The stage fit residual was 0.64 mV at ff_hot against the 0.3 mV budget
+(convert bench). The stage pattern run at twice the clock period (32 inputs,
+ff_hot, outside CI) separated two causes. The zero sub-range fell from 0.32
+to 0.01 mV and the inputs just after a sub-range change from 0.32 to under
+0.07 mV, so most of the error was settling from the charge that the next
+stage's capacitors share at the start of amplify. The outer sub-ranges kept
+0.19 to 0.33 mV, which is the OTA gain falling at the edges of the swing
+(open-loop DC gain 954 at zero and 592 at 0.6 V differential, ff_hot). A
+larger tail current (160 uA) settled faster but compressed more, 2.8 mV at
+the outermost input. The bias now gives the input pair more headroom and the
+tail less: the n-cascode gate sits about 0.36 V over vcmi (R2 36 um) and the
+tail Vds is about 0.19 V (R3 19 um). The settling error of the loop bench's
+settling deck fell from 0.183 to 0.023 mV at ff_hot. The open-loop gain at
+ff_hot is now 2926 at zero and 1493 at 0.6 V differential, so the curvature
+term 1/A(0.6 V) - 1/A(0) halves to 3.3e-4. The 32-input stage pattern fits
+each sub-range within 0.12 mV at ff_hot.
+
+10. Settling at ss_cold traded against ff_hot
+=============================================
+
+A first repair of item 9 shortened the tail resistor to 14 um. It settled
+ff_hot (0.019 mV) but ss_cold rose from 0.009 to 0.051 mV (loop bench
+settling deck), over the 0.05 mV budget. A lower tail Vds slows ss_cold and
+a higher n-cascode gate slows it a little, while ff_hot wants both. A scan
+of the two resistors on the settling deck and on the open-loop gain curve
+gave R2 36 um and R3 19 um (0.023 mV at ff_hot, 0.039 mV at ss_cold,
+0.004 mV at tt).
+
+11. Common-mode step in every amplify phase
+===========================================
+
+At tt the output common mode stood 13.5 mV above 0.9 V at the end of each
+amplify phase and 2.5 mV above it at the end of sampling (stage pattern,
+6 inputs, tt, outside CI), which was the 18.5 mV of the startup row. The cmfb
+share switches leave their channel charge on vcmfb when they open at the
+start of amplify, and the loop then holds that charge on the 0.1 pF sense
+capacitors as an output offset. Minimum-size share switches on the vcmfb side
+cut the step to 0.5 mV. Every cmfb switch is now a minimum lvt device (nfet
+0.42/0.15, pfet 0.84/0.35): 3.6 mV in amplify and 2.4 mV in sampling in the
+same run, and 4.9 mV on the startup bench at tt.
+
+12. False operating point in the loop bench
+===========================================
+
+With the bias of item 9 the loop bench failed its operating-point check at
+tt and ss_cold (output common mode 746 mV off), as it had at ff, 1.71 V,
+125 C with res and cap low. The bench's common-mode servo drove the cmfb node
+of the next stage to about 78 V, which turned on that stage's refresh pfet
+and pulled vbcm above the supply, and the replica then collapsed vcmi to
+0.1 V. The bias alone has no such state: at ff, 1.71 V, 125 C with res and
+cap low its operating point equals the end of a 3 us supply ramp (vbcm
+0.613 V, vcmi 0.802 V, vbnc 1.034 V). Servo sources clamped to the supply
+give the circuit's own operating point at every corner.
+
+13. Track line without a driver
+===============================
+
+track drove about 1 pF of switch gates straight from the sequencer's
+clkinv_1, and the track and ring pairs could overlap for nanoseconds on its
+slow edge. The front end now makes track_n, track_p, ring_n and ring_p with
+buf_4 and clkinv_8 drivers and enables each pair only once both gate lines of
+the other have crossed mid-supply. The break is 0.89 ns at tt and the slowest
+gate-line edge 0.49 ns (frontend bench).

@@ -188,7 +188,7 @@ mult=1}
 C {devices/lab_pin.sym} 620 390 0 1 {name=lR2p lab=vbnc}
 C {devices/lab_pin.sym} 620 450 0 1 {name=lR2n lab=vcmi}
 C {devices/lab_pin.sym} 600 420 0 0 {name=lR2b lab=vssa}
-T {n cascode gate about 0.37 V over vcmi, input pair Vds for flat gain and fast settling at ff_hot} 680 410 0 0 0.2 0.2 {}
+T {n cascode gate about 0.36 V over vcmi, input pair Vds for flat gain and fast settling at ff_hot} 680 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M9
 L=1
 W=17.4
