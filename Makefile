@@ -15,7 +15,7 @@ LEAF_SPICE := $(addprefix $(NETLIST)/,$(addsuffix .spice,$(LEAVES)))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlist sequencer bench convert test signoff clean
+.PHONY: all setup netlist sequencer bench convert crossings test signoff clean
 
 all: setup netlist sequencer
 
@@ -62,6 +62,14 @@ bench: all
 # The converter at typical, with its table of figures
 convert: all
 	signoff sim $(CONFIG) convert --corner tt
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI
+CROSSINGS  := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
+
+crossings: all
+	signoff sim benches/crossings.toml loop frontend comparator clkgen \
+	  --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -96,27 +96,29 @@ ff_hot, outside CI) separated two causes. The zero sub-range fell from 0.32
 to 0.01 mV and the inputs just after a sub-range change from 0.32 to under
 0.07 mV, so most of the error was settling from the charge that the next
 stage's capacitors share at the start of amplify. The outer sub-ranges kept
-0.19 to 0.33 mV, which is the OTA gain falling at the edges of the swing
-(open-loop DC gain 954 at zero and 592 at 0.6 V differential, ff_hot). A
-larger tail current (160 uA) settled faster but compressed more, 2.8 mV at
-the outermost input. The bias now gives the input pair more headroom and the
-tail less: the n-cascode gate sits about 0.36 V over vcmi (R2 36 um) and the
-tail Vds is about 0.19 V (R3 19 um). The settling error of the loop bench's
-settling deck fell from 0.183 to 0.023 mV at ff_hot. The open-loop gain at
-ff_hot is now 2926 at zero and 1493 at 0.6 V differential, so the curvature
-term 1/A(0.6 V) - 1/A(0) halves to 3.3e-4. The 32-input stage pattern fits
-each sub-range within 0.12 mV at ff_hot.
+0.19 to 0.33 mV, which is the OTA gain falling at the edges of the swing.
+A DC sweep of the OTA alone on the bias block, with an ideal common-mode
+servo on vcmfb (outside CI), gave an open-loop gain of 954 at zero and 592
+at 0.6 V differential at ff_hot. A larger tail current (160 uA) settled
+faster but compressed more, 2.8 mV at the outermost input. The bias now gives
+the input pair more headroom and the tail less. The n-cascode gate sits about
+0.36 V over vcmi (R2 36 um) and the tail Vds is about 0.19 V (R3 19 um). The loop bench's settling deck gives
+0.018 mV at ff_hot, where a trial of the same deck with the old bias read
+0.18 mV. The open-loop gain at ff_hot is now 2926 at zero and 1493 at 0.6 V
+differential in the same sweep, so the curvature term 1/A(0.6 V) - 1/A(0)
+halves to 3.3e-4. The stage fit residual is 0.145, 0.122 and 0.103 mV at
+ff_hot and 0.164, 0.035 and 0.073 mV at tt (convert bench).
 
 10. Settling at ss_cold traded against ff_hot
 =============================================
 
 A first repair of item 9 shortened the tail resistor to 14 um. It settled
-ff_hot (0.019 mV) but ss_cold rose from 0.009 to 0.051 mV (loop bench
-settling deck), over the 0.05 mV budget. A lower tail Vds slows ss_cold and
-a higher n-cascode gate slows it a little, while ff_hot wants both. A scan
-of the two resistors on the settling deck and on the open-loop gain curve
-gave R2 36 um and R3 19 um (0.023 mV at ff_hot, 0.039 mV at ss_cold,
-0.004 mV at tt).
+ff_hot, but ss_cold rose to about five times its old settling error and over
+the 0.05 mV budget (trials of the settling deck outside CI). A lower tail Vds
+slows ss_cold and a higher n-cascode gate slows it a little, while ff_hot
+wants both. A scan of the two resistors on the settling deck and on the
+open-loop gain sweep of item 9 gave R2 36 um and R3 19 um. The loop bench
+gives 0.018 mV at ff_hot, 0.031 mV at ss_cold and 0.002 mV at tt.
 
 11. Common-mode step in every amplify phase
 ===========================================

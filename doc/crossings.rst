@@ -1,0 +1,140 @@
+=================
+spipwl crossings
+=================
+
+The locked corners move process, supply, temperature and passives together
+(ss_cold at 1.71 V, -40 C with res and cap high, ff_hot at 1.89 V, 125 C with
+res and cap low). The crossings below take the combinations that they leave
+out. Each block's shortest bench runs once at every crossing, outside CI, with
+`make crossings`, which runs `benches/crossings.toml`. Every figure is from the
+schematic.
+
+1. Crossings
+============
+
+The five crossings are listed below. vddd follows the analog supply.
+
+=====================  =======  ======  ========  ==========
+Crossing               Process  Supply  Temp      Res, cap
+=====================  =======  ======  ========  ==========
+ss_hot                 ss       1.71 V  125 C     high
+ff_cold                ff       1.89 V  -40 C     low
+ff_hot_low_supply      ff       1.71 V  125 C     low
+ss_cold_rc_low         ss       1.71 V  -40 C     low
+ff_hot_rc_high         ff       1.89 V  125 C     high
+=====================  =======  ======  ========  ==========
+
+2. Results
+==========
+
+The clkgen bench took 528 CPU seconds at the five crossings, and the loop,
+frontend and comparator benches 314 CPU seconds together.
+
+2.1 Loop bench
+--------------
+
+The loop bench gives the phase margins in the amplify phase and the settling
+error of its settling deck. Its operating point was within 0.06 mV of vcm at
+every crossing, ff_hot_low_supply included. It ran with the servo sources
+clamped to the supply (failure note 12).
+
+=====================  ==========  ========  ===============
+Crossing               pm_diff     pm_cm     settling error
+=====================  ==========  ========  ===============
+ss_hot                 96.3 deg    101.8 deg 0.077 mV (miss)
+ff_cold                90.3 deg    102.9 deg 0.002 mV
+ff_hot_low_supply      90.8 deg    106.0 deg 0.022 mV
+ss_cold_rc_low         97.2 deg    111.2 deg 0.008 mV
+ff_hot_rc_high         91.7 deg    97.9 deg  0.019 mV
+Limit                  60 deg      50 deg    0.05 mV
+=====================  ==========  ========  ===============
+
+2.2 Front end
+-------------
+
+The frontend bench gives the spread of the track switch on-resistance over
+0.6 to 1.2 V, the break between the track and ring pairs and the slowest
+gate-line edge.
+
+=====================  ==========  ========  ========
+Crossing               Ron spread  Break     Edge
+=====================  ==========  ========  ========
+ss_hot                 27.8 ohm    1.13 ns   0.78 ns
+ff_cold                18.1 ohm    0.72 ns   0.37 ns
+ff_hot_low_supply      17.8 ohm    0.81 ns   0.65 ns
+ss_cold_rc_low         123.4 ohm   1.38 ns   0.54 ns
+ff_hot_rc_high         13.8 ohm    0.69 ns   0.56 ns
+Limit                  270 ohm     0.3 ns    1 ns
+=====================  ==========  ========  ========
+
+2.3 Comparator
+--------------
+
+The comparator bench gives the decision time for 1 mV of overdrive and the
+threshold error at +150 mV without mismatch.
+
+=====================  ==========  ===============
+Crossing               Decision    Threshold error
+=====================  ==========  ===============
+ss_hot                 0.75 ns     6.9 mV
+ff_cold                0.51 ns     11.5 mV
+ff_hot_low_supply      0.55 ns     9.0 mV
+ss_cold_rc_low         0.89 ns     10.5 mV
+ff_hot_rc_high         0.51 ns     6.7 mV
+Limit                  2 ns        30 mV
+=====================  ==========  ===============
+
+2.4 Clock generator
+-------------------
+
+The clkgen bench gives the least and greatest non-overlap between a stage's
+sample and amplify phases and the lead of the early sampling edge.
+
+=====================  ================  ================
+Crossing               Non-overlap       Early lead
+=====================  ================  ================
+ss_hot                 2.50 to 3.09 ns   0.65 to 1.18 ns
+ff_cold                1.43 to 1.64 ns   0.54 to 0.61 ns
+ff_hot_low_supply      1.92 to 2.17 ns   0.65 to 0.83 ns
+ss_cold_rc_low         2.53 to 2.80 ns   0.85 to 0.92 ns
+ff_hot_rc_high         1.65 to 1.88 ns   0.54 to 0.70 ns
+Limit                  1.5 to 3 ns       0.5 to 1 ns
+=====================  ================  ================
+
+3. Misses
+=========
+
+Four figures miss their rows at a crossing. They stand in `signoff/pending`
+under the key ``crossings``, with the stage dispersion at ss_hot.
+
+- Non-overlap 1.43 ns at ff_cold (row at least 1.5 ns).
+- Non-overlap 3.09 ns at ss_hot (row at most 3 ns).
+- Early lead 1.18 ns at ss_hot (row at most 1 ns).
+- Settling error 0.077 mV at ss_hot (row at most 0.05 mV).
+
+The gaps of the clock generator are chains of kit-cell delays, and their
+delay spreads by 2.16 to 1 from ff_cold to ss_hot, more than the 2 to 1 of
+the window. The phases still never overlap at ff_cold, and the extra 0.09 ns
+at ss_hot is 0.1 % of an amplify phase. Holding the window needs a gap delay
+that moves less than a gate over process and temperature.
+
+At ss_hot the OTA has its least transconductance and the switches their
+highest resistance. Two trials outside CI bound the repair. A 14 % larger
+tail current (input diode 7 um) settles ss_hot to 0.015 mV on the settling
+deck. A DC sweep of the OTA alone on the bias block, with an ideal
+common-mode servo on vcmfb, shows what that costs. The open-loop gain at
+ss_hot falls from 2465 at zero to 297 at 0.6 V differential with the present
+bias (2926 and 1493 at ff_hot), and the larger tail current makes the
+curvature 1/A(0.6 V) - 1/A(0) two to ten times worse at every corner. The
+low supply at 125 C on slow transistors is where the telescopic OTA runs out
+of swing. A trial of the convert bench's stage pattern with 32 inputs at
+ss_hot, outside CI, fitted the minus, zero and plus sub-ranges within 0.47,
+0.25 and 0.44 mV, over the 0.3 mV budget of the stage dispersion row.
+
+4. Corner to lock
+=================
+
+ss_hot (ss, 1.71 V, 125 C, res and cap high) should become a locked corner. It
+is the slowest of all the crossings for the logic, the switches and the OTA
+together, and it is the only crossing at which an analog row misses. The
+convert bench has not been run there.
