@@ -17,8 +17,8 @@ array set device {
     tg_n      {nfet_01v8_lvt 2    0.15 1  1}
     tg_p2     {pfet_01v8_lvt 8    0.35 2  1}
     tg_p1     {pfet_01v8_lvt 8    0.35 1  1}
-    cmfb_n    {nfet_01v8_lvt 2    0.15 1  1}
-    cmfb_p    {pfet_01v8_lvt 4    0.35 1  1}
+    cmfb_n    {nfet_01v8_lvt 0.42 0.15 1  1}
+    cmfb_p    {pfet_01v8_lvt 0.84 0.35 1  1}
     tail      {nfet_01v8     11.5 1    8  1}
     pair      {nfet_01v8     10   1    20 1}
     ncas      {nfet_01v8     5    0.5  2  4}

@@ -181,14 +181,14 @@ C {devices/lab_pin.sym} 640 260 0 1 {name=lM8b lab=vdda}
 T {replica source cascode} 680 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 420 0 0 {name=R2
 W=0.35
-L=24
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 390 0 1 {name=lR2p lab=vbnc}
 C {devices/lab_pin.sym} 620 450 0 1 {name=lR2n lab=vcmi}
 C {devices/lab_pin.sym} 600 420 0 0 {name=lR2b lab=vssa}
-T {n cascode headroom over vcmi, about 0.25 V} 680 410 0 0 0.2 0.2 {}
+T {n cascode gate about 0.36 V over vcmi, input pair Vds for flat gain and fast settling at ff_hot} 680 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M9
 L=1
 W=17.4
@@ -210,14 +210,14 @@ C {devices/lab_pin.sym} 640 580 0 1 {name=lM9b lab=vssa}
 T {input pair replica at the OTA density} 680 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 740 0 0 {name=R3
 W=0.35
-L=21
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 710 0 1 {name=lR3p lab=xr}
 C {devices/lab_pin.sym} 620 770 0 1 {name=lR3n lab=vssa}
 C {devices/lab_pin.sym} 600 740 0 0 {name=lR3b lab=vssa}
-T {tail headroom, about 0.22 V} 680 730 0 0 0.2 0.2 {}
+T {tail Vds about 0.19 V, shorter slows settling at ss_cold} 680 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 900 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 1 {name=lC2a lab=vssa}
 C {devices/lab_pin.sym} 620 930 0 1 {name=lC2b lab=vcmi}
