@@ -212,3 +212,130 @@ limit. They have not yet had a review by readers outside the design.
        yet.
      - Case 1 of the second review: the done pin belongs to the calibration
        unit.
+
+4. Review of the first circuit
+==============================
+
+The landed first circuit was read and run by reviewers outside the design:
+CI on a clean clone, the shortest benches at the crossings of the
+specification's ranges, a bias transient, a startup run with its waveform and
+CPU trials at tt. Their findings are listed below with the fix and the run or
+row that covers each. Figures are from the runs named in the last column or
+in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Stage fit residual 0.64 mV at ff_hot against the 0.3 mV dispersion
+       budget (closed-loop time constant 7.4 ns against 5.5 ns).
+     - serious
+     - Bias headroom moved from the tail to the input pair (n-cascode gate
+       about 0.36 V over vcmi, tail Vds about 0.19 V), which settles ff_hot
+       and halves the gain curvature over the swing. A larger tail was tried
+       and compressed more (failures 9 and 10).
+     - Row stage_dispersion (convert.fit_residual_mv at most 0.3 mV, every
+       corner) and row settling (loop.settling_error_mv at most 0.05 mV,
+       every corner), both on the extracted core.
+   * - F2
+     - cap_mim_m3_1's met3 bottom plate (c1) sat on the summing nodes.
+     - serious once drawn
+     - Top plates (c0) on sump, sumn, vcmfb and the refresh nodes of the
+       cmfb, in the schematic and the layout.
+     - LVS of signoff/mdac_core.toml (top plate first), and the extracted
+       summing-node wiring printed by the loop and capacitors benches.
+   * - F3
+     - CI took 49 minutes and about 300 CPU minutes, and ngspice runs started
+       in the background escaped the CPU count.
+     - serious
+     - The job runner waits for every run and .ci/run prints the CPU minutes
+       of the whole run. The conversions run the synthesised sequencer in
+       Icarus through d_cosim, the convert bench uses fewer and longer runs,
+       and the offset bench reads two short frames.
+     - doc/cpu_budget.rst (predicted and measured tables, counting check,
+       raw-code comparison of the two sequencers) and the closing line of
+       each CI run.
+   * - F4
+     - The startup figure (18.5 mV at tt) was the amplify-phase common-mode
+       step, judged 10 us after the ramp.
+     - serious
+     - Judged 4 us after the ramp. The step came from the charge that the
+       cmfb share switches left on vcmfb. Every cmfb switch is now a minimum
+       low-threshold device (failure 11).
+     - Rows startup and startup_judge_time (startup.judge_time_us equal to
+       5) at every corner.
+   * - F5
+     - Benches included spice/mdac_core.spice and would have bypassed the
+       drawn core.
+     - serious once drawn
+     - mdac_core is a cell with its layout key, so every bench takes its flat
+       extraction from $SIGNOFF_NETLIST. The loop bench opens its loops at
+       the input-pair and cmfb-load gates inside that netlist.
+     - Loop, convert, offset and startup benches on the extraction (the
+       table of results in the README names the netlist of each row).
+   * - F6
+     - track drove about 1 pF of switch gates from a clkinv_1 with no
+       break-before-make between the track and ring pairs.
+     - serious
+     - The front end drives its four gate lines through buf_4 and clkinv_8
+       and enables each pair only once both gate lines of the other have
+       crossed mid-supply. final reaches the threshold select through a
+       buf_2. The co-simulated sequencer drives only kit cells.
+     - Rows track_break (at least 0.3 ns) and track_edge (at most 1 ns) on
+       the frontend bench, every corner.
+   * - F7
+     - At ff, 1.71 V, 125 C with res and cap low the loop bench's operating
+       point put vbcm above the supply.
+     - serious
+     - The second state was the bench's own: its unclamped common-mode servo
+       drove the next stage's cmfb node to about 78 V. The servo sources are
+       clamped to the supply. The bias alone has one operating point there,
+       equal to the end of a supply ramp (failure 12).
+     - The loop bench's operating-point check at every corner and at the
+       five crossings (doc/crossings.rst).
+   * - F8
+     - Clock generator non-overlap 1.43 ns at ff, 1.89 V, -40 C, and 3.09 ns
+       with an early lead of 1.18 ns at ss, 1.71 V, 125 C.
+     - minor
+     - Not mended. The gap spread over the crossings is 2.16 to 1 against a
+       window of 2 to 1. The cases stand in signoff/pending with their
+       figures.
+     - clkgen bench at the crossings (doc/crossings.rst).
+   * - F9
+     - The crossings of passives against transistors were not those that
+       the locked corners leave out.
+     - minor
+     - ss 1.71 V -40 C with res and cap low and ff 1.89 V 125 C with res and
+       cap high join ss 1.71 V 125 C, ff 1.89 V -40 C and ff 1.71 V 125 C.
+     - ``make crossings`` and doc/crossings.rst.
+   * - F10
+     - A capacitor ratio read from the extracted device lines always equals
+       one, so a misplaced unit passes DRC and LVS.
+     - serious for the layout fault
+     - A row on the distance between the centroids of C1 and C2 from the
+       drawn unit positions, with the effective ratio including extracted
+       coupling and the kit's ratio spread printed beside it.
+     - Row capacitor_centroid of signoff/mdac_core.toml, and its planted
+       fault (two units swapped, 28 um between the centroids).
+   * - F11
+     - A circuit fault inside the drawn core cannot move the model.
+     - serious for the faults
+     - Taken up with the model and its faults, which are not built yet.
+     - fault_model_circuit in signoff/pending.
+   * - F12
+     - The offset bench took each stage gain as 2. The xschem leaves were
+       columns of labelled devices. Figures from the drawn core must be
+       marked so. measure/convert.tcl shared its name with a bench.
+     - minor
+     - The offset bench measures both stage gains in the same run. The
+       README marks each figure schematic or extracted. measure/convert.tcl
+       is now measure/waveform.tcl. The schematics are redrawn with the
+       model and datasheet, and stand in signoff/pending until then.
+     - Row offset, the README's table of results, and the xschem row of
+       signoff/pending.

@@ -155,3 +155,87 @@ slow edge. The front end now makes track_n, track_p, ring_n and ring_p with
 buf_4 and clkinv_8 drivers and enables each pair only once both gate lines of
 the other have crossed mid-supply. The break is 0.89 ns at tt and the slowest
 gate-line edge 0.49 ns (frontend bench).
+
+14. Summing nodes shorted in the drawn input pair
+=================================================
+
+The first extraction of mdac_core joined sump and sumn. The gate terminal of
+the interleaved input pair took every contact on one side of the diffusion,
+so the top and bottom contacts of each finger tied the two gate nets together
+through the poly. Gate contacts are now chosen finger by finger (LVS through
+signoff/mdac_core.toml).
+
+15. Port labels left on no metal
+================================
+
+LVS found 30 ports floating after the routing tracks were shortened, because
+the labels stayed at the left edge of the cell where the tracks no longer
+reached. Each label now sits on the first link of its own track.
+
+16. MIM spacing, metal area and mimcap slivers
+==============================================
+
+KLayout's deck reported capm.2b_a and capm.11 (met3 links 0.8 um from the
+capacitor plates, where 1.2 and 1.34 um are needed), met3.6 (stacked vias
+leaving met3 under its minimum area) and via3.1 (via4 pads near a top-plate
+edge leaving a sliver of mimcap contact). The links now keep 1.6 um from the
+plates, the top-plate via3 sits 1.7 um below the plate, stacked vias get a
+0.6 um met3 pad, and via4 sits 3.8 um from the unit centre.
+
+17. Coupling between the summing nodes
+======================================
+
+The first layout ran the met5 top-plate lines over the plates of the other
+side, which gave 46 fF between sump and sumn and 174 fF of wiring on each
+(capacitors and loop benches, tt). The lines now run in the gaps between the
+capacitor rows, for 16 fF of coupling and 123 and 136 fF of wiring.
+
+18. Settling lost to the drawn wiring
+=====================================
+
+The first extraction raised the stage fit residual at tt from 0.18 to
+0.37 mV (convert bench, tt), because the bottom-plate and output nets carried
+175 and 140 fF of wiring. The output and bottom-plate switches now sit beside
+the amplifier with free tracks between sensitive nets, so b2p carries 137 fF
+and outp 92 fF, and the residual at tt was 0.25 mV with the bias of the first
+circuit.
+
+19. Narrow cmfb switches and the contact bars
+=============================================
+
+The minimum cmfb switches of item 11 were too short for two met2 bars across
+the device. Narrow devices take their bars above the device on raised met1,
+with the gate contact moved below.
+
+20. ngspice runs missing from the CPU count
+===========================================
+
+The job runner started each ngspice run in the background with Tcl's
+``exec ... &`` and never waited for it, so two decks of about 5 CPU s each
+counted as 0.001 s under ``time``. The runner now runs its queue in the
+foreground through xargs with /usr/bin/time on each run, and the same two
+decks count 15.5 s.
+
+21. Offset read before the common mode had settled
+==================================================
+
+With four warm-up clocks the stage offsets of a sample were still moving by
+up to 0.1 mV (stage B of sample 2 read 2.248 mV, against 2.154 mV after eight
+clocks and 2.148 mV after twelve, offset bench, tt). The zero frame now starts
+after eight clocks, with the gain frame first.
+
+22. Co-simulated sequencer late by 2 ns
+=======================================
+
+The sequencer in Icarus switched 2.1 ns after the transistor netlist, from
+d_cosim's default output delay of 1 ns and the kit models' unit delay of 1 ns.
+A 1 ps output delay and a 0.3 ns unit delay bring it to 0.38 ns behind
+(sequencer alone, tt).
+
+23. Finer time steps with any XSPICE device
+===========================================
+
+ngspice lowers trtol from 7 to 1 in a deck that holds an XSPICE device, so the
+co-simulated conversions took far finer steps than the transistor decks.
+The decks set xtrtol to 7, and a conversion at tt then costs 65 CPU s per us
+of transient against 157 s with the transistor sequencer.
