@@ -20,7 +20,9 @@ set started [clock milliseconds]
 
 # Every run pays for its own settling clocks, or its own reset and start, so
 # the stage pattern takes two runs and the conversions four levels a run.
-set settle_clocks  6
+# Ten settling clocks, because after six the first input of a run still
+# carried the output common mode's start.
+set settle_clocks  10
 set stage_points   64
 set stage_runs     2
 set levels_per_run 4

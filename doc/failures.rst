@@ -239,3 +239,53 @@ ngspice lowers trtol from 7 to 1 in a deck that holds an XSPICE device, so the
 co-simulated conversions took far finer steps than the transistor decks.
 The decks set xtrtol to 7, and a conversion at tt then costs 65 CPU s per us
 of transient against 157 s with the transistor sequencer.
+
+24. Settling and dispersion on the drawn core
+=============================================
+
+With the bias of item 9 the extracted core missed both rows of its own. The
+settling deck of the loop bench gave 0.078 to 0.138 mV against 0.05 mV at the
+three corners, and the stage fit residual was 0.505 mV at ff_hot against
+0.3 mV (convert bench), mostly at the inputs just after a sub-range change.
+The drawn summing nodes carry 123 and 136 fF of wiring where the schematic
+estimated 15 fF, which lowers the feedback factor. The first point of each
+stage run also read up to 0.2 mV off, because after six settling clocks the
+output common mode was still moving. The stage runs now settle for ten
+clocks.
+
+More current settles the loop faster, but compresses the residue at the
+edges of the swing, so the two rows pull against each other. The trials
+below scaled every mirror through the input diode of the bias (8 um in the
+first circuit) and set the n-cascode gate and the tail Vds through R2 and R3.
+Each gives the settling error at ss_cold (loop bench) and the worst stage fit
+residual at ff_hot (the stage runs of the convert bench alone, ten settling
+clocks), both on the extracted core. The first two rows ran the whole convert
+bench with six settling clocks.
+
+==========  ======  ======  ==================  ====================
+Input       R2      R3      Settling, ss_cold   Residual, ff_hot
+diode (um)  (um)    (um)    (mV)                (mV)
+==========  ======  ======  ==================  ====================
+8.0         36      19      0.138               0.505
+6.0         28      16      0.033               0.703
+6.4         29      15      0.057               0.317
+6.4         26      15      0.059               0.263
+6.4         32      15      0.055               0.456
+6.4         29      17      0.045               0.522
+6.8         31      17      0.065               0.345
+6.0         24      14.5    0.043               0.339
+6.4         23      15      0.062               0.264
+6.2         24      16      0.044               0.374
+6.4         24      16      0.054               0.308
+6.0         21      14.5    0.046               0.339
+6.0         22.5    15      0.042               0.366
+5.8         21      14      0.039               0.358
+6.2         22      15      0.052               0.311
+Limit                       0.05                0.3
+==========  ======  ======  ==================  ====================
+
+No trial met both. The bias keeps 6.4, 26 and 15 um, which meets the
+dispersion budget that feeds the INL row and misses the settling budget at
+ss_cold by 0.009 mV. The settling row stands in signoff/pending with that
+figure. Meeting both needs less load on the summing and output nets or more
+gm at the same current, which means a tighter layout of the core.

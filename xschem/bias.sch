@@ -15,7 +15,7 @@ C {devices/iopin.sym} 40 -40 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} 40 -20 0 0 {name=p7 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1
 L=1
-W=8
+W=6.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 70 0 1 {name=lM1d lab=ibias}
 C {devices/lab_pin.sym} 180 100 0 0 {name=lM1g lab=ibias}
 C {devices/lab_pin.sym} 220 130 0 1 {name=lM1s lab=vssa}
 C {devices/lab_pin.sym} 220 100 0 1 {name=lM1b lab=vssa}
-T {input diode, 10 uA, unit of the tail mirror} 260 90 0 0 0.2 0.2 {}
+T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for settling on the drawn core} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 260 0 0 {name=R1
 W=0.35
 L=40
@@ -181,14 +181,14 @@ C {devices/lab_pin.sym} 640 260 0 1 {name=lM8b lab=vdda}
 T {replica source cascode} 680 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 420 0 0 {name=R2
 W=0.35
-L=36
+L=26
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 620 390 0 1 {name=lR2p lab=vbnc}
 C {devices/lab_pin.sym} 620 450 0 1 {name=lR2n lab=vcmi}
 C {devices/lab_pin.sym} 600 420 0 0 {name=lR2b lab=vssa}
-T {n cascode gate about 0.36 V over vcmi, input pair Vds for flat gain and fast settling at ff_hot} 680 410 0 0 0.2 0.2 {}
+T {n cascode gate about 0.33 V over vcmi, lower for swing at ff_hot on the drawn core} 680 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M9
 L=1
 W=17.4
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 640 580 0 1 {name=lM9b lab=vssa}
 T {input pair replica at the OTA density} 680 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 740 0 0 {name=R3
 W=0.35
-L=19
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
