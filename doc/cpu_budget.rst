@@ -373,3 +373,38 @@ The done edge of the co-simulated netlist came 2.1 ns after the transistor
 one with d_cosim's default output delay of 1 ns and the kit models' unit
 delay of 1 ns, and 0.38 ns after it with a 1 ps output delay and a 0.3 ns
 unit delay, which the bench uses.
+
+8. CI run
+=========
+
+.ci/run on a clean clone of commit 97819c4, with an empty HOME, counted 259.7
+CPU minutes (user 258.3, system 1.4) and took 46.2 minutes on eight cores,
+by its closing line. The table below splits it as the benches of that run
+printed it. Both totals are over the aim and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Bench
+     - Predicted (CPU min)
+     - CI run (CPU min)
+   * - convert, three corners, extracted core
+     - 53 (section 5) plus 15 % for the extraction
+     - 126.7 (41.6 tt, 46.3 ss_cold, 38.7 ff_hot)
+   * - offset, 30 samples, extracted core
+     - 28.8 plus 15 %
+     - 65.8
+   * - startup, three corners, transistor sequencer
+     - 44
+     - about 49 (wall time of three one-thread runs)
+   * - every other bench, build, tests and the drawn core's configuration
+     - 25
+     - about 18 (the remainder of the total)
+
+The convert and offset runs cost about twice their measured rates of section
+5. Those were measured on the schematic core, with six settling clocks, and
+while fewer runs shared the machine. In the CI run, the three convert corners
+(four ngspice runs each) and the offset samples ran together, and the startup
+bench started only after convert had ended, so its three runs of 15 to 18
+minutes set the end of the run.

@@ -6,8 +6,12 @@ The locked corners move process, supply, temperature and passives together
 (ss_cold at 1.71 V, -40 C with res and cap high, ff_hot at 1.89 V, 125 C with
 res and cap low). The crossings below take the combinations that they leave
 out. Each block's shortest bench runs once at every crossing, outside CI, with
-`make crossings`, which runs `benches/crossings.toml`. Every figure is from the
-schematic.
+`make crossings`, which runs `benches/crossings.toml`. The loop bench runs on
+the extracted mdac_core, and the other benches on their schematics. The
+figures below come from one run of the four benches at the five crossings
+(`signoff sim benches/crossings.toml loop frontend comparator clkgen`, the
+command of `make crossings` with two jobs), on the circuit of the commit that
+carries the bias of design failure note 24.
 
 1. Crossings
 ============
@@ -34,20 +38,20 @@ frontend and comparator benches 314 CPU seconds together.
 --------------
 
 The loop bench gives the phase margins in the amplify phase and the settling
-error of its settling deck. Its operating point was within 0.06 mV of vcm at
-every crossing, ff_hot_low_supply included. It ran with the servo sources
+error of its settling deck. Its operating point was within 0.07 mV of vcm at
+every crossing, ff_hot_low_supply included. It runs with the servo sources
 clamped to the supply (failure note 12).
 
-=====================  ==========  ========  ===============
-Crossing               pm_diff     pm_cm     settling error
-=====================  ==========  ========  ===============
-ss_hot                 96.3 deg    101.8 deg 0.077 mV (miss)
-ff_cold                90.3 deg    102.9 deg 0.002 mV
-ff_hot_low_supply      90.8 deg    106.0 deg 0.022 mV
-ss_cold_rc_low         97.2 deg    111.2 deg 0.008 mV
-ff_hot_rc_high         91.7 deg    97.9 deg  0.019 mV
-Limit                  60 deg      50 deg    0.05 mV
-=====================  ==========  ========  ===============
+=====================  ==========  ==========  ===============
+Crossing               pm_diff     pm_cm       settling error
+=====================  ==========  ==========  ===============
+ss_hot                 95.1 deg    105.4 deg   0.055 mV (miss)
+ff_cold                89.8 deg    107.2 deg   0.013 mV
+ff_hot_low_supply      90.4 deg    111.3 deg   0.042 mV
+ss_cold_rc_low         94.8 deg    115.6 deg   0.046 mV
+ff_hot_rc_high         91.2 deg    100.9 deg   0.022 mV
+Limit                  60 deg      50 deg      0.05 mV
+=====================  ==========  ==========  ===============
 
 2.2 Front end
 -------------
@@ -105,12 +109,12 @@ Limit                  1.5 to 3 ns       0.5 to 1 ns
 =========
 
 Four figures miss their rows at a crossing. They stand in `signoff/pending`
-under the key ``crossings``, with the stage dispersion at ss_hot.
+under the keys ``crossings_clkgen`` and ``crossings_stage``.
 
 - Non-overlap 1.43 ns at ff_cold (row at least 1.5 ns).
 - Non-overlap 3.09 ns at ss_hot (row at most 3 ns).
 - Early lead 1.18 ns at ss_hot (row at most 1 ns).
-- Settling error 0.077 mV at ss_hot (row at most 0.05 mV).
+- Settling error 0.055 mV at ss_hot (row at most 0.05 mV).
 
 The gaps of the clock generator are chains of kit-cell delays, and their
 delay spreads by 2.16 to 1 from ff_cold to ss_hot, more than the 2 to 1 of
@@ -119,17 +123,19 @@ at ss_hot is 0.1 % of an amplify phase. Holding the window needs a gap delay
 that moves less than a gate over process and temperature.
 
 At ss_hot the OTA has its least transconductance and the switches their
-highest resistance. Two trials outside CI bound the repair. A 14 % larger
-tail current (input diode 7 um) settles ss_hot to 0.015 mV on the settling
-deck. A DC sweep of the OTA alone on the bias block, with an ideal
-common-mode servo on vcmfb, shows what that costs. The open-loop gain at
-ss_hot falls from 2465 at zero to 297 at 0.6 V differential with the present
-bias (2926 and 1493 at ff_hot), and the larger tail current makes the
-curvature 1/A(0.6 V) - 1/A(0) two to ten times worse at every corner. The
-low supply at 125 C on slow transistors is where the telescopic OTA runs out
-of swing. A trial of the convert bench's stage pattern with 32 inputs at
-ss_hot, outside CI, fitted the minus, zero and plus sub-ranges within 0.47,
-0.25 and 0.44 mV, over the 0.3 mV budget of the stage dispersion row.
+highest resistance. The trials outside CI that bound the repair were made on
+the schematic core with the bias of failure note 9, before the core was drawn.
+A 14 % larger tail current (input diode 7 um) settled ss_hot to 0.015 mV on
+the settling deck. A DC sweep of the OTA alone on the bias block, with an
+ideal common-mode servo on vcmfb, showed what that costs. The open-loop gain
+at ss_hot fell from 2465 at zero to 297 at 0.6 V differential (2926 and 1493
+at ff_hot), and the larger tail current made the curvature 1/A(0.6 V) - 1/A(0)
+two to ten times worse at every corner. The low supply at 125 C on slow
+transistors is where the telescopic OTA runs out of swing. A trial of the
+convert bench's stage pattern with 32 inputs at ss_hot, on that schematic
+core, fitted the minus, zero and plus sub-ranges within 0.47, 0.25 and
+0.44 mV, over the 0.3 mV budget of the stage dispersion row. It was not
+repeated on the drawn core with the present bias.
 
 4. Corner to lock
 =================

@@ -236,13 +236,16 @@ in doc/failures.rst.
      - Stage fit residual 0.64 mV at ff_hot against the 0.3 mV dispersion
        budget (closed-loop time constant 7.4 ns against 5.5 ns).
      - serious
-     - Bias headroom moved from the tail to the input pair (n-cascode gate
-       about 0.36 V over vcmi, tail Vds about 0.19 V), which settles ff_hot
-       and halves the gain curvature over the swing. A larger tail was tried
-       and compressed more (failures 9 and 10).
+     - Bias headroom moved from the tail to the input pair, which settles
+       ff_hot and halves the gain curvature over the swing (failures 9 and
+       10). On the drawn core every mirror carries 1.25 times its first
+       current with the n-cascode gate about 0.33 V over vcmi, chosen from
+       fifteen recorded trials (failure 24). The stage runs settle for ten
+       clocks.
      - Row stage_dispersion (convert.fit_residual_mv at most 0.3 mV, every
        corner) and row settling (loop.settling_error_mv at most 0.05 mV,
-       every corner), both on the extracted core.
+       every corner), both on the extracted core. Settling misses at ss_cold
+       (0.059 mV) and stands in signoff/pending.
    * - F2
      - cap_mim_m3_1's met3 bottom plate (c1) sat on the summing nodes.
      - serious once drawn

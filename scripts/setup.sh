@@ -19,7 +19,7 @@ fi
 
 # EDA tools of the machine image, which no registry serves
 missing=0
-for tool in ngspice xschem yosys iverilog vvp signoff; do
+for tool in ngspice xschem yosys iverilog vvp magic netgen klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed on this machine" >&2
         missing=1

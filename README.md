@@ -10,11 +10,13 @@ their swing. Logic fits a gain and an offset to each sub-range of each stage
 and recovers the code from the 19-bit raw redundant code (a final bit worth
 +-Vref/4, code = floor(x + 512)).
 
-This is the first cut: every analog block exists in transistors, and the whole
-converter, with its synthesised sequencer and clock generator in
-sky130_fd_sc_hd cells, converts on transistors. The layout of the MDAC core,
-the real-number model, the calibration unit, the Tcl code-density and sine-fit
-measurements and the flow come next. They stand in `signoff/pending`.
+Every analog block exists in transistors, and the whole converter, with its
+synthesised sequencer and clock generator in sky130_fd_sc_hd cells, converts
+on transistors at tt, ss_cold and ff_hot. The MDAC core (OTA, cmfb,
+capacitors and switches) is drawn by a Magic Tcl script, passes DRC and LVS,
+and every bench simulates its extraction. The real-number model, the
+calibration unit, the flow and the datasheet come next. They stand in
+`signoff/pending` with every row that is not met.
 
 ## 1. Block diagram
 
@@ -32,71 +34,112 @@ The converter is built from the blocks below.
 | Block | Source | Contents |
 |---|---|---|
 | tg | xschem/tg.sch | transmission gate, nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 8/0.35, scaled with m |
-| ota | xschem/ota.sch | telescopic cascode, NMOS pair 100/1, tail about 111 uA |
-| cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback |
+| ota | xschem/ota.sch | telescopic cascode, NMOS pair 100/1 |
+| cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback with minimum low-threshold switches |
 | bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi replica |
 | comparator | xschem/comparator.sch | StrongARM with threshold inputs and a cleared set-reset latch |
 | ladder | xschem/ladder.sch | res_high_po ladder, taps 0.975, 0.9 and 0.825 V, MIM decoupling |
-| mdac_core | spice/mdac_core.spice | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 244.8 x 152.8 um |
 | mdac_stage | spice/mdac_stage.spice | core, two comparators, threshold select, DAC decoder |
-| frontend | spice/frontend.spice | track and ring switch pairs, with the matching dummy on stage B |
+| frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
 | clkgen | spice/clkgen.spice | non-overlapping phases in kit cells |
 | sequencer | rtl/sequencer.sv | frame of seven periods, raw code capture, synthesised by Yosys |
 | adc_core | spice/adc_core.spice | the whole converter |
 
+The layout of mdac_core is shown below (doc/mdac_core.png, made by
+`make layout_png` from the GDS that `make layout` writes). The capacitor array
+with its ring of dummies is at the top left and the cmfb capacitors to its
+right. The OTA sits at the left of the two device rows, and the switches fill
+the rest of those rows, with the routing channels above and below them.
+
+![mdac_core layout](doc/mdac_core.png)
+
 ## 2. Results
 
-The table below holds every locked row and the project's own rows, as the
-last `signoff run signoff/spipwl.toml` on a clean clone measured them. Every
-figure is from the schematic (no block is drawn yet), at the corner named,
-the worst over the corners that the row covers. Run times are wall times of
-one run on eight shared cores, with every bench of the run in parallel.
+The table below holds every locked row and the project's own rows, as
+`signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
+of commit 97819c4 with an empty HOME. That run ended SIGNOFF FAIL, because the
+startup row missed its limit at every corner (section 2.1). Each value is the
+worst over the corners that the row covers. The netlist column says whether
+mdac_core was simulated from its extraction or everything from schematics.
+CPU is the ngspice time that a command bench printed in that run, on eight
+cores shared by every bench. The decks print no CPU figure, so their column
+gives the wall time of the run (startup, one thread) or the CPU of runs of
+the same bench outside CI, marked "outside CI".
 
-| Row | Limit | Value | Bench | Corner | Netlist | Run time |
-|---|---|---|---|---|---|---|
-| convert_tt, worst code error | at most 2 LSB | 1 LSB | convert | tt | schematic | 26 min |
-| convert, worst code error | at most 3 LSB | 1 LSB | convert | tt, ss_cold (ff_hot 0) | schematic | 25 to 28 min a corner |
-| power while converting | at most 1.0 mW | 0.491 mW | convert | tt | schematic | with convert |
-| offset, sigma of 30 samples | at most 3.0 mV | 2.47 mV | offset | tt, 30 seeds | schematic | 2.7 min a sample |
-| pm_diff | at least 60 deg | 89.3 deg | loop | ff_hot | schematic | 9 to 19 s |
-| pm_cm | at least 50 deg | 100.3 deg | loop | tt | schematic | with loop |
-| startup, common-mode error at 11 us | at most 20 mV | 18.5 mV | startup | tt (ss_cold 11.9, ff_hot 7.9) | schematic | 27 to 33 min a corner |
-| inl, sndr, residue | 1 LSB, 56 dB, 2 mV | not built | model | | | |
-| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | not built | model | | | |
-| logic_bench, logic_reset | 0, 0 | not built | logic | | | |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | flow | | | |
-| frontend_ron (own) | at most 270 ohm | 123 ohm | frontend | ss_cold | schematic | 2 s |
-| comparator_decision (own) | at most 2 ns | 0.89 ns | comparator | ss_cold | schematic | 2 min |
-| comparator_threshold (own) | at most 30 mV | 9.0 mV | comparator | ff_hot | schematic | 2 min |
-| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | clkgen | ff_hot, ss_cold | schematic | 4 min |
-| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | clkgen | ff_hot, ss_cold | schematic | with clkgen |
-| sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | sequencer | no corner (Icarus) | RTL and gates | 1 s |
+| Row | Limit | Value | Margin | Corner of the value | Bench | Netlist | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| convert_tt, worst code error | at most 2 LSB | 1 LSB | 1 LSB | tt | convert | extracted core | 41.6 at tt |
+| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | every corner | convert | extracted core | 46.3 ss_cold, 38.7 ff_hot |
+| power while converting | at most 1.0 mW | 0.608 mW | 0.392 mW | tt | convert | extracted core | with convert |
+| offset, sigma of 30 samples | at most 3.0 mV | 1.71 mV | 1.29 mV | tt, 30 seeds | offset | extracted core | 65.8 for 30 samples |
+| pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
+| pm_cm | at least 50 deg | 105.2 deg | 55.2 deg | tt (ss_cold 107.2, ff_hot 109.9) | loop | extracted core | with loop |
+| startup, common-mode error 4 us after the ramp | at most 20 mV | 31.1 mV, missed | -11.1 mV | ss_cold (tt 22.7, ff_hot 22.1) | startup | extracted core | 15 to 18 a corner, wall |
+| inl, sndr, residue | 1 LSB, 56 dB, 2 mV | not built | | | model | | |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | not built | | | model | | |
+| logic_bench, logic_reset | 0, 0 | not built | | | logic | | |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | flow | | |
+| stage_dispersion (own) | at most 0.3 mV | 0.263 mV | 0.037 mV | ff_hot (tt 0.154, ss_cold 0.183) | convert | extracted core | with convert |
+| settling (own) | at most 0.05 mV | 0.059 mV, missed | -0.009 mV | ss_cold (tt 0.030, ff_hot 0.026) | loop | extracted core | with loop |
+| startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
+| frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | schematic | 0.2 a corner, outside CI |
+| track_break (own) | at least 0.3 ns | 0.69 ns | 0.39 ns | ff_hot | frontend | schematic | with frontend |
+| track_edge (own) | at most 1 ns | 0.55 ns | 0.45 ns | ff_hot | frontend | schematic | with frontend |
+| comparator_decision (own) | at most 2 ns | 0.89 ns | 1.11 ns | ss_cold | comparator | schematic | 1 to 2 a corner, outside CI |
+| comparator_threshold (own) | at most 30 mV | 9.0 mV | 21 mV | ff_hot | comparator | schematic | with comparator |
+| comparator_mismatch (own) | at most 150 mV, every sample | 38.1 mV | 111.9 mV | tt, sample 17 of 30 | comparator_mismatch | schematic | 4.1 for 30 samples, outside CI |
+| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | 0.15, 0.20 ns | ff_hot, ss_cold | clkgen | schematic | 2 a corner, outside CI |
+| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | 0.04, 0.08 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
+| sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
 
-The convert bench also prints the stage pattern that recovery uses. Its fit
-residual (largest distance of a stage point from its sub-range line) is 0.14,
-0.07 and 0.18 mV at tt for the minus, zero and plus sub-ranges, 0.10, 0.08
-and 0.10 mV at ss_cold, and 0.64, 0.39 and 0.36 mV at ff_hot. The ff_hot
-figures are over the 0.3 mV dispersion budget of the plan. No row judges this
-yet, and it bears on the model's INL row.
+The drawn core has its own configuration, signoff/mdac_core.toml, which ended
+SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
+capacitor_centroid (0 um between the centroids of C1 and C2, at most 0.5 um).
+The capacitors bench also prints the effective C1 and C2 with the extracted
+coupling (520.64 and 520.68 fF, a ratio error of -0.043 %) beside the kit's
+random ratio spread (0.042 % per sigma), and the loop bench prints the
+extracted summing-node wiring (123.0 fF on sump, 135.6 fF on sumn). The
+planted layout fault (two capacitor units swapped in the script) passes DRC
+and LVS and is caught by capacitor_centroid at 28 um. The planted switch
+fault (a transmission gate in regular-threshold devices) is caught by
+frontend_ron.
 
-The startup row is met with little margin at tt. There stage B's output common
-mode sits 18.5 mV above 0.9 V at the end of the last clock-low half before
-11 us, with the converter converting.
+The whole CI run took 46.2 minutes on eight cores and 259.7 CPU minutes with
+every ngspice run counted (the closing line of .ci/run), over the 30 minutes
+and 240 CPU minutes aimed at. Both figures stand in `signoff/pending`.
+doc/cpu_budget.rst holds the predicted and measured tables.
 
-The planted fault (a transmission gate in regular-threshold devices) is caught
-by frontend_ron at ss_cold, at 89.7 kOhm.
+### 2.1 Startup miss
 
-A whole CI run took 49 minutes on eight cores, over the 30 minutes aimed at.
-The startup bench, 11 us of the whole converter, took 27 to 33 minutes a
-corner in that run, so the whole converter costs about 2.5 to 3 CPU minutes
-for each microsecond of transient in ngspice.
+The startup row judges the output common mode of both stages at 5 us, 4 us
+after the supply ramp, with the converter converting. In the CI run above the
+common mode sat 22 to 31 mV below 0.9 V at the end of each stage's amplify
+phase and within 14 mV of it at the end of sampling. On the schematic core,
+before the bias of design failure note 24, the same bench gave 1.75, 9.46 and
+7.51 mV at tt, ss_cold and ff_hot. The miss came with the drawn core and that
+bias, and it is open.
+
+### 2.2 Sequencer in Icarus
+
+The conversions of the convert bench run the sequencer's synthesised gate
+netlist in Icarus through ngspice's d_cosim, with the kit's functional cell
+models at a unit delay of 0.3 ns. Every input reaches the logic through a
+sky130_fd_sc_hd__buf_1 and every output leaves through an inv_1 pair (inv_1
+and clkinv_1 for track), the output stages of the cells that drive these nets
+in the gate netlist, so no bridge drives a switch gate. The startup bench
+keeps the sequencer on transistors, so power-up and reset are simulated on
+transistors. `make cosim-check` runs the convert bench at tt with both
+sequencers and compares every raw code. It gave the same raw code for all
+eight levels on the schematic core before the front-end drivers were added
+(doc/cpu_budget.rst, section 7). It has not been repeated on the drawn core.
 
 ## 3. Use
 
 Two commands do all set-up on a fresh machine of the project's kind and run
-the work. The first builds every netlist, synthesises the sequencer and runs
-the converter at the typical corner, printing its figures. The second runs the
-tests.
+the work. The first builds every netlist, synthesises the sequencer, draws
+the MDAC core and runs the converter at the typical corner, printing its
+figures. The second runs the tests.
 
 ```
 make convert
@@ -104,16 +147,20 @@ make test
 ```
 
 `make bench BENCH=loop CORNER=ss_cold` runs one bench at one corner, and
-`make signoff` runs every check.
+`make signoff` runs every check of the converter. `make crossings` runs the
+short benches at the five crossings of doc/crossings.rst, `make cosim-check`
+compares the two sequencers, and `make layout_png` redraws the layout plot.
 
 The project needs `signoff`, the sign-off command of this machine, with
-ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and the sky130A
-kit under `$PDK_ROOT`. These come with the machine image and no package
-registry serves them, so `make setup` only checks for them and installs the
-Debian packages that the scripts use (Tcl 8.6 and patch). `signoff run`
-judges every row of `signoff/spipwl.toml`. Only its last line SIGNOFF PASS
-means signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints.
+ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus
+Verilog and the sky130A kit under `$PDK_ROOT`. These come with the machine
+image and no package registry serves them, so `make setup` only checks for
+them and installs the Debian packages that the scripts use (Tcl 8.6, patch,
+make and time). `signoff run` judges every row of a configuration. CI runs
+`signoff/mdac_core.toml` and `signoff/spipwl.toml`. Only the last line SIGNOFF
+PASS means signed off. SIGNOFF OPEN means that everything that failed stands
+in `signoff/pending`, which CI prints, and SIGNOFF FAIL that a row failed that
+is not on it.
 
 ## 4. Repository
 
@@ -121,10 +168,11 @@ means signed off. SIGNOFF OPEN means that everything that failed stands in
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | hand-written SPICE above the leaves |
+| layout/ | Magic Tcl script of mdac_core and its plot generator |
 | rtl/ | sequencer |
-| benches/ | ngspice decks and Tcl command benches |
-| measure/ | stage fit, recovery, waveform reading and job runner used by the benches |
-| scripts/ | synthesis, Verilog-to-SPICE conversion, set-up |
-| signoff/ | configuration, locked limits, pending list |
+| benches/ | ngspice decks, Tcl command benches and the crossings configuration |
+| measure/ | stage fit, recovery, waveform reading, code-density and sine-fit measurements, deck pieces and job runner |
+| scripts/ | synthesis, Verilog-to-SPICE conversion, raw-code comparison, set-up |
+| signoff/ | configurations, locked limits, pending list |
 | tests/ | Tcl tests, sequencer testbench, cases and planted faults |
-| doc/ | design review findings and design failure notes |
+| doc/ | design review findings, design failure notes, crossings, CPU budget, layout plot |
