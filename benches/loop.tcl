@@ -230,32 +230,36 @@ echo \"pm_cm_deg = \$&pm_cm\"
 .end
 "
 
-set handle [open $dir/loop.sp w]
-puts $handle $deck
-close $handle
-
 # ------------------------------------------------------------------------------
 # Run and judge
 # ------------------------------------------------------------------------------
 
-if {[catch {exec ngspice -b $dir/loop.sp >& $dir/loop.log} message]} {
-    puts stderr [exec tail -n 20 $dir/loop.log]
-    fail "ngspice failed: $message"
-}
-set handle [open $dir/loop.log]
-set log [read $handle]
-close $handle
-
-set names {op_cm_error_mv op_sum_error_mv loop_gain_diff_100k_db loop_gain_cm_100k_db
-           unity_diff_hz unity_cm_hz pm_diff_deg pm_cm_deg}
-foreach name $names {
-    set pattern "(?n)^$name = (\[-+0-9.eE\]+)\\s*\$"
-    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
-        fail "$name was not measured"
+# Writes the deck, runs it and prints the named figures from its log, failing
+# on an ngspice error or a missing figure.
+proc run_deck {name deck names} {
+    global dir figure
+    set handle [open $dir/$name.sp w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $dir/$name.sp >& $dir/$name.log} message]} {
+        puts stderr [exec tail -n 20 $dir/$name.log]
+        fail "$name: ngspice failed: $message"
     }
-    set figure($name) $value
-    puts "$name = $value"
+    set handle [open $dir/$name.log]
+    set log [read $handle]
+    close $handle
+    foreach figure_name $names {
+        set pattern "(?n)^$figure_name = (\[-+0-9.eE\]+)\\s*\$"
+        if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
+            fail "$figure_name was not measured"
+        }
+        set figure($figure_name) $value
+        puts "$figure_name = $value"
+    }
 }
+
+run_deck loop $deck {op_cm_error_mv op_sum_error_mv loop_gain_diff_100k_db loop_gain_cm_100k_db
+                     unity_diff_hz unity_cm_hz pm_diff_deg pm_cm_deg}
 
 foreach net {sump sumn} {
     puts [format "${net}_wiring_ff = %.2f" [expr {[dict get $wiring $net] * 1e15}]]
@@ -483,21 +487,4 @@ echo \"settling_residue_mv = \$&settling_residue\"
 .end
 "
 
-set handle [open $dir/settling.sp w]
-puts $handle $deck
-close $handle
-
-if {[catch {exec ngspice -b $dir/settling.sp >& $dir/settling.log} message]} {
-    puts stderr [exec tail -n 20 $dir/settling.log]
-    fail "settling: ngspice failed: $message"
-}
-set handle [open $dir/settling.log]
-set log [read $handle]
-close $handle
-foreach name {settling_error_mv settling_residue_mv} {
-    set pattern "(?n)^$name = (\[-+0-9.eE\]+)\\s*\$"
-    if {![regexp $pattern $log -> value] || ![string is double -strict $value]} {
-        fail "$name was not measured"
-    }
-    puts "$name = $value"
-}
+run_deck settling $deck {settling_error_mv settling_residue_mv}
