@@ -408,3 +408,11 @@ while fewer runs shared the machine. In the CI run, the three convert corners
 (four ngspice runs each) and the offset samples ran together, and the startup
 bench started only after convert had ended, so its three runs of 15 to 18
 minutes set the end of the run.
+
+The comparison was repeated on the circuit of commit 97819c4, with the drawn
+core and the front-end drivers. The convert bench ran at tt with the
+transistor sequencer outside CI (51.6 CPU minutes), and its raw codes were
+compared by scripts/compare_raw.tcl with those of the co-simulated convert
+bench of the CI run of that commit (41.6 CPU minutes). All eight agreed
+(2acc9, 2c200, 24309, 02033, 12043, 424c9, 53201 and 55308).
+

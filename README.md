@@ -132,7 +132,11 @@ keeps the sequencer on transistors, so power-up and reset are simulated on
 transistors. `make cosim-check` runs the convert bench at tt with both
 sequencers and compares every raw code. It gave the same raw code for all
 eight levels on the schematic core before the front-end drivers were added
-(doc/cpu_budget.rst, section 7). It has not been repeated on the drawn core.
+(doc/cpu_budget.rst, section 7). On the circuit of commit 97819c4, with the
+drawn core, the convert bench at tt with the transistor sequencer (outside CI,
+51.6 CPU minutes) gave the same raw code for all eight levels as the
+co-simulated convert bench of the CI run (41.6 CPU minutes), compared by
+scripts/compare_raw.tcl.
 
 ## 3. Use
 
