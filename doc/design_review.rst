@@ -275,7 +275,8 @@ in doc/failures.rst.
        5) at every corner. On the schematic core the startup bench gave
        1.75, 9.46 and 7.51 mV. On the drawn core with the bias of failure 24
        it missed at every corner (22.1 to 31.1 mV in the CI run of 97819c4),
-       with the amplify-phase step back and negative. Open.
+       with the amplify-phase step back and negative, and with the earlier
+       bias too (failure 25). Open.
    * - F5
      - Benches included spice/mdac_core.spice and would have bypassed the
        drawn core.

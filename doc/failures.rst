@@ -289,3 +289,17 @@ dispersion budget that feeds the INL row and misses the settling budget at
 ss_cold by 0.009 mV. The settling row stands in signoff/pending with that
 figure. Meeting both needs less load on the summing and output nets or more
 gm at the same current, which means a tighter layout of the core.
+
+25. Common-mode step back on the drawn core
+===========================================
+
+On the extracted mdac_core the startup row missed at every corner in the CI
+run of commit 97819c4 (22.7, 31.1 and 22.1 mV at tt, ss_cold and ff_hot,
+against 20 mV). The output common mode sits 22 to 31 mV below 0.9 V at the
+end of each stage's amplify phase and within 14 mV of it at the end of
+sampling, so the amplify-phase step of item 11 is back with the opposite
+sign. The same bench with the bias of item 9 on the drawn core gave 21.7 mV
+at tt and 22.3 mV at ff_hot (startup bench, outside CI, the ss_cold run was
+not finished), so the step comes with the drawn core and not with the bias of
+item 24. The coupling of vcmfb and of the outputs to
+the phase lines in the extraction is the first suspect. This is not mended.

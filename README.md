@@ -117,8 +117,9 @@ after the supply ramp, with the converter converting. In the CI run above the
 common mode sat 22 to 31 mV below 0.9 V at the end of each stage's amplify
 phase and within 14 mV of it at the end of sampling. On the schematic core,
 before the bias of design failure note 24, the same bench gave 1.75, 9.46 and
-7.51 mV at tt, ss_cold and ff_hot. The miss came with the drawn core and that
-bias, and it is open.
+7.51 mV at tt, ss_cold and ff_hot. With the earlier bias on the drawn core
+it gave 21.7 mV at tt and 22.3 mV at ff_hot (outside CI), so the miss comes
+with the drawn core (design failure note 25). It is open, and CI fails on it.
 
 ### 2.2 Sequencer in Icarus
 
