@@ -110,10 +110,9 @@ vddd  vddd 0 {vddd}
 vssd  vssd 0 0
 vrefp refp 0 1.2
 vrefn refn 0 0.6
-vcm   cmsrc 0 0.9
 rrefp refp vrefp 50
 rrefn refn vrefn 50
-rcm   cmsrc vcm 50
+xladder vrefp vrefn vcm thp thn 0 ladder
 ibias vdda ibsrc 10u
 rbsrc vdda ibsrc 10meg
 rbias ibsrc ibias 1k
@@ -284,15 +283,14 @@ set cycles     8
 set hold       [expr {4 * $half}]
 set input_step 0.16
 
-# flat extraction of the core where there is one, else the schematic core
+# The drawn core comes only from the signoff netlist, never from its schematic.
 set handle [open $::env(SIGNOFF_NETLIST)]
 set netlist [read $handle]
 close $handle
-if {[regexp -nocase -line {^\s*\.subckt\s+mdac_core\s} $netlist]} {
-    set core_source ""
-} else {
-    set core_source ".include [file join [pwd] spice/mdac_core.spice]"
+if {![regexp -nocase -line {^\s*\.subckt\s+mdac_core\s} $netlist]} {
+    fail "settling: mdac_core is not in $::env(SIGNOFF_NETLIST)"
 }
+set core_source ""
 
 # High intervals {start end} of one control over the run, in seconds.
 proc intervals {stage name decisions} {
@@ -435,10 +433,9 @@ vddd  vddd 0 {vddd}
 vssd  vssd 0 0
 vrefp refp 0 1.2
 vrefn refn 0 0.6
-vcm   cmsrc 0 0.9
 rrefp refp vrefp 50
 rrefn refn vrefn 50
-rcm   cmsrc vcm 50
+xladder vrefp vrefn vcm thp thn 0 ladder
 xdec_refp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 xdec_refn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 ibias vdda ibsrc 10u

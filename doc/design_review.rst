@@ -245,7 +245,7 @@ in doc/failures.rst.
      - Row stage_dispersion (convert.fit_residual_mv at most 0.3 mV, every
        corner) and row settling (loop.settling_error_mv at most 0.05 mV,
        every corner), both on the extracted core. Settling misses at ss_cold
-       (0.059 mV) and stands in signoff/pending.
+       (0.069 mV with vcm from the ladder) and stands in signoff/pending.
    * - F2
      - cap_mim_m3_1's met3 bottom plate (c1) sat on the summing nodes.
      - serious once drawn

@@ -286,7 +286,9 @@ Limit                       0.05                0.3
 
 No trial met both. The bias keeps 6.4, 26 and 15 um, which meets the
 dispersion budget that feeds the INL row and misses the settling budget at
-ss_cold by 0.009 mV. The settling row stands in signoff/pending with that
+ss_cold by 0.009 mV. These trials took vcm from a 0.9 V bench source through
+50 ohm. With vcm from the converter's own ladder, as the settling deck now
+has it, ss_cold reads 0.069 mV (tt 0.037, ff_hot 0.019). The settling row stands in signoff/pending with that
 figure. Meeting both needs less load on the summing and output nets or more
 gm at the same current, which means a tighter layout of the core.
 

@@ -59,7 +59,11 @@ the rest of those rows, with the routing channels above and below them.
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
 of commit 97819c4 with an empty HOME. That run ended SIGNOFF FAIL, because the
-startup row missed its limit at every corner (section 2.1). Each value is the
+startup row missed its limit at every corner (section 2.1). The settling row
+is the exception: after that run its deck takes vcm from the kit-resistor
+ladder instead of a 0.9 V bench source through 50 ohm, and its figures come
+from `signoff sim signoff/spipwl.toml loop` on main at the three corners (the
+phase margins moved by under 0.4 deg). Each value is the
 worst over the corners that the row covers. The netlist column says whether
 mdac_core was simulated from its extraction or everything from schematics.
 CPU is the ngspice time that a command bench printed in that run, on eight
@@ -81,7 +85,7 @@ the same bench outside CI, marked "outside CI".
 | logic_bench, logic_reset | 0, 0 | not built | | | logic | | |
 | route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | flow | | |
 | stage_dispersion (own) | at most 0.3 mV | 0.263 mV | 0.037 mV | ff_hot (tt 0.154, ss_cold 0.183) | convert | extracted core | with convert |
-| settling (own) | at most 0.05 mV | 0.059 mV, missed | -0.009 mV | ss_cold (tt 0.030, ff_hot 0.026) | loop | extracted core | with loop |
+| settling (own) | at most 0.05 mV | 0.069 mV, missed | -0.019 mV | ss_cold (tt 0.037, ff_hot 0.019), run after CI | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
 | frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | schematic | 0.2 a corner, outside CI |
 | track_break (own) | at least 0.3 ns | 0.69 ns | 0.39 ns | ff_hot | frontend | schematic | with frontend |
