@@ -202,11 +202,32 @@ proc meets {net x y1 y2} {
     return 0
 }
 
+# vcmfb and the refresh nodes float, so a link of theirs keeps three pitches
+# from any clock, decision or bottom-plate link that runs beside it.
+
+set quiet {vcmfb sgp sgn}
+set noisy {
+    smp smp_b smpe smpe_b amp amp_b dp dp_b dz dz_b dn dn_b
+    ph_ref ph_ref_b ph_sh ph_sh_b b1p b1n b2p b2n inp inn
+}
+
+proc beside_noisy {net x y1 y2} {
+    if {$net ni $::quiet} { return 0 }
+    foreach other $::links {
+        lassign $other onet ox oy1 oy2
+        if {$onet in $::noisy && abs($ox - $x) < 3 * $::pitch
+            && min($y1, $y2) < $oy2 && max($y1, $y2) > $oy1} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # First column from x1 on where a link to the track would meet no other
 proc free_x {channel net x1 x2 y} {
     set yt [track_y $channel $net]
     for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.1}]} {
-        if {![meets $net $x $y $yt]} { return $x }
+        if {![meets $net $x $y $yt] && ![beside_noisy $net $x $y $yt]} { return $x }
     }
     error "no free column for $net between x $x1 and $x2"
 }
@@ -242,6 +263,8 @@ proc draw_tracks {} {
 #   net sd {instance stripe ...}   diffusion stripes by index
 #   net gate {instance ...}        every gate contact of those instances
 #   net fingers {side instance {finger ...}}   gate contacts of some fingers
+#   net shield {}                                 a column of net across the
+#                                                 channel, between two links
 # and the guard rings sit on the row's supply rail.
 
 proc group {row name x terminals {copies ""}} {
@@ -275,7 +298,14 @@ proc group {row name x terminals {copies ""}} {
 
     set xl [expr {$right + $::link_gap}]
     set k 0
+    set shields {}
+    set bar_ys {}
     foreach {net kind spec} $terminals {
+        if {$kind eq "shield"} {
+            lappend shields $net $xl
+            set xl [expr {$xl + $::pitch}]
+            continue
+        }
         set points {}
         if {$kind eq "sd"} {
             if {$narrow} {
@@ -295,6 +325,7 @@ proc group {row name x terminals {copies ""}} {
             }
             hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
             link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            lappend bar_ys $yb
             set xl [expr {$xl + $::pitch}]
         } else {
             # gate contacts of the listed fingers on one side
@@ -330,8 +361,23 @@ proc group {row name x terminals {copies ""}} {
             }
             hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
             link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            lappend bar_ys $yb
             set xl [expr {$xl + $::pitch}]
         }
+    }
+
+    # shields: a supply column from the bars across the whole channel
+    set channel [expr {$row eq "N" ? "B" : "T"}]
+    set far [track_y $channel [lindex $::tracks($channel) end]]
+    set near [expr {$row eq "N" ? [tcl::mathfunc::max {*}$bar_ys] : [tcl::mathfunc::min {*}$bar_ys]}]
+    foreach {net xs} $shields {
+        set y1 [expr {min($near, $far)}]
+        set y2 [expr {max($near, $far)}]
+        if {[meets $net $xs $y1 $y2]} { error "shield $net at x $xs meets a link" }
+        lappend ::links [list $net $xs $y1 $y2]
+        vwire metal3 $xs $y1 $y2
+        via via2 $xs [track_y $channel $net]
+        lappend ::reach($channel,$net) $xs
     }
 
     # guard rings on the rail
@@ -349,18 +395,25 @@ proc group {row name x terminals {copies ""}} {
 # Channel B (controls and the nmos nets) lies under the nmos row, channel T
 # (complements, pmos nets and the capacitors) over the pmos row. Nets in both
 # are joined at the right end.
+# vcmfb floats between refreshes, so any charge coupled onto it stays as a
+# common-mode error. Its tracks and those of the refresh nodes lie beyond
+# every clock, decision, bottom-plate and input track, so no link of those
+# runs beside them or crosses them, and they sit between vbcm and nodes that
+# move only by vcmfb - vbcm.
 
 set tracks(B) {
     smp smpe amp dp dz dn ph_ref ph_sh
-    inp inn vrefp vrefn vcm vcmi sp sn sgp sgn vcmfb vbcm
+    inp inn vrefp vrefn vcm vcmi sp sn
     - b1p - b2p - b1n - b2n - outp - outn -
+    vbcm vcmfb sgp sgn -
     tail xn xp vbnc vbn - sump - vssa - sumn
 }
 set tracks(T) {
     sumn - vdda - sump - vbpc yn yp vssa
     - outp - outn - b1p - b2p - b1n - b2n -
-    vcmfb vbcm sp sn sgp sgn inp inn vrefp vrefn vcm vcmi
     smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
+    - inp inn vrefp vrefn vcm vcmi sp sn
+    sgn sgp vcmfb vbcm
 }
 
 # Nets in both channels, joined in two blocks of columns: the summing nodes
@@ -433,10 +486,15 @@ proc joins {nets x} {
     return [expr {$x + 0.6}]
 }
 
+# The cmfb switches take b (vcmfb, outp, outn, vcm or vbcm) farthest from the
+# gate link and a supply shield before the gate link, so no phase line runs
+# beside vcmfb or a refresh node for the height of a channel: charge that a
+# phase edge couples onto them stays on vcmfb as a common-mode error.
+
 proc tgate {name a b en en_b copies x} {
     if {$copies eq "c"} {
-        set xn [group N cmfb_n $x [list $a sd {0 0} $b sd {0 1} $en gate {0}]]
-        set xp [group P cmfb_p $x [list $a sd {0 0} $b sd {0 1} $en_b gate {0}]]
+        set xn [group N cmfb_n $x [list $b sd {0 1} $a sd {0 0} vssa shield {} $en gate {0}]]
+        set xp [group P cmfb_p $x [list $b sd {0 1} $a sd {0 0} vdda shield {} $en_b gate {0}]]
     } elseif {$copies == 2} {
         set xn [group N tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
         set xp [group P tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
@@ -635,7 +693,8 @@ foreach {name top bottom size} [list \
     link T $bottom $xb $my1 plain
     set yv [expr {$my1 - 1.7}]
     set xt [free_x T $top [expr {$tx1 + 0.6}] [expr {$tx2 - 0.6}] $yv]
-    while {abs($xt - $xb) < 1.2 || [meets $top $xt $yv [track_y T $top]]} {
+    while {abs($xt - $xb) < 1.2 || [meets $top $xt $yv [track_y T $top]]
+           || [beside_noisy $top $xt $yv [track_y T $top]]} {
         set xt [expr {$xt + 0.1}]
     }
     rect metal4 [expr {$xt - 0.5}] [expr {$yv - 0.2}] [expr {$xt + 0.5}] [expr {$ty1 + 1.0}]
