@@ -275,8 +275,10 @@ in doc/failures.rst.
        5) at every corner. On the schematic core the startup bench gave
        1.75, 9.46 and 7.51 mV. On the drawn core with the bias of failure 24
        it missed at every corner (22.1 to 31.1 mV in the CI run of 97819c4),
-       with the amplify-phase step back and negative, and with the earlier
-       bias too (failure 25). Open.
+       from clock and bottom-plate lines coupled onto vcmfb in the layout.
+       vcmfb and the refresh nodes now route clear of them (failure 25):
+       1.3, 13.8 and 9.6 mV at tt, ss_cold and ff_hot (startup bench on
+       4afcdbe, outside CI).
    * - F5
      - Benches included spice/mdac_core.spice and would have bypassed the
        drawn core.

@@ -297,11 +297,33 @@ gm at the same current, which means a tighter layout of the core.
 
 On the extracted mdac_core the startup row missed at every corner in the CI
 run of commit 97819c4 (22.7, 31.1 and 22.1 mV at tt, ss_cold and ff_hot,
-against 20 mV). The output common mode sits 22 to 31 mV below 0.9 V at the
+against 20 mV). The output common mode sat 22 to 31 mV below 0.9 V at the
 end of each stage's amplify phase and within 14 mV of it at the end of
-sampling, so the amplify-phase step of item 11 is back with the opposite
-sign. The same bench with the bias of item 9 on the drawn core gave 21.7 mV
-at tt and 22.3 mV at ff_hot (startup bench, outside CI, the ss_cold run was
-not finished), so the step comes with the drawn core and not with the bias of
-item 24. The coupling of vcmfb and of the outputs to
-the phase lines in the extraction is the first suspect. This is not mended.
+sampling. The same bench with the bias of item 9 on the drawn core gave
+21.7 mV at tt and 22.3 mV at ff_hot, so the step came with the drawn core.
+
+Cause: vcmfb floats between refreshes, so any charge that an edge couples
+onto it stays as a common-mode error of about q / 0.2 pF (the two sense
+capacitors). The extraction had 5.4 fF from ph_sh_b, 1.7 fF from ph_sh,
+1.4 fF from amp_b and 6.9 fF from b2n on vcmfb, and 9.3 fF from inp on the
+refresh node sgn. The clock links of the cmfb switches ran beside the vcmfb
+links for the height of a channel, a sense-capacitor link ran one pitch from
+an amp_b link, and the vcmfb tracks lay among the switching tracks.
+Grounding the switching couplings of vcmfb alone in the extracted netlist
+took the tt figure from 22.7 to 5.9 mV, and those of vcmfb and the refresh
+nodes together to 1.2 mV (startup bench at tt, outside CI). At ff_hot the
+amp_b coupling alone set about 14 mV of the 21.5 mV of an intermediate
+layout.
+
+Fix, in layout/mdac_core.tcl: the tracks of vcmfb and the refresh nodes lie
+beyond every clock, decision, bottom-plate and input track in both channels,
+so no switching link runs beside them or crosses them. The cmfb switches have
+a supply shield column between their drain and gate links, and the links of
+the sense and refresh capacitors keep three pitches from any switching link.
+The largest switching coupling left on vcmfb is 0.9 fF (ph_sh_b, against
+0.6 fF from ph_sh). The startup bench (`signoff sim`, commit 4afcdbe) gave
+1.3, 13.8 and 9.6 mV at tt, ss_cold and ff_hot. What is left at ss_cold and
+ff_hot is a static offset of the same sign in both phases, which follows the
+bias replica that sets vbcm (about 8 mV at ff_hot with every switching
+coupling of the cmfb removed). DRC and LVS still pass, the drawn cell is
+252.0 x 154.4 um, and the loop bench at tt moved by under 0.3 deg.

@@ -39,7 +39,7 @@ The converter is built from the blocks below.
 | bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi replica |
 | comparator | xschem/comparator.sch | StrongARM with threshold inputs and a cleared set-reset latch |
 | ladder | xschem/ladder.sch | res_high_po ladder, taps 0.975, 0.9 and 0.825 V, MIM decoupling |
-| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 244.8 x 152.8 um |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 252.0 x 154.4 um |
 | mdac_stage | spice/mdac_stage.spice | core, two comparators, threshold select, DAC decoder |
 | frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
 | clkgen | spice/clkgen.spice | non-overlapping phases in kit cells |
@@ -114,16 +114,16 @@ every ngspice run counted (the closing line of .ci/run), over the 30 minutes
 and 240 CPU minutes aimed at. Both figures stand in `signoff/pending`.
 doc/cpu_budget.rst holds the predicted and measured tables.
 
-### 2.1 Startup miss
+### 2.1 Startup
 
 The startup row judges the output common mode of both stages at 5 us, 4 us
-after the supply ramp, with the converter converting. In the CI run above the
-common mode sat 22 to 31 mV below 0.9 V at the end of each stage's amplify
-phase and within 14 mV of it at the end of sampling. On the schematic core,
-before the bias of design failure note 24, the same bench gave 1.75, 9.46 and
-7.51 mV at tt, ss_cold and ff_hot. With the earlier bias on the drawn core
-it gave 21.7 mV at tt and 22.3 mV at ff_hot (outside CI), so the miss comes
-with the drawn core (design failure note 25). It is open, and CI fails on it.
+after the supply ramp, with the converter converting. In the CI run of
+97819c4 it missed at every corner (22.7, 31.1 and 22.1 mV), because clock and
+bottom-plate lines of the drawn core coupled charge onto vcmfb, which floats
+between refreshes. The layout now keeps vcmfb and the cmfb refresh nodes
+clear of every switching line (design failure note 25). `signoff sim` of the
+startup bench on commit 4afcdbe gave 1.3, 13.8 and 9.6 mV at tt, ss_cold and
+ff_hot.
 
 ### 2.2 Sequencer in Icarus
 
