@@ -45,10 +45,14 @@ switch -- $sequencer {
             puts stderr "convert: $vvp is missing, run make cosim"
             exit 1
         }
+        # ngspice lowercases the whole model line, sim_args included, so the
+        # compiled netlist is copied beside the conversion folders and named
+        # by a lowercase path from them, where the runner starts ngspice.
+        file copy -force $vvp [file join $work sequencer.vvp]
         set sequencer_spice [file join $work sequencer_cosim.spice]
         set channel [open $sequencer_spice w]
         puts $channel "* sequencer gate netlist in Icarus through d_cosim"
-        puts $channel [decks::sequencer_cosim $vvp $vddd]
+        puts $channel [decks::sequencer_cosim ../sequencer.vvp $vddd]
         close $channel
     }
     transistor {

@@ -327,3 +327,21 @@ ff_hot is a static offset of the same sign in both phases, which follows the
 bias replica that sets vbcm (about 8 mV at ff_hot with every switching
 coupling of the cmfb removed). DRC and LVS still pass, the drawn cell is
 252.0 x 154.4 um, and the loop bench at tt moved by under 0.3 deg.
+
+26. Co-simulated sequencer lost in a folder with capitals
+=========================================================
+
+The CI run of commit 176bc54 on a clean clone in /tmp/ci6.PEdQ gave no
+conversion at any corner (convert bench, "convert0 gave 0 conversions"). The
+d_cosim instance had no inputs or outputs, and the log read
+"/tmp/ci6.pedq/clean/build/cosim/sequencer.vvp: Unable to open input file".
+ngspice lowercases the whole model line, the quoted sim_args included, so the
+absolute path of the compiled sequencer broke as soon as the clone's folder
+held a capital letter. Earlier clean-clone runs had happened to sit in
+folders that the change did not break.
+
+Fix: the convert bench copies sequencer.vvp beside its conversion folders and
+names it ../sequencer.vvp, relative to the folder where the job runner starts
+ngspice, and measure/decks.tcl refuses a d_cosim path with capitals. A short
+deck with the co-simulated sequencer in /tmp/CaseTest/Work found its first
+tracking edge at 714 ns and its first raw_done at 1.357 us.

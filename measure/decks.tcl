@@ -147,6 +147,9 @@ proc decks::require_env {names} {
 # netlist, so no bridge edge reaches a switch gate or a port.
 
 proc decks::sequencer_cosim {vvp vddd} {
+    if {$vvp ne [string tolower $vvp]} {
+        error "d_cosim path '$vvp' has capitals, which ngspice would lowercase"
+    }
     set inputs {clk rst_n start hia loa hib lob}
     set outputs {a_amp_en b_amp_en track final raw_done}
     for {set bit 18} {$bit >= 0} {incr bit -1} {
