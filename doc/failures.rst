@@ -337,8 +337,8 @@ d_cosim instance had no inputs or outputs, and the log read
 "/tmp/ci6.pedq/clean/build/cosim/sequencer.vvp: Unable to open input file".
 ngspice lowercases the whole model line, the quoted sim_args included, so the
 absolute path of the compiled sequencer broke as soon as the clone's folder
-held a capital letter. Earlier clean-clone runs had happened to sit in
-folders that the change did not break.
+held a capital letter. The clean-clone run of 97819c4 had sat in /tmp/ci,
+which has none.
 
 Fix: the convert bench copies sequencer.vvp beside its conversion folders and
 names it ../sequencer.vvp, relative to the folder where the job runner starts
