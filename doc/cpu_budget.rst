@@ -409,6 +409,15 @@ while fewer runs shared the machine. In the CI run, the three convert corners
 bench started only after convert had ended, so its three runs of 15 to 18
 minutes set the end of the run.
 
+The run was repeated on commit c7f845b, after the layout change of design
+failure note 25 and the path fix of note 26. It counted 221.4 CPU minutes
+(user 220.2, system 1.2) and took 60.5 minutes, with place-and-route and
+model runs of the next parts sharing the machine (load average near 20). The
+benches printed 103.6 CPU minutes for convert (34.2 tt, 37.5 ss_cold, 31.9
+ff_hot) and 55.0 for the 30 offset samples, so the convert and offset rates
+were lower than in the run above although the machine was busier. The total
+is inside the aim; the wall time is over it and stands in signoff/pending.
+
 The comparison was repeated on the circuit of commit 97819c4, with the drawn
 core and the front-end drivers. The convert bench ran at tt with the
 transistor sequencer outside CI (51.6 CPU minutes), and its raw codes were

@@ -58,34 +58,30 @@ the rest of those rows, with the routing channels above and below them.
 
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
-of commit 97819c4 with an empty HOME. That run ended SIGNOFF FAIL, because the
-startup row missed its limit at every corner (section 2.1). The settling row
-is the exception: after that run its deck takes vcm from the kit-resistor
-ladder instead of a 0.9 V bench source through 50 ohm, and its figures come
-from `signoff sim signoff/spipwl.toml loop` on main at the three corners (the
-phase margins moved by under 0.4 deg). Each value is the
-worst over the corners that the row covers. The netlist column says whether
-mdac_core was simulated from its extraction or everything from schematics.
-CPU is the ngspice time that a command bench printed in that run, on eight
-cores shared by every bench. The decks print no CPU figure, so their column
-gives the wall time of the run (startup, one thread) or the CPU of runs of
-the same bench outside CI, marked "outside CI".
+of commit c7f845b with an empty HOME. That run ended SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing. Each value is the worst over the
+corners that the row covers. The netlist column says whether mdac_core was
+simulated from its extraction or everything from schematics. CPU is the
+ngspice time that a command bench printed in that run, on eight cores shared
+by every bench. The decks print no CPU figure, so their column gives the wall
+time of the run (startup, one thread) or the CPU of runs of the same bench
+outside CI, marked "outside CI".
 
 | Row | Limit | Value | Margin | Corner of the value | Bench | Netlist | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| convert_tt, worst code error | at most 2 LSB | 1 LSB | 1 LSB | tt | convert | extracted core | 41.6 at tt |
-| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | every corner | convert | extracted core | 46.3 ss_cold, 38.7 ff_hot |
+| convert_tt, worst code error | at most 2 LSB | 0 LSB | 2 LSB | tt | convert | extracted core | 34.2 at tt |
+| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | ss_cold (tt 0, ff_hot 0) | convert | extracted core | 37.5 ss_cold, 31.9 ff_hot |
 | power while converting | at most 1.0 mW | 0.608 mW | 0.392 mW | tt | convert | extracted core | with convert |
-| offset, sigma of 30 samples | at most 3.0 mV | 1.71 mV | 1.29 mV | tt, 30 seeds | offset | extracted core | 65.8 for 30 samples |
+| offset, sigma of 30 samples | at most 3.0 mV | 1.62 mV | 1.38 mV | tt, 30 seeds | offset | extracted core | 55.0 for 30 samples |
 | pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
-| pm_cm | at least 50 deg | 105.2 deg | 55.2 deg | tt (ss_cold 107.2, ff_hot 109.9) | loop | extracted core | with loop |
-| startup, common-mode error 4 us after the ramp | at most 20 mV | 31.1 mV, missed | -11.1 mV | ss_cold (tt 22.7, ff_hot 22.1) | startup | extracted core | 15 to 18 a corner, wall |
+| pm_cm | at least 50 deg | 106.0 deg | 56.0 deg | tt (ss_cold 107.7, ff_hot 111.0) | loop | extracted core | with loop |
+| startup, common-mode error 4 us after the ramp | at most 20 mV | 13.8 mV | 6.2 mV | ss_cold (tt 1.3, ff_hot 9.6) | startup | extracted core | 15 to 25 a corner, wall |
 | inl, sndr, residue | 1 LSB, 56 dB, 2 mV | not built | | | model | | |
 | sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | not built | | | model | | |
 | logic_bench, logic_reset | 0, 0 | not built | | | logic | | |
 | route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | flow | | |
-| stage_dispersion (own) | at most 0.3 mV | 0.263 mV | 0.037 mV | ff_hot (tt 0.154, ss_cold 0.183) | convert | extracted core | with convert |
-| settling (own) | at most 0.05 mV | 0.069 mV, missed | -0.019 mV | ss_cold (tt 0.037, ff_hot 0.019), run after CI | loop | extracted core | with loop |
+| stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
+| settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
 | frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | schematic | 0.2 a corner, outside CI |
 | track_break (own) | at least 0.3 ns | 0.69 ns | 0.39 ns | ff_hot | frontend | schematic | with frontend |
@@ -103,15 +99,18 @@ capacitor_centroid (0 um between the centroids of C1 and C2, at most 0.5 um).
 The capacitors bench also prints the effective C1 and C2 with the extracted
 coupling (520.64 and 520.68 fF, a ratio error of -0.043 %) beside the kit's
 random ratio spread (0.042 % per sigma), and the loop bench prints the
-extracted summing-node wiring (123.0 fF on sump, 135.6 fF on sumn). The
+extracted summing-node wiring (123.4 fF on sump, 136.0 fF on sumn). The
 planted layout fault (two capacitor units swapped in the script) passes DRC
 and LVS and is caught by capacitor_centroid at 28 um. The planted switch
 fault (a transmission gate in regular-threshold devices) is caught by
 frontend_ron.
 
-The whole CI run took 46.2 minutes on eight cores and 259.7 CPU minutes with
-every ngspice run counted (the closing line of .ci/run), over the 30 minutes
-and 240 CPU minutes aimed at. Both figures stand in `signoff/pending`.
+The whole CI run took 221.4 CPU minutes with every ngspice run counted (the
+closing line of .ci/run), inside the 240 aimed at, and 60.5 minutes of wall
+time on eight cores. The machine was not quiet during that run: a
+place-and-route run and model runs of the next parts shared it (load average
+near 20), so the wall time is longer than on a quiet machine (46.2 minutes for
+commit 97819c4). The wall time stands in `signoff/pending`.
 doc/cpu_budget.rst holds the predicted and measured tables.
 
 ### 2.1 Startup
