@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {bias.sch  bias mirror and input common-mode replica} 0 -220 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 40 -160 0 0 {name=p0 lab=ibias}
-C {devices/opin.sym} 40 -140 0 0 {name=p1 lab=vbn}
-C {devices/opin.sym} 40 -120 0 0 {name=p2 lab=vbnc}
-C {devices/opin.sym} 40 -100 0 0 {name=p3 lab=vbpc}
-C {devices/opin.sym} 40 -80 0 0 {name=p4 lab=vbcm}
-C {devices/opin.sym} 40 -60 0 0 {name=p5 lab=vcmi}
-C {devices/iopin.sym} 40 -40 0 0 {name=p6 lab=vdda}
-C {devices/iopin.sym} 40 -20 0 0 {name=p7 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1
+T {bias.sch  bias mirror and input common-mode replica} -200 -840 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 160 -440 0 1 {name=p0 lab=ibias}
+C {devices/opin.sym} 560 -320 0 0 {name=p1 lab=vbn}
+C {devices/opin.sym} 2100 -440 0 0 {name=p2 lab=vbnc}
+C {devices/opin.sym} 840 -440 0 0 {name=p3 lab=vbpc}
+C {devices/opin.sym} 1480 -440 0 0 {name=p4 lab=vbcm}
+C {devices/opin.sym} 1980 -320 0 0 {name=p5 lab=vcmi}
+C {devices/iopin.sym} 160 -720 0 1 {name=p6 lab=vdda}
+C {devices/iopin.sym} 160 0 0 1 {name=p7 lab=vssa}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -260 0 1 {name=M1
 L=1
 W=6.4
 nf=2
@@ -27,102 +27,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 70 0 1 {name=lM1d lab=ibias}
-C {devices/lab_pin.sym} 180 100 0 0 {name=lM1g lab=ibias}
-C {devices/lab_pin.sym} 220 130 0 1 {name=lM1s lab=vssa}
-C {devices/lab_pin.sym} 220 100 0 1 {name=lM1b lab=vssa}
-T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for settling on the drawn core} 260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 260 0 0 {name=R1
+N 160 -440 300 -440 {lab=ibias}
+N 300 -440 300 -340 {lab=ibias}
+N 300 -340 300 -290 {lab=ibias}
+N 340 -260 360 -260 {lab=ibias}
+N 360 -260 360 -340 {lab=ibias}
+N 360 -340 300 -340 {lab=ibias}
+N 300 -440 480 -440 {lab=ibias}
+C {sky130_fd_pr/res_high_po.sym} 480 -410 0 0 {name=R1
 W=0.35
 L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 230 0 1 {name=lR1p lab=ibias}
-C {devices/lab_pin.sym} 200 290 0 1 {name=lR1n lab=vbn}
-C {devices/lab_pin.sym} 180 260 0 0 {name=lR1b lab=vssa}
-T {tail gate filter, about 40 kOhm} 260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 420 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 390 0 1 {name=lC1a lab=vssa}
-C {devices/lab_pin.sym} 200 450 0 1 {name=lC1b lab=vbn}
-T {tail gate filter, 0.8 pF} 260 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 580 0 0 {name=M2
-L=1
-W=8
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 550 0 1 {name=lM2d lab=vbcm}
-C {devices/lab_pin.sym} 180 580 0 0 {name=lM2g lab=vbn}
-C {devices/lab_pin.sym} 220 610 0 1 {name=lM2s lab=vssa}
-C {devices/lab_pin.sym} 220 580 0 1 {name=lM2b lab=vssa}
-T {load replica sink, 10 uA} 260 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 740 0 0 {name=M3
-L=0.5
-W=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 710 0 1 {name=lM3s lab=ycm}
-C {devices/lab_pin.sym} 180 740 0 0 {name=lM3g lab=vbpc}
-C {devices/lab_pin.sym} 220 770 0 1 {name=lM3d lab=vbcm}
-C {devices/lab_pin.sym} 220 740 0 1 {name=lM3b lab=vdda}
-T {p cascode replica at the OTA density} 260 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M4
-L=1
-W=5.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 870 0 1 {name=lM4s lab=vdda}
-C {devices/lab_pin.sym} 180 900 0 0 {name=lM4g lab=vbcm}
-C {devices/lab_pin.sym} 220 930 0 1 {name=lM4d lab=ycm}
-C {devices/lab_pin.sym} 220 900 0 1 {name=lM4b lab=vdda}
-T {load replica at the OTA density, gives vbcm} 260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1060 0 0 {name=M5
-L=1
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=lM5d lab=vbpc}
-C {devices/lab_pin.sym} 180 1060 0 0 {name=lM5g lab=vbn}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=lM5s lab=vssa}
-C {devices/lab_pin.sym} 220 1060 0 1 {name=lM5b lab=vssa}
-T {p cascode bias sink, 5 uA} 260 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1220 0 0 {name=M6
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 2 1 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 480 -380 480 -320 {lab=vbn}
+N 480 -320 480 -260 {lab=vbn}
+N 480 -260 480 -230 {lab=vbn}
+N 480 -320 560 -320 {lab=vbn}
+N 480 -260 720 -260 {lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 740 -620 0 0 {name=M6
 L=2
 W=1
 nf=1
@@ -136,12 +60,32 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1190 0 1 {name=lM6s lab=vdda}
-C {devices/lab_pin.sym} 180 1220 0 0 {name=lM6g lab=vbpc}
-C {devices/lab_pin.sym} 220 1250 0 1 {name=lM6d lab=vbpc}
-C {devices/lab_pin.sym} 220 1220 0 1 {name=lM6b lab=vdda}
-T {p cascode bias diode, weak to leave about 0.25 V across the load} 260 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 740 -260 0 0 {name=M5
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 720 -620 700 -620 {lab=vbpc}
+N 700 -620 700 -560 {lab=vbpc}
+N 700 -560 760 -560 {lab=vbpc}
+N 760 -590 760 -560 {lab=vbpc}
+N 760 -560 760 -500 {lab=vbpc}
+N 760 -500 760 -440 {lab=vbpc}
+N 760 -440 760 -290 {lab=vbpc}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -590 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 760 -560 940 -560 {lab=vbpc}
+N 760 -440 840 -440 {lab=vbpc}
+N 760 -500 1220 -500 {lab=vbpc}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -620 0 1 {name=M4
 L=1
 W=5.2
 nf=1
@@ -155,12 +99,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 70 0 1 {name=lM7s lab=vdda}
-C {devices/lab_pin.sym} 600 100 0 0 {name=lM7g lab=vbcm}
-C {devices/lab_pin.sym} 640 130 0 1 {name=lM7d lab=yr}
-C {devices/lab_pin.sym} 640 100 0 1 {name=lM7b lab=vdda}
-T {replica source, 10 uA from the load replica} 680 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 260 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M3
 L=0.5
 W=3.5
 nf=1
@@ -174,22 +113,66 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 230 0 1 {name=lM8s lab=yr}
-C {devices/lab_pin.sym} 600 260 0 0 {name=lM8g lab=vbpc}
-C {devices/lab_pin.sym} 640 290 0 1 {name=lM8d lab=vbnc}
-C {devices/lab_pin.sym} 640 260 0 1 {name=lM8b lab=vdda}
-T {replica source cascode} 680 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 420 0 0 {name=R2
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M2
+L=1
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 -590 1260 -530 {lab=ycm}
+C {devices/lab_wire.sym} 1260 -560 0 0 {name=l1 lab=ycm}
+N 1260 -470 1260 -440 {lab=vbcm}
+N 1260 -440 1260 -290 {lab=vbcm}
+N 1260 -440 1420 -440 {lab=vbcm}
+N 1420 -440 1420 -620 {lab=vbcm}
+N 1300 -620 1420 -620 {lab=vbcm}
+N 1420 -620 1720 -620 {lab=vbcm}
+N 1420 -440 1480 -440 {lab=vbcm}
+N 1220 -260 1180 -260 {lab=vbn}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=l2 lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -620 0 0 {name=M7
+L=1
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -500 0 0 {name=M8
+L=0.5
+W=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 1760 -380 0 0 {name=R2
 W=0.35
 L=26
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 390 0 1 {name=lR2p lab=vbnc}
-C {devices/lab_pin.sym} 620 450 0 1 {name=lR2n lab=vcmi}
-C {devices/lab_pin.sym} 600 420 0 0 {name=lR2b lab=vssa}
-T {n cascode gate about 0.33 V over vcmi, lower for swing at ff_hot on the drawn core} 680 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -260 0 0 {name=M9
 L=1
 W=17.4
 nf=2
@@ -203,30 +186,90 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 640 550 0 1 {name=lM9d lab=vcmi}
-C {devices/lab_pin.sym} 600 580 0 0 {name=lM9g lab=vcmi}
-C {devices/lab_pin.sym} 640 610 0 1 {name=lM9s lab=xr}
-C {devices/lab_pin.sym} 640 580 0 1 {name=lM9b lab=vssa}
-T {input pair replica at the OTA density} 680 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 740 0 0 {name=R3
+C {sky130_fd_pr/res_high_po.sym} 1760 -140 0 0 {name=R3
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 620 710 0 1 {name=lR3p lab=xr}
-C {devices/lab_pin.sym} 620 770 0 1 {name=lR3n lab=vssa}
-C {devices/lab_pin.sym} 600 740 0 0 {name=lR3b lab=vssa}
-T {tail Vds about 0.19 V, shorter slows settling at ss_cold} 680 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 900 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 870 0 1 {name=lC2a lab=vssa}
-C {devices/lab_pin.sym} 620 930 0 1 {name=lC2b lab=vcmi}
-T {vcmi decoupling, 2 pF against top-plate kicks} 680 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1060 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=lC3a lab=vssa}
-C {devices/lab_pin.sym} 620 1090 0 1 {name=lC3b lab=vbnc}
-T {cascode gate decoupling, 0.5 pF} 680 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1220 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1190 0 1 {name=lC4a lab=vdda}
-C {devices/lab_pin.sym} 620 1250 0 1 {name=lC4b lab=vbpc}
-T {cascode gate decoupling, 0.5 pF} 680 1210 0 0 0.2 0.2 {}
+N 1720 -500 1680 -500 {lab=vbpc}
+C {devices/lab_pin.sym} 1680 -500 0 0 {name=l3 lab=vbpc}
+N 1760 -590 1760 -530 {lab=yr}
+C {devices/lab_wire.sym} 1760 -560 0 0 {name=l4 lab=yr}
+N 1760 -470 1760 -440 {lab=vbnc}
+N 1760 -440 1760 -410 {lab=vbnc}
+N 1760 -350 1760 -320 {lab=vcmi}
+N 1760 -320 1760 -290 {lab=vcmi}
+N 1720 -260 1700 -260 {lab=vcmi}
+N 1700 -260 1700 -320 {lab=vcmi}
+N 1700 -320 1760 -320 {lab=vcmi}
+N 1760 -230 1760 -170 {lab=xr}
+C {devices/lab_wire.sym} 1760 -200 0 0 {name=l5 lab=xr}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 2 1 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -370 2 1 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 1980 -320 1980 -280 {lab=vcmi}
+N 2100 -440 2100 -400 {lab=vbnc}
+N 1760 -320 1980 -320 {lab=vcmi}
+N 1760 -440 2100 -440 {lab=vbnc}
+N 160 -720 760 -720 {lab=vdda}
+N 760 -720 940 -720 {lab=vdda}
+N 940 -720 1260 -720 {lab=vdda}
+N 1260 -720 1760 -720 {lab=vdda}
+N 760 -650 760 -720 {lab=vdda}
+N 940 -620 940 -720 {lab=vdda}
+N 1260 -650 1260 -720 {lab=vdda}
+N 1760 -650 1760 -720 {lab=vdda}
+N 160 0 300 0 {lab=vssa}
+N 300 0 480 0 {lab=vssa}
+N 480 0 760 0 {lab=vssa}
+N 760 0 1260 0 {lab=vssa}
+N 1260 0 1760 0 {lab=vssa}
+N 1760 0 1980 0 {lab=vssa}
+N 1980 0 2100 0 {lab=vssa}
+N 300 -230 300 0 {lab=vssa}
+N 480 -170 480 0 {lab=vssa}
+N 760 -230 760 0 {lab=vssa}
+N 1260 -230 1260 0 {lab=vssa}
+N 1760 -110 1760 0 {lab=vssa}
+N 1980 -220 1980 0 {lab=vssa}
+N 2100 -340 2100 0 {lab=vssa}
+N 300 -260 210 -260 {lab=vssa}
+C {devices/lab_pin.sym} 210 -260 0 0 {name=l6 lab=vssa}
+N 760 -620 850 -620 {lab=vdda}
+C {devices/lab_pin.sym} 850 -620 0 1 {name=l7 lab=vdda}
+N 760 -260 850 -260 {lab=vssa}
+C {devices/lab_pin.sym} 850 -260 0 1 {name=l8 lab=vssa}
+N 1260 -620 1170 -620 {lab=vdda}
+C {devices/lab_pin.sym} 1170 -620 0 0 {name=l9 lab=vdda}
+N 1260 -500 1350 -500 {lab=vdda}
+C {devices/lab_pin.sym} 1350 -500 0 1 {name=l10 lab=vdda}
+N 1260 -260 1350 -260 {lab=vssa}
+C {devices/lab_pin.sym} 1350 -260 0 1 {name=l11 lab=vssa}
+N 1760 -620 1850 -620 {lab=vdda}
+C {devices/lab_pin.sym} 1850 -620 0 1 {name=l12 lab=vdda}
+N 1760 -500 1850 -500 {lab=vdda}
+C {devices/lab_pin.sym} 1850 -500 0 1 {name=l13 lab=vdda}
+N 1760 -260 1850 -260 {lab=vssa}
+C {devices/lab_pin.sym} 1850 -260 0 1 {name=l14 lab=vssa}
+N 460 -410 420 -410 {lab=vssa}
+C {devices/lab_pin.sym} 420 -410 0 0 {name=l15 lab=vssa}
+N 1740 -380 1700 -380 {lab=vssa}
+C {devices/lab_pin.sym} 1700 -380 0 0 {name=l16 lab=vssa}
+N 1740 -140 1700 -140 {lab=vssa}
+C {devices/lab_pin.sym} 1700 -140 0 0 {name=l17 lab=vssa}
+T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for settling on the drawn core} 165 -275 0 1 0.2 0.2 {}
+T {tail gate filter, about 40 kOhm} 570 -430 0 0 0.2 0.2 {}
+T {tail gate filter, 0.8 pF} 500 -150 0 0 0.2 0.2 {}
+T {p cascode bias diode, weak to leave about 0.25 V across the load} 680 -640 0 1 0.2 0.2 {}
+T {p cascode bias sink, 5 uA} 700 -285 0 1 0.2 0.2 {}
+T {cascode gate decoupling, 0.5 pF} 960 -545 0 0 0.2 0.2 {}
+T {load replica at the OTA density, gives vbcm} 1440 -650 0 0 0.2 0.2 {}
+T {p cascode replica at the OTA density} 1440 -525 0 0 0.2 0.2 {}
+T {load replica sink, 10 uA} 1420 -275 0 0 0.2 0.2 {}
+T {replica source, 10 uA from the load replica} 2260 -630 0 0 0.2 0.2 {}
+T {replica source cascode} 2260 -510 0 0 0.2 0.2 {}
+T {n cascode gate about 0.33 V over vcmi, lower for swing at ff_hot on the drawn core} 2260 -390 0 0 0.2 0.2 {}
+T {input pair replica at the OTA density} 2260 -270 0 0 0.2 0.2 {}
+T {tail Vds about 0.19 V, shorter slows settling at ss_cold} 2260 -150 0 0 0.2 0.2 {}
+T {vcmi decoupling, 2 pF against top-plate kicks} 2120 -225 0 0 0.2 0.2 {}
+T {cascode gate decoupling, 0.5 pF} 2120 -320 0 0 0.2 0.2 {}

@@ -4,18 +4,130 @@ K {}
 V {}
 S {}
 E {}
-T {ota.sch  telescopic cascode OTA, NMOS input} 0 -260 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 40 -200 0 0 {name=p0 lab=inp}
-C {devices/ipin.sym} 40 -180 0 0 {name=p1 lab=inn}
-C {devices/opin.sym} 40 -160 0 0 {name=p2 lab=outp}
-C {devices/opin.sym} 40 -140 0 0 {name=p3 lab=outn}
-C {devices/ipin.sym} 40 -120 0 0 {name=p4 lab=vcmfb}
-C {devices/ipin.sym} 40 -100 0 0 {name=p5 lab=vbn}
-C {devices/ipin.sym} 40 -80 0 0 {name=p6 lab=vbnc}
-C {devices/ipin.sym} 40 -60 0 0 {name=p7 lab=vbpc}
-C {devices/iopin.sym} 40 -40 0 0 {name=p8 lab=vdda}
-C {devices/iopin.sym} 40 -20 0 0 {name=p9 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1
+T {ota.sch  telescopic cascode OTA, NMOS input} -260 -720 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 100 -200 0 0 {name=p0 lab=inp}
+C {devices/ipin.sym} 540 -200 0 1 {name=p1 lab=inn}
+C {devices/opin.sym} 540 -380 0 0 {name=p2 lab=outp}
+C {devices/opin.sym} 100 -380 0 1 {name=p3 lab=outn}
+C {devices/ipin.sym} 280 -510 0 0 {name=p4 lab=vcmfb}
+C {devices/ipin.sym} 220 -60 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 280 -290 0 0 {name=p6 lab=vbnc}
+C {devices/ipin.sym} 280 -410 0 0 {name=p7 lab=vbpc}
+C {devices/iopin.sym} 100 -620 0 1 {name=p8 lab=vdda}
+C {devices/iopin.sym} 100 20 0 1 {name=p9 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -540 0 1 {name=M8
+L=1
+W=30
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -440 0 1 {name=M6
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -320 0 1 {name=M4
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2
+L=1
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -540 0 0 {name=M9
+L=1
+W=30
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -440 0 0 {name=M7
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=M5
+L=0.5
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 1 {name=M3
+L=1
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=M1
 L=1
 W=92
 nf=8
@@ -29,160 +141,71 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 70 0 1 {name=lM1d lab=tail}
-C {devices/lab_pin.sym} 180 100 0 0 {name=lM1g lab=vbn}
-C {devices/lab_pin.sym} 220 130 0 1 {name=lM1s lab=vssa}
-C {devices/lab_pin.sym} 220 100 0 1 {name=lM1b lab=vssa}
-T {tail, 11.5 x the bias diode for 115 uA} 260 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 260 0 0 {name=M2
-L=1
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 230 0 1 {name=lM2d lab=xn}
-C {devices/lab_pin.sym} 180 260 0 0 {name=lM2g lab=inp}
-C {devices/lab_pin.sym} 220 290 0 1 {name=lM2s lab=tail}
-C {devices/lab_pin.sym} 220 260 0 1 {name=lM2b lab=vssa}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 260 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 420 0 0 {name=M3
-L=1
-W=100
-nf=10
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 390 0 1 {name=lM3d lab=xp}
-C {devices/lab_pin.sym} 180 420 0 0 {name=lM3g lab=inn}
-C {devices/lab_pin.sym} 220 450 0 1 {name=lM3s lab=tail}
-C {devices/lab_pin.sym} 220 420 0 1 {name=lM3b lab=vssa}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 260 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 580 0 0 {name=M4
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 550 0 1 {name=lM4d lab=outn}
-C {devices/lab_pin.sym} 180 580 0 0 {name=lM4g lab=vbnc}
-C {devices/lab_pin.sym} 220 610 0 1 {name=lM4s lab=xn}
-C {devices/lab_pin.sym} 220 580 0 1 {name=lM4b lab=vssa}
-T {n cascode, short L for a fast pole at the pair drain} 260 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 740 0 0 {name=M5
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 710 0 1 {name=lM5d lab=outp}
-C {devices/lab_pin.sym} 180 740 0 0 {name=lM5g lab=vbnc}
-C {devices/lab_pin.sym} 220 770 0 1 {name=lM5s lab=xp}
-C {devices/lab_pin.sym} 220 740 0 1 {name=lM5b lab=vssa}
-T {n cascode, short L for a fast pole at the pair drain} 260 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=M6
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 870 0 1 {name=lM6s lab=yn}
-C {devices/lab_pin.sym} 180 900 0 0 {name=lM6g lab=vbpc}
-C {devices/lab_pin.sym} 220 930 0 1 {name=lM6d lab=outn}
-C {devices/lab_pin.sym} 220 900 0 1 {name=lM6b lab=vdda}
-T {p cascode, sized with the n cascode} 260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1060 0 0 {name=M7
-L=0.5
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=lM7s lab=yp}
-C {devices/lab_pin.sym} 180 1060 0 0 {name=lM7g lab=vbpc}
-C {devices/lab_pin.sym} 220 1090 0 1 {name=lM7d lab=outp}
-C {devices/lab_pin.sym} 220 1060 0 1 {name=lM7b lab=vdda}
-T {p cascode, sized with the n cascode} 260 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1220 0 0 {name=M8
-L=1
-W=30
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 1190 0 1 {name=lM8s lab=vdda}
-C {devices/lab_pin.sym} 180 1220 0 0 {name=lM8g lab=vcmfb}
-C {devices/lab_pin.sym} 220 1250 0 1 {name=lM8d lab=yn}
-C {devices/lab_pin.sym} 220 1220 0 1 {name=lM8b lab=vdda}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 260 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=M9
-L=1
-W=30
-nf=6
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 70 0 1 {name=lM9s lab=vdda}
-C {devices/lab_pin.sym} 600 100 0 0 {name=lM9g lab=vcmfb}
-C {devices/lab_pin.sym} 640 130 0 1 {name=lM9d lab=yp}
-C {devices/lab_pin.sym} 640 100 0 1 {name=lM9b lab=vdda}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 680 90 0 0 0.2 0.2 {}
+N 100 -620 200 -620 {lab=vdda}
+N 200 -620 440 -620 {lab=vdda}
+N 200 -620 200 -570 {lab=vdda}
+N 440 -620 440 -570 {lab=vdda}
+N 320 -30 320 20 {lab=vssa}
+N 100 20 320 20 {lab=vssa}
+N 200 -510 200 -470 {lab=yn}
+N 440 -510 440 -470 {lab=yp}
+N 200 -410 200 -380 {lab=outn}
+N 200 -380 200 -350 {lab=outn}
+N 100 -380 200 -380 {lab=outn}
+N 440 -410 440 -380 {lab=outp}
+N 440 -380 440 -350 {lab=outp}
+N 440 -380 540 -380 {lab=outp}
+N 200 -290 200 -230 {lab=xn}
+N 440 -290 440 -230 {lab=xp}
+N 200 -170 200 -120 {lab=tail}
+N 440 -170 440 -120 {lab=tail}
+N 200 -120 320 -120 {lab=tail}
+N 320 -120 440 -120 {lab=tail}
+N 320 -120 320 -90 {lab=tail}
+N 220 -60 280 -60 {lab=vbn}
+N 100 -200 160 -200 {lab=inp}
+N 480 -200 540 -200 {lab=inn}
+N 240 -540 320 -540 {lab=vcmfb}
+N 320 -540 400 -540 {lab=vcmfb}
+N 320 -540 320 -510 {lab=vcmfb}
+N 280 -510 320 -510 {lab=vcmfb}
+N 240 -440 320 -440 {lab=vbpc}
+N 320 -440 400 -440 {lab=vbpc}
+N 320 -440 320 -410 {lab=vbpc}
+N 280 -410 320 -410 {lab=vbpc}
+N 240 -320 320 -320 {lab=vbnc}
+N 320 -320 400 -320 {lab=vbnc}
+N 320 -320 320 -290 {lab=vbnc}
+N 280 -290 320 -290 {lab=vbnc}
+N 200 -540 110 -540 {lab=vdda}
+C {devices/lab_pin.sym} 110 -540 0 0 {name=l37 lab=vdda}
+N 200 -440 110 -440 {lab=vdda}
+C {devices/lab_pin.sym} 110 -440 0 0 {name=l39 lab=vdda}
+N 200 -320 110 -320 {lab=vssa}
+C {devices/lab_pin.sym} 110 -320 0 0 {name=l41 lab=vssa}
+N 440 -540 530 -540 {lab=vdda}
+C {devices/lab_pin.sym} 530 -540 0 1 {name=l43 lab=vdda}
+N 440 -440 530 -440 {lab=vdda}
+C {devices/lab_pin.sym} 530 -440 0 1 {name=l45 lab=vdda}
+N 440 -320 530 -320 {lab=vssa}
+C {devices/lab_pin.sym} 530 -320 0 1 {name=l47 lab=vssa}
+N 320 -60 410 -60 {lab=vssa}
+C {devices/lab_pin.sym} 410 -60 0 1 {name=l49 lab=vssa}
+N 200 -200 320 -200 {lab=vssa}
+N 320 -200 440 -200 {lab=vssa}
+N 320 -200 320 -160 {lab=vssa}
+C {devices/lab_pin.sym} 320 -160 0 1 {name=l53 lab=vssa}
+C {devices/lab_wire.sym} 200 -490 0 0 {name=l54 lab=yn}
+C {devices/lab_wire.sym} 440 -490 0 0 {name=l55 lab=yp}
+C {devices/lab_wire.sym} 200 -260 0 0 {name=l56 lab=xn}
+C {devices/lab_wire.sym} 440 -260 0 0 {name=l57 lab=xp}
+C {devices/lab_wire.sym} 260 -120 0 0 {name=l58 lab=tail}
+T {load, L 1 and about 0.2 V overdrive for low offset and noise} 60 -550 0 1 0.2 0.2 {}
+T {p cascode, sized with the n cascode} 60 -450 0 1 0.2 0.2 {}
+T {n cascode, short L for a fast pole at the pair drain} 60 -330 0 1 0.2 0.2 {}
+T {input pair, W/L 100/1 for 1 mV offset sigma} 80 -235 0 1 0.2 0.2 {}
+T {load, L 1 and about 0.2 V overdrive for low offset and noise} 580 -550 0 0 0.2 0.2 {}
+T {p cascode, sized with the n cascode} 580 -450 0 0 0.2 0.2 {}
+T {n cascode, short L for a fast pole at the pair drain} 580 -330 0 0 0.2 0.2 {}
+T {input pair, W/L 100/1 for 1 mV offset sigma} 560 -235 0 0 0.2 0.2 {}
+T {tail, 11.5 x the bias diode for 115 uA} 450 -70 0 0 0.2 0.2 {}
