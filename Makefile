@@ -134,3 +134,46 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# The model plots read the files that the model bench writes into its run
+# folder, by default the tt folder of `signoff run` or `signoff sim` on
+# $(CONFIG). `make plot_cases` draws them from the made-up inputs in
+# tests/cases/ into $(BUILD)/plots/ instead.
+
+PLOT_RUN   ?= $(BUILD)/signoff/spipwl/spec/model/tt
+
+.PHONY: plots ota_png inl_png spectrum_png residue_png plot_cases
+
+plots: ota_png inl_png spectrum_png residue_png layout_png
+
+ota_png: doc/ota.png
+
+doc/ota.png: xschem/ota.sch scripts/plot_schematic.tcl
+	@mkdir -p $${HOME:-/tmp}/.xschem
+	tclsh scripts/plot_schematic.tcl $< $@ 900
+
+inl_png: doc/inl.png
+
+doc/inl.png: $(PLOT_RUN)/inl.dat doc/plots/inl.gp
+	gnuplot -e "data='$<'; output='$@'" doc/plots/inl.gp
+
+spectrum_png: doc/spectrum.png
+
+doc/spectrum.png: $(PLOT_RUN)/spectrum.dat doc/plots/spectrum.gp
+	gnuplot -e "data='$<'; output='$@'" doc/plots/spectrum.gp
+
+residue_png: doc/residue.png
+
+doc/residue.png: $(PLOT_RUN)/residue.dat doc/plots/residue.gp
+	gnuplot -e "data='$<'; output='$@'" doc/plots/residue.gp
+
+plot_cases: tests/plot_cases.tcl
+	@mkdir -p $(BUILD)/plots
+	tclsh tests/plot_cases.tcl
+	for plot in inl spectrum residue; do \
+	  gnuplot -e "data='tests/cases/$${plot}_made_up.dat'; output='$(BUILD)/plots/$$plot.png'" \
+	    doc/plots/$$plot.gp || exit 1; \
+	done
