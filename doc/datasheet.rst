@@ -1,0 +1,531 @@
+==========================================
+spipwl 10-bit 1 MS/s cyclic ADC datasheet
+==========================================
+
+1. Description
+==============
+
+spipwl is a 10-bit, 1 MS/s cyclic analog-to-digital converter in SKY130 for
+the telemetry path of a multi-rail power-management chip. A bottom-plate
+sampling front end with CMOS transmission gates loads the differential input
+onto stage A. Two identical 1.5-bit MDAC stages, A and B, then pass the
+residue back and forth in a ring for nine cycles, and a final bit ends the
+conversion. Each stage holds a telescopic cascode OTA with switched-capacitor
+common-mode feedback, C1 = C2 = 0.5 pF in cap_mim_m3_1 units, low-threshold
+switches and two StrongARM comparators with thresholds at +-150 mV.
+
+The OTAs are biased lean, so their gain falls near the edges of the swing.
+The calibration unit fits a gain and an offset to each sub-range of each
+stage from 40 reference codes of the chip's 12-bit monitor converter, and
+recovers the 10-bit code from the 19-bit raw redundant code. The final bit
+stands for +-Vref/4 of the last residue, and the code is floor(x + 512)
+clipped to 0 to 1023.
+
+One conversion takes seven periods of the 7 MHz clock. While start is high
+the converter converts frame after frame, and done is high for one clock
+period when code[9:0] and raw[18:0] of a conversion are valid. A conversion
+in progress always completes. With start low the sequencer waits in
+tracking, and rst_n returns it there. Each rising edge of cal_en starts one
+calibration, and code[9:0] keeps the previous correction until the new one
+is complete.
+
+2. Block diagram
+================
+
+The converter is built from the blocks below. The sequencer and the clock
+generator are sky130_fd_sc_hd cells, and the calibration unit is
+synthesised logic.
+
+.. code-block:: text
+
+    vinp/vinn -> [frontend] -> stage A ---------> stage B ---+
+     (1 kOhm)        ^         (mdac_stage)       (mdac_stage)|
+                     +--------------------------------------+  ring: A.in <- B.out
+    vrefp/vrefn -> [ladder] -> vcm, thp, thn     [bias] <- ibias 10 uA
+    clk 7 MHz -> [sequencer] -> enables -> [clkgen] -> phases of A, B and the cmfb
+    comparators -> [sequencer] -> raw[18:0], done -> [cal_unit] -> code[9:0]
+    mon_code[11:0], mon_valid, cal_en -> [cal_unit] -> cal_busy, cal_fail
+
+The residue amplifier of each stage is the OTA below (doc/ota.png, made by
+``make ota_png`` from xschem/ota.sch). The tail sits at the bottom with the
+NMOS input pair above it, then the n and p cascodes and the loads, whose
+gates are driven by the common-mode feedback (vcmfb).
+
+.. figure:: ota.png
+   :width: 100%
+
+   OTA schematic (xschem/ota.sch).
+
+The drawn MDAC core (OTA, common-mode feedback, capacitors and switches) is
+shown below (doc/mdac_core.png, made by ``make layout_png``). It measures
+244.8 x 152.8 um. The capacitor array with its ring of dummies is at the top
+left and the common-mode feedback capacitors are to its right.
+
+.. figure:: mdac_core.png
+   :width: 100%
+
+   Layout of mdac_core.
+
+3. Pins
+=======
+
+The converter pins are listed below. Differential values are taken as
+(p - n).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Description
+   * - vinp, vinn
+     - analog in
+     - Differential input, 1.2 Vpp full scale around 0.9 V
+   * - vrefp, vrefn
+     - analog in
+     - Reference, 1.2 V and 0.6 V (Vref = 0.6 V), decoupled on chip
+   * - ibias
+     - analog in
+     - Bias current of 10 uA into the bias mirror
+   * - clk
+     - digital in
+     - Converter clock, 7 MHz
+   * - rst_n
+     - digital in
+     - Asynchronous reset, active low
+   * - start
+     - digital in
+     - Converts frame after frame while high
+   * - cal_en
+     - digital in
+     - Asynchronous, each rising edge starts one calibration
+   * - mon_code[11:0]
+     - digital in
+     - Monitor reference code, clip(floor((vin / 1.2 V + 0.5) x 4096), 0,
+       4095), stable while mon_valid is high
+   * - mon_valid
+     - digital in
+     - Asynchronous, each rising edge during a calibration pairs mon_code
+       with the next sampling instant
+   * - code[9:0]
+     - digital out
+     - Calibrated code, valid with done
+   * - raw[18:0]
+     - digital out
+     - Raw redundant code of the same conversion, {d1 hi, d1 lo, ..., d9
+       hi, d9 lo, final}
+   * - done
+     - digital out
+     - High for one clock period when code and raw are valid
+   * - cal_busy
+     - digital out
+     - High while monitor pairs are collected and the correction adapts
+   * - cal_fail
+     - digital out
+     - Set when a calibration stopped above its starting bound
+   * - vdda, vssa
+     - supply
+     - Analog supply and ground
+   * - vddd, vssd
+     - supply
+     - Logic supply and ground for the clock generator, sequencer, switch
+       drivers and DAC decoders
+
+4. Operating conditions
+=======================
+
+The converter is specified under the conditions below. The benches drive
+every input through the source impedance given here, with real edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Notes
+   * - Analog supply vdda
+     - 1.71 V
+     - 1.8 V
+     - 1.89 V
+     -
+   * - Logic supply vddd
+     - 1.71 V
+     - 1.8 V
+     - 1.89 V
+     - follows vdda
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+     -
+   * - Input, differential
+     - -0.6 V
+     -
+     - 0.6 V
+     - around 0.9 V, through 1 kOhm
+   * - Reference vrefp, vrefn
+     -
+     - 1.2 V, 0.6 V
+     -
+     - through 50 ohm
+   * - Bias current ibias
+     -
+     - 10 uA
+     -
+     -
+   * - Clock clk
+     -
+     - 7 MHz
+     -
+     - duty 48 to 52 %
+   * - Conversion rate
+     -
+     - 1 MS/s
+     -
+     - seven clock periods
+   * - LSB
+     -
+     - 1.172 mV
+     -
+     - 1.2 V / 1024
+
+The figures of section 5 are taken at the three corners below. vddd follows
+vdda at each of them.
+
+=========  =======  ======  =======  ==========
+Corner     Process  Supply  Temp     Res, cap
+=========  =======  ======  =======  ==========
+tt         tt       1.8 V   27 C     typical
+ss_cold    ss       1.71 V  -40 C    high
+ff_hot     ff       1.89 V  125 C    low
+=========  =======  ======  =======  ==========
+
+5. Results
+==========
+
+Every figure below names its source and its run. A figure from the model
+comes from the real-number model of the stages in Icarus, and a schematic
+figure from ngspice on the xschem and SPICE netlists. An extracted figure
+comes from ngspice with the drawn mdac_core simulated from its extraction,
+while the blocks that are not drawn stay schematics. Each value is the worst
+over the corners that its row covers. The runs are named in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Run
+     - What was run
+   * - CI 97819c4
+     - ``signoff run`` of signoff/spipwl.toml and signoff/mdac_core.toml in
+       .ci/run on a clean clone of commit 97819c4, which ended SIGNOFF FAIL
+       on the startup row
+   * - loop 62bc325
+     - ``signoff sim signoff/spipwl.toml loop`` at tt, ss_cold and ff_hot on
+       commit 62bc325, outside CI, after the settling deck took vcm from the
+       ladder
+
+The layout of mdac_core changed after these runs (commit 4afcdbe, vcmfb and
+the refresh nodes moved away from the switching tracks). The transistor
+figures below will be replaced by those of the next clean-clone CI run.
+
+5.1 Converter
+-------------
+
+The rows of the specification are listed below. The model, logic and flow
+rows are not yet measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 20 22 12 8
+
+   * - Row
+     - Limit
+     - Value
+     - Corner of the value
+     - Source
+     - Run
+   * - convert_tt, worst code error
+     - at most 2 LSB
+     - 1 LSB
+     - tt
+     - extracted
+     - CI 97819c4
+   * - convert, worst code error
+     - at most 3 LSB
+     - 1 LSB
+     - every corner
+     - extracted
+     - CI 97819c4
+   * - power while converting
+     - at most 1.0 mW
+     - 0.608 mW
+     - tt
+     - extracted
+     - CI 97819c4
+   * - offset, sigma of 30 samples
+     - at most 3.0 mV
+     - 1.71 mV
+     - tt, 30 seeds
+     - extracted
+     - CI 97819c4
+   * - pm_diff
+     - at least 60 deg
+     - 89.7 deg
+     - ff_hot
+     - extracted
+     - CI 97819c4
+   * - pm_cm
+     - at least 50 deg
+     - 105.2 deg
+     - tt
+     - extracted
+     - CI 97819c4
+   * - startup, common-mode error 4 us after the ramp
+     - at most 20 mV
+     - 31.1 mV, missed
+     - ss_cold
+     - extracted
+     - CI 97819c4
+   * - inl
+     - at most 1 LSB
+     - not yet measured
+     - every corner
+     - model
+     -
+   * - sndr
+     - at least 56 dB
+     - not yet measured
+     - every corner
+     - model
+     -
+   * - residue, model against transistors
+     - at most 2 mV
+     - not yet measured
+     - every corner
+     - model
+     -
+   * - sfdr (stretch)
+     - at least 72 dB
+     - not yet measured
+     - every corner
+     - model
+     -
+   * - inl_fine (stretch)
+     - at most 0.5 LSB
+     - not yet measured
+     - every corner
+     - model
+     -
+   * - logic_bench
+     - 0 failures
+     - not yet measured
+     - no corner
+     - logic, Icarus
+     -
+   * - logic_reset
+     - 0 unknown outputs
+     - not yet measured
+     - no corner
+     - logic, Icarus
+     -
+   * - route
+     - 0 violations
+     - not yet measured
+     - no corner
+     - flow
+     -
+   * - setup_slack
+     - at least 0 ns
+     - not yet measured
+     - slow and fast
+     - flow
+     -
+   * - hold_slack
+     - at least 0 ns
+     - not yet measured
+     - slow and fast
+     - flow
+     -
+
+The SNDR of the model will be an estimate, because ngspice devices are
+silent in transient and the model takes its noise from .noise.
+
+5.2 Blocks
+----------
+
+The project's own rows on the blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 20 12 10
+
+   * - Row
+     - Limit
+     - Value
+     - Corner of the value
+     - Source
+     - Run
+   * - stage_dispersion
+     - at most 0.3 mV
+     - 0.263 mV
+     - ff_hot
+     - extracted
+     - CI 97819c4
+   * - settling
+     - at most 0.05 mV
+     - 0.069 mV, missed
+     - ss_cold
+     - extracted
+     - loop 62bc325
+   * - startup_judge_time
+     - 5 us
+     - 5 us
+     - every corner
+     - extracted
+     - CI 97819c4
+   * - frontend_ron
+     - at most 270 ohm
+     - 123 ohm
+     - ss_cold
+     - schematic
+     - CI 97819c4
+   * - track_break
+     - at least 0.3 ns
+     - 0.69 ns
+     - ff_hot
+     - schematic
+     - CI 97819c4
+   * - track_edge
+     - at most 1 ns
+     - 0.55 ns
+     - ff_hot
+     - schematic
+     - CI 97819c4
+   * - comparator_decision
+     - at most 2 ns
+     - 0.89 ns
+     - ss_cold
+     - schematic
+     - CI 97819c4
+   * - comparator_threshold
+     - at most 30 mV
+     - 9.0 mV
+     - ff_hot
+     - schematic
+     - CI 97819c4
+   * - comparator_mismatch
+     - at most 150 mV
+     - 38.1 mV
+     - tt, sample 17 of 30
+     - schematic
+     - CI 97819c4
+   * - nonoverlap_min, nonoverlap_max
+     - 1.5 to 3 ns
+     - 1.65, 2.80 ns
+     - ff_hot, ss_cold
+     - schematic
+     - CI 97819c4
+   * - early_lead_min, early_lead_max
+     - 0.5 to 1 ns
+     - 0.54, 0.92 ns
+     - ff_hot, ss_cold
+     - schematic
+     - CI 97819c4
+   * - sequencer_rtl, sequencer_gate, sequencer_reset
+     - 0
+     - 0, 0, 0
+     - no corner
+     - RTL and gates, Icarus
+     - CI 97819c4
+
+5.3 Drawn core
+--------------
+
+The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI 97819c4.
+Its own figures from that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Distance between the centroids of C1 and C2
+     - at most 0.5 um
+     - 0 um
+     - layout
+   * - C1 and C2 with the extracted coupling
+     -
+     - 520.64 fF, 520.68 fF
+     - extracted
+   * - Ratio error of C1 and C2
+     -
+     - -0.043 %
+     - extracted
+   * - Wiring on the summing nodes sump, sumn
+     -
+     - 123.0 fF, 135.6 fF
+     - extracted
+
+5.4 Model plots
+---------------
+
+The INL and DNL after calibration, the output spectrum and the residue of
+the transistors against the model are drawn by ``make inl_png``,
+``make spectrum_png`` and ``make residue_png`` from the files that the model
+bench writes into its run folder. The model has not run yet, so these plots
+are not yet made.
+
+6. Misses
+=========
+
+The rows and parts below are not met or not built. Each of them stands in
+signoff/pending, except startup, which fails CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row or part
+     - Miss
+   * - startup
+     - 31.1 mV against at most 20 mV at ss_cold on the extracted core (tt 22.7
+       mV, ff_hot 22.1 mV), run CI 97819c4
+   * - settling
+     - 0.069 mV against at most 0.05 mV at ss_cold on the extracted core, run
+       loop 62bc325. More bias current settles ss_cold but compresses the
+       residue at ff_hot past the 0.3 mV dispersion budget.
+   * - inl, sndr, residue
+     - not measured, the real-number model is not built yet
+   * - logic_bench, logic_reset
+     - not measured, the calibration unit and its testbench are not built yet
+   * - route, setup_slack, hold_slack
+     - not measured, the flow script is not built yet
+   * - model_mismatch
+     - model stages with unequal capacitor ratios, offsets and comparator
+       thresholds from fixed-seed mismatch runs are not built yet
+   * - fault_model_circuit, fault_logic
+     - the planted circuit fault that moves a model figure and the planted
+       logic fault are not built yet
+   * - mdac_core_area
+     - 244.8 x 152.8 um against an area budget of about 150 x 120 um
+   * - crossings_stage
+     - settling error 0.055 mV at ss, 1.71 V, 125 C on the extracted core
+       against at most 0.05 mV (outside CI)
+   * - crossings_clkgen
+     - non-overlap 1.43 ns at ff, 1.89 V, -40 C against at least 1.5 ns, and
+       3.09 ns with an early lead of 1.18 ns at ss, 1.71 V, 125 C against at
+       most 3 ns and 1 ns (outside CI)
+   * - ci_cpu_minutes
+     - 259.7 CPU minutes against the 240 aimed at, run CI 97819c4
+   * - ci_wall_minutes
+     - 46.2 minutes on eight cores against the 30 aimed at, run CI 97819c4
+   * - background_calibration
+     - calibration interleaved with conversion is left to later work
