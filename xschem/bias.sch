@@ -27,13 +27,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 160 -440 300 -440 {lab=ibias}
-N 300 -440 300 -340 {lab=ibias}
-N 300 -340 300 -290 {lab=ibias}
-N 340 -260 360 -260 {lab=ibias}
-N 360 -260 360 -340 {lab=ibias}
-N 360 -340 300 -340 {lab=ibias}
-N 300 -440 480 -440 {lab=ibias}
 C {sky130_fd_pr/res_high_po.sym} 480 -410 0 0 {name=R1
 W=0.35
 L=40
@@ -41,14 +34,37 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 2 1 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-N 480 -380 480 -320 {lab=vbn}
-N 480 -320 480 -260 {lab=vbn}
-N 480 -260 480 -230 {lab=vbn}
-N 480 -320 560 -320 {lab=vbn}
-N 480 -260 720 -260 {lab=vbn}
-C {sky130_fd_pr/pfet_01v8.sym} 740 -620 0 0 {name=M6
-L=2
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M2
+L=1
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M3
+L=0.5
+W=3.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -620 0 1 {name=M4
+L=1
+W=5.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,20 +90,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 -620 700 -620 {lab=vbpc}
-N 700 -620 700 -560 {lab=vbpc}
-N 700 -560 760 -560 {lab=vbpc}
-N 760 -590 760 -560 {lab=vbpc}
-N 760 -560 760 -500 {lab=vbpc}
-N 760 -500 760 -440 {lab=vbpc}
-N 760 -440 760 -290 {lab=vbpc}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -590 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-N 760 -560 940 -560 {lab=vbpc}
-N 760 -440 840 -440 {lab=vbpc}
-N 760 -500 1220 -500 {lab=vbpc}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -620 0 1 {name=M4
-L=1
-W=5.2
+C {sky130_fd_pr/pfet_01v8.sym} 740 -620 0 0 {name=M6
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,45 +104,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M3
-L=0.5
-W=3.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M2
-L=1
-W=8
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1260 -590 1260 -530 {lab=ycm}
-C {devices/lab_wire.sym} 1260 -560 0 0 {name=l1 lab=ycm}
-N 1260 -470 1260 -440 {lab=vbcm}
-N 1260 -440 1260 -290 {lab=vbcm}
-N 1260 -440 1420 -440 {lab=vbcm}
-N 1420 -440 1420 -620 {lab=vbcm}
-N 1300 -620 1420 -620 {lab=vbcm}
-N 1420 -620 1720 -620 {lab=vbcm}
-N 1420 -440 1480 -440 {lab=vbcm}
-N 1220 -260 1180 -260 {lab=vbn}
-C {devices/lab_pin.sym} 1180 -260 0 0 {name=l2 lab=vbn}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -620 0 0 {name=M7
 L=1
 W=5.2
@@ -192,6 +158,42 @@ L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 2 1 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -370 2 1 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -590 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 160 -440 300 -440 {lab=ibias}
+N 300 -440 300 -340 {lab=ibias}
+N 300 -340 300 -290 {lab=ibias}
+N 340 -260 360 -260 {lab=ibias}
+N 360 -260 360 -340 {lab=ibias}
+N 360 -340 300 -340 {lab=ibias}
+N 300 -440 480 -440 {lab=ibias}
+N 480 -380 480 -320 {lab=vbn}
+N 480 -320 480 -260 {lab=vbn}
+N 480 -260 480 -230 {lab=vbn}
+N 480 -320 560 -320 {lab=vbn}
+N 480 -260 720 -260 {lab=vbn}
+N 720 -620 700 -620 {lab=vbpc}
+N 700 -620 700 -560 {lab=vbpc}
+N 700 -560 760 -560 {lab=vbpc}
+N 760 -590 760 -560 {lab=vbpc}
+N 760 -560 760 -500 {lab=vbpc}
+N 760 -500 760 -440 {lab=vbpc}
+N 760 -440 760 -290 {lab=vbpc}
+N 760 -560 940 -560 {lab=vbpc}
+N 760 -440 840 -440 {lab=vbpc}
+N 760 -500 1220 -500 {lab=vbpc}
+N 1260 -590 1260 -530 {lab=ycm}
+C {devices/lab_wire.sym} 1260 -560 0 0 {name=l1 lab=ycm}
+N 1260 -470 1260 -440 {lab=vbcm}
+N 1260 -440 1260 -290 {lab=vbcm}
+N 1260 -440 1420 -440 {lab=vbcm}
+N 1420 -440 1420 -620 {lab=vbcm}
+N 1300 -620 1420 -620 {lab=vbcm}
+N 1420 -620 1720 -620 {lab=vbcm}
+N 1420 -440 1480 -440 {lab=vbcm}
+N 1220 -260 1180 -260 {lab=vbn}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=l2 lab=vbn}
 N 1720 -500 1680 -500 {lab=vbpc}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l3 lab=vbpc}
 N 1760 -590 1760 -530 {lab=yr}
@@ -205,8 +207,6 @@ N 1700 -260 1700 -320 {lab=vcmi}
 N 1700 -320 1760 -320 {lab=vcmi}
 N 1760 -230 1760 -170 {lab=xr}
 C {devices/lab_wire.sym} 1760 -200 0 0 {name=l5 lab=xr}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 2 1 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -370 2 1 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 1980 -320 1980 -280 {lab=vcmi}
 N 2100 -440 2100 -400 {lab=vbnc}
 N 1760 -320 1980 -320 {lab=vcmi}
