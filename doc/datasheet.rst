@@ -136,7 +136,7 @@ The converter pins are listed below. Differential values are taken as
 =======================
 
 The converter is specified under the conditions below. The benches drive
-every input through the source impedance given here, with real edges.
+the input and the reference through the source impedances given here.
 
 .. list-table::
    :header-rows: 1
@@ -225,9 +225,9 @@ over the corners that its row covers. The runs are named in the table below.
        .ci/run on a clean clone of commit 97819c4, which ended SIGNOFF FAIL
        on the startup row
    * - loop 62bc325
-     - ``signoff sim signoff/spipwl.toml loop`` at tt, ss_cold and ff_hot on
-       commit 62bc325, outside CI, after the settling deck took vcm from the
-       ladder
+     - ``signoff sim signoff/spipwl.toml loop`` at tt, ss_cold and ff_hot,
+       outside CI, on the circuit of commit 62bc325, whose settling deck
+       takes vcm from the ladder
 
 The layout of mdac_core changed after these runs (commit 4afcdbe, vcmfb and
 the refresh nodes moved away from the switching tracks). The transistor
