@@ -43,7 +43,7 @@ synthesised logic.
                      +--------------------------------------+  ring: A.in <- B.out
     vrefp/vrefn -> [ladder] -> vcm, thp, thn     [bias] <- ibias 10 uA
     clk 7 MHz -> [sequencer] -> enables -> [clkgen] -> phases of A, B and the cmfb
-    comparators -> [sequencer] -> raw[18:0], done -> [cal_unit] -> code[9:0]
+    comparators -> [sequencer] -> raw, raw_done -> [cal_unit] -> code[9:0], raw[18:0], done
     mon_code[11:0], mon_valid, cal_en -> [cal_unit] -> cal_busy, cal_fail
 
 The residue amplifier of each stage is the OTA below (doc/ota.png, made by
