@@ -10,6 +10,8 @@ command -v tclsh >/dev/null || packages+=(tcl8.6)
 command -v patch >/dev/null || packages+=(patch)
 command -v make  >/dev/null || packages+=(make)
 [ -x /usr/bin/time ]        || packages+=(time)
+command -v gnuplot      >/dev/null || packages+=(gnuplot-nox)
+command -v rsvg-convert >/dev/null || packages+=(librsvg2-bin)
 echo 'package require tcltest' | tclsh >/dev/null 2>&1 || packages+=(tcl8.6)
 if [ "${#packages[@]}" -gt 0 ]; then
     export DEBIAN_FRONTEND=noninteractive
