@@ -134,3 +134,19 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# The real-number stage and its ring compiled alone, and the model bench at
+# typical. The ring needs rtl/cal_unit.sv.
+
+.PHONY: model model-compile
+
+model-compile:
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $(BUILD)/model/stage.vvp model/stage.sv model/stage_tb.sv
+	iverilog -g2012 -o $(BUILD)/model/ring.vvp model/stage.sv model/ring_tb.sv rtl/sequencer.sv rtl/cal_unit.sv
+
+model: all
+	signoff sim $(CONFIG) model --corner tt

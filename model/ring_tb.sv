@@ -1,0 +1,261 @@
+// ==============================================================================
+// ring_tb.sv    two model stages, sequencer and calibration in a ring
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module ring_tb;
+
+    // --------------------------------------------------------------------------
+    // Settings
+    // --------------------------------------------------------------------------
+
+    localparam real PERIOD      = 1000.0 / 7.0;   // ns
+    localparam real FULL_SCALE  = 1.2;
+    localparam int  PAIRS       = 40;
+    localparam int  CAL_CLOCKS  = 4_000_000;      // clock limit of one calibration
+    localparam real PI          = 3.14159265358979;
+
+    // --------------------------------------------------------------------------
+    // Converter
+    // --------------------------------------------------------------------------
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic        hia = 1'b0, loa = 1'b0, hib = 1'b0, lob = 1'b0;
+    logic        a_amp_en, b_amp_en, track, final_bit, raw_done;
+    logic [18:0] raw;
+    logic        cal_en = 1'b0;
+    logic [11:0] mon_code = '0;
+    logic        mon_valid = 1'b0;
+    logic [9:0]  code;
+    logic [18:0] raw_held;
+    logic        done, cal_busy, cal_fail;
+
+    sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .hia(hia), .loa(loa), .hib(hib), .lob(lob),
+        .a_amp_en(a_amp_en), .b_amp_en(b_amp_en), .track(track), .\final (final_bit),
+        .raw_done(raw_done), .raw(raw)
+    );
+
+    cal_unit cal_unit (
+        .clk(clk), .rst_n(rst_n), .start(start), .track(track),
+        .raw_done(raw_done), .raw(raw),
+        .cal_en(cal_en), .mon_code(mon_code), .mon_valid(mon_valid),
+        .code(code), .raw_held(raw_held), .done(done),
+        .cal_busy(cal_busy), .cal_fail(cal_fail)
+    );
+
+    stage_model stage_a ();
+    stage_model stage_b ();
+
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    // --------------------------------------------------------------------------
+    // Input
+    // --------------------------------------------------------------------------
+    // mode 0 holds level, 1 ramps from ramp_from at ramp_rate (V/ns), 2 is a
+    // sine of sine_amplitude at sine_frequency (GHz).
+
+    int  mode = 0;
+    real level = 0.0;
+    real ramp_from, ramp_rate, ramp_start;
+    real sine_amplitude, sine_frequency, sine_start;
+
+    function automatic real input_at(input real t);
+        case (mode)
+            1:       return ramp_from + ramp_rate * (t - ramp_start);
+            2:       return sine_amplitude * $sin(2.0 * PI * sine_frequency * (t - sine_start));
+            default: return level;
+        endcase
+    endfunction
+
+    // Tracking delay of the front end against input level, in ns
+    localparam int TRACK_MAX = 64;
+    int  track_count = 0;
+    real track_level [0:TRACK_MAX-1];
+    real track_delay [0:TRACK_MAX-1];
+
+    function automatic real delay_at(input real v);
+        int k;
+        if (v <= track_level[0])
+            return track_delay[0];
+        if (v >= track_level[track_count - 1])
+            return track_delay[track_count - 1];
+        k = 0;
+        while (track_level[k + 1] < v)
+            k++;
+        return track_delay[k] + (v - track_level[k]) / (track_level[k + 1] - track_level[k])
+            * (track_delay[k + 1] - track_delay[k]);
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Ring
+    // --------------------------------------------------------------------------
+    // Stage A samples at the rising edge, from the input while the front end
+    // tracks and from stage B otherwise, and amplifies while clk is high.
+    // Stage B samples A at the falling edge and amplifies while clk is low.
+    // Each comparator pair holds its decision from 1 ns after its stage's
+    // sampling edge until 1 ns after the next edge, as the latches do.
+
+    bit  noisy = 1'b1;
+    real a_residue = 0.0, b_residue = 0.0;
+    real a_input, b_input, now, v;
+    int  a_decision, b_decision;
+
+    always @(posedge clk) begin
+        now = $realtime;
+        if (track) begin
+            v = input_at(now);
+            a_input = input_at(now - delay_at(v));
+        end else begin
+            a_input = b_residue;
+        end
+        a_input = stage_a.sampled(a_input, noisy);
+        a_decision = stage_a.decide(a_input, 1'b0);
+        a_residue = stage_a.amplified(a_input, a_decision, 0.0, noisy);
+        #1 hia = a_decision == 1;
+        loa = a_decision == -1;
+        hib = 1'b0;
+        lob = 1'b0;
+    end
+
+    always @(negedge clk) begin
+        b_input = stage_b.sampled(a_residue, noisy);
+        b_decision = stage_b.decide(b_input, final_bit);
+        b_residue = stage_b.amplified(b_input, b_decision, 0.0, noisy);
+        #1 hib = b_decision == 1;
+        lob = b_decision == -1;
+        hia = 1'b0;
+        loa = 1'b0;
+    end
+
+    // --------------------------------------------------------------------------
+    // Records
+    // --------------------------------------------------------------------------
+
+    int  record_file = 0;
+    int  done_count = 0;
+
+    always @(posedge clk) begin
+        if (done) begin
+            done_count++;
+            if (record_file != 0)
+                $fdisplay(record_file, "%0d %05h", code, raw_held);
+        end
+    end
+
+    task automatic wait_conversions(input int count);
+        int target;
+        target = done_count + count;
+        while (done_count < target)
+            @(posedge clk);
+    endtask
+
+    function automatic logic [11:0] monitor(input real vin);
+        real scaled;
+        scaled = $floor((vin / FULL_SCALE + 0.5) * 4096.0);
+        if (scaled < 0.0)
+            return 12'd0;
+        if (scaled > 4095.0)
+            return 12'd4095;
+        return 12'(int'(scaled));
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Run
+    // --------------------------------------------------------------------------
+
+    string parameters_a, parameters_b, track_path, ramp_path, sine_path;
+    int    seed, ramp_count, sine_count, sine_cycles, file, clocks;
+    real   level_in, delay_in, margin;
+
+    initial begin
+        if (!$value$plusargs("stage_a=%s", parameters_a) || !$value$plusargs("stage_b=%s", parameters_b)
+                || !$value$plusargs("track=%s", track_path) || !$value$plusargs("ramp=%s", ramp_path)
+                || !$value$plusargs("sine=%s", sine_path) || !$value$plusargs("seed=%d", seed)
+                || !$value$plusargs("ramp_count=%d", ramp_count)
+                || !$value$plusargs("sine_count=%d", sine_count)
+                || !$value$plusargs("sine_cycles=%d", sine_cycles)) begin
+            $display("ring_tb: a plusarg is missing");
+            $fatal(1);
+        end
+        stage_a.load(parameters_a, seed);
+        stage_b.load(parameters_b, seed + 1000);
+
+        file = $fopen(track_path, "r");
+        if (file == 0) begin
+            $display("ring_tb: cannot open %s", track_path);
+            $fatal(1);
+        end
+        while (track_count < TRACK_MAX && $fscanf(file, "%f %f", level_in, delay_in) == 2) begin
+            track_level[track_count] = level_in;
+            track_delay[track_count] = delay_in;
+            track_count++;
+        end
+        $fclose(file);
+        if (track_count < 2) begin
+            $display("ring_tb: %s holds fewer than two levels", track_path);
+            $fatal(1);
+        end
+
+        // Reset, then convert continuously
+        #(3.3 * PERIOD) rst_n = 1'b1;
+        #(2.1 * PERIOD) start = 1'b1;
+        wait_conversions(2);
+
+        // Training: one rising cal_en, then 40 levels with their monitor codes.
+        // mon_valid rises away from the clock edges and stays high for several
+        // frames, so only its rising edge may count.
+        #(0.37 * PERIOD) cal_en = 1'b1;
+        for (int k = 0; k < PAIRS; k++) begin
+            level = FULL_SCALE * (-0.49 + 0.98 * k / (PAIRS - 1.0));
+            wait_conversions(2);
+            #(0.29 * PERIOD) mon_code = monitor(level);
+            #(0.11 * PERIOD) mon_valid = 1'b1;
+            wait_conversions(3);
+            #(0.23 * PERIOD) mon_valid = 1'b0;
+        end
+        clocks = 0;
+        while (cal_busy && clocks < CAL_CLOCKS) begin
+            @(posedge clk);
+            clocks++;
+        end
+        $display("calibration_clocks = %0d", clocks);
+        $display("cal_busy = %0d", cal_busy);
+        $display("cal_fail = %0d", cal_fail);
+        if (cal_busy) begin
+            $display("ring_tb: calibration did not end within %0d clocks", CAL_CLOCKS);
+            $fatal(1);
+        end
+
+        // Code density: a ramp 2 % past both ends of full scale
+        margin = 0.02 * FULL_SCALE;
+        wait_conversions(1);
+        ramp_from = -FULL_SCALE / 2.0 - margin;
+        ramp_rate = (FULL_SCALE + 2.0 * margin) / (ramp_count * 7.0 * PERIOD);
+        ramp_start = $realtime;
+        mode = 1;
+        wait_conversions(2);
+        record_file = $fopen(ramp_path, "w");
+        wait_conversions(ramp_count - 4);
+        $fclose(record_file);
+        record_file = 0;
+
+        // Near-Nyquist sine at -1 dBFS, coherent with the record
+        sine_amplitude = FULL_SCALE / 2.0 * 10.0 ** (-1.0 / 20.0);
+        sine_frequency = sine_cycles / (sine_count * 7.0 * PERIOD);
+        sine_start = $realtime;
+        mode = 2;
+        wait_conversions(3);
+        record_file = $fopen(sine_path, "w");
+        wait_conversions(sine_count);
+        $fclose(record_file);
+        record_file = 0;
+        $display("conversions = %0d", done_count);
+        $finish;
+    end
+
+endmodule
