@@ -42,11 +42,11 @@ set bisection_span  0.6
 # capacitance is read at 100 MHz, where the loop resistors are open.
 set sweep_volts     0.095
 set sweep_step      0.005
+set test_frequency  100e6
 
 # The mismatch sets take the nominal gain curve and sweep only near zero for
 # their own offsets, because mismatch moves the offset and hardly the curve.
 set mismatch_sweep  0.01
-set test_frequency  100e6
 
 # Tracking delay levels and frequency
 set track_levels    {-0.6 -0.45 -0.3 -0.15 0.0 0.15 0.3 0.45 0.6}

@@ -3,8 +3,12 @@
 * residue.sp    stage A residue at the model's input points
 * ==============================================================================
 * Filled in by benches/model.tcl. The phases come from the bench through kit
-* inverters, timed as the clock generator times them, so the run carries no
-* clock generator. Stage B is whole, with its comparators, as stage A's load.
+* inverters, timed as the clock generator times them at tt, so the run carries
+* no clock generator. Stage A is the whole stage behind the front end. Stage
+* B, its load, is the core sampling A's outputs with its DAC held at d = 0,
+* and its two comparators are estimated at 20 fF a side each. A whole stage
+* B moved the residues by at most 0.2 mV in a trial at tt and cost half as
+* much again.
 
 $includes
 $sources
