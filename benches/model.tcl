@@ -410,18 +410,69 @@ fill track.sp [file join $work track.sp]
 lappend decks [file join $work track.sp]
 
 # ------------------------------------------------------------------------------
+# Comparator thresholds
+# ------------------------------------------------------------------------------
+# The final bit's threshold is the upper comparator's own offset at 0 V.
+
+proc thresholds {name s} {
+    global work bisection_span
+    set log [slurp [file join $work comparators_$name.log]]
+    set result [dict create]
+    foreach which {hi lo} {
+        if {[logged $log fails_${s}_$which] != 0} {
+            fail "$name stage $s: comparator $which gave both or neither output in a bisection run"
+        }
+        set level [logged $log threshold_${s}_$which]
+        if {abs($level) < 1e-3 || abs($level) > $bisection_span - 1e-3} {
+            fail "$name stage $s: comparator $which threshold $level V lies at the end of its search"
+        }
+        dict set result $which $level
+    }
+    set ladder [logged $log ladder_volts]
+    dict set result ladder $ladder
+    dict set result final [expr {[dict get $result hi] - $ladder}]
+    return $result
+}
+
+# ------------------------------------------------------------------------------
 # Transistor residue deck
 # ------------------------------------------------------------------------------
 # Stage A into stage B as its load, the input held through one sampling phase
 # per point and the residue read 1 ns before the amplify phase ends.
 
-# The points cover the three sub-ranges evenly and keep 20 mV from the
-# nominal thresholds of +-150 mV, where a decision hangs on a few millivolts
-# of comparator offset and kickback. The thresholds are compared on their own.
+# The points cover full scale evenly but keep 20 mV from each comparator
+# threshold, the model's own and the nominal +-150 mV, where a decision hangs
+# on a few millivolts of kickback that the comparator deck does not carry.
+# The thresholds come from the nominal comparator deck, run first.
+if {[catch {jobs::run [list [file join $work comparators_nominal.sp]] 1} cpu_first]} {
+    fail $cpu_first
+}
+set nominal_limits [thresholds nominal a]
+set guard 0.02
+set hi [dict get $nominal_limits hi]
+set lo [dict get $nominal_limits lo]
+set allowed [list \
+    [list -0.59 [expr {min($lo, -0.15) - $guard}]] \
+    [list [expr {max($lo, -0.15) + $guard}] [expr {min($hi, 0.15) - $guard}]] \
+    [list [expr {max($hi, 0.15) + $guard}] 0.59]]
+set length 0.0
+foreach span $allowed {
+    lassign $span from to
+    if {$to <= $from} {
+        fail "no room for residue points between [format %.3f $from] and [format %.3f $to] V"
+    }
+    set length [expr {$length + $to - $from}]
+}
 set residue_inputs {}
-foreach {from to count} {-0.59 -0.17 24 -0.13 0.13 16 0.17 0.59 24} {
-    for {set k 0} {$k < $count} {incr k} {
-        lappend residue_inputs [expr {$from + ($to - $from) * $k / ($count - 1.0)}]
+for {set k 0} {$k < $residue_points} {incr k} {
+    set position [expr {$length * $k / ($residue_points - 1.0)}]
+    foreach span $allowed {
+        lassign $span from to
+        if {$position <= $to - $from + 1e-12} {
+            lappend residue_inputs [expr {$from + min($position, $to - $from)}]
+            break
+        }
+        set position [expr {$position - ($to - $from)}]
     }
 }
 if {[llength $residue_inputs] != $residue_points} {
@@ -446,10 +497,11 @@ set transient [decks::transient [expr {[lindex $reads end 0] + 2e-9}] \
 fill residue.sp [file join $work residue.sp]
 
 # Longest first
-set decks [linsert $decks 0 [file join $work residue.sp]]
+set decks [linsert [lsearch -all -inline -not $decks *comparators_nominal.sp] 0 [file join $work residue.sp]]
 if {[catch {jobs::run $decks $parallel} cpu]} {
     fail $cpu
 }
+set cpu [dict merge $cpu $cpu_first]
 
 # ------------------------------------------------------------------------------
 # Capacitors and OTA transfer of each stage
@@ -564,33 +616,6 @@ proc interpolate {pairs x} {
     lassign [lindex $pairs $low] x0 y0
     lassign [lindex $pairs $high] x1 y1
     return [expr {$x1 > $x0 ? $y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0) : $y0}]
-}
-
-# ------------------------------------------------------------------------------
-# Comparator thresholds
-# ------------------------------------------------------------------------------
-# The threshold lies halfway between the last level of one decision and the
-# first of the other. The final bit's threshold is the upper comparator's own
-# offset at 0 V.
-
-proc thresholds {name s} {
-    global work bisection_span
-    set log [slurp [file join $work comparators_$name.log]]
-    set result [dict create]
-    foreach which {hi lo} {
-        if {[logged $log fails_${s}_$which] != 0} {
-            fail "$name stage $s: comparator $which gave both or neither output in a bisection run"
-        }
-        set level [logged $log threshold_${s}_$which]
-        if {abs($level) < 1e-3 || abs($level) > $bisection_span - 1e-3} {
-            fail "$name stage $s: comparator $which threshold $level V lies at the end of its search"
-        }
-        dict set result $which $level
-    }
-    set ladder [logged $log ladder_volts]
-    dict set result ladder $ladder
-    dict set result final [expr {[dict get $result hi] - $ladder}]
-    return $result
 }
 
 # ------------------------------------------------------------------------------
