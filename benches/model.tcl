@@ -811,7 +811,8 @@ foreach name $sets {
         +track=$track_path +ramp=$ramp_path +sine=$sine_path +seed=$seed \
         +ramp_count=$ramp_count +sine_count=$sine_count +sine_cycles=$sine_cycles]
     incr seed
-    if {![regexp -line {^cal_fail = (\d)} $output -> cal_fail] || ![regexp -line {^calibration_clocks = (\d+)} $output -> clocks]} {
+    if {![regexp -line {^cal_fail = (\d)} $output -> cal_fail] || ![regexp -line {^calibration_clocks = (\d+)} $output -> clocks]
+            || ![regexp -line {^cal_busy = (\d)} $output -> cal_busy]} {
         fail "ring $name printed no calibration result:\n$output"
     }
 
@@ -830,12 +831,12 @@ foreach name $sets {
         sndr [dict get $fit_after sndr_db] \
         sfdr [dict get $fit_after sfdr_db] \
         sndr_before [dict get $fit_before sndr_db] \
-        cal_fail $cal_fail clocks $clocks density $after codes $codes]
+        cal_fail $cal_fail cal_busy $cal_busy clocks $clocks density $after codes $codes]
     dict set results $name $entry
-    puts [format "ring %s: inl %.3f LSB (before %.3f), dnl %.3f LSB, %d missing, sndr %.2f dB (before %.2f), sfdr %.2f dB, cal_fail %d after %d clocks" \
+    puts [format "ring %s: inl %.3f LSB (before %.3f), dnl %.3f LSB, %d missing, sndr %.2f dB (before %.2f), sfdr %.2f dB, cal_fail %d, cal_busy %d after %d clocks" \
         $name [dict get $entry inl] [dict get $entry inl_before] [dict get $entry dnl] \
         [dict get $entry missing] [dict get $entry sndr] [dict get $entry sndr_before] \
-        [dict get $entry sfdr] $cal_fail $clocks]
+        [dict get $entry sfdr] $cal_fail $cal_busy $clocks]
 }
 
 # ------------------------------------------------------------------------------
@@ -859,6 +860,7 @@ lassign [worst_of $results sndr min] sndr_set sndr
 lassign [worst_of $results sndr_before min] - sndr_before
 lassign [worst_of $results sfdr min] - sfdr
 lassign [worst_of $results cal_fail max] - cal_fail
+lassign [worst_of $results cal_busy max] - cal_busy
 
 set density [dict get $results $inl_set density]
 set lines [list "# model bench, corner $corner: code density after calibration, set $inl_set (worst INL)" \
@@ -895,6 +897,7 @@ puts [format "sndr_db = %.2f" $sndr]
 puts [format "sfdr_db = %.2f" $sfdr]
 puts [format "residue_error_mv = %.3f" $worst]
 puts [format "cal_fail = %d" $cal_fail]
+puts [format "cal_unfinished = %d" $cal_busy]
 dict for {name seconds} $cpu {
     puts [format "cpu %s: %.1f s" [file tail [file rootname $name]] $seconds]
 }
