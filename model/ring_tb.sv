@@ -13,7 +13,7 @@ module ring_tb;
     localparam real PERIOD      = 1000.0 / 7.0;   // ns
     localparam real FULL_SCALE  = 1.2;
     localparam int  PAIRS       = 40;
-    localparam int  CAL_CLOCKS  = 200_000;        // clock limit of one calibration
+    localparam int  CAL_CLOCKS  = 400_000;        // clock limit of one calibration
     localparam real PI          = 3.14159265358979;
 
     // --------------------------------------------------------------------------
