@@ -1,0 +1,725 @@
+// ==============================================================================
+// cal_unit.sv    Code recovery and piecewise-linear calibration
+// ==============================================================================
+
+module cal_unit #(
+    parameter int          PAIRS           = 40,
+    parameter int          MAX_EVALUATIONS = 4096,
+    parameter int          START_BOUND     = 400,          // 25 LSB in 1/16 LSB
+    parameter int          BOUND_STEP      = 64,           // 4 LSB
+    parameter int          FAILS_PER_STEP  = 4,
+    parameter logic [30:0] SEED            = 31'h2545_f491
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        track,
+    input  logic        raw_done,
+    input  logic [18:0] raw,
+    input  logic        cal_en,
+    input  logic [11:0] mon_code,
+    input  logic        mon_valid,
+    output logic [9:0]  code,
+    output logic [18:0] raw_held,
+    output logic        done,
+    output logic        cal_busy,
+    output logic        cal_fail
+);
+
+    // --------------------------------------------------------------------------
+    // Number formats
+    // --------------------------------------------------------------------------
+    // Residues and recovered values are signed, in LSB with six fractional
+    // bits. An inverse gain a is stored as a - 1/2 in units of 2^-14, and an
+    // offset b in units of 1/16 LSB.
+
+    localparam int RW   = 20;
+    localparam int FRAC = 6;
+    localparam int GW   = 12;
+    localparam int OW   = 16;
+    localparam int MW   = 16;
+
+    localparam logic signed [RW-1:0] QUARTER_REF = RW'(128 << FRAC);
+    localparam logic signed [OW-1:0] HALF_REF    = OW'(256 * 16);
+    localparam logic [MW-1:0]        WORST       = '1;
+
+    localparam logic signed [GW-1:0] GAIN_MAX   = {1'b0, {(GW-1){1'b1}}};
+    localparam logic signed [GW-1:0] GAIN_MIN   = {1'b1, {(GW-1){1'b0}}};
+    localparam logic signed [OW-1:0] OFFSET_MAX = {1'b0, {(OW-1){1'b1}}};
+    localparam logic signed [OW-1:0] OFFSET_MIN = {1'b1, {(OW-1){1'b0}}};
+
+    // --------------------------------------------------------------------------
+    // Input synchronisers
+    // --------------------------------------------------------------------------
+
+    logic [2:0] start_sync;
+    logic [2:0] cal_en_sync;
+    logic [2:0] mon_valid_sync;
+    logic       track_last;
+    logic       start_rise;
+    logic       cal_en_rise;
+    logic       cal_en_fall;
+    logic       mon_rise;
+    logic       sampled;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_sync     <= '0;
+            cal_en_sync    <= '0;
+            mon_valid_sync <= '0;
+            track_last     <= 1'b0;
+        end else begin
+            start_sync     <= {start_sync[1:0], start};
+            cal_en_sync    <= {cal_en_sync[1:0], cal_en};
+            mon_valid_sync <= {mon_valid_sync[1:0], mon_valid};
+            track_last     <= track;
+        end
+    end
+
+    assign start_rise  = start_sync[1] && !start_sync[2];
+    assign cal_en_rise = cal_en_sync[1] && !cal_en_sync[2];
+    assign cal_en_fall = !cal_en_sync[1] && cal_en_sync[2];
+    assign mon_rise    = mon_valid_sync[1] && !mon_valid_sync[2];
+    assign sampled     = track_last && !track;
+
+    // --------------------------------------------------------------------------
+    // Raw code fields
+    // --------------------------------------------------------------------------
+
+    function automatic logic garbled(input logic [18:0] value);
+        logic any;
+        any = 1'b0;
+        for (int k = 0; k < 9; k++)
+            any |= value[18 - 2 * k] & value[17 - 2 * k];
+        return any;
+    endfunction
+
+    // Sub-range index of cycle k (1 to 9): 0, 1, 2 for d = -1, 0, +1
+    function automatic logic [1:0] subrange(input logic [18:0] value, input logic [3:0] k);
+        logic hi;
+        logic lo;
+        hi = value[20 - 2 * k];
+        lo = value[19 - 2 * k];
+        return hi ? 2'd2 : (lo ? 2'd0 : 2'd1);
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Parameter vectors
+    // --------------------------------------------------------------------------
+    // Entry e = 3 s + j holds stage s (0 for A, 1 for B) and sub-range index j.
+    // The active vector serves conversions, the search works on current and
+    // keeps the best one found.
+
+    logic [5:0][GW-1:0] gain_active,  gain_current,  gain_best;
+    logic [5:0][OW-1:0] offset_active, offset_current, offset_best;
+
+    function automatic logic [OW-1:0] ideal_offset(input int entry);
+        case (entry % 3)
+            0:       return -HALF_REF;
+            1:       return '0;
+            default: return HALF_REF;
+        endcase
+    endfunction
+
+    // --------------------------------------------------------------------------
+    // Recovery datapath
+    // --------------------------------------------------------------------------
+    // Two multiply-adds in series each clock: the first on stage A (odd
+    // cycles), the second on stage B (even cycles). Cycles 9 and 8 go in the
+    // first clock, 1 alone in the fifth. The same multipliers form the
+    // distance products of the metric.
+
+    logic signed [RW:0]   mult_a_first, mult_a_second;
+    logic signed [12:0]   mult_b_first, mult_b_second;
+    logic signed [33:0]   product_first, product_second;
+
+    assign product_first  = mult_a_first * mult_b_first;
+    assign product_second = mult_a_second * mult_b_second;
+
+    logic                 conv_busy;
+    logic [18:0]          conv_raw;
+    logic signed [RW-1:0] conv_residue;
+    logic [2:0]           conv_step;
+
+    logic [18:0]          eval_raw;
+    logic signed [RW-1:0] eval_residue;
+    logic [2:0]           eval_step;
+    logic                 distance_step;
+
+    logic                 trial_on;
+    logic [3:0]           trial_param;
+    logic                 trial_down;
+
+    logic [18:0]          job_raw;
+    logic signed [RW-1:0] job_residue;
+    logic [2:0]           job_step;
+    logic [2:0]           entry_first, entry_second;
+    logic signed [GW-1:0] gain_first, gain_second;
+    logic signed [OW-1:0] offset_first, offset_second;
+    logic signed [RW-1:0] value_first, value_second;
+
+    // distance operands, set by the search below
+    logic signed [RW:0]   span_x;
+    logic signed [RW:0]   from_low_x;
+    logic [11:0]          span_m;
+    logic [11:0]          from_low_m;
+
+    assign job_raw     = conv_busy ? conv_raw     : eval_raw;
+    assign job_residue = conv_busy ? conv_residue : eval_residue;
+    assign job_step    = conv_busy ? conv_step    : eval_step;
+
+    // The fifth clock has no even cycle, and its second product goes unused.
+    assign entry_first  = 3'(subrange(job_raw, 4'(9 - 2 * job_step)));
+    assign entry_second = 3'd3 + 3'(subrange(job_raw, job_step == 3'd4 ? 4'd1 : 4'(8 - 2 * job_step)));
+
+    // A trial moves one parameter of the current vector by one unit.
+    logic                 adjust;
+    logic signed [OW-1:0] unit;
+
+    assign adjust = !conv_busy && trial_on;
+    assign unit   = trial_down ? -OW'(1) : OW'(1);
+
+    always_comb begin
+        gain_first    = conv_busy ? gain_active[entry_first]    : gain_current[entry_first];
+        gain_second   = conv_busy ? gain_active[entry_second]   : gain_current[entry_second];
+        offset_first  = conv_busy ? offset_active[entry_first]  : offset_current[entry_first];
+        offset_second = conv_busy ? offset_active[entry_second] : offset_current[entry_second];
+        if (adjust && trial_param == {entry_first, 1'b0})
+            gain_first = gain_first + GW'(unit);
+        if (adjust && trial_param == {entry_second, 1'b0})
+            gain_second = gain_second + GW'(unit);
+        if (adjust && trial_param == {entry_first, 1'b1})
+            offset_first = offset_first + unit;
+        if (adjust && trial_param == {entry_second, 1'b1})
+            offset_second = offset_second + unit;
+    end
+
+    assign mult_a_first  = distance_step ? from_low_x : {job_residue[RW-1], job_residue};
+    assign mult_b_first  = distance_step ? {1'b0, span_m} : {gain_first[GW-1], gain_first};
+    assign mult_a_second = distance_step ? span_x : {value_first[RW-1], value_first};
+    assign mult_b_second = distance_step ? {1'b0, from_low_m} : {gain_second[GW-1], gain_second};
+
+    assign value_first  = (job_residue >>> 1) + RW'(product_first >>> 14)
+                        + (RW'(offset_first) <<< (FRAC - 4));
+    assign value_second = (value_first >>> 1) + RW'(product_second >>> 14)
+                        + (RW'(offset_second) <<< (FRAC - 4));
+
+    // --------------------------------------------------------------------------
+    // Conversion recovery
+    // --------------------------------------------------------------------------
+    // A garbled raw code (hi and lo both set in one cycle) is never recovered:
+    // done stays low for it, and code and raw_held keep the last good
+    // conversion.
+
+    logic signed [RW-FRAC-1:0] whole;
+    logic signed [RW-FRAC:0]   shifted;
+
+    assign whole   = value_first[RW-1:FRAC];
+    assign shifted = {whole[RW-FRAC-1], whole} + (RW - FRAC + 1)'(512);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            conv_busy    <= 1'b0;
+            conv_raw     <= '0;
+            conv_residue <= '0;
+            conv_step    <= '0;
+            code         <= '0;
+            raw_held     <= '0;
+            done         <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (raw_done && !garbled(raw)) begin
+                conv_busy    <= 1'b1;
+                conv_raw     <= raw;
+                conv_residue <= raw[0] ? QUARTER_REF : -QUARTER_REF;
+                conv_step    <= '0;
+            end else if (conv_busy) begin
+                if (conv_step == 3'd4) begin
+                    conv_busy <= 1'b0;
+                    done      <= 1'b1;
+                    raw_held  <= conv_raw;
+                    if (shifted < 0)
+                        code <= '0;
+                    else if (shifted > 1023)
+                        code <= '1;
+                    else
+                        code <= shifted[9:0];
+                end else begin
+                    conv_residue <= value_second;
+                    conv_step    <= conv_step + 3'd1;
+                end
+            end
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Calibration control and training pairs
+    // --------------------------------------------------------------------------
+    // Each monitor code waits for the first sampling instant that follows its
+    // synchronised mon_valid edge, then for the raw code of that conversion.
+    // An edge that arrives while a pair is still waiting is ignored.
+
+    typedef enum logic [3:0] {
+        IDLE, COLLECT, PREPARE, EVALUATE, FIRST, CHECK, TRY, JUDGE, KEEP_BEST,
+        NEXT, JUMP, JUMPED, FINISH
+    } phase_t;
+
+    typedef enum logic [2:0] {
+        RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT, DISTANCE, DIVIDE
+    } part_t;
+
+    phase_t                    phase;
+    phase_t                    after_eval;
+    part_t                     part;
+
+    logic                      armed;
+    logic [1:0]                waiting;
+    logic [11:0]               mon_pending;
+    logic [5:0]                pair_count;
+    logic                      garbled_pairs;
+    logic                      restart;
+
+    logic [PAIRS-1:0][18:0]    pair_raw;
+    logic [PAIRS-1:0][11:0]    pair_mon;
+    logic [18:0]               low_raw, high_raw;
+    logic [11:0]               low_mon, high_mon;
+    logic                      rotate;
+
+    // search state
+    logic [12:0]               evaluations;
+    logic [MW-1:0]             bound;
+    logic [MW-1:0]             metric;
+    logic [MW-1:0]             metric_current;
+    logic [MW-1:0]             metric_best;
+    logic                      moved;
+    logic                      sweep_improved;
+    logic [2:0]                fails;
+    logic [2:0]                jump_entry;
+    logic [30:0]               lfsr;
+    logic [30:0]               lfsr_next;
+
+    // metric state
+    logic signed [RW:0]        low_x;
+    logic [5:0]                point;
+    logic [39:0]               total;
+    logic [21:0]               remainder;
+    logic [15:0]               quotient;
+    logic [4:0]                divide_count;
+
+    logic signed [34:0]        distance;
+    logic [34:0]               distance_abs;
+    logic [41:0]               dividend;
+    logic [22:0]               remainder_trial;
+
+    assign eval_raw = part == RECOVER_LOW  ? low_raw
+                    : part == RECOVER_HIGH ? high_raw
+                    : pair_raw[PAIRS-1];
+
+    assign distance_step = !conv_busy && phase == EVALUATE && part == DISTANCE;
+    assign from_low_x    = eval_residue - low_x;
+    assign span_m        = high_mon - low_mon;
+    assign from_low_m    = pair_mon[PAIRS-1] - low_mon;
+    assign distance      = {product_first[33], product_first} - {product_second[33], product_second};
+    assign distance_abs  = distance < 0 ? -distance : distance;
+    assign dividend      = {total, 2'b00};
+    assign remainder_trial = {remainder, quotient[15]} - {2'b00, span_x};
+
+    function automatic logic [30:0] advance(input logic [30:0] value);
+        for (int n = 0; n < 10; n++)
+            value = {value[29:0], value[30] ^ value[27]};
+        return value;
+    endfunction
+
+    assign lfsr_next = advance(lfsr);
+
+    // Trial parameter at its limit in the trial direction
+    function automatic logic at_limit(input logic [3:0] param, input logic down);
+        if (param[0])
+            return down ? offset_current[param[3:1]] == OFFSET_MIN
+                        : offset_current[param[3:1]] == OFFSET_MAX;
+        return down ? gain_current[param[3:1]] == GAIN_MIN
+                    : gain_current[param[3:1]] == GAIN_MAX;
+    endfunction
+
+    function automatic logic [GW-1:0] jump_gain(input logic [GW-1:0] base, input logic [4:0] step);
+        logic signed [GW:0] sum;
+        sum = $signed({base[GW-1], base}) + $signed({{(GW-4){step[4]}}, step});
+        if (sum > $signed({1'b0, GAIN_MAX}))
+            return GAIN_MAX;
+        if (sum < $signed({1'b1, GAIN_MIN}))
+            return GAIN_MIN;
+        return sum[GW-1:0];
+    endfunction
+
+    function automatic logic [OW-1:0] jump_offset(input logic [OW-1:0] base, input logic [4:0] step);
+        logic signed [OW:0] sum;
+        sum = $signed({base[OW-1], base}) + $signed({{(OW-4){step[4]}}, step});
+        if (sum > $signed({1'b0, OFFSET_MAX}))
+            return OFFSET_MAX;
+        if (sum < $signed({1'b1, OFFSET_MIN}))
+            return OFFSET_MIN;
+        return sum[OW-1:0];
+    endfunction
+
+    // The adaptation pauses in every clock in which a conversion is recovered.
+    logic go;
+
+    assign go     = !conv_busy;
+    assign rotate = go && phase == EVALUATE && part == DISTANCE;
+
+    // The pairs are read only once all of them are written, so they need no
+    // reset and take plain enable flops.
+    always_ff @(posedge clk) begin
+        if (phase == COLLECT && waiting == 2'd2 && raw_done && !garbled(raw)) begin
+            pair_raw <= {pair_raw[PAIRS-2:0], raw};
+            pair_mon <= {pair_mon[PAIRS-2:0], mon_pending};
+        end else if (rotate) begin
+            pair_raw <= {pair_raw[PAIRS-2:0], pair_raw[PAIRS-1]};
+            pair_mon <= {pair_mon[PAIRS-2:0], pair_mon[PAIRS-1]};
+        end
+    end
+
+    // --------------------------------------------------------------------------
+    // Search
+    // --------------------------------------------------------------------------
+    // The metric is the sum of the distances of the recovered values from
+    // the line through the points of least and greatest monitor code,
+    // measured in LSB of that line. The distances are divided by the line's
+    // span because a plain distance falls as the recovered span shrinks, and
+    // the search would then shrink it. The products are formed as cross
+    // products, so one division per evaluation gives the metric.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase          <= IDLE;
+            after_eval     <= IDLE;
+            part           <= RECOVER_LOW;
+            armed          <= 1'b0;
+            waiting        <= '0;
+            mon_pending    <= '0;
+            pair_count     <= '0;
+            garbled_pairs  <= 1'b0;
+            restart        <= 1'b0;
+            low_raw        <= '0;
+            high_raw       <= '0;
+            low_mon        <= '0;
+            high_mon       <= '0;
+            cal_busy       <= 1'b0;
+            cal_fail       <= 1'b0;
+            evaluations    <= '0;
+            bound          <= MW'(START_BOUND);
+            metric         <= '0;
+            metric_current <= '0;
+            metric_best    <= '0;
+            moved          <= 1'b0;
+            sweep_improved <= 1'b0;
+            fails          <= '0;
+            jump_entry     <= '0;
+            lfsr           <= SEED;
+            trial_on       <= 1'b0;
+            trial_param    <= '0;
+            trial_down     <= 1'b0;
+            eval_residue   <= '0;
+            eval_step      <= '0;
+            low_x          <= '0;
+            span_x         <= '0;
+            point          <= '0;
+            total          <= '0;
+            remainder      <= '0;
+            quotient       <= '0;
+            divide_count   <= '0;
+            for (int e = 0; e < 6; e++) begin
+                gain_active[e]    <= '0;
+                gain_current[e]   <= '0;
+                gain_best[e]      <= '0;
+                offset_active[e]  <= ideal_offset(e);
+                offset_current[e] <= ideal_offset(e);
+                offset_best[e]    <= ideal_offset(e);
+            end
+        end else begin
+            if (start_rise)
+                armed <= 1'b0;
+            else if (raw_done)
+                armed <= 1'b1;
+
+            if (cal_en_rise && phase != IDLE && phase != COLLECT)
+                restart <= 1'b1;
+
+            case (phase)
+                IDLE: begin
+                    if (cal_en_rise || restart) begin
+                        phase         <= COLLECT;
+                        cal_busy      <= 1'b1;
+                        restart       <= 1'b0;
+                        waiting       <= '0;
+                        pair_count    <= '0;
+                        garbled_pairs <= 1'b0;
+                    end
+                end
+
+                COLLECT: begin
+                    if (cal_en_fall) begin
+                        phase    <= IDLE;
+                        cal_busy <= 1'b0;
+                    end else begin
+                        if (waiting == 2'd0 && mon_rise && armed) begin
+                            waiting     <= 2'd1;
+                            mon_pending <= mon_code;
+                        end
+                        if (waiting == 2'd1 && sampled)
+                            waiting <= 2'd2;
+                        if (waiting == 2'd2 && raw_done) begin
+                            waiting <= 2'd0;
+                            if (garbled(raw)) begin
+                                garbled_pairs <= 1'b1;
+                            end else begin
+                                pair_count <= pair_count + 6'd1;
+                                if (pair_count == 0 || mon_pending < low_mon) begin
+                                    low_mon <= mon_pending;
+                                    low_raw <= raw;
+                                end
+                                if (pair_count == 0 || mon_pending > high_mon) begin
+                                    high_mon <= mon_pending;
+                                    high_raw <= raw;
+                                end
+                                if (pair_count == 6'(PAIRS - 1))
+                                    phase <= PREPARE;
+                            end
+                        end
+                    end
+                end
+
+                // Start from the vector in use, with the LFSR at its seed
+                PREPARE: if (go) begin
+                    gain_current   <= gain_active;
+                    offset_current <= offset_active;
+                    lfsr           <= SEED;
+                    bound          <= MW'(START_BOUND);
+                    evaluations    <= '0;
+                    fails          <= '0;
+                    trial_on       <= 1'b0;
+                    trial_param    <= '0;
+                    trial_down     <= 1'b0;
+                    moved          <= 1'b0;
+                    sweep_improved <= 1'b0;
+                    if (high_mon == low_mon) begin
+                        // no spread in the training set: nothing to fit
+                        phase    <= FINISH;
+                        metric_best <= WORST;
+                    end else begin
+                        phase      <= EVALUATE;
+                        after_eval <= FIRST;
+                        part       <= RECOVER_LOW;
+                        eval_step  <= '0;
+                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                    end
+                end
+
+                EVALUATE: if (go) begin
+                    case (part)
+                        RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT: begin
+                            if (eval_step == 3'd4) begin
+                                eval_step <= '0;
+                                if (part == RECOVER_LOW) begin
+                                    low_x        <= {value_first[RW-1], value_first};
+                                    part         <= RECOVER_HIGH;
+                                    eval_residue <= high_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                                end else if (part == RECOVER_HIGH) begin
+                                    span_x       <= {value_first[RW-1], value_first} - low_x;
+                                    part         <= RECOVER_POINT;
+                                    point        <= '0;
+                                    total        <= '0;
+                                    eval_residue <= pair_raw[PAIRS-1][0] ? QUARTER_REF : -QUARTER_REF;
+                                end else begin
+                                    eval_residue <= value_first;
+                                    part         <= DISTANCE;
+                                end
+                            end else begin
+                                eval_residue <= value_second;
+                                eval_step    <= eval_step + 3'd1;
+                            end
+                        end
+
+                        // pair_raw rotates in this clock, bringing the next point
+                        DISTANCE: begin
+                            total <= total + 40'(distance_abs);
+                            if (point == 6'(PAIRS - 1)) begin
+                                part <= DIVIDE;
+                            end else begin
+                                point        <= point + 6'd1;
+                                part         <= RECOVER_POINT;
+                                eval_residue <= pair_raw[PAIRS-2][0] ? QUARTER_REF : -QUARTER_REF;
+                            end
+                            divide_count <= '0;
+                        end
+
+                        // Restoring division of 4 total by span_x to 16 bits
+                        DIVIDE: begin
+                            if (divide_count == 5'd0) begin
+                                if (span_x <= 0 || dividend[41:16] >= 26'(span_x)) begin
+                                    metric      <= WORST;
+                                    phase       <= after_eval;
+                                    evaluations <= evaluations + 13'd1;
+                                    part        <= RECOVER_LOW;
+                                end else begin
+                                    remainder    <= dividend[37:16];
+                                    quotient     <= dividend[15:0];
+                                    divide_count <= 5'd1;
+                                end
+                            end else begin
+                                if (!remainder_trial[22]) begin
+                                    remainder <= remainder_trial[21:0];
+                                    quotient  <= {quotient[14:0], 1'b1};
+                                end else begin
+                                    remainder <= {remainder[20:0], quotient[15]};
+                                    quotient  <= {quotient[14:0], 1'b0};
+                                end
+                                if (divide_count == 5'd16) begin
+                                    phase       <= after_eval;
+                                    evaluations <= evaluations + 13'd1;
+                                    part        <= RECOVER_LOW;
+                                    metric      <= !remainder_trial[22] ? {quotient[14:0], 1'b1}
+                                                                        : {quotient[14:0], 1'b0};
+                                end
+                                divide_count <= divide_count + 5'd1;
+                            end
+                        end
+
+                        default: part <= RECOVER_LOW;
+                    endcase
+                end
+
+                FIRST: begin
+                    metric_current <= metric;
+                    metric_best    <= metric;
+                    gain_best      <= gain_current;
+                    offset_best    <= offset_current;
+                    phase          <= CHECK;
+                end
+
+                CHECK: begin
+                    trial_on <= 1'b0;
+                    if (metric_best <= bound || evaluations >= 13'(MAX_EVALUATIONS))
+                        phase <= FINISH;
+                    else
+                        phase <= TRY;
+                end
+
+                TRY: begin
+                    if (at_limit(trial_param, trial_down)) begin
+                        phase <= NEXT;
+                    end else begin
+                        trial_on     <= 1'b1;
+                        phase        <= EVALUATE;
+                        after_eval   <= JUDGE;
+                        part         <= RECOVER_LOW;
+                        eval_step    <= '0;
+                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                    end
+                end
+
+                // A step is kept only where it lowers the metric, and then
+                // repeated in the same direction.
+                JUDGE: begin
+                    trial_on <= 1'b0;
+                    if (metric < metric_current) begin
+                        metric_current <= metric;
+                        moved          <= 1'b1;
+                        sweep_improved <= 1'b1;
+                        if (trial_param[0])
+                            offset_current[trial_param[3:1]] <= offset_current[trial_param[3:1]]
+                                                              + (trial_down ? -OW'(1) : OW'(1));
+                        else
+                            gain_current[trial_param[3:1]] <= gain_current[trial_param[3:1]]
+                                                            + (trial_down ? -GW'(1) : GW'(1));
+                        if (metric < metric_best)
+                            phase <= KEEP_BEST;
+                        else
+                            phase <= CHECK;
+                    end else begin
+                        phase <= NEXT;
+                    end
+                end
+
+                KEEP_BEST: begin
+                    metric_best <= metric_current;
+                    gain_best   <= gain_current;
+                    offset_best <= offset_current;
+                    phase       <= CHECK;
+                end
+
+                // After a sweep of all twelve parameters without a kept step
+                // the search is stuck: the bound may grow, and a jump from the
+                // best vector follows.
+                NEXT: begin
+                    if (!trial_down && !moved) begin
+                        trial_down <= 1'b1;
+                        phase      <= CHECK;
+                    end else begin
+                        trial_down <= 1'b0;
+                        moved      <= 1'b0;
+                        if (trial_param != 4'd11) begin
+                            trial_param <= trial_param + 4'd1;
+                            phase       <= CHECK;
+                        end else begin
+                            trial_param    <= '0;
+                            sweep_improved <= 1'b0;
+                            if (sweep_improved) begin
+                                phase <= CHECK;
+                            end else begin
+                                if (fails == 3'(FAILS_PER_STEP - 1)) begin
+                                    fails <= '0;
+                                    bound <= bound + MW'(BOUND_STEP);
+                                end else begin
+                                    fails <= fails + 3'd1;
+                                end
+                                jump_entry <= '0;
+                                phase      <= JUMP;
+                            end
+                        end
+                    end
+                end
+
+                JUMP: begin
+                    gain_current[jump_entry]   <= jump_gain(gain_best[jump_entry], lfsr[4:0]);
+                    offset_current[jump_entry] <= jump_offset(offset_best[jump_entry], lfsr[9:5]);
+                    lfsr <= lfsr_next;
+                    if (jump_entry == 3'd5) begin
+                        phase        <= EVALUATE;
+                        after_eval   <= JUMPED;
+                        part         <= RECOVER_LOW;
+                        eval_step    <= '0;
+                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                    end else begin
+                        jump_entry <= jump_entry + 3'd1;
+                    end
+                end
+
+                JUMPED: begin
+                    metric_current <= metric;
+                    if (metric < metric_best) begin
+                        metric_best <= metric;
+                        gain_best   <= gain_current;
+                        offset_best <= offset_current;
+                    end
+                    phase <= CHECK;
+                end
+
+                // Load the best vector between two conversion recoveries
+                FINISH: if (go) begin
+                    if (high_mon != low_mon) begin
+                        gain_active   <= gain_best;
+                        offset_active <= offset_best;
+                    end
+                    cal_fail <= high_mon == low_mon || garbled_pairs
+                             || metric_best > MW'(START_BOUND);
+                    cal_busy <= 1'b0;
+                    phase    <= IDLE;
+                end
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
