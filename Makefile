@@ -134,3 +134,23 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Calibration unit and flow
+# ------------------------------------------------------------------------------
+# The logic bench runs in Icarus and the flow through the kit's stock
+# OpenROAD flow, each from its own bench script (no corners).
+
+.PHONY: logic flow cal_cells
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# Cell count of cal_unit alone, with the flow's synthesis settings
+cal_cells:
+	@mkdir -p $(BUILD)/cal
+	yosys -q -l $(BUILD)/cal/yosys.log -c flow/cal_cells.tcl
+	@grep -E "cells$$" $(BUILD)/cal/cal_unit_stat.txt

@@ -5,8 +5,8 @@
 module cal_unit #(
     parameter int          PAIRS           = 40,
     parameter int          MAX_EVALUATIONS = 4096,
-    parameter int          START_BOUND     = 400,          // 25 LSB in 1/16 LSB
-    parameter int          BOUND_STEP      = 64,           // 4 LSB
+    parameter int          START_BOUND     = 2560,         // 10 LSB in 1/256 LSB
+    parameter int          BOUND_STEP      = 256,          // 1 LSB
     parameter int          FAILS_PER_STEP  = 4,
     parameter logic [30:0] SEED            = 31'h2545_f491
 ) (
@@ -29,15 +29,17 @@ module cal_unit #(
     // --------------------------------------------------------------------------
     // Number formats
     // --------------------------------------------------------------------------
-    // Residues and recovered values are signed, in LSB with six fractional
-    // bits. An inverse gain a is stored as a - 1/2 in units of 2^-14, and an
-    // offset b in units of 1/16 LSB.
+    // Residues and recovered values are signed, in LSB with eight fractional
+    // bits. An inverse gain a is stored as a - 1/2 in units of 2^-14 (a from
+    // 0.375 to 0.625), and an offset b in units of 1/16 LSB (within +-512
+    // LSB), which keeps every value of a recovery within +-1366 LSB.
 
     localparam int RW   = 20;
-    localparam int FRAC = 6;
+    localparam int FRAC = 8;
     localparam int GW   = 12;
-    localparam int OW   = 16;
-    localparam int MW   = 16;
+    localparam int OW   = 14;
+    localparam int MW   = 20;
+    localparam int PW   = RW + 14;
 
     localparam logic signed [RW-1:0] QUARTER_REF = RW'(128 << FRAC);
     localparam logic signed [OW-1:0] HALF_REF    = OW'(256 * 16);
@@ -131,7 +133,7 @@ module cal_unit #(
 
     logic signed [RW:0]   mult_a_first, mult_a_second;
     logic signed [12:0]   mult_b_first, mult_b_second;
-    logic signed [33:0]   product_first, product_second;
+    logic signed [PW-1:0] product_first, product_second;
 
     assign product_first  = mult_a_first * mult_b_first;
     assign product_second = mult_a_second * mult_b_second;
@@ -146,14 +148,13 @@ module cal_unit #(
     logic [2:0]           eval_step;
     logic                 distance_step;
 
-    logic                 trial_on;
     logic [3:0]           trial_param;
     logic                 trial_down;
 
     logic [18:0]          job_raw;
     logic signed [RW-1:0] job_residue;
     logic [2:0]           job_step;
-    logic [2:0]           entry_first, entry_second;
+    logic [1:0]           sub_first, sub_second;
     logic signed [GW-1:0] gain_first, gain_second;
     logic signed [OW-1:0] offset_first, offset_second;
     logic signed [RW-1:0] value_first, value_second;
@@ -169,30 +170,30 @@ module cal_unit #(
     assign job_step    = conv_busy ? conv_step    : eval_step;
 
     // The fifth clock has no even cycle, and its second product goes unused.
-    assign entry_first  = 3'(subrange(job_raw, 4'(9 - 2 * job_step)));
-    assign entry_second = 3'd3 + 3'(subrange(job_raw, job_step == 3'd4 ? 4'd1 : 4'(8 - 2 * job_step)));
+    assign sub_first  = subrange(job_raw, 4'(9 - 2 * job_step));
+    assign sub_second = subrange(job_raw, job_step == 3'd4 ? 4'd1 : 4'(8 - 2 * job_step));
 
-    // A trial moves one parameter of the current vector by one unit.
-    logic                 adjust;
-    logic signed [OW-1:0] unit;
+    function automatic logic [GW+OW-1:0] pick(input logic [2:0][GW+OW-1:0] entries, input logic [1:0] sub);
+        case (sub)
+            2'd0:    return entries[0];
+            2'd1:    return entries[1];
+            default: return entries[2];
+        endcase
+    endfunction
 
-    assign adjust = !conv_busy && trial_on;
-    assign unit   = trial_down ? -OW'(1) : OW'(1);
+    logic [5:0][GW+OW-1:0] vector_active;
+    logic [5:0][GW+OW-1:0] vector_current;
 
-    always_comb begin
-        gain_first    = conv_busy ? gain_active[entry_first]    : gain_current[entry_first];
-        gain_second   = conv_busy ? gain_active[entry_second]   : gain_current[entry_second];
-        offset_first  = conv_busy ? offset_active[entry_first]  : offset_current[entry_first];
-        offset_second = conv_busy ? offset_active[entry_second] : offset_current[entry_second];
-        if (adjust && trial_param == {entry_first, 1'b0})
-            gain_first = gain_first + GW'(unit);
-        if (adjust && trial_param == {entry_second, 1'b0})
-            gain_second = gain_second + GW'(unit);
-        if (adjust && trial_param == {entry_first, 1'b1})
-            offset_first = offset_first + unit;
-        if (adjust && trial_param == {entry_second, 1'b1})
-            offset_second = offset_second + unit;
-    end
+    always_comb
+        for (int e = 0; e < 6; e++) begin
+            vector_active[e]  = {gain_active[e], offset_active[e]};
+            vector_current[e] = {gain_current[e], offset_current[e]};
+        end
+
+    assign {gain_first, offset_first}   = conv_busy ? pick(vector_active[2:0], sub_first)
+                                                    : pick(vector_current[2:0], sub_first);
+    assign {gain_second, offset_second} = conv_busy ? pick(vector_active[5:3], sub_second)
+                                                    : pick(vector_current[5:3], sub_second);
 
     assign mult_a_first  = distance_step ? from_low_x : {job_residue[RW-1], job_residue};
     assign mult_b_first  = distance_step ? {1'b0, span_m} : {gain_first[GW-1], gain_first};
@@ -219,21 +220,18 @@ module cal_unit #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            conv_busy    <= 1'b0;
-            conv_raw     <= '0;
-            conv_residue <= '0;
-            conv_step    <= '0;
-            code         <= '0;
-            raw_held     <= '0;
-            done         <= 1'b0;
+            conv_busy <= 1'b0;
+            conv_step <= '0;
+            code      <= '0;
+            raw_held  <= '0;
+            done      <= 1'b0;
         end else begin
             done <= 1'b0;
             if (raw_done && !garbled(raw)) begin
-                conv_busy    <= 1'b1;
-                conv_raw     <= raw;
-                conv_residue <= raw[0] ? QUARTER_REF : -QUARTER_REF;
-                conv_step    <= '0;
+                conv_busy <= 1'b1;
+                conv_step <= '0;
             end else if (conv_busy) begin
+                conv_step <= conv_step + 3'd1;
                 if (conv_step == 3'd4) begin
                     conv_busy <= 1'b0;
                     done      <= 1'b1;
@@ -244,11 +242,18 @@ module cal_unit #(
                         code <= '1;
                     else
                         code <= shifted[9:0];
-                end else begin
-                    conv_residue <= value_second;
-                    conv_step    <= conv_step + 3'd1;
                 end
             end
+        end
+    end
+
+    // Datapath registers are written before they are read and need no reset.
+    always_ff @(posedge clk) begin
+        if (raw_done && !garbled(raw)) begin
+            conv_raw     <= raw;
+            conv_residue <= raw[0] ? QUARTER_REF : -QUARTER_REF;
+        end else if (conv_busy) begin
+            conv_residue <= value_second;
         end
     end
 
@@ -261,7 +266,7 @@ module cal_unit #(
 
     typedef enum logic [3:0] {
         IDLE, COLLECT, PREPARE, EVALUATE, FIRST, CHECK, TRY, JUDGE, KEEP_BEST,
-        NEXT, JUMP, JUMPED, FINISH
+        NEXT, JUMP_COPY, JUMP, JUMPED, FINISH
     } phase_t;
 
     typedef enum logic [2:0] {
@@ -278,6 +283,8 @@ module cal_unit #(
     logic [5:0]                pair_count;
     logic                      garbled_pairs;
     logic                      restart;
+    logic                      pair_taken;
+    logic                      pair_dropped;
 
     logic [PAIRS-1:0][18:0]    pair_raw;
     logic [PAIRS-1:0][11:0]    pair_mon;
@@ -294,7 +301,7 @@ module cal_unit #(
     logic                      moved;
     logic                      sweep_improved;
     logic [2:0]                fails;
-    logic [2:0]                jump_entry;
+    logic [3:0]                jump_param;
     logic [30:0]               lfsr;
     logic [30:0]               lfsr_next;
 
@@ -303,63 +310,45 @@ module cal_unit #(
     logic [5:0]                point;
     logic [39:0]               total;
     logic [21:0]               remainder;
-    logic [15:0]               quotient;
+    logic [MW-1:0]             quotient;
     logic [4:0]                divide_count;
 
-    logic signed [34:0]        distance;
-    logic [34:0]               distance_abs;
-    logic [41:0]               dividend;
+    logic signed [PW:0]        distance;
+    logic [45:0]               dividend;
     logic [22:0]               remainder_trial;
+    logic                      evaluated;
+    logic                      divide_skip;
+    logic [MW-1:0]             metric_next;
 
     assign eval_raw = part == RECOVER_LOW  ? low_raw
                     : part == RECOVER_HIGH ? high_raw
                     : pair_raw[PAIRS-1];
 
-    assign distance_step = !conv_busy && phase == EVALUATE && part == DISTANCE;
-    assign from_low_x    = eval_residue - low_x;
-    assign span_m        = high_mon - low_mon;
-    assign from_low_m    = pair_mon[PAIRS-1] - low_mon;
-    assign distance      = {product_first[33], product_first} - {product_second[33], product_second};
-    assign distance_abs  = distance < 0 ? -distance : distance;
-    assign dividend      = {total, 2'b00};
-    assign remainder_trial = {remainder, quotient[15]} - {2'b00, span_x};
+    assign distance_step   = !conv_busy && phase == EVALUATE && part == DISTANCE;
+    assign from_low_x      = eval_residue - low_x;
+    assign span_m          = high_mon - low_mon;
+    assign from_low_m      = pair_mon[PAIRS-1] - low_mon;
+    assign distance        = {product_first[PW-1], product_first} - {product_second[PW-1], product_second};
+    assign dividend        = {total, 6'b000000};
+    assign remainder_trial = {remainder, quotient[MW-1]} - 23'(span_x);
+
+    // Restoring division of 64 total by span_x, which gives the metric in
+    // 1/256 LSB, or the worst metric where the quotient would not fit or the
+    // span is not positive.
+    assign divide_skip = span_x <= 0 || dividend[45:MW] >= 26'(span_x);
+    assign evaluated   = phase == EVALUATE && part == DIVIDE
+                      && (divide_count == 5'd0 ? divide_skip : divide_count == 5'(MW));
+    assign metric_next = divide_count == 5'd0 ? WORST
+                       : {quotient[MW-2:0], !remainder_trial[22]};
 
     function automatic logic [30:0] advance(input logic [30:0] value);
         for (int n = 0; n < 10; n++)
-            value = {value[29:0], value[30] ^ value[27]};
+            if (n < 5)
+                value = {value[29:0], value[30] ^ value[27]};
         return value;
     endfunction
 
     assign lfsr_next = advance(lfsr);
-
-    // Trial parameter at its limit in the trial direction
-    function automatic logic at_limit(input logic [3:0] param, input logic down);
-        if (param[0])
-            return down ? offset_current[param[3:1]] == OFFSET_MIN
-                        : offset_current[param[3:1]] == OFFSET_MAX;
-        return down ? gain_current[param[3:1]] == GAIN_MIN
-                    : gain_current[param[3:1]] == GAIN_MAX;
-    endfunction
-
-    function automatic logic [GW-1:0] jump_gain(input logic [GW-1:0] base, input logic [4:0] step);
-        logic signed [GW:0] sum;
-        sum = $signed({base[GW-1], base}) + $signed({{(GW-4){step[4]}}, step});
-        if (sum > $signed({1'b0, GAIN_MAX}))
-            return GAIN_MAX;
-        if (sum < $signed({1'b1, GAIN_MIN}))
-            return GAIN_MIN;
-        return sum[GW-1:0];
-    endfunction
-
-    function automatic logic [OW-1:0] jump_offset(input logic [OW-1:0] base, input logic [4:0] step);
-        logic signed [OW:0] sum;
-        sum = $signed({base[OW-1], base}) + $signed({{(OW-4){step[4]}}, step});
-        if (sum > $signed({1'b0, OFFSET_MAX}))
-            return OFFSET_MAX;
-        if (sum < $signed({1'b1, OFFSET_MIN}))
-            return OFFSET_MIN;
-        return sum[OW-1:0];
-    endfunction
 
     // The adaptation pauses in every clock in which a conversion is recovered.
     logic go;
@@ -367,10 +356,14 @@ module cal_unit #(
     assign go     = !conv_busy;
     assign rotate = go && phase == EVALUATE && part == DISTANCE;
 
+    // A pair is complete at the raw_done of its conversion.
+    assign pair_taken   = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && !garbled(raw);
+    assign pair_dropped = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && garbled(raw);
+
     // The pairs are read only once all of them are written, so they need no
     // reset and take plain enable flops.
     always_ff @(posedge clk) begin
-        if (phase == COLLECT && waiting == 2'd2 && raw_done && !garbled(raw)) begin
+        if (pair_taken) begin
             pair_raw <= {pair_raw[PAIRS-2:0], raw};
             pair_mon <= {pair_mon[PAIRS-2:0], mon_pending};
         end else if (rotate) begin
@@ -380,7 +373,42 @@ module cal_unit #(
     end
 
     // --------------------------------------------------------------------------
-    // Search
+    // Parameter edits
+    // --------------------------------------------------------------------------
+    // One saturating adder edits a parameter of the current vector: a trial
+    // step, its undoing, or one value of a jump.
+
+    logic [3:0]           edit_param;
+    logic signed [OW-1:0] edit_base;
+    logic signed [OW-1:0] edit_addend;
+    logic signed [OW:0]   edit_sum;
+    logic signed [OW:0]   edit_high;
+    logic signed [OW:0]   edit_low;
+    logic [OW-1:0]        edit_value;
+    logic                 at_limit;
+    logic                 edit;
+
+    assign edit_param  = phase == JUMP ? jump_param : trial_param;
+    assign edit_base   = edit_param[0] ? offset_current[edit_param[3:1]]
+                                       : OW'($signed(gain_current[edit_param[3:1]]));
+    assign edit_addend = phase == JUMP  ? OW'($signed(lfsr[4:0]))
+                       : phase == JUDGE ? (trial_down ? OW'(1) : -OW'(1))
+                       : (trial_down ? -OW'(1) : OW'(1));
+    assign edit_high   = edit_param[0] ? (OW + 1)'(OFFSET_MAX) : (OW + 1)'(GAIN_MAX);
+    assign edit_low    = edit_param[0] ? (OW + 1)'(OFFSET_MIN) : (OW + 1)'(GAIN_MIN);
+    assign edit_sum    = (OW + 1)'(edit_base) + (OW + 1)'(edit_addend);
+    assign edit_value  = edit_sum > edit_high ? edit_high[OW-1:0]
+                       : edit_sum < edit_low  ? edit_low[OW-1:0]
+                       : edit_sum[OW-1:0];
+    assign at_limit    = trial_down ? (OW + 1)'(edit_base) == edit_low
+                                    : (OW + 1)'(edit_base) == edit_high;
+
+    // A step is undone where it does not lower the metric.
+    assign edit = phase == JUMP || (phase == TRY && !at_limit)
+               || (phase == JUDGE && metric >= metric_current);
+
+    // --------------------------------------------------------------------------
+    // Search control
     // --------------------------------------------------------------------------
     // The metric is the sum of the distances of the recovered values from
     // the line through the points of least and greatest monitor code,
@@ -391,50 +419,20 @@ module cal_unit #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase          <= IDLE;
-            after_eval     <= IDLE;
-            part           <= RECOVER_LOW;
-            armed          <= 1'b0;
-            waiting        <= '0;
-            mon_pending    <= '0;
-            pair_count     <= '0;
-            garbled_pairs  <= 1'b0;
-            restart        <= 1'b0;
-            low_raw        <= '0;
-            high_raw       <= '0;
-            low_mon        <= '0;
-            high_mon       <= '0;
-            cal_busy       <= 1'b0;
-            cal_fail       <= 1'b0;
-            evaluations    <= '0;
-            bound          <= MW'(START_BOUND);
-            metric         <= '0;
-            metric_current <= '0;
-            metric_best    <= '0;
-            moved          <= 1'b0;
-            sweep_improved <= 1'b0;
-            fails          <= '0;
-            jump_entry     <= '0;
-            lfsr           <= SEED;
-            trial_on       <= 1'b0;
-            trial_param    <= '0;
-            trial_down     <= 1'b0;
-            eval_residue   <= '0;
-            eval_step      <= '0;
-            low_x          <= '0;
-            span_x         <= '0;
-            point          <= '0;
-            total          <= '0;
-            remainder      <= '0;
-            quotient       <= '0;
-            divide_count   <= '0;
+            phase         <= IDLE;
+            after_eval    <= IDLE;
+            part          <= RECOVER_LOW;
+            armed         <= 1'b0;
+            waiting       <= '0;
+            pair_count    <= '0;
+            garbled_pairs <= 1'b0;
+            restart       <= 1'b0;
+            cal_busy      <= 1'b0;
+            cal_fail      <= 1'b0;
+            lfsr          <= SEED;
             for (int e = 0; e < 6; e++) begin
-                gain_active[e]    <= '0;
-                gain_current[e]   <= '0;
-                gain_best[e]      <= '0;
-                offset_active[e]  <= ideal_offset(e);
-                offset_current[e] <= ideal_offset(e);
-                offset_best[e]    <= ideal_offset(e);
+                gain_active[e]   <= '0;
+                offset_active[e] <= ideal_offset(e);
             end
         end else begin
             if (start_rise)
@@ -462,143 +460,59 @@ module cal_unit #(
                         phase    <= IDLE;
                         cal_busy <= 1'b0;
                     end else begin
-                        if (waiting == 2'd0 && mon_rise && armed) begin
-                            waiting     <= 2'd1;
-                            mon_pending <= mon_code;
-                        end
+                        if (waiting == 2'd0 && mon_rise && armed)
+                            waiting <= 2'd1;
                         if (waiting == 2'd1 && sampled)
                             waiting <= 2'd2;
-                        if (waiting == 2'd2 && raw_done) begin
-                            waiting <= 2'd0;
-                            if (garbled(raw)) begin
-                                garbled_pairs <= 1'b1;
-                            end else begin
-                                pair_count <= pair_count + 6'd1;
-                                if (pair_count == 0 || mon_pending < low_mon) begin
-                                    low_mon <= mon_pending;
-                                    low_raw <= raw;
-                                end
-                                if (pair_count == 0 || mon_pending > high_mon) begin
-                                    high_mon <= mon_pending;
-                                    high_raw <= raw;
-                                end
-                                if (pair_count == 6'(PAIRS - 1))
-                                    phase <= PREPARE;
-                            end
+                        if (pair_dropped) begin
+                            waiting       <= 2'd0;
+                            garbled_pairs <= 1'b1;
+                        end
+                        if (pair_taken) begin
+                            waiting    <= 2'd0;
+                            pair_count <= pair_count + 6'd1;
+                            if (pair_count == 6'(PAIRS - 1))
+                                phase <= PREPARE;
                         end
                     end
                 end
 
-                // Start from the vector in use, with the LFSR at its seed
+                // Start from the vector in use, with the LFSR at its seed.
+                // With no spread in the monitor codes there is nothing to fit.
                 PREPARE: if (go) begin
-                    gain_current   <= gain_active;
-                    offset_current <= offset_active;
-                    lfsr           <= SEED;
-                    bound          <= MW'(START_BOUND);
-                    evaluations    <= '0;
-                    fails          <= '0;
-                    trial_on       <= 1'b0;
-                    trial_param    <= '0;
-                    trial_down     <= 1'b0;
-                    moved          <= 1'b0;
-                    sweep_improved <= 1'b0;
+                    lfsr <= SEED;
                     if (high_mon == low_mon) begin
-                        // no spread in the training set: nothing to fit
-                        phase    <= FINISH;
-                        metric_best <= WORST;
+                        phase <= FINISH;
                     end else begin
                         phase      <= EVALUATE;
                         after_eval <= FIRST;
                         part       <= RECOVER_LOW;
-                        eval_step  <= '0;
-                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
                     end
                 end
 
                 EVALUATE: if (go) begin
                     case (part)
-                        RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT: begin
-                            if (eval_step == 3'd4) begin
-                                eval_step <= '0;
-                                if (part == RECOVER_LOW) begin
-                                    low_x        <= {value_first[RW-1], value_first};
-                                    part         <= RECOVER_HIGH;
-                                    eval_residue <= high_raw[0] ? QUARTER_REF : -QUARTER_REF;
-                                end else if (part == RECOVER_HIGH) begin
-                                    span_x       <= {value_first[RW-1], value_first} - low_x;
-                                    part         <= RECOVER_POINT;
-                                    point        <= '0;
-                                    total        <= '0;
-                                    eval_residue <= pair_raw[PAIRS-1][0] ? QUARTER_REF : -QUARTER_REF;
-                                end else begin
-                                    eval_residue <= value_first;
-                                    part         <= DISTANCE;
-                                end
-                            end else begin
-                                eval_residue <= value_second;
-                                eval_step    <= eval_step + 3'd1;
-                            end
-                        end
-
-                        // pair_raw rotates in this clock, bringing the next point
+                        RECOVER_LOW:   if (eval_step == 3'd4) part <= RECOVER_HIGH;
+                        RECOVER_HIGH:  if (eval_step == 3'd4) part <= RECOVER_POINT;
+                        RECOVER_POINT: if (eval_step == 3'd4) part <= DISTANCE;
                         DISTANCE: begin
-                            total <= total + 40'(distance_abs);
-                            if (point == 6'(PAIRS - 1)) begin
+                            if (point == 6'(PAIRS - 1))
                                 part <= DIVIDE;
-                            end else begin
-                                point        <= point + 6'd1;
-                                part         <= RECOVER_POINT;
-                                eval_residue <= pair_raw[PAIRS-2][0] ? QUARTER_REF : -QUARTER_REF;
-                            end
-                            divide_count <= '0;
+                            else
+                                part <= RECOVER_POINT;
                         end
-
-                        // Restoring division of 4 total by span_x to 16 bits
-                        DIVIDE: begin
-                            if (divide_count == 5'd0) begin
-                                if (span_x <= 0 || dividend[41:16] >= 26'(span_x)) begin
-                                    metric      <= WORST;
-                                    phase       <= after_eval;
-                                    evaluations <= evaluations + 13'd1;
-                                    part        <= RECOVER_LOW;
-                                end else begin
-                                    remainder    <= dividend[37:16];
-                                    quotient     <= dividend[15:0];
-                                    divide_count <= 5'd1;
-                                end
-                            end else begin
-                                if (!remainder_trial[22]) begin
-                                    remainder <= remainder_trial[21:0];
-                                    quotient  <= {quotient[14:0], 1'b1};
-                                end else begin
-                                    remainder <= {remainder[20:0], quotient[15]};
-                                    quotient  <= {quotient[14:0], 1'b0};
-                                end
-                                if (divide_count == 5'd16) begin
-                                    phase       <= after_eval;
-                                    evaluations <= evaluations + 13'd1;
-                                    part        <= RECOVER_LOW;
-                                    metric      <= !remainder_trial[22] ? {quotient[14:0], 1'b1}
-                                                                        : {quotient[14:0], 1'b0};
-                                end
-                                divide_count <= divide_count + 5'd1;
+                        default: begin
+                            if (evaluated) begin
+                                part  <= RECOVER_LOW;
+                                phase <= after_eval;
                             end
                         end
-
-                        default: part <= RECOVER_LOW;
                     endcase
                 end
 
-                FIRST: begin
-                    metric_current <= metric;
-                    metric_best    <= metric;
-                    gain_best      <= gain_current;
-                    offset_best    <= offset_current;
-                    phase          <= CHECK;
-                end
+                FIRST: phase <= CHECK;
 
                 CHECK: begin
-                    trial_on <= 1'b0;
                     if (metric_best <= bound || evaluations >= 13'(MAX_EVALUATIONS))
                         phase <= FINISH;
                     else
@@ -606,104 +520,48 @@ module cal_unit #(
                 end
 
                 TRY: begin
-                    if (at_limit(trial_param, trial_down)) begin
+                    if (at_limit) begin
                         phase <= NEXT;
                     end else begin
-                        trial_on     <= 1'b1;
-                        phase        <= EVALUATE;
-                        after_eval   <= JUDGE;
-                        part         <= RECOVER_LOW;
-                        eval_step    <= '0;
-                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                        phase      <= EVALUATE;
+                        after_eval <= JUDGE;
                     end
                 end
 
                 // A step is kept only where it lowers the metric, and then
                 // repeated in the same direction.
                 JUDGE: begin
-                    trial_on <= 1'b0;
-                    if (metric < metric_current) begin
-                        metric_current <= metric;
-                        moved          <= 1'b1;
-                        sweep_improved <= 1'b1;
-                        if (trial_param[0])
-                            offset_current[trial_param[3:1]] <= offset_current[trial_param[3:1]]
-                                                              + (trial_down ? -OW'(1) : OW'(1));
-                        else
-                            gain_current[trial_param[3:1]] <= gain_current[trial_param[3:1]]
-                                                            + (trial_down ? -GW'(1) : GW'(1));
-                        if (metric < metric_best)
-                            phase <= KEEP_BEST;
-                        else
-                            phase <= CHECK;
-                    end else begin
+                    if (metric >= metric_current)
                         phase <= NEXT;
-                    end
+                    else if (metric < metric_best)
+                        phase <= KEEP_BEST;
+                    else
+                        phase <= CHECK;
                 end
 
-                KEEP_BEST: begin
-                    metric_best <= metric_current;
-                    gain_best   <= gain_current;
-                    offset_best <= offset_current;
-                    phase       <= CHECK;
-                end
+                KEEP_BEST: phase <= CHECK;
 
                 // After a sweep of all twelve parameters without a kept step
                 // the search is stuck: the bound may grow, and a jump from the
                 // best vector follows.
                 NEXT: begin
-                    if (!trial_down && !moved) begin
-                        trial_down <= 1'b1;
-                        phase      <= CHECK;
-                    end else begin
-                        trial_down <= 1'b0;
-                        moved      <= 1'b0;
-                        if (trial_param != 4'd11) begin
-                            trial_param <= trial_param + 4'd1;
-                            phase       <= CHECK;
-                        end else begin
-                            trial_param    <= '0;
-                            sweep_improved <= 1'b0;
-                            if (sweep_improved) begin
-                                phase <= CHECK;
-                            end else begin
-                                if (fails == 3'(FAILS_PER_STEP - 1)) begin
-                                    fails <= '0;
-                                    bound <= bound + MW'(BOUND_STEP);
-                                end else begin
-                                    fails <= fails + 3'd1;
-                                end
-                                jump_entry <= '0;
-                                phase      <= JUMP;
-                            end
-                        end
-                    end
+                    if ((!trial_down && !moved) || trial_param != 4'd11 || sweep_improved)
+                        phase <= CHECK;
+                    else
+                        phase <= JUMP_COPY;
                 end
+
+                JUMP_COPY: phase <= JUMP;
 
                 JUMP: begin
-                    gain_current[jump_entry]   <= jump_gain(gain_best[jump_entry], lfsr[4:0]);
-                    offset_current[jump_entry] <= jump_offset(offset_best[jump_entry], lfsr[9:5]);
                     lfsr <= lfsr_next;
-                    if (jump_entry == 3'd5) begin
-                        phase        <= EVALUATE;
-                        after_eval   <= JUMPED;
-                        part         <= RECOVER_LOW;
-                        eval_step    <= '0;
-                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
-                    end else begin
-                        jump_entry <= jump_entry + 3'd1;
+                    if (jump_param == 4'd11) begin
+                        phase      <= EVALUATE;
+                        after_eval <= JUMPED;
                     end
                 end
 
-                JUMPED: begin
-                    metric_current <= metric;
-                    if (metric < metric_best) begin
-                        metric_best <= metric;
-                        gain_best   <= gain_current;
-                        offset_best <= offset_current;
-                    end
-                    phase <= CHECK;
-                end
+                JUMPED: phase <= CHECK;
 
                 // Load the best vector between two conversion recoveries
                 FINISH: if (go) begin
@@ -720,6 +578,166 @@ module cal_unit #(
                 default: phase <= IDLE;
             endcase
         end
+    end
+
+    // --------------------------------------------------------------------------
+    // Search datapath
+    // --------------------------------------------------------------------------
+
+    always_ff @(posedge clk) begin
+        if (phase == COLLECT && waiting == 2'd0 && mon_rise)
+            mon_pending <= mon_code;
+
+        if (pair_taken) begin
+            if (pair_count == 0 || mon_pending < low_mon) begin
+                low_mon <= mon_pending;
+                low_raw <= raw;
+            end
+            if (pair_count == 0 || mon_pending > high_mon) begin
+                high_mon <= mon_pending;
+                high_raw <= raw;
+            end
+        end
+
+        if (edit) begin
+            if (edit_param[0])
+                offset_current[edit_param[3:1]] <= edit_value;
+            else
+                gain_current[edit_param[3:1]] <= GW'(edit_value);
+        end
+
+        case (phase)
+            PREPARE: if (go) begin
+                gain_current   <= gain_active;
+                offset_current <= offset_active;
+                bound          <= MW'(START_BOUND);
+                evaluations    <= '0;
+                fails          <= '0;
+                trial_param    <= '0;
+                trial_down     <= 1'b0;
+                moved          <= 1'b0;
+                sweep_improved <= 1'b0;
+                metric_best    <= WORST;
+                eval_step      <= '0;
+                eval_residue   <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+            end
+
+            EVALUATE: if (go) begin
+                case (part)
+                    RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT: begin
+                        eval_step <= eval_step + 3'd1;
+                        if (eval_step == 3'd4) begin
+                            eval_step <= '0;
+                            if (part == RECOVER_LOW) begin
+                                low_x        <= {value_first[RW-1], value_first};
+                                eval_residue <= high_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                            end else if (part == RECOVER_HIGH) begin
+                                span_x       <= {value_first[RW-1], value_first} - low_x;
+                                point        <= '0;
+                                total        <= '0;
+                                eval_residue <= pair_raw[PAIRS-1][0] ? QUARTER_REF : -QUARTER_REF;
+                            end else begin
+                                eval_residue <= value_first;
+                            end
+                        end else begin
+                            eval_residue <= value_second;
+                        end
+                    end
+
+                    // pair_raw rotates in this clock, bringing the next point
+                    DISTANCE: begin
+                        total        <= total + 40'(distance ^ {(PW + 1){distance[PW]}})
+                                      + 40'(distance[PW]);
+                        point        <= point + 6'd1;
+                        divide_count <= '0;
+                        eval_residue <= pair_raw[PAIRS-2][0] ? QUARTER_REF : -QUARTER_REF;
+                    end
+
+                    default: begin
+                        if (divide_count == 5'd0) begin
+                            remainder <= dividend[MW+21:MW];
+                            quotient  <= dividend[MW-1:0];
+                        end else if (!remainder_trial[22]) begin
+                            remainder <= remainder_trial[21:0];
+                            quotient  <= {quotient[MW-2:0], 1'b1};
+                        end else begin
+                            remainder <= {remainder[20:0], quotient[MW-1]};
+                            quotient  <= {quotient[MW-2:0], 1'b0};
+                        end
+                        divide_count <= divide_count + 5'd1;
+                        if (evaluated) begin
+                            metric       <= metric_next;
+                            evaluations  <= evaluations + 13'd1;
+                            eval_step    <= '0;
+                            eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                        end
+                    end
+                endcase
+            end
+
+            FIRST: begin
+                metric_current <= metric;
+                metric_best    <= metric;
+                gain_best      <= gain_current;
+                offset_best    <= offset_current;
+            end
+
+            JUDGE: begin
+                if (metric < metric_current) begin
+                    metric_current <= metric;
+                    moved          <= 1'b1;
+                    sweep_improved <= 1'b1;
+                end
+            end
+
+            KEEP_BEST: begin
+                metric_best <= metric_current;
+                gain_best   <= gain_current;
+                offset_best <= offset_current;
+            end
+
+            NEXT: begin
+                if (!trial_down && !moved) begin
+                    trial_down <= 1'b1;
+                end else begin
+                    trial_down <= 1'b0;
+                    moved      <= 1'b0;
+                    if (trial_param != 4'd11) begin
+                        trial_param <= trial_param + 4'd1;
+                    end else begin
+                        trial_param    <= '0;
+                        sweep_improved <= 1'b0;
+                        if (!sweep_improved) begin
+                            if (fails == 3'(FAILS_PER_STEP - 1)) begin
+                                fails <= '0;
+                                bound <= bound + MW'(BOUND_STEP);
+                            end else begin
+                                fails <= fails + 3'd1;
+                            end
+                        end
+                    end
+                end
+            end
+
+            JUMP_COPY: begin
+                gain_current   <= gain_best;
+                offset_current <= offset_best;
+                jump_param     <= '0;
+            end
+
+            JUMP: jump_param <= jump_param + 4'd1;
+
+            JUMPED: begin
+                metric_current <= metric;
+                if (metric < metric_best) begin
+                    metric_best <= metric;
+                    gain_best   <= gain_current;
+                    offset_best <= offset_current;
+                end
+            end
+
+            default: ;
+        endcase
     end
 
 endmodule

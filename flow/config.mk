@@ -1,0 +1,41 @@
+# ==============================================================================
+# config.mk    Stock OpenROAD flow settings for the logic on sky130hd
+# ==============================================================================
+# PROJECT_ROOT is given by benches/flow.tcl.
+
+export DESIGN_NAME     = spipwl_logic
+export DESIGN_NICKNAME = spipwl_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES   = $(PROJECT_ROOT)/rtl/sequencer.sv \
+                         $(PROJECT_ROOT)/rtl/cal_unit.sv \
+                         $(PROJECT_ROOT)/flow/spipwl_logic.sv
+export SDC_FILE        = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+# The clock is 7 MHz, so adders stay ripple chains and mapping aims at area.
+
+export SYNTH_HDL_FRONTEND    = slang
+export SYNTH_OPERATIONS_ARGS = -booth
+export ABC_AREA              = 1
+
+# ------------------------------------------------------------------------------
+# Floorplan, placement and corners
+# ------------------------------------------------------------------------------
+# At 45 % utilisation the detailed router left thousands of met1 shorts in
+# the pair store and the multipliers, so the core is kept sparse. Timing at
+# 7 MHz has tens of nanoseconds to spare, so placement ignores it and the
+# global router does no repair of its own.
+
+export CORE_UTILIZATION        = 30
+export PLACE_DENSITY           = 0.45
+export GPL_TIMING_DRIVEN       = 0
+export SKIP_INCREMENTAL_REPAIR = 1
+export OR_SEED                 = 1
+
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
