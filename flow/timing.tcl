@@ -24,10 +24,10 @@ set_timing_derate -late  1.05
 
 foreach corner {slow fast} {
     foreach {kind check} {setup max hold min} {
-        set slack [sta::worst_slack_corner [sta::find_corner $corner] $check]
+        set slack [sta::worst_slack -corner $corner -$check]
         puts [format "%s_slack_%s_ns = %.3f" $kind $corner $slack]
     }
 }
 
-report_checks -path_delay max -corner slow -format end -group_path_count 3
-report_checks -path_delay min -corner fast -format end -group_path_count 3
+report_checks -path_delay max -scenes slow -group_path_count 1
+report_checks -path_delay min -scenes fast -group_path_count 1

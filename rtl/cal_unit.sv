@@ -5,8 +5,8 @@
 module cal_unit #(
     parameter int          PAIRS           = 40,
     parameter int          MAX_EVALUATIONS = 4096,
-    parameter int          START_BOUND     = 2560,         // 10 LSB in 1/256 LSB
-    parameter int          BOUND_STEP      = 256,          // 1 LSB
+    parameter int          START_BOUND     = 1536,         // 6 LSB in 1/256 LSB
+    parameter int          BOUND_STEP      = 128,          // 1/2 LSB
     parameter int          FAILS_PER_STEP  = 4,
     parameter logic [30:0] SEED            = 31'h2545_f491
 ) (
