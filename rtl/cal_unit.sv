@@ -341,10 +341,10 @@ module cal_unit #(
     assign metric_next = divide_count == 5'd0 ? WORST
                        : {quotient[MW-2:0], !remainder_trial[22]};
 
+    // Five steps of x^31 + x^28 + 1 give the next jump value
     function automatic logic [30:0] advance(input logic [30:0] value);
-        for (int n = 0; n < 10; n++)
-            if (n < 5)
-                value = {value[29:0], value[30] ^ value[27]};
+        for (int n = 0; n < 5; n++)
+            value = {value[29:0], value[30] ^ value[27]};
         return value;
     endfunction
 
