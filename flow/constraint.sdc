@@ -20,3 +20,12 @@ set_input_delay  [expr {0.2 * $period}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]
+
+# ------------------------------------------------------------------------------
+# On-chip variation
+# ------------------------------------------------------------------------------
+# The 5 % derate of the sign-off timing is set here as well, so that the
+# flow's hold repair at the fast corner works against it.
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
