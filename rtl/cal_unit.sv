@@ -128,8 +128,7 @@ module cal_unit #(
     // --------------------------------------------------------------------------
     // Two multiply-adds in series each clock: the first on stage A (odd
     // cycles), the second on stage B (even cycles). Cycles 9 and 8 go in the
-    // first clock, 1 alone in the fifth. The same multipliers form the
-    // distance products of the metric.
+    // first clock, 1 alone in the fifth.
 
     logic signed [RW:0]   mult_a_first, mult_a_second;
     logic signed [12:0]   mult_b_first, mult_b_second;
@@ -146,7 +145,6 @@ module cal_unit #(
     logic [18:0]          eval_raw;
     logic signed [RW-1:0] eval_residue;
     logic [2:0]           eval_step;
-    logic                 distance_step;
 
     logic [3:0]           trial_param;
     logic                 trial_down;
@@ -158,12 +156,6 @@ module cal_unit #(
     logic signed [GW-1:0] gain_first, gain_second;
     logic signed [OW-1:0] offset_first, offset_second;
     logic signed [RW-1:0] value_first, value_second;
-
-    // distance operands, set by the search below
-    logic signed [RW:0]   span_x;
-    logic signed [RW:0]   from_low_x;
-    logic [11:0]          span_m;
-    logic [11:0]          from_low_m;
 
     assign job_raw     = conv_busy ? conv_raw     : eval_raw;
     assign job_residue = conv_busy ? conv_residue : eval_residue;
@@ -195,10 +187,10 @@ module cal_unit #(
     assign {gain_second, offset_second} = conv_busy ? pick(vector_active[5:3], sub_second)
                                                     : pick(vector_current[5:3], sub_second);
 
-    assign mult_a_first  = distance_step ? from_low_x : {job_residue[RW-1], job_residue};
-    assign mult_b_first  = distance_step ? {1'b0, span_m} : {gain_first[GW-1], gain_first};
-    assign mult_a_second = distance_step ? span_x : {value_first[RW-1], value_first};
-    assign mult_b_second = distance_step ? {1'b0, from_low_m} : {gain_second[GW-1], gain_second};
+    assign mult_a_first  = {job_residue[RW-1], job_residue};
+    assign mult_b_first  = {gain_first[GW-1], gain_first};
+    assign mult_a_second = {value_first[RW-1], value_first};
+    assign mult_b_second = {gain_second[GW-1], gain_second};
 
     assign value_first  = (job_residue >>> 1) + RW'(product_first >>> 14)
                         + (RW'(offset_first) <<< (FRAC - 4));
@@ -270,7 +262,7 @@ module cal_unit #(
     } phase_t;
 
     typedef enum logic [2:0] {
-        RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT, DISTANCE, DIVIDE
+        RECOVER_LOW, RECOVER_POINT, DISTANCE, SUMMED
     } part_t;
 
     phase_t                    phase;
@@ -288,7 +280,7 @@ module cal_unit #(
 
     logic [PAIRS-1:0][18:0]    pair_raw;
     logic [PAIRS-1:0][11:0]    pair_mon;
-    logic [18:0]               low_raw, high_raw;
+    logic [18:0]               low_raw;
     logic [11:0]               low_mon, high_mon;
     logic                      rotate;
 
@@ -308,38 +300,23 @@ module cal_unit #(
     // metric state
     logic signed [RW:0]        low_x;
     logic [5:0]                point;
-    logic [39:0]               total;
-    logic [21:0]               remainder;
-    logic [MW-1:0]             quotient;
-    logic [4:0]                divide_count;
+    logic [27:0]               total;
 
-    logic signed [PW:0]        distance;
-    logic [45:0]               dividend;
-    logic [22:0]               remainder_trial;
+    logic signed [RW:0]        from_low_x;
+    logic [11:0]               from_low_m;
+    logic signed [RW+1:0]      distance;
     logic                      evaluated;
-    logic                      divide_skip;
     logic [MW-1:0]             metric_next;
 
-    assign eval_raw = part == RECOVER_LOW  ? low_raw
-                    : part == RECOVER_HIGH ? high_raw
-                    : pair_raw[PAIRS-1];
+    assign eval_raw = part == RECOVER_LOW ? low_raw : pair_raw[PAIRS-1];
 
-    assign distance_step   = !conv_busy && phase == EVALUATE && part == DISTANCE;
-    assign from_low_x      = eval_residue - low_x;
-    assign span_m          = high_mon - low_mon;
-    assign from_low_m      = pair_mon[PAIRS-1] - low_mon;
-    assign distance        = {product_first[PW-1], product_first} - {product_second[PW-1], product_second};
-    assign dividend        = {total, 6'b000000};
-    assign remainder_trial = {remainder, quotient[MW-1]} - 23'(span_x);
-
-    // Restoring division of 64 total by span_x, which gives the metric in
-    // 1/256 LSB, or the worst metric where the quotient would not fit or the
-    // span is not positive.
-    assign divide_skip = span_x <= 0 || dividend[45:MW] >= 26'(span_x);
-    assign evaluated   = phase == EVALUATE && part == DIVIDE
-                      && (divide_count == 5'd0 ? divide_skip : divide_count == 5'(MW));
-    assign metric_next = divide_count == 5'd0 ? WORST
-                       : {quotient[MW-2:0], !remainder_trial[22]};
+    // One monitor code is 1/4 LSB, which is 2^(FRAC-2) in recovered units,
+    // and a recovered unit of 2^-FRAC LSB is exactly one unit of the metric.
+    assign from_low_x  = eval_residue - low_x;
+    assign from_low_m  = pair_mon[PAIRS-1] - low_mon;
+    assign distance    = {from_low_x[RW], from_low_x} - {{(RW + 2 - 12 - (FRAC - 2)){1'b0}}, from_low_m, {(FRAC - 2){1'b0}}};
+    assign evaluated   = phase == EVALUATE && part == SUMMED;
+    assign metric_next = total > 28'(WORST) ? WORST : total[MW-1:0];
 
     // Five steps of x^31 + x^28 + 1 give the next jump value
     function automatic logic [30:0] advance(input logic [30:0] value);
@@ -411,11 +388,10 @@ module cal_unit #(
     // Search control
     // --------------------------------------------------------------------------
     // The metric is the sum of the distances of the recovered values from
-    // the line through the points of least and greatest monitor code,
-    // measured in LSB of that line. The distances are divided by the line's
-    // span because a plain distance falls as the recovered span shrinks, and
-    // the search would then shrink it. The products are formed as cross
-    // products, so one division per evaluation gives the metric.
+    // the line through the point of least monitor code with the monitor's
+    // slope of four codes per LSB. A line through both end points leaves the
+    // overall gain free, and the search then stretched the transfer by
+    // several percent, so the slope is the monitor's own.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -492,12 +468,11 @@ module cal_unit #(
 
                 EVALUATE: if (go) begin
                     case (part)
-                        RECOVER_LOW:   if (eval_step == 3'd4) part <= RECOVER_HIGH;
-                        RECOVER_HIGH:  if (eval_step == 3'd4) part <= RECOVER_POINT;
+                        RECOVER_LOW:   if (eval_step == 3'd4) part <= RECOVER_POINT;
                         RECOVER_POINT: if (eval_step == 3'd4) part <= DISTANCE;
                         DISTANCE: begin
                             if (point == 6'(PAIRS - 1))
-                                part <= DIVIDE;
+                                part <= SUMMED;
                             else
                                 part <= RECOVER_POINT;
                         end
@@ -593,10 +568,8 @@ module cal_unit #(
                 low_mon <= mon_pending;
                 low_raw <= raw;
             end
-            if (pair_count == 0 || mon_pending > high_mon) begin
+            if (pair_count == 0 || mon_pending > high_mon)
                 high_mon <= mon_pending;
-                high_raw <= raw;
-            end
         end
 
         if (edit) begin
@@ -624,15 +597,12 @@ module cal_unit #(
 
             EVALUATE: if (go) begin
                 case (part)
-                    RECOVER_LOW, RECOVER_HIGH, RECOVER_POINT: begin
+                    RECOVER_LOW, RECOVER_POINT: begin
                         eval_step <= eval_step + 3'd1;
                         if (eval_step == 3'd4) begin
                             eval_step <= '0;
                             if (part == RECOVER_LOW) begin
                                 low_x        <= {value_first[RW-1], value_first};
-                                eval_residue <= high_raw[0] ? QUARTER_REF : -QUARTER_REF;
-                            end else if (part == RECOVER_HIGH) begin
-                                span_x       <= {value_first[RW-1], value_first} - low_x;
                                 point        <= '0;
                                 total        <= '0;
                                 eval_residue <= pair_raw[PAIRS-1][0] ? QUARTER_REF : -QUARTER_REF;
@@ -646,31 +616,17 @@ module cal_unit #(
 
                     // pair_raw rotates in this clock, bringing the next point
                     DISTANCE: begin
-                        total        <= total + 40'(distance ^ {(PW + 1){distance[PW]}})
-                                      + 40'(distance[PW]);
+                        total        <= total + 28'(distance ^ {(RW + 2){distance[RW+1]}})
+                                      + 28'(distance[RW+1]);
                         point        <= point + 6'd1;
-                        divide_count <= '0;
                         eval_residue <= pair_raw[PAIRS-2][0] ? QUARTER_REF : -QUARTER_REF;
                     end
 
                     default: begin
-                        if (divide_count == 5'd0) begin
-                            remainder <= dividend[MW+21:MW];
-                            quotient  <= dividend[MW-1:0];
-                        end else if (!remainder_trial[22]) begin
-                            remainder <= remainder_trial[21:0];
-                            quotient  <= {quotient[MW-2:0], 1'b1};
-                        end else begin
-                            remainder <= {remainder[20:0], quotient[MW-1]};
-                            quotient  <= {quotient[MW-2:0], 1'b0};
-                        end
-                        divide_count <= divide_count + 5'd1;
-                        if (evaluated) begin
-                            metric       <= metric_next;
-                            evaluations  <= evaluations + 13'd1;
-                            eval_step    <= '0;
-                            eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
-                        end
+                        metric       <= metric_next;
+                        evaluations  <= evaluations + 13'd1;
+                        eval_step    <= '0;
+                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
                     end
                 endcase
             end
