@@ -194,18 +194,20 @@ model-compile:
 model: all
 	signoff sim $(CONFIG) model --corner tt
 
+# ------------------------------------------------------------------------------
 # Calibration unit and flow
 # ------------------------------------------------------------------------------
-# The logic bench runs in Icarus and the flow through the kit's stock
-# OpenROAD flow, each from its own bench script (no corners).
+# The logic bench runs in Icarus through signoff. The flow runs the kit's
+# stock OpenROAD flow outside CI, because it takes about 70 CPU minutes, and
+# writes its figures into $(BUILD)/flow.
 
 .PHONY: logic flow cal_cells
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-flow:
-	signoff sim $(CONFIG) flow --corner tt
+flow: sequencer
+	tclsh benches/flow.tcl 2>&1 | tee $(BUILD)/flow.log
 
 # Cell count of cal_unit alone, with the flow's synthesis settings
 cal_cells:

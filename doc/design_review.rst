@@ -78,7 +78,11 @@ signoff/pending until it lands.
      - serious
      - Unrounded metric, best vector kept and loaded, bound from the model,
        cal_fail output.
-     - calibration unit and logic bench, not built yet (pending).
+     - logic bench cases with a noisy training set (4096 evaluations, count
+       run out, cal_fail set) and with the count running out just after a
+       jump (1093 evaluations, best vector loaded). The bound starts at 6
+       LSB, because an exact fit measures 3.75 to 10 LSB with the unit's
+       metric (design failure notes).
    * - R8
      - Feedback factor 0.46 is not reachable with the input pair that the
        offset budget needs, and settling starts from the charge that the
@@ -93,12 +97,12 @@ signoff/pending until it lands.
      - cal_unit without clock or reset starts unknown.
      - minor
      - cal_unit gets clk and rst_n, and reset loads the ideal vector.
-     - logic_reset row with the calibration unit, not built yet (pending).
+     - Row logic_reset (0 unknown outputs after reset).
    * - R10
      - mon_valid before the first conversion pairs with the reset raw code.
      - minor
      - Superseded by case 2 of the second review below.
-     - calibration unit, not built yet (pending).
+     - logic bench case with mon_valid before the first conversion.
    * - R11
      - The INL budget did not close with the first recovery.
      - serious
@@ -123,12 +127,15 @@ signoff/pending until it lands.
      - No evaluation count for the adaptation.
      - minor
      - At least 4096 evaluations.
-     - calibration unit, not built yet (pending).
+     - logic bench, which prints the evaluations of each case (1, 3009, 4096
+       and 1093).
    * - R15
      - Recovery throughput not stated.
      - minor
      - Two multiply-adds a clock.
-     - calibration unit and flow, not built yet (pending).
+     - logic bench converting back to back (done 6 clock periods after
+       raw_done). The flow's slack is outside CI (make flow) and its rows
+       stand in signoff/pending.
 
 2. Second review
 ================
@@ -151,7 +158,8 @@ plan as written.
      - The sequencer's flag is raw_done and stays inside the converter. The
        done pin will be driven by the calibration unit once recovery ends,
        with code and a held copy of raw from the same conversion.
-     - calibration unit, not built yet (pending).
+     - logic bench (code and raw_held checked against the same
+       conversion).
    * - 2
      - Pairing a monitor code with the next conversion that starts tracking
        skips the conversion meant for it when start is low between
@@ -159,15 +167,17 @@ plan as written.
      - Each monitor code pairs with the first sampling instant after its
        mon_valid, whether start is low or high. The sequencer will bring the
        sampling instant to the calibration unit.
-     - calibration unit, not built yet (pending).
+     - logic bench. The unit takes the falling edge of track as the sampling
+       instant, and mon_valid must rise at least 4 clocks before it.
    * - 3
      - start, cal_en and mon_valid arrive asynchronously, and a long
        mon_valid read as a level fills the 40 pairs from a few levels.
      - start passes two synchronising flops in the sequencer. cal_en and
        mon_valid get the same, and one pair is taken per rising edge of
        mon_valid.
-     - sequencer testbench (asynchronous start). cal_en and mon_valid with
-       the calibration unit (pending).
+     - sequencer testbench (asynchronous start). Logic bench with start,
+       cal_en and mon_valid changing away from the clock edge and mon_valid
+       held for many frames.
    * - 4
      - The model's stages are identical and free of comparator error, so a
        unit that applies stage A's vector to B's cycles still passes.
@@ -180,7 +190,7 @@ plan as written.
      - With cal_en held high the end of a calibration may never be visible.
      - Each rising edge of cal_en starts one calibration. cal_busy rises with
        it and falls when the vector is loaded or the pairs are discarded.
-     - calibration unit, not built yet (pending).
+     - logic bench (cal_en held high, cal_en falling before 40 pairs).
 
 3. Changes from the plan
 ========================
@@ -335,8 +345,14 @@ in doc/failures.rst.
    * - F11
      - A circuit fault inside the drawn core cannot move the model.
      - serious for the faults
-     - Taken up with the model and its faults, which are not built yet.
-     - fault_model_circuit in signoff/pending.
+     - The model's circuit fault is planted in the ladder, which stays
+       schematic and sets the comparator thresholds that the model reads:
+       tests/faults/ladder_centre_length.patch draws the two centre
+       resistors ten times too long.
+     - At tt outside CI the fault took sndr to 19.1 dB and inl to 142 LSB
+       (model bench). It is not a [[fault]] of CI yet, because its rerun of
+       the model bench at three corners costs about 50 CPU minutes
+       (fault_model_circuit in signoff/pending).
    * - F12
      - The offset bench took each stage gain as 2. The xschem leaves were
        columns of labelled devices. Figures from the drawn core must be
@@ -344,7 +360,9 @@ in doc/failures.rst.
      - minor
      - The offset bench measures both stage gains in the same run. The
        README marks each figure schematic or extracted. measure/convert.tcl
-       is now measure/waveform.tcl. The schematics are redrawn with the
-       model and datasheet, and stand in signoff/pending until then.
-     - Row offset, the README's table of results, and the xschem row of
-       signoff/pending.
+       is now measure/waveform.tcl. Every xschem leaf is redrawn with its
+       devices placed as the topology goes and wired, and the datasheet
+       marks each figure.
+     - Row offset, the README's table of results, doc/datasheet.rst, and
+       `make netlist`, which gives the same netlists as before the redraw
+       (compared line by line for every leaf).

@@ -14,9 +14,13 @@ Every analog block exists in transistors, and the whole converter, with its
 synthesised sequencer and clock generator in sky130_fd_sc_hd cells, converts
 on transistors at tt, ss_cold and ff_hot. The MDAC core (OTA, cmfb,
 capacitors and switches) is drawn by a Magic Tcl script, passes DRC and LVS,
-and every bench simulates its extraction. The real-number model, the
-calibration unit, the flow and the datasheet come next. They stand in
-`signoff/pending` with every row that is not met.
+and every bench simulates its extraction. A real-number model of the stage,
+with parameters from block simulations of the extracted core at each corner,
+runs two stages in a ring with the sequencer and the calibration unit in
+Icarus, and gives the INL and SNDR after calibration. The calibration unit
+(rtl/cal_unit.sv) has its own self-checking bench and goes through the kit's
+stock OpenROAD flow outside CI. doc/datasheet.rst is the datasheet. Every
+row that is not met stands in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -28,7 +32,8 @@ The converter is built from the blocks below.
                   +--------------------------------------+  ring: A.in <- B.out
  vrefp/vrefn -> [ladder] -> vcm, thp, thn     [bias] <- ibias 10 uA
  clk 7 MHz -> [sequencer] -> enables -> [clkgen] -> phases of A, B and the cmfb
- comparators -> [sequencer] -> raw[18:0], raw_done
+ comparators -> [sequencer] -> raw[18:0], raw_done -> [cal_unit] -> code[9:0], raw[18:0], done
+ mon_code[11:0], mon_valid, cal_en -> [cal_unit] -> cal_busy, cal_fail
 ```
 
 | Block | Source | Contents |
@@ -44,6 +49,8 @@ The converter is built from the blocks below.
 | frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
 | clkgen | spice/clkgen.spice | non-overlapping phases in kit cells |
 | sequencer | rtl/sequencer.sv | frame of seven periods, raw code capture, synthesised by Yosys |
+| cal_unit | rtl/cal_unit.sv | stage error vector of 12 values, recovery with two multiply-adds a clock, training on 40 monitor codes |
+| model | model/stage.sv, model/ring_tb.sv | real-number stage and the ring with the sequencer and cal_unit in Icarus |
 | adc_core | spice/adc_core.spice | the whole converter |
 
 The layout of mdac_core is shown below (doc/mdac_core.png, made by
@@ -158,13 +165,18 @@ make test
 `make signoff` runs every check of the converter. `make crossings` runs the
 short benches at the five crossings of doc/crossings.rst, `make cosim-check`
 compares the two sequencers, and `make layout_png` redraws the layout plot.
+`make model` and `make logic` run the model and logic benches at tt, and
+`make flow` puts the sequencer and the calibration unit through the stock
+OpenROAD flow into build/flow (about 70 CPU minutes, so it is not part of
+CI). `make plots` draws the datasheet's plots, the model plots from the files
+that the model bench writes into `PLOT_RUN`.
 
 The project needs `signoff`, the sign-off command of this machine, with
 ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus
 Verilog and the sky130A kit under `$PDK_ROOT`. These come with the machine
 image and no package registry serves them, so `make setup` only checks for
 them and installs the Debian packages that the scripts use (Tcl 8.6, patch,
-make and time). `signoff run` judges every row of a configuration. CI runs
+make, time, gnuplot-nox and librsvg2-bin). `signoff run` judges every row of a configuration. CI runs
 `signoff/mdac_core.toml` and `signoff/spipwl.toml`. Only the last line SIGNOFF
 PASS means signed off. SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, which CI prints, and SIGNOFF FAIL that a row failed that
@@ -177,10 +189,12 @@ is not on it.
 | xschem/ | leaf cells |
 | spice/ | hand-written SPICE above the leaves |
 | layout/ | Magic Tcl script of mdac_core and its plot generator |
-| rtl/ | sequencer |
+| rtl/ | sequencer and calibration unit |
+| model/ | real-number stage model and its Icarus ring |
+| flow/ | configuration, constraints and timing script of the OpenROAD flow |
 | benches/ | ngspice decks, Tcl command benches and the crossings configuration |
 | measure/ | stage fit, recovery, waveform reading, code-density and sine-fit measurements, deck pieces and job runner |
-| scripts/ | synthesis, Verilog-to-SPICE conversion, raw-code comparison, set-up |
+| scripts/ | synthesis, Verilog-to-SPICE conversion, raw-code comparison, schematic plot, set-up |
 | signoff/ | configurations, locked limits, pending list |
-| tests/ | Tcl tests, sequencer testbench, cases and planted faults |
-| doc/ | design review findings, design failure notes, crossings, CPU budget, layout plot |
+| tests/ | Tcl tests, sequencer and calibration-unit testbenches, cases with the plot cases, and planted faults |
+| doc/ | datasheet with its plots and gnuplot scripts, design review findings, design failure notes, crossings, CPU budget, layout plot |
