@@ -345,3 +345,90 @@ names it ../sequencer.vvp, relative to the folder where the job runner starts
 ngspice, and measure/decks.tcl refuses a d_cosim path with capitals. A short
 deck with the co-simulated sequencer in /tmp/CaseTest/Work found its first
 tracking edge at 714 ns and its first raw_done at 1.357 us.
+
+27. Calibration search that stalled or never started
+====================================================
+
+The first calibration unit was 11710 cells against the plan's 8000, because
+every stored pair and datapath bit had a reset flop and a hold multiplexer.
+Plain enable flops for data that is written before it is read, Booth
+multipliers and one shared parameter adder brought it to 6471 cells (Yosys,
+`make cal_cells`).
+
+With a metric in 1/16 LSB and six fractional bits, a step of 2^-14 on a
+moved most recovered values by nothing, and the search on an uneven stage
+set ended after 1314 evaluations at 30.6 LSB with an INL of 4.0 LSB (logic
+bench). The metric is now in 1/256 LSB with eight fractional bits. A start
+bound of 25 LSB also let the search never start in the model ring at tt,
+because an exact fit measures 3.75 to 10 LSB with this metric. The bound now
+starts at 6 LSB and grows by 1/2 LSB after four failed searches. With the
+line through both end points the overall gain drifted (INL 1.65 LSB on the
+uneven set); the line through the point of least monitor code with the
+monitor's slope gives 1.20 LSB and needs no division. The plan's wording
+names the two-point line, so this is a change from the plan.
+
+An offline copy of the search (not part of the project) showed that with 40
+points a lower metric does not always mean a lower INL: started from the
+true vector, the search lowered the metric and raised the INL from 0.5 to
+1.2 LSB. This is open.
+
+28. Model ring calibrations that do not end
+===========================================
+
+With an intermediate calibration unit (2c2dac1) one mismatch set calibrated
+to an INL of about 22 LSB at tt and ff_hot, with the codes 0 and 1023
+holding 355 and 325 of 16380 conversions. The cause was not found before the
+unit changed again. With the merged unit the model bench (`signoff sim` at
+tt, ss_cold and ff_hot) reports every mismatch set still calibrating when
+the ring's limit of 400000 clocks ends it (cal_busy high, model.cal_unfinished
+1), so code[9:0] still uses the ideal vector and the INL after calibration
+equals the INL before it: 0.936, 1.044 and 1.178 LSB. A calibration of up to
+4096 evaluations over 40 pairs needs several times that many clocks. The limit
+was cut from 4 million clocks, which held each set for about 15 minutes. The
+inl row stands in signoff/pending until the ring runs the search to its end
+within the bench's time.
+
+29. Model bench costs
+=====================
+
+Reusing the convert bench's stage deck for the 64-point residue cost 650 CPU
+seconds per 32 points, because it carries the clock generator and four
+switching comparators. The model bench drives the stage phases from kit
+inverters and loads stage A with stage B's core and comparator inputs
+estimated at 20 fF a side; a whole stage B moved the residues by at most
+0.2 mV and cost 1.5 times as much. The opened OTA needed gmin stepping at
+every DC point, so a 100 MOhm and 1 GOhm inverting loop now sets its
+operating point for the transfer sweep. Comparator thresholds from a ramp
+strobed at 50 MHz moved 10 to 20 mV with strobe rate and input load, and
+failed the residue row at 597 mV, so they are found by bisection at DC
+levels, as the comparator bench does. Every mismatch set first wrote the
+same OTA table, which gave the nominal stage a mismatch offset and added
+1.5 mV to the residue error; tables are now named by set. A linear search of
+the gain curve made each ring run take 123 s; an even grid with a direct
+index takes 36 s before calibration runs. The bench still costs 20 to 21
+CPU minutes a corner (`signoff sim`, tt, ss_cold, ff_hot), against the plan's
+5.
+
+30. Schematic redraw slips
+==========================
+
+Redrawing the leaves as wired circuits gave two wrong netlists on the way:
+the comparator's cross-coupled wire landed on the wrong column and shorted
+xn to itself, and a transmission-gate pfet was rotated where it needed a
+flip, which swapped its drain and source. Wire labels are needed to keep the
+internal names (a wire's lab attribute does not name its net in xschem).
+The line-by-line netlist comparison after `make netlist` caught each, and
+every leaf's netlist is now the same as before. The redraw also broke the
+hunks of tests/faults/tg_regular_threshold.patch, which was rewritten against
+the new file and gives the same faulty netlist.
+
+31. Flow hold margin
+====================
+
+A hold margin of 0.1 ns put 1258 hold buffers on the shift chain of the pair
+store, and 0.03 ns put 23. The routed run on the unit of 7c89e11 still
+missed hold at the fast corner by 0.018 ns with the 5 % derate, because the
+flow's own repair did not see the derate. The constraints now carry it; the
+flow had not been rerun on that change when this note was written. Detailed
+routing started from about 4950 violations at 30 to 35 % utilisation and
+took 56 of the flow's 70.6 CPU minutes; the cause is not known.
