@@ -58,7 +58,7 @@ gates are driven by the common-mode feedback (vcmfb).
 
 The drawn MDAC core (OTA, common-mode feedback, capacitors and switches) is
 shown below (doc/mdac_core.png, made by ``make layout_png``). It measures
-244.8 x 152.8 um. The capacitor array with its ring of dummies is at the top
+252.0 x 154.4 um. The capacitor array with its ring of dummies is at the top
 left and the common-mode feedback capacitors are to its right.
 
 .. figure:: mdac_core.png
@@ -220,24 +220,25 @@ over the corners that its row covers. The runs are named in the table below.
 
    * - Run
      - What was run
-   * - CI 97819c4
+   * - CI c7f845b
      - ``signoff run`` of signoff/spipwl.toml and signoff/mdac_core.toml in
-       .ci/run on a clean clone of commit 97819c4, which ended SIGNOFF FAIL
-       on the startup row
-   * - loop 62bc325
-     - ``signoff sim signoff/spipwl.toml loop`` at tt, ss_cold and ff_hot,
-       outside CI, on the circuit of commit 62bc325, whose settling deck
-       takes vcm from the ladder
-
-The layout of mdac_core changed after these runs (commit 4afcdbe, vcmfb and
-the refresh nodes moved away from the switching tracks). The transistor
-figures below will be replaced by those of the next clean-clone CI run.
+       .ci/run on a clean clone of commit c7f845b, which ended SIGNOFF OPEN
+       (every failing row on the pending list) and SIGNOFF PASS
+   * - model 7b409d4
+     - ``signoff sim signoff/spipwl.toml model`` at tt, ss_cold and ff_hot,
+       outside CI, on the tree of commit 7b409d4 (the merged model and
+       calibration unit)
+   * - logic 7b409d4
+     - ``signoff sim signoff/spipwl.toml logic``, outside CI, on the same
+       tree
+   * - flow 7c89e11
+     - ``make flow`` on the calibration unit of commit 7c89e11, before its
+       constraints carried the derate, outside CI
 
 5.1 Converter
 -------------
 
-The rows of the specification are listed below. The model, logic and flow
-rows are not yet measured.
+The rows of the specification are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -251,109 +252,114 @@ rows are not yet measured.
      - Run
    * - convert_tt, worst code error
      - at most 2 LSB
-     - 1 LSB
+     - 0 LSB
      - tt
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - convert, worst code error
      - at most 3 LSB
      - 1 LSB
-     - every corner
+     - ss_cold (tt 0, ff_hot 0)
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - power while converting
      - at most 1.0 mW
      - 0.608 mW
      - tt
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - offset, sigma of 30 samples
      - at most 3.0 mV
-     - 1.71 mV
+     - 1.62 mV
      - tt, 30 seeds
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - pm_diff
      - at least 60 deg
      - 89.7 deg
      - ff_hot
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - pm_cm
      - at least 50 deg
-     - 105.2 deg
+     - 106.0 deg
      - tt
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - startup, common-mode error 4 us after the ramp
      - at most 20 mV
-     - 31.1 mV, missed
-     - ss_cold
+     - 13.8 mV
+     - ss_cold (tt 1.3, ff_hot 9.6)
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - inl
      - at most 1 LSB
-     - not yet measured
-     - every corner
+     - 1.178 LSB, missed (see note)
+     - ff_hot (tt 0.936, ss_cold 1.044)
      - model
-     -
+     - model 7b409d4
    * - sndr
      - at least 56 dB
-     - not yet measured
-     - every corner
-     - model
-     -
+     - 57.78 dB
+     - ff_hot (tt 58.87, ss_cold 58.06)
+     - model, noise estimated
+     - model 7b409d4
    * - residue, model against transistors
      - at most 2 mV
-     - not yet measured
-     - every corner
-     - model
-     -
+     - 1.548 mV
+     - ff_hot (tt 0.937, ss_cold 0.747)
+     - model and extracted
+     - model 7b409d4
    * - sfdr (stretch)
      - at least 72 dB
-     - not yet measured
-     - every corner
+     - 63.6 dB, missed
+     - ss_cold (tt 66.9, ff_hot 63.9)
      - model
-     -
+     - model 7b409d4
    * - inl_fine (stretch)
      - at most 0.5 LSB
-     - not yet measured
-     - every corner
+     - 1.178 LSB, missed
+     - ff_hot
      - model
-     -
+     - model 7b409d4
    * - logic_bench
      - 0 failures
-     - not yet measured
+     - 0 of 126800 checks
      - no corner
      - logic, Icarus
-     -
+     - logic 7b409d4
    * - logic_reset
      - 0 unknown outputs
-     - not yet measured
+     - 0
      - no corner
      - logic, Icarus
-     -
+     - logic 7b409d4
    * - route
      - 0 violations
-     - not yet measured
+     - 0
      - no corner
      - flow
-     -
+     - flow 7c89e11
    * - setup_slack
      - at least 0 ns
-     - not yet measured
-     - slow and fast
+     - 39.268 ns
+     - slow (fast 41.360)
      - flow
-     -
+     - flow 7c89e11
    * - hold_slack
      - at least 0 ns
-     - not yet measured
-     - slow and fast
+     - -0.018 ns, missed
+     - fast (slow 0.484)
      - flow
-     -
+     - flow 7c89e11
 
-The SNDR of the model will be an estimate, because ngspice devices are
-silent in transient and the model takes its noise from .noise.
+The inl figures are those before calibration. In every mismatch set of the
+model bench the calibration unit was still searching when the ring's limit
+of 400000 clocks ended the run, so the codes were recovered with the ideal
+vector (design failure note 28). The SNDR of the model is an estimate,
+because ngspice devices are silent in transient and the model takes its
+noise from .noise. The flow runs outside CI, and its rows stand in the
+pending list with the run above.
 
 5.2 Blocks
 ----------
@@ -372,81 +378,81 @@ The project's own rows on the blocks are listed below.
      - Run
    * - stage_dispersion
      - at most 0.3 mV
-     - 0.263 mV
+     - 0.240 mV
      - ff_hot
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - settling
      - at most 0.05 mV
-     - 0.069 mV, missed
+     - 0.074 mV, missed
      - ss_cold
      - extracted
-     - loop 62bc325
+     - CI c7f845b
    * - startup_judge_time
      - 5 us
      - 5 us
      - every corner
      - extracted
-     - CI 97819c4
+     - CI c7f845b
    * - frontend_ron
      - at most 270 ohm
      - 123 ohm
      - ss_cold
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - track_break
      - at least 0.3 ns
      - 0.69 ns
      - ff_hot
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - track_edge
      - at most 1 ns
      - 0.55 ns
      - ff_hot
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - comparator_decision
      - at most 2 ns
      - 0.89 ns
      - ss_cold
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - comparator_threshold
      - at most 30 mV
      - 9.0 mV
      - ff_hot
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - comparator_mismatch
      - at most 150 mV
      - 38.1 mV
      - tt, sample 17 of 30
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - nonoverlap_min, nonoverlap_max
      - 1.5 to 3 ns
      - 1.65, 2.80 ns
      - ff_hot, ss_cold
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - early_lead_min, early_lead_max
      - 0.5 to 1 ns
      - 0.54, 0.92 ns
      - ff_hot, ss_cold
      - schematic
-     - CI 97819c4
+     - CI c7f845b
    * - sequencer_rtl, sequencer_gate, sequencer_reset
      - 0
      - 0, 0, 0
      - no corner
      - RTL and gates, Icarus
-     - CI 97819c4
+     - CI c7f845b
 
 5.3 Drawn core
 --------------
 
-The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI 97819c4.
+The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI c7f845b.
 Its own figures from that run are listed below.
 
 .. list-table::
@@ -471,23 +477,110 @@ Its own figures from that run are listed below.
      - extracted
    * - Wiring on the summing nodes sump, sumn
      -
-     - 123.0 fF, 135.6 fF
+     - 123.4 fF, 136.0 fF
      - extracted
 
 5.4 Model plots
 ---------------
 
-The INL and DNL after calibration, the output spectrum and the residue of
-the transistors against the model are drawn by ``make inl_png``,
-``make spectrum_png`` and ``make residue_png`` from the files that the model
-bench writes into its run folder. The model has not run yet, so these plots
-are not yet made.
+The plots below are drawn by ``make inl_png``, ``make spectrum_png`` and
+``make residue_png`` from the files that the model bench wrote into its run
+folder at tt (run model 7b409d4). The codes of the INL plot and the spectrum
+were recovered with the ideal vector, because the calibration had not ended
+(section 5.1).
+
+.. figure:: inl.png
+   :width: 100%
+
+   DNL and INL of the worst mismatch set (model, run model 7b409d4, tt).
+
+.. figure:: spectrum.png
+   :width: 100%
+
+   Output spectrum of the near-Nyquist sine at -1 dBFS (model, run model
+   7b409d4, tt).
+
+.. figure:: residue.png
+   :width: 100%
+
+   Stage residue of the transistors against the model at 64 inputs (run
+   model 7b409d4, tt).
+
+5.5 Model
+---------
+
+The model is a real-number SystemVerilog stage (model/stage.sv) that solves
+Vo = (2 + D + h(Vo)) (Vi - Vd (1 + D) / (2 + D) + delta) by fixed-point
+iteration and settles the result for one amplify phase with the stage's time
+constant and slew rate. The model bench writes its parameters at each corner
+from block simulations of the extracted mdac_core and the schematic leaves:
+the capacitances from the MIM units and the extracted summing-node wiring,
+the OTA's DC transfer in its amplify load, the reference at the core, the
+comparator thresholds with the ladder, the settling from the charge-shared
+start, the front end's tracking delay and the noise from .noise. The noise
+is an estimate. Stages A and B take unequal capacitor ratios, offsets and
+thresholds from three fixed-seed mismatch runs, and inl and sndr are the
+worst over these sets and the nominal one. The parameters of the nominal
+stage at each corner (run model 7b409d4) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Feedback capacitance (fF)
+     - 519.7
+     - 586.4
+     - 457.5
+   * - Summing-node total (fF)
+     - 1735
+     - 1874
+     - 1630
+   * - Feedback factor
+     - 0.2995
+     - 0.3129
+     - 0.2808
+   * - Stage gain
+     - 1.9989
+     - 1.9990
+     - 1.9987
+   * - OTA DC gain (dB)
+     - 68.6
+     - 66.6
+     - 65.9
+   * - Comparator thresholds (mV)
+     - +134.0, -149.9
+     - +106.7, -152.7
+     - +137.9, -159.9
+   * - Time constant (ns)
+     - 6.10
+     - 7.04
+     - 7.73
+   * - Slew rate (V/us)
+     - 143
+     - 175
+     - 122
+   * - Sampled noise, input referred (uV rms)
+     - 76.9
+     - 60.5
+     - 94.5
+   * - Amplify noise, output (uV rms)
+     - 228
+     - 235
+     - 263
+   * - Tracking delay (ns)
+     - 2.24
+     - 2.44
+     - 2.09
 
 6. Misses
 =========
 
 The rows and parts below are not met or not built. Each of them stands in
-signoff/pending, except startup, which fails CI.
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -495,27 +588,23 @@ signoff/pending, except startup, which fails CI.
 
    * - Row or part
      - Miss
-   * - startup
-     - 31.1 mV against at most 20 mV at ss_cold on the extracted core (tt 22.7
-       mV, ff_hot 22.1 mV), run CI 97819c4
-   * - settling
-     - 0.069 mV against at most 0.05 mV at ss_cold on the extracted core, run
-       loop 62bc325. More bias current settles ss_cold but compresses the
-       residue at ff_hot past the 0.3 mV dispersion budget.
-   * - inl, sndr, residue
-     - not measured, the real-number model is not built yet
-   * - logic_bench, logic_reset
-     - not measured, the calibration unit and its testbench are not built yet
+   * - inl
+     - 1.178 LSB at ff_hot and 1.044 LSB at ss_cold against at most 1 LSB
+       (tt 0.936 LSB), run model 7b409d4, with the calibration unfinished
+       in every mismatch set
    * - route, setup_slack, hold_slack
-     - not measured, the flow script is not built yet
-   * - model_mismatch
-     - model stages with unequal capacitor ratios, offsets and comparator
-       thresholds from fixed-seed mismatch runs are not built yet
-   * - fault_model_circuit, fault_logic
-     - the planted circuit fault that moves a model figure and the planted
-       logic fault are not built yet
+     - not run in CI, because the flow takes about 70 CPU minutes. The run
+       flow 7c89e11 routed with 0 violations and 39.268 ns of setup slack,
+       and missed hold by 0.018 ns at the fast corner.
+   * - settling
+     - 0.074 mV against at most 0.05 mV at ss_cold on the extracted core,
+       run CI c7f845b. More bias current settles ss_cold but compresses the
+       residue at ff_hot past the 0.3 mV dispersion budget.
+   * - fault_model_circuit
+     - the planted ladder fault is built and moved sndr to 19.1 dB at tt
+       outside CI, but it is not rerun in CI because of its cost
    * - mdac_core_area
-     - 244.8 x 152.8 um against an area budget of about 150 x 120 um
+     - 252.0 x 154.4 um against an area budget of about 150 x 120 um
    * - crossings_stage
      - settling error 0.055 mV at ss, 1.71 V, 125 C on the extracted core
        against at most 0.05 mV (outside CI)
@@ -523,9 +612,8 @@ signoff/pending, except startup, which fails CI.
      - non-overlap 1.43 ns at ff, 1.89 V, -40 C against at least 1.5 ns, and
        3.09 ns with an early lead of 1.18 ns at ss, 1.71 V, 125 C against at
        most 3 ns and 1 ns (outside CI)
-   * - ci_cpu_minutes
-     - 259.7 CPU minutes against the 240 aimed at, run CI 97819c4
    * - ci_wall_minutes
-     - 46.2 minutes on eight cores against the 30 aimed at, run CI 97819c4
+     - 60.5 minutes on eight cores against the 30 aimed at, run CI c7f845b,
+       on a machine shared with other runs
    * - background_calibration
      - calibration interleaved with conversion is left to later work
