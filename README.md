@@ -83,10 +83,12 @@ outside CI, marked "outside CI".
 | pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
 | pm_cm | at least 50 deg | 106.0 deg | 56.0 deg | tt (ss_cold 107.7, ff_hot 111.0) | loop | extracted core | with loop |
 | startup, common-mode error 4 us after the ramp | at most 20 mV | 13.8 mV | 6.2 mV | ss_cold (tt 1.3, ff_hot 9.6) | startup | extracted core | 15 to 25 a corner, wall |
-| inl, sndr, residue | 1 LSB, 56 dB, 2 mV | not built | | | model | | |
-| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | not built | | | model | | |
-| logic_bench, logic_reset | 0, 0 | not built | | | logic | | |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | not built | | | flow | | |
+| inl, after calibration | at most 1 LSB | 1.178 LSB, missed | -0.178 LSB | ff_hot (tt 0.936, ss_cold 1.044), calibration unfinished | model | model, extracted core | 20 to 21 a corner, outside CI |
+| sndr, after calibration | at least 56 dB | 57.78 dB | 1.78 dB | ff_hot (tt 58.87, ss_cold 58.06), noise estimated | model | model, extracted core | with model |
+| residue, model against transistors | at most 2 mV | 1.548 mV | 0.452 mV | ff_hot (tt 0.937, ss_cold 0.747) | model | extracted core | with model |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 63.6 dB, 1.178 LSB | | ss_cold, ff_hot | model | model | with model |
+| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 4.5, outside CI |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.268 ns, -0.018 ns (hold missed) | | slow and fast, outside CI | flow (make flow) | calibration unit of 7c89e11 | 70.6, outside CI |
 | stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
 | settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
