@@ -231,9 +231,9 @@ over the corners that its row covers. The runs are named in the table below.
    * - logic 7b409d4
      - ``signoff sim signoff/spipwl.toml logic``, outside CI, on the same
        tree
-   * - flow 7c89e11
-     - ``make flow`` on the calibration unit of commit 7c89e11, before its
-       constraints carried the derate, outside CI
+   * - flow 5ce3561
+     - ``make flow`` on the tree of commit 5ce3561 (the merged calibration
+       unit and sequencer), outside CI
 
 5.1 Converter
 -------------
@@ -339,19 +339,19 @@ The rows of the specification are listed below.
      - 0
      - no corner
      - flow
-     - flow 7c89e11
+     - flow 5ce3561
    * - setup_slack
      - at least 0 ns
-     - 39.268 ns
-     - slow (fast 41.360)
+     - 39.357 ns
+     - slow (fast 41.415)
      - flow
-     - flow 7c89e11
+     - flow 5ce3561
    * - hold_slack
      - at least 0 ns
-     - -0.018 ns, missed
-     - fast (slow 0.484)
+     - 0.026 ns
+     - fast (slow 0.537)
      - flow
-     - flow 7c89e11
+     - flow 5ce3561
 
 The inl figures are those before calibration. In every mismatch set of the
 model bench the calibration unit was still searching when the ring's limit
@@ -593,9 +593,9 @@ signoff/pending.
        (tt 0.936 LSB), run model 7b409d4, with the calibration unfinished
        in every mismatch set
    * - route, setup_slack, hold_slack
-     - not run in CI, because the flow takes about 70 CPU minutes. The run
-       flow 7c89e11 routed with 0 violations and 39.268 ns of setup slack,
-       and missed hold by 0.018 ns at the fast corner.
+     - not run in CI, because the flow takes 62.7 CPU minutes. The run
+       flow 5ce3561 routed with 0 violations, 39.357 ns of setup slack and
+       0.026 ns of hold slack, so these rows are met outside CI only.
    * - settling
      - 0.074 mV against at most 0.05 mV at ss_cold on the extracted core,
        run CI c7f845b. More bias current settles ss_cold but compresses the

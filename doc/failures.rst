@@ -428,7 +428,8 @@ the new file and gives the same faulty netlist.
 A hold margin of 0.1 ns put 1258 hold buffers on the shift chain of the pair
 store, and 0.03 ns put 23. The routed run on the unit of 7c89e11 still
 missed hold at the fast corner by 0.018 ns with the 5 % derate, because the
-flow's own repair did not see the derate. The constraints now carry it; the
-flow had not been rerun on that change when this note was written. Detailed
-routing started from about 4950 violations at 30 to 35 % utilisation and
-took 56 of the flow's 70.6 CPU minutes; the cause is not known.
+flow's own repair did not see the derate. The constraints now carry it, and
+`make flow` on the merged unit gave 0.026 ns of hold slack at the fast
+corner, 39.357 ns of setup slack at the slow one and 0 violations, in 62.7
+CPU minutes. Detailed routing started from about 4950 violations at 30 to
+35 % utilisation and took most of that time; the cause is not known.

@@ -88,7 +88,7 @@ outside CI, marked "outside CI".
 | residue, model against transistors | at most 2 mV | 1.548 mV | 0.452 mV | ff_hot (tt 0.937, ss_cold 0.747) | model | extracted core | with model |
 | sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 63.6 dB, 1.178 LSB | | ss_cold, ff_hot | model | model | with model |
 | logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 4.5, outside CI |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.268 ns, -0.018 ns (hold missed) | | slow and fast, outside CI | flow (make flow) | calibration unit of 7c89e11 | 70.6, outside CI |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.357 ns, 0.026 ns | 0, 39.357 ns, 0.026 ns | slow and fast, outside CI | flow (make flow) | merged calibration unit (5ce3561) | 62.7, outside CI |
 | stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
 | settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
