@@ -425,3 +425,43 @@ compared by scripts/compare_raw.tcl with those of the co-simulated convert
 bench of the CI run of that commit (41.6 CPU minutes). All eight agreed
 (2acc9, 2c200, 24309, 02033, 12043, 424c9, 53201 and 55308).
 
+
+9. Model, logic and flow
+========================
+
+The model bench, the logic bench and the logic fault joined CI at commit
+7b409d4. .ci/run on a clean clone of that commit counted 271.0 CPU minutes
+(user 269.6, system 1.4) and took 47.8 minutes. `make flow` ran on the same
+tree for the first half of that run. The table below sets the benches of the
+run against the predicted table of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Bench
+     - Predicted (CPU min)
+     - Run of 7b409d4 (CPU min)
+   * - convert, three corners
+     - 148
+     - 106.1 (35.1 tt, 38.1 ss_cold, 32.9 ff_hot)
+   * - offset, 30 samples
+     - 81
+     - 48.0
+   * - model, three corners
+     - 15
+     - 60.3 (20.4 tt, 19.5 ss_cold, 20.5 ff_hot)
+   * - logic and the logic fault's rerun
+     - 2
+     - about 9 (4.5 a run, outside CI)
+   * - flow
+     - 15
+     - not in CI; 62.7 in `make flow`
+
+The model bench is four times its plan. Its 64-point residue on one
+transistor stage takes about 5 CPU minutes a corner, and each of its four
+ring runs in Icarus 1.5 to 3.5 minutes, most of it spent on calibrations
+that the 400000-clock limit ends (design failure note 28). The planted
+ladder fault would rerun the model bench at three corners, about 50 CPU
+minutes more, and is not a fault of CI for that reason. The flow takes 62.7
+CPU minutes, most of them in detailed routing, and runs as `make flow`.

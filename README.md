@@ -65,8 +65,10 @@ the rest of those rows, with the routing channels above and below them.
 
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
-of commit c7f845b with an empty HOME. That run ended SIGNOFF OPEN, with only
-the rows of `signoff/pending` failing. Each value is the worst over the
+of commit 7b409d4 with an empty HOME. That run ended SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing, and the transistor figures were the
+same as in the run of commit c7f845b before the model landed. The flow rows
+come from `make flow` outside CI. Each value is the worst over the
 corners that the row covers. The netlist column says whether mdac_core was
 simulated from its extraction or everything from schematics. CPU is the
 ngspice time that a command bench printed in that run, on eight cores shared
@@ -83,11 +85,11 @@ outside CI, marked "outside CI".
 | pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
 | pm_cm | at least 50 deg | 106.0 deg | 56.0 deg | tt (ss_cold 107.7, ff_hot 111.0) | loop | extracted core | with loop |
 | startup, common-mode error 4 us after the ramp | at most 20 mV | 13.8 mV | 6.2 mV | ss_cold (tt 1.3, ff_hot 9.6) | startup | extracted core | 15 to 25 a corner, wall |
-| inl, after calibration | at most 1 LSB | 1.178 LSB, missed | -0.178 LSB | ff_hot (tt 0.936, ss_cold 1.044), calibration unfinished | model | model, extracted core | 20 to 21 a corner, outside CI |
+| inl, after calibration | at most 1 LSB | 1.178 LSB, missed | -0.178 LSB | ff_hot (tt 0.936, ss_cold 1.044), calibration unfinished | model | model, extracted core | 20 to 21 a corner |
 | sndr, after calibration | at least 56 dB | 57.78 dB | 1.78 dB | ff_hot (tt 58.87, ss_cold 58.06), noise estimated | model | model, extracted core | with model |
 | residue, model against transistors | at most 2 mV | 1.548 mV | 0.452 mV | ff_hot (tt 0.937, ss_cold 0.747) | model | extracted core | with model |
 | sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 63.6 dB, 1.178 LSB | | ss_cold, ff_hot | model | model | with model |
-| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 4.5, outside CI |
+| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | about 4.5 |
 | route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.357 ns, 0.026 ns | 0, 39.357 ns, 0.026 ns | slow and fast, outside CI | flow (make flow) | merged calibration unit (5ce3561) | 62.7, outside CI |
 | stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
 | settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
@@ -114,12 +116,11 @@ and LVS and is caught by capacitor_centroid at 28 um. The planted switch
 fault (a transmission gate in regular-threshold devices) is caught by
 frontend_ron.
 
-The whole CI run took 221.4 CPU minutes with every ngspice run counted (the
-closing line of .ci/run), inside the 240 aimed at, and 60.5 minutes of wall
-time on eight cores. The machine was not quiet during that run: a
-place-and-route run and model runs of the next parts shared it (load average
-near 20), so the wall time is longer than on a quiet machine (46.2 minutes for
-commit 97819c4). The wall time stands in `signoff/pending`.
+The CI run of 7b409d4 took 271.0 CPU minutes with every ngspice run counted
+(the closing line of .ci/run), over the 240 aimed at, and 47.8 minutes of
+wall time on eight cores. The flow of `make flow` shared the machine for its
+first half. The model bench costs 20 to 21 CPU minutes a corner. Both totals
+stand in `signoff/pending`.
 doc/cpu_budget.rst holds the predicted and measured tables.
 
 ### 2.1 Startup
