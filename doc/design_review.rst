@@ -107,7 +107,9 @@ signoff/pending until it lands.
      - The INL budget did not close with the first recovery.
      - serious
      - Recovery of R2 and an INL budget of 0.72 LSB.
-     - tests/recovery.test. The model's INL row comes with the model.
+     - tests/recovery.test, and the model's inl row (0.936 to 1.178 LSB
+       in the CI run of 7b409d4, before calibration because the searches
+       did not end, pending).
    * - R12
      - Bench run times were several times too low, and a whole converter
        with a 2300-transistor sequencer does not fit CI.
@@ -184,8 +186,9 @@ plan as written.
      - Stages A and B get unequal capacitor ratios, offsets and comparator
        thresholds from fixed-seed block mismatch runs, and the worst INL and
        SNDR over several sets is reported.
-     - model, not built yet (pending). tests/recovery.test already fails a
-       recovery with the stages swapped.
+     - model bench: three fixed-seed mismatch sets at every corner, worst
+       inl and sndr over them (CI run of 7b409d4), and the logic fault
+       (stage A's vector in stage B's cycles) caught by logic_bench.
    * - 5
      - With cal_en held high the end of a calibration may never be visible.
      - Each rising edge of cal_en starts one calibration. cal_busy rises with
