@@ -22,51 +22,24 @@ file mkdir $dir
 # pair (on sump and sumn) and of the cmfb loads (on vcmfb) move to new ports,
 # so each loop opens at a transistor gate and the wiring stays on its net.
 
-set handle [open $::env(SIGNOFF_NETLIST)]
-set source [read $handle]
-close $handle
-regsub -all {\n\+} $source { } source
+source [file join [file dirname [info script]] .. measure opened.tcl]
 
-set core    {}
-set inside  0
-set moved   {sump 0 sumn 0 vcmfb 0}
-set wiring  {sump 0.0 sumn 0.0}
-set gate_of {sump gatep sumn gaten vcmfb gatecm}
-foreach line [split $source \n] {
-    if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
-        regsub -nocase {mdac_core} $line {mdac_core_open} line
-        append line " sump sumn gatep gaten vcmfb gatecm"
-        set inside 1
-    } elseif {!$inside} {
-        continue
-    } elseif {[regexp -nocase {^\.ends} $line]} {
-        lappend core ".ends mdac_core_open"
-        break
-    } else {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^x} [lindex $fields 0]] && [regexp {_[np]fet_} [lindex $fields 5]]} {
-            set gate [lindex $fields 2]
-            if {[dict exists $gate_of $gate]} {
-                set line [join [lreplace $fields 2 2 [dict get $gate_of $gate]]]
-                dict incr moved $gate
-            }
-        } elseif {[regexp -nocase {^c} [lindex $fields 0]]} {
-            foreach net {sump sumn} {
-                if {$net in [lrange $fields 1 2]} {
-                    dict set wiring $net [expr {[dict get $wiring $net] + [lindex $fields 3]}]
-                }
+if {[catch {opened::core $::env(SIGNOFF_NETLIST)} core]} { fail $core }
+
+set wiring {sump 0.0 sumn 0.0}
+foreach line [split [opened::core_text $::env(SIGNOFF_NETLIST)] \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[regexp -nocase {^c} [lindex $fields 0]]} {
+        foreach net {sump sumn} {
+            if {$net in [lrange $fields 1 2]} {
+                dict set wiring $net [expr {[dict get $wiring $net] + [lindex $fields 3]}]
             }
         }
     }
-    lappend core $line
-}
-if {!$inside} { fail "mdac_core is not in $::env(SIGNOFF_NETLIST)" }
-dict for {net count} $moved {
-    if {$count == 0} { fail "no transistor gate on $net in mdac_core" }
 }
 
 set handle [open $dir/mdac_core_open.spice w]
-puts $handle [join $core \n]
+puts $handle $core
 close $handle
 
 # ------------------------------------------------------------------------------
