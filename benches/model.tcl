@@ -58,6 +58,9 @@ set ramp_count      16384
 set sine_count      4096
 set sine_cycles     2039
 
+# Clock limit of one calibration, with conversions stopped while it adapts
+set cal_clocks      1500000
+
 set vvp_ring  [file join $work ring.vvp]
 set vvp_stage [file join $work stage.vvp]
 set rtl_sources [list model/stage.sv model/ring_tb.sv rtl/sequencer.sv rtl/cal_unit.sv]
@@ -809,16 +812,19 @@ foreach name $sets {
     set sine_path [file join $work sine_$name.txt]
     set output [run_timed ring_$name vvp -n $vvp_ring +stage_a=$parameters($name,a) +stage_b=$parameters($name,b) \
         +track=$track_path +ramp=$ramp_path +sine=$sine_path +seed=$seed \
-        +ramp_count=$ramp_count +sine_count=$sine_count +sine_cycles=$sine_cycles]
+        +ramp_count=$ramp_count +sine_count=$sine_count +sine_cycles=$sine_cycles +cal_clocks=$cal_clocks]
     incr seed
     if {![regexp -line {^cal_fail = (\d)} $output -> cal_fail] || ![regexp -line {^calibration_clocks = (\d+)} $output -> clocks]
-            || ![regexp -line {^cal_busy = (\d)} $output -> cal_busy]} {
+            || ![regexp -line {^cal_busy = (\d)} $output -> cal_busy]
+            || ![regexp -line {^evaluations = (\d+)} $output -> evaluations]} {
         fail "ring $name printed no calibration result:\n$output"
     }
 
     lassign [read_record $ramp_path] codes raws
-    set after [linearity::code_density $codes 10]
-    set before [linearity::code_density [ideal_codes $raws] 10]
+    # An offset that calibration takes out can keep the converter from one
+    # end code, so the end codes are the lowest and highest ones reached.
+    set after [linearity::code_density $codes 10 -reached]
+    set before [linearity::code_density [ideal_codes $raws] 10 -reached]
     lassign [read_record $sine_path] codes raws
     set fit_after [spectrum::sine_fit $codes 1e6]
     set fit_before [spectrum::sine_fit [ideal_codes $raws] 1e6]
@@ -827,16 +833,17 @@ foreach name $sets {
         inl [expr {abs([lindex [dict get $after inl_worst] 1])}] \
         dnl [expr {abs([lindex [dict get $after dnl_worst] 1])}] \
         missing [llength [dict get $after missing]] \
+        lost [llength [dict get $after lost]] \
         inl_before [expr {abs([lindex [dict get $before inl_worst] 1])}] \
         sndr [dict get $fit_after sndr_db] \
         sfdr [dict get $fit_after sfdr_db] \
         sndr_before [dict get $fit_before sndr_db] \
-        cal_fail $cal_fail cal_busy $cal_busy clocks $clocks density $after codes $codes]
+        cal_fail $cal_fail cal_busy $cal_busy clocks $clocks evaluations $evaluations density $after codes $codes]
     dict set results $name $entry
-    puts [format "ring %s: inl %.3f LSB (before %.3f), dnl %.3f LSB, %d missing, sndr %.2f dB (before %.2f), sfdr %.2f dB, cal_fail %d, cal_busy %d after %d clocks" \
+    puts [format "ring %s: inl %.3f LSB (before %.3f), dnl %.3f LSB, %d missing, %d end codes lost, sndr %.2f dB (before %.2f), sfdr %.2f dB, cal_fail %d, cal_busy %d after %d clocks and %d evaluations" \
         $name [dict get $entry inl] [dict get $entry inl_before] [dict get $entry dnl] \
-        [dict get $entry missing] [dict get $entry sndr] [dict get $entry sndr_before] \
-        [dict get $entry sfdr] $cal_fail $cal_busy $clocks]
+        [dict get $entry missing] [dict get $entry lost] [dict get $entry sndr] [dict get $entry sndr_before] \
+        [dict get $entry sfdr] $cal_fail $cal_busy $clocks $evaluations]
 }
 
 # ------------------------------------------------------------------------------
@@ -861,6 +868,8 @@ lassign [worst_of $results sndr_before min] - sndr_before
 lassign [worst_of $results sfdr min] - sfdr
 lassign [worst_of $results cal_fail max] - cal_fail
 lassign [worst_of $results cal_busy max] - cal_busy
+lassign [worst_of $results lost max] - lost
+lassign [worst_of $results evaluations max] - evaluations
 
 set density [dict get $results $inl_set density]
 set lines [list "# model bench, corner $corner: code density after calibration, set $inl_set (worst INL)" \
@@ -898,6 +907,8 @@ puts [format "sfdr_db = %.2f" $sfdr]
 puts [format "residue_error_mv = %.3f" $worst]
 puts [format "cal_fail = %d" $cal_fail]
 puts [format "cal_unfinished = %d" $cal_busy]
+puts [format "cal_evaluations = %d" $evaluations]
+puts [format "end_codes_lost = %d" $lost]
 dict for {name seconds} $cpu {
     puts [format "cpu %s: %.1f s" [file tail [file rootname $name]] $seconds]
 }

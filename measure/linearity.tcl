@@ -42,7 +42,9 @@ proc linearity::read_codes {path} {
 # Takes the codes of a record and the resolution in bits. The stimulus is a
 # ramp (every level equally likely) or, with `-sine`, a sine that overdrives
 # both end codes. The end codes 0 and 2^bits - 1 collect the overrange and
-# get no DNL.
+# get no DNL. With `-reached` the end codes are the lowest and highest codes
+# of the record instead, for a converter whose offset keeps it from one end
+# code, and the codes beyond them are listed as lost.
 #
 # Returns a dict:
 #   dnl      code -> DNL in LSB, for codes 1 to 2^bits - 2
@@ -51,15 +53,18 @@ proc linearity::read_codes {path} {
 #            transitions (end-point fit, so both ends are 0)
 #   dnl_worst, inl_worst   {code value} of the largest magnitude, signed,
 #            the lower code on a tie
-#   missing  codes 1 to 2^bits - 2 that got no hit
+#   missing  codes between the end codes that got no hit
+#   lost     codes beyond the end codes (only with -reached)
 #   hits     list of hits of every code, 0 to 2^bits - 1
 
 proc linearity::code_density {codes bits args} {
     set stimulus ramp
+    set reached 0
     foreach option $args {
         switch -- $option {
-            -ramp { set stimulus ramp }
-            -sine { set stimulus sine }
+            -ramp    { set stimulus ramp }
+            -sine    { set stimulus sine }
+            -reached { set reached 1 }
             default { error "code_density: unknown option $option" }
         }
     }
@@ -78,8 +83,27 @@ proc linearity::code_density {codes bits args} {
         lset hits $code [expr {[lindex $hits $code] + 1}]
     }
     set total [llength $codes]
-    set inner [expr {$total - [lindex $hits 0] - [lindex $hits $top]}]
-    if {$inner <= 0} {
+
+    # End codes
+    set low 0
+    set high $top
+    set lost {}
+    if {$reached} {
+        if {$stimulus eq "sine"} {
+            error "code_density: -reached is for a ramp record"
+        }
+        while {$low < $top && [lindex $hits $low] == 0} {
+            lappend lost $low
+            incr low
+        }
+        while {$high > $low && [lindex $hits $high] == 0} {
+            lappend lost $high
+            incr high -1
+        }
+        set lost [lsort -integer $lost]
+    }
+    set inner [expr {$total - [lindex $hits $low] - [lindex $hits $high]}]
+    if {$high - $low < 2 || $inner <= 0} {
         error "code_density: no code between the end codes"
     }
 
@@ -88,28 +112,29 @@ proc linearity::code_density {codes bits args} {
 
     # Widths, DNL and INL against the end-point line. A ramp keeps its levels
     # in whole counts until the one division, so equal codes read equal.
-    set first [lindex $transitions 1]
-    set last [lindex $transitions $top]
+    set first [lindex $transitions [expr {$low + 1}]]
+    set last [lindex $transitions $high]
     set span [expr {$last - $first}]
     if {$span <= 0} {
         error "code_density: the record spans no code"
     }
+    set widths [expr {$high - $low - 1}]
     set dnl [dict create]
     set inl [dict create]
     set missing {}
-    for {set code 1} {$code < $top} {incr code} {
+    for {set code [expr {$low + 1}]} {$code < $high} {incr code} {
         set size [expr {[lindex $transitions [expr {$code + 1}]] - [lindex $transitions $code]}]
-        dict set dnl $code [expr {double($size * ($top - 1)) / $span - 1.0}]
+        dict set dnl $code [expr {double($size * $widths) / $span - 1.0}]
         if {[lindex $hits $code] == 0} {
             lappend missing $code
         }
     }
-    for {set code 1} {$code <= $top} {incr code} {
+    for {set code [expr {$low + 1}]} {$code <= $high} {incr code} {
         set rise [expr {[lindex $transitions $code] - $first}]
-        dict set inl $code [expr {double($rise * ($top - 1)) / $span - ($code - 1)}]
+        dict set inl $code [expr {double($rise * $widths) / $span - ($code - $low - 1)}]
     }
 
-    return [dict create dnl $dnl inl $inl missing $missing hits $hits \
+    return [dict create dnl $dnl inl $inl missing $missing lost $lost hits $hits \
         dnl_worst [linearity::worst $dnl] inl_worst [linearity::worst $inl]]
 }
 

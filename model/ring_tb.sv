@@ -13,7 +13,6 @@ module ring_tb;
     localparam real PERIOD      = 1000.0 / 7.0;   // ns
     localparam real FULL_SCALE  = 1.2;
     localparam int  PAIRS       = 40;
-    localparam int  CAL_CLOCKS  = 400_000;        // clock limit of one calibration
     localparam real PI          = 3.14159265358979;
 
     // --------------------------------------------------------------------------
@@ -169,7 +168,7 @@ module ring_tb;
     // --------------------------------------------------------------------------
 
     string parameters_a, parameters_b, track_path, ramp_path, sine_path;
-    int    seed, ramp_count, sine_count, sine_cycles, file, clocks;
+    int    seed, ramp_count, sine_count, sine_cycles, cal_clocks, file, clocks;
     real   level_in, delay_in, margin;
 
     initial begin
@@ -178,7 +177,8 @@ module ring_tb;
                 || !$value$plusargs("sine=%s", sine_path) || !$value$plusargs("seed=%d", seed)
                 || !$value$plusargs("ramp_count=%d", ramp_count)
                 || !$value$plusargs("sine_count=%d", sine_count)
-                || !$value$plusargs("sine_cycles=%d", sine_cycles)) begin
+                || !$value$plusargs("sine_cycles=%d", sine_cycles)
+                || !$value$plusargs("cal_clocks=%d", cal_clocks)) begin
             $display("ring_tb: a plusarg is missing");
             $fatal(1);
         end
@@ -218,16 +218,25 @@ module ring_tb;
             wait_conversions(3);
             #(0.23 * PERIOD) mon_valid = 1'b0;
         end
+
+        // Conversions stop while the vector adapts, so the search runs in
+        // every clock and not only between recoveries.
+        start = 1'b0;
         clocks = 0;
-        while (cal_busy && clocks < CAL_CLOCKS) begin
+        while (cal_busy && clocks < cal_clocks) begin
             @(posedge clk);
             clocks++;
         end
+
         // A calibration still running at the limit is reported, and the
         // records are taken with the vector in use, as the converter would.
         $display("calibration_clocks = %0d", clocks);
+        $display("evaluations = %0d", cal_unit.evaluations);
+        $display("metric_best = %0d", cal_unit.metric_best);
         $display("cal_busy = %0d", cal_busy);
         $display("cal_fail = %0d", cal_fail);
+        #(0.41 * PERIOD) start = 1'b1;
+        wait_conversions(2);
 
         // Code density: a ramp 2 % past both ends of full scale
         margin = 0.02 * FULL_SCALE;

@@ -148,6 +148,8 @@ module cal_unit #(
 
     logic [3:0]           trial_param;
     logic                 trial_down;
+    logic [2:0]           stride;
+    logic [OW-1:0]        trial_saved;
 
     logic [18:0]          job_raw;
     logic signed [RW-1:0] job_residue;
@@ -353,7 +355,9 @@ module cal_unit #(
     // Parameter edits
     // --------------------------------------------------------------------------
     // One saturating adder edits a parameter of the current vector: a trial
-    // step, its undoing, or one value of a jump.
+    // step of 2^stride units or one value of a jump. A step that does not
+    // lower the metric is undone from the saved value, because a step that
+    // saturated cannot be undone by subtraction.
 
     logic [3:0]           edit_param;
     logic signed [OW-1:0] edit_base;
@@ -368,13 +372,14 @@ module cal_unit #(
     assign edit_param  = phase == JUMP ? jump_param : trial_param;
     assign edit_base   = edit_param[0] ? offset_current[edit_param[3:1]]
                                        : OW'($signed(gain_current[edit_param[3:1]]));
-    assign edit_addend = phase == JUMP  ? OW'($signed(lfsr[4:0]))
-                       : phase == JUDGE ? (trial_down ? OW'(1) : -OW'(1))
-                       : (trial_down ? -OW'(1) : OW'(1));
+    assign edit_addend = phase == JUMP ? OW'($signed(lfsr[4:0]))
+                       : trial_down    ? -(OW'(1) << stride)
+                       : (OW'(1) << stride);
     assign edit_high   = edit_param[0] ? (OW + 1)'(OFFSET_MAX) : (OW + 1)'(GAIN_MAX);
     assign edit_low    = edit_param[0] ? (OW + 1)'(OFFSET_MIN) : (OW + 1)'(GAIN_MIN);
     assign edit_sum    = (OW + 1)'(edit_base) + (OW + 1)'(edit_addend);
-    assign edit_value  = edit_sum > edit_high ? edit_high[OW-1:0]
+    assign edit_value  = phase == JUDGE      ? trial_saved
+                       : edit_sum > edit_high ? edit_high[OW-1:0]
                        : edit_sum < edit_low  ? edit_low[OW-1:0]
                        : edit_sum[OW-1:0];
     assign at_limit    = trial_down ? (OW + 1)'(edit_base) == edit_low
@@ -504,9 +509,12 @@ module cal_unit #(
                 end
 
                 // A step is kept only where it lowers the metric, and then
-                // repeated in the same direction.
+                // repeated in the same direction with twice the stride. A
+                // failed long step falls back to a unit step.
                 JUDGE: begin
-                    if (metric >= metric_current)
+                    if (metric >= metric_current && stride != '0)
+                        phase <= CHECK;
+                    else if (metric >= metric_current)
                         phase <= NEXT;
                     else if (metric < metric_best)
                         phase <= KEEP_BEST;
@@ -588,6 +596,7 @@ module cal_unit #(
                 fails          <= '0;
                 trial_param    <= '0;
                 trial_down     <= 1'b0;
+                stride         <= '0;
                 moved          <= 1'b0;
                 sweep_improved <= 1'b0;
                 metric_best    <= WORST;
@@ -638,11 +647,17 @@ module cal_unit #(
                 offset_best    <= offset_current;
             end
 
+            TRY: trial_saved <= edit_base;
+
             JUDGE: begin
                 if (metric < metric_current) begin
                     metric_current <= metric;
                     moved          <= 1'b1;
                     sweep_improved <= 1'b1;
+                    if (stride != '1)
+                        stride <= stride + 3'd1;
+                end else begin
+                    stride <= '0;
                 end
             end
 
@@ -653,6 +668,7 @@ module cal_unit #(
             end
 
             NEXT: begin
+                stride <= '0;
                 if (!trial_down && !moved) begin
                     trial_down <= 1'b1;
                 end else begin
@@ -679,6 +695,7 @@ module cal_unit #(
                 gain_current   <= gain_best;
                 offset_current <= offset_best;
                 jump_param     <= '0;
+                stride         <= '0;
             end
 
             JUMP: jump_param <= jump_param + 4'd1;

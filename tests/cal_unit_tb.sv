@@ -20,7 +20,7 @@ module cal_unit_tb;
     localparam real CLEAR  = 3.0;
 
     // evaluation count of the second unit, which ends on a jump (see below)
-    localparam int  SHORT_COUNT = 1093;
+    localparam int  SHORT_COUNT = 1105;
 
     logic        clk       = 1'b0;
     logic        rst_n;

@@ -86,6 +86,25 @@ test ramp-wide-code {a code twice as wide reads DNL +1, not +2 or -1} -body {
     list [format %.4f [dict get $result dnl 400]] [format %.4f [dict get $result inl 401]]
 } -result {1.0000 1.0000}
 
+test ramp-reached-low {with -reached, code 1 is the end code of a record without code 0} -body {
+    set plain [linearity::code_density [ramp_record {0 0 1 40}] 10]
+    set result [linearity::code_density [ramp_record {0 0 1 40 500 12}] 10 -reached]
+    list [format %.2f [dict get $plain dnl 1]] [dict get $result lost] [dict get $result missing] \
+        [dict size [dict get $result dnl]] [dict exists $result dnl 1] \
+        [format %.2f [dict get $result dnl 500]] [lindex [dict get $result dnl_worst] 0]
+} -result {3.98 0 {} 1021 0 0.50 500}
+
+test ramp-reached-high {with -reached, code 1022 is the end code; INL after a short code is -0.5 + 0.5 x 300 / 1021} -body {
+    set result [linearity::code_density [ramp_record {1023 0 1022 40 300 4}] 10 -reached]
+    list [dict get $result lost] [dict exists $result dnl 1022] \
+        [format %.2f [dict get $result dnl 300]] [format %.2f [dict get $result inl 301]] \
+        [format %.2f [dict get $result inl 1022]]
+} -result {1023 0 -0.50 -0.35 0.00}
+
+test ramp-reached-sine {-reached with a sine record fails} -body {
+    linearity::code_density [sine_record 1.0 0.0] 10 -sine -reached
+} -returnCodes error -match glob -result {*-reached is for a ramp*}
+
 # ------------------------------------------------------------------------------
 # Sine
 # ------------------------------------------------------------------------------
