@@ -104,7 +104,9 @@ module ring_tb;
     real a_input, b_input, now, v;
     int  a_decision, b_decision;
 
-    always @(posedge clk) begin
+    // The stages rest while start is low, because no conversion is recorded
+    // then and their evaluation took half the run time of a calibration.
+    always @(posedge clk) if (start) begin
         now = $realtime;
         if (track) begin
             v = input_at(now);
@@ -121,7 +123,7 @@ module ring_tb;
         lob = 1'b0;
     end
 
-    always @(negedge clk) begin
+    always @(negedge clk) if (start) begin
         b_input = stage_b.sampled(a_residue, noisy);
         b_decision = stage_b.decide(b_input, final_bit);
         b_residue = stage_b.amplified(b_input, b_decision, 0.0, noisy);

@@ -5,7 +5,8 @@
 module cal_unit #(
     parameter int          PAIRS           = 40,
     parameter int          MAX_EVALUATIONS = 4096,
-    parameter int          START_BOUND     = 1536,         // 6 LSB in 1/256 LSB
+    parameter int          START_BOUND     = 1024,         // 4 LSB in 1/256 LSB
+    parameter int          FAIL_BOUND      = 2048,         // 8 LSB
     parameter int          BOUND_STEP      = 128,          // 1/2 LSB
     parameter int          FAILS_PER_STEP  = 4,
     parameter logic [30:0] SEED            = 31'h2545_f491
@@ -546,14 +547,17 @@ module cal_unit #(
 
                 JUMPED: phase <= CHECK;
 
-                // Load the best vector between two conversion recoveries
+                // Load the best vector between two conversion recoveries.
+                // The search starts below the metric of an exact fit, so it
+                // runs most of its count; cal_fail marks a best metric above
+                // the fail bound instead, 0.2 LSB a point.
                 FINISH: if (go) begin
                     if (high_mon != low_mon) begin
                         gain_active   <= gain_best;
                         offset_active <= offset_best;
                     end
                     cal_fail <= high_mon == low_mon || garbled_pairs
-                             || metric_best > MW'(START_BOUND);
+                             || metric_best > MW'(FAIL_BOUND);
                     cal_busy <= 1'b0;
                     phase    <= IDLE;
                 end

@@ -667,7 +667,7 @@ module cal_unit_tb;
         check($sformatf("%s: evaluations %0d within %0d", name, cal.evaluations, 4096),
               cal.evaluations <= 4096);
         check($sformatf("%s: cal_fail %b for best metric %0d against %0d", name,
-                        cal_fail, cal.metric_best, cal.START_BOUND), cal_fail == (cal.metric_best > cal.START_BOUND));
+                        cal_fail, cal.metric_best, cal.FAIL_BOUND), cal_fail == (cal.metric_best > cal.FAIL_BOUND));
     endtask
 
     // --------------------------------------------------------------------------
@@ -920,8 +920,8 @@ module cal_unit_tb;
               && cal_short.offset_active === cal_short.offset_best
               && (cal_short.gain_current !== cal_short.gain_best
                   || cal_short.offset_current !== cal_short.offset_best));
-        check("short unit cal_fail set above its starting bound",
-              short_fail == (cal_short.metric_best > cal_short.START_BOUND));
+        check("short unit cal_fail set above its fail bound",
+              short_fail == (cal_short.metric_best > cal_short.FAIL_BOUND));
         noise_lsb = 0.0;
         sweep(-0.6015, 0.6015, 0.25);
         measure_sweep(inl, missing);
