@@ -28,7 +28,16 @@ file mkdir $work
 # Settings
 # ------------------------------------------------------------------------------
 
-set mismatch_seeds  {101 102 103}
+# The nominal mode runs the nominal stage and its ring alone, with no
+# mismatch sets and no transistor residue, as a quick check of the block
+# parameters.
+switch -- $argv {
+    ""      { set mode full }
+    nominal { set mode nominal }
+    default { fail "unknown mode '$argv'" }
+}
+
+set mismatch_seeds  [expr {$mode eq "full" ? {101 102 103} : {}}]
 set residue_points  64
 set settle_clocks   4
 set parallel        [expr {[info exists env(SPIPWL_JOBS)] ? $env(SPIPWL_JOBS) : 2}]
@@ -494,10 +503,13 @@ set controls "[decks::control trk $vddd {{0 1}}]\n[decks::control fin $vddd {{0 
 set phases [phases::drivers $period $vddd]
 set transient [decks::transient [expr {[lindex $reads end 0] + 2e-9}] \
     {v(aoutp) v(aoutn) v(hia) v(loa)} residue.txt]
-fill residue.sp [file join $work residue.sp]
+set decks [lsearch -all -inline -not $decks *comparators_nominal.sp]
+if {$mode eq "full"} {
+    fill residue.sp [file join $work residue.sp]
 
-# Longest first
-set decks [linsert [lsearch -all -inline -not $decks *comparators_nominal.sp] 0 [file join $work residue.sp]]
+    # Longest first
+    set decks [linsert $decks 0 [file join $work residue.sp]]
+}
 if {[catch {jobs::run $decks $parallel} cpu]} {
     fail $cpu
 }
@@ -732,17 +744,6 @@ foreach name [lrange $sets 1 end] {
 # Residue: model against transistors
 # ------------------------------------------------------------------------------
 
-set table [waveform::read_table [file join $work residue.txt]]
-set times [lmap read $reads {lindex $read 0}]
-set transistor {}
-foreach p [waveform::sample $table v_aoutp $times] n [waveform::sample $table v_aoutn $times] \
-        h [waveform::sample $table v_hia $times] l [waveform::sample $table v_loa $times] volts $residue_inputs {
-    if {$h > $vddd / 2 && $l > $vddd / 2} {
-        fail "the transistor stage decided hi and lo at $volts V"
-    }
-    lappend transistor [list [expr {($h > $vddd / 2) - ($l > $vddd / 2)}] [expr {$p - $n}]]
-}
-
 proc run_timed {name args} {
     global work cpu
     set seconds_file [file join $work $name.cpu]
@@ -754,29 +755,42 @@ proc run_timed {name args} {
     return $output
 }
 
-run_timed iverilog_stage iverilog -g2012 -o $vvp_stage model/stage.sv model/stage_tb.sv
-set points_path [file join $work residue_inputs.txt]
-write_file $points_path [join $residue_inputs \n]
-set model_path [file join $work residue_model.txt]
-run_timed vvp_stage vvp -n $vvp_stage +parameters=$parameters(nominal,a) +points=$points_path +out=$model_path
-set model_rows [split [string trim [slurp $model_path]] \n]
-if {[llength $model_rows] != $residue_points} {
-    fail "the model gave [llength $model_rows] residues for $residue_points points"
-}
+if {$mode eq "full"} {
+    set table [waveform::read_table [file join $work residue.txt]]
+    set times [lmap read $reads {lindex $read 0}]
+    set transistor {}
+    foreach p [waveform::sample $table v_aoutp $times] n [waveform::sample $table v_aoutn $times] \
+            h [waveform::sample $table v_hia $times] l [waveform::sample $table v_loa $times] volts $residue_inputs {
+        if {$h > $vddd / 2 && $l > $vddd / 2} {
+            fail "the transistor stage decided hi and lo at $volts V"
+        }
+        lappend transistor [list [expr {($h > $vddd / 2) - ($l > $vddd / 2)}] [expr {$p - $n}]]
+    }
 
-set worst 0.0
-set lines [list "# model bench, corner $corner: stage A residue at $residue_points inputs" \
-    "# vin_mv transistor_residue_mv model_residue_mv"]
-foreach volts $residue_inputs entry $transistor row $model_rows {
-    lassign $entry d_transistor r_transistor
-    lassign $row - d_model r_model
-    set error [expr {1e3 * abs($r_model - $r_transistor)}]
-    set worst [expr {max($worst, $error)}]
-    puts [format "residue %+.5f V: transistor d %+d %+.5f V, model d %+d %+.5f V, error %.3f mV" \
-        $volts $d_transistor $r_transistor $d_model $r_model $error]
-    lappend lines [format "%.3f %.4f %.4f" [expr {1e3 * $volts}] [expr {1e3 * $r_transistor}] [expr {1e3 * $r_model}]]
+    run_timed iverilog_stage iverilog -g2012 -o $vvp_stage model/stage.sv model/stage_tb.sv
+    set points_path [file join $work residue_inputs.txt]
+    write_file $points_path [join $residue_inputs \n]
+    set model_path [file join $work residue_model.txt]
+    run_timed vvp_stage vvp -n $vvp_stage +parameters=$parameters(nominal,a) +points=$points_path +out=$model_path
+    set model_rows [split [string trim [slurp $model_path]] \n]
+    if {[llength $model_rows] != $residue_points} {
+        fail "the model gave [llength $model_rows] residues for $residue_points points"
+    }
+
+    set worst 0.0
+    set lines [list "# model bench, corner $corner: stage A residue at $residue_points inputs" \
+        "# vin_mv transistor_residue_mv model_residue_mv"]
+    foreach volts $residue_inputs entry $transistor row $model_rows {
+        lassign $entry d_transistor r_transistor
+        lassign $row - d_model r_model
+        set error [expr {1e3 * abs($r_model - $r_transistor)}]
+        set worst [expr {max($worst, $error)}]
+        puts [format "residue %+.5f V: transistor d %+d %+.5f V, model d %+d %+.5f V, error %.3f mV" \
+            $volts $d_transistor $r_transistor $d_model $r_model $error]
+        lappend lines [format "%.3f %.4f %.4f" [expr {1e3 * $volts}] [expr {1e3 * $r_transistor}] [expr {1e3 * $r_model}]]
+    }
+    write_file [file join $work residue.dat] [join $lines \n]
 }
-write_file [file join $work residue.dat] [join $lines \n]
 
 # ------------------------------------------------------------------------------
 # Ring in Icarus
@@ -895,7 +909,9 @@ puts [format "sndr_before_db = %.2f" $sndr_before]
 puts [format "inl_lsb = %.3f" $inl]
 puts [format "sndr_db = %.2f" $sndr]
 puts [format "sfdr_db = %.2f" $sfdr]
-puts [format "residue_error_mv = %.3f" $worst]
+if {$mode eq "full"} {
+    puts [format "residue_error_mv = %.3f" $worst]
+}
 puts [format "cal_fail = %d" $cal_fail]
 puts [format "cal_unfinished = %d" $cal_busy]
 dict for {name seconds} $cpu {
