@@ -234,6 +234,9 @@ over the corners that its row covers. The runs are named in the table below.
    * - flow 5ce3561
      - ``make flow`` on the tree of commit 5ce3561 (the merged calibration
        unit and sequencer), outside CI
+   * - model_nominal 954026a
+     - ``signoff sim signoff/spipwl.toml model_nominal`` at tt, outside CI,
+       on the tree of commit 954026a
 
 5.1 Converter
 -------------
@@ -448,6 +451,12 @@ The project's own rows on the blocks are listed below.
      - no corner
      - RTL and gates, Icarus
      - CI c7f845b
+   * - sndr_nominal
+     - at least 56 dB
+     - 58.87 dB
+     - tt, nominal stages
+     - model
+     - model_nominal 954026a
 
 5.3 Drawn core
 --------------
@@ -600,9 +609,6 @@ signoff/pending.
      - 0.074 mV against at most 0.05 mV at ss_cold on the extracted core,
        run CI c7f845b. More bias current settles ss_cold but compresses the
        residue at ff_hot past the 0.3 mV dispersion budget.
-   * - fault_model_circuit
-     - the planted ladder fault is built and moved sndr to 19.1 dB at tt
-       outside CI, but it is not rerun in CI because of its cost
    * - mdac_core_area
      - 252.0 x 154.4 um against an area budget of about 150 x 120 um
    * - crossings_stage

@@ -352,10 +352,10 @@ in doc/failures.rst.
        schematic and sets the comparator thresholds that the model reads:
        tests/faults/ladder_centre_length.patch draws the two centre
        resistors ten times too long.
-     - At tt outside CI the fault took sndr to 19.1 dB and inl to 142 LSB
-       (model bench). It is not a [[fault]] of CI yet, because its rerun of
-       the model bench at three corners costs about 50 CPU minutes
-       (fault_model_circuit in signoff/pending).
+     - A [[fault]] of CI on row sndr_nominal, which holds the nominal
+       stages at tt (bench model_nominal). In ``signoff sim`` of
+       model_nominal at tt on commit 954026a the fault took sndr from
+       58.87 to 21.39 dB and inl from 0.840 to 135.9 LSB.
    * - F12
      - The offset bench took each stage gain as 2. The xschem leaves were
        columns of labelled devices. Figures from the drawn core must be

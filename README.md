@@ -103,6 +103,7 @@ outside CI, marked "outside CI".
 | nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | 0.15, 0.20 ns | ff_hot, ss_cold | clkgen | schematic | 2 a corner, outside CI |
 | early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | 0.04, 0.08 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
 | sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
+| sndr_nominal (own) | at least 56 dB | 58.87 dB | 2.87 dB | tt, nominal stages | model_nominal | model, extracted core | 5.3, outside CI (954026a) |
 
 The drawn core has its own configuration, signoff/mdac_core.toml, which ended
 SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
@@ -114,7 +115,9 @@ extracted summing-node wiring (123.4 fF on sump, 136.0 fF on sumn). The
 planted layout fault (two capacitor units swapped in the script) passes DRC
 and LVS and is caught by capacitor_centroid at 28 um. The planted switch
 fault (a transmission gate in regular-threshold devices) is caught by
-frontend_ron.
+frontend_ron. The planted ladder fault (the two centre ladder resistors ten
+times too long) is caught by sndr_nominal, which it took to 21.39 dB in
+`signoff sim` of model_nominal at tt on commit 954026a, outside CI.
 
 The CI run of 7b409d4 took 271.0 CPU minutes with every ngspice run counted
 (the closing line of .ci/run), over the 240 aimed at, and 47.8 minutes of
