@@ -27,7 +27,9 @@ period when code[9:0] and raw[18:0] of a conversion are valid. A conversion
 in progress always completes. With start low the sequencer waits in
 tracking, and rst_n returns it there. Each rising edge of cal_en starts one
 calibration, and code[9:0] keeps the previous correction until the new one
-is complete.
+is complete. The adaptation pauses in every clock in which a conversion is
+recovered, so it runs about 3.5 times faster with start low. A calibration
+of 4096 evaluations takes about 1.02 million clocks (146 ms) with start low.
 
 2. Block diagram
 ================
@@ -123,7 +125,8 @@ The converter pins are listed below. Differential values are taken as
      - High while monitor pairs are collected and the correction adapts
    * - cal_fail
      - digital out
-     - Set when a calibration stopped above its starting bound
+     - Set when a calibration ended with a best metric above 8 LSB, with
+       garbled pairs, or with all monitor codes equal
    * - vdda, vssa
      - supply
      - Analog supply and ground
@@ -494,26 +497,27 @@ Its own figures from that run are listed below.
 
 The plots below are drawn by ``make inl_png``, ``make spectrum_png`` and
 ``make residue_png`` from the files that the model bench wrote into its run
-folder at tt (run model 7b409d4). The codes of the INL plot and the spectrum
-were recovered with the ideal vector, because the calibration had not ended
-(section 5.1).
+folder at tt (`signoff sim` of the model bench on commit 4bd3b0a, run model
+4bd3b0a). The codes of the INL plot and the spectrum are those of the
+calibration unit after its calibration had ended.
 
 .. figure:: inl.png
    :width: 100%
 
-   DNL and INL of the worst mismatch set (model, run model 7b409d4, tt).
+   DNL and INL after calibration of the worst mismatch set (model, run
+   model 4bd3b0a, tt).
 
 .. figure:: spectrum.png
    :width: 100%
 
-   Output spectrum of the near-Nyquist sine at -1 dBFS (model, run model
-   7b409d4, tt).
+   Output spectrum of the near-Nyquist sine at -1 dBFS after calibration
+   (model, run model 4bd3b0a, tt).
 
 .. figure:: residue.png
    :width: 100%
 
    Stage residue of the transistors against the model at 64 inputs (run
-   model 7b409d4, tt).
+   model 4bd3b0a, tt).
 
 5.5 Model
 ---------

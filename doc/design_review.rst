@@ -80,9 +80,10 @@ signoff/pending until it lands.
        cal_fail output.
      - logic bench cases with a noisy training set (4096 evaluations, count
        run out, cal_fail set) and with the count running out just after a
-       jump (1093 evaluations, best vector loaded). The bound starts at 6
-       LSB, because an exact fit measures 3.75 to 10 LSB with the unit's
-       metric (design failure notes).
+       jump (1105 evaluations, best vector loaded). The bound starts at 4
+       LSB, below the metric that the search reaches with 40 noisy pairs,
+       and cal_fail marks a best metric above 8 LSB (design failure notes,
+       items 27 and 32). Row inl of the model bench judges the result.
    * - R8
      - Feedback factor 0.46 is not reachable with the input pair that the
        offset budget needs, and settling starts from the charge that the
@@ -129,8 +130,9 @@ signoff/pending until it lands.
      - No evaluation count for the adaptation.
      - minor
      - At least 4096 evaluations.
-     - logic bench, which prints the evaluations of each case (1, 3009, 4096
-       and 1093).
+     - logic bench, which prints the evaluations of each case (1, 4096, 4096
+       and 1105), and the model bench, which prints the worst count of its
+       ring runs (model.cal_evaluations).
    * - R15
      - Recovery throughput not stated.
      - minor
@@ -225,6 +227,20 @@ limit. They have not yet had a review by readers outside the design.
        yet.
      - Case 1 of the second review: the done pin belongs to the calibration
        unit.
+   * - The calibration metric measures each point against the line through
+       the point of least monitor code with the monitor's slope, not the
+       line through both end points.
+     - The two-point line left the overall gain free, and the search
+       stretched the transfer by several percent (design failure note 27).
+   * - A kept step doubles for the next trial in the same direction, and a
+       failed long step falls back to one unit.
+     - With unit steps the search needed up to 2150 evaluations to reach
+       its floor on a mismatch set (design failure note 32). The smallest
+       step is still the plan's unit.
+   * - The search bound starts at 4 LSB, below the metric of an exact fit,
+       and cal_fail marks a best metric above 8 LSB.
+     - A bound above the reachable metric stopped the search at its first
+       crossing with no gain in INL (design failure note 32).
 
 4. Review of the first circuit
 ==============================

@@ -433,3 +433,31 @@ flow's own repair did not see the derate. The constraints now carry it, and
 corner, 39.357 ns of setup slack at the slow one and 0 violations, in 62.7
 CPU minutes. Detailed routing started from about 4950 violations at 30 to
 35 % utilisation and took most of that time; the cause is not known.
+
+32. Calibration that stopped at its bound and lost end codes
+============================================================
+
+With conversions stopped while the vector adapts, so that the search runs
+in every clock, the unit-step search still needed 1352 and 2150
+evaluations (about 340000 and 540000 clocks) on the nominal and seed102
+stage sets at tt. A step now doubles while it keeps lowering the metric and
+falls back to one unit when it fails, and the nominal set then ended after
+432 evaluations. Its INL after calibration was no better than before it
+(0.84 against 0.82 LSB), because the search stopped as soon as the metric
+crossed the 6 LSB bound, which lies above the metric that the search can
+reach with 40 noisy pairs (5.2 to 5.7 LSB). Started at 4 LSB, the search
+runs most of its 4096 evaluations and gave 0.57 and 0.64 LSB on the same
+two sets. A good fit now ends above the starting bound, so cal_fail takes a
+bound of its own, 8 LSB. These were ring runs outside the bench on the
+stage parameters of the model bench at tt.
+
+After calibration the converter no longer reached code 0 (code 1 held 346
+of 16380 conversions), and the code density read a DNL of 21 LSB at code 1.
+The recovered range of the raw code is +-511.25 LSB, so an offset that
+calibration takes out costs an end code once it passes 0.25 LSB. The model
+bench now takes the lowest and highest codes reached as the end codes and
+prints the lost ones (model.end_codes_lost).
+
+The stage models in the ring were evaluated in every clock while start was
+low and took half the run time of a calibration. They now rest while start
+is low, which changes the noise drawn for the records that follow.
