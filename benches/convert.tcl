@@ -105,7 +105,7 @@ for {set run 0} {$run < $stage_runs} {incr run} {
     puts $channel [decks::control trkb $vddd {{0 0}}]
     puts $channel [decks::control fin  $vddd {{0 0}}]
     puts $channel [decks::analog_path]
-    puts $channel [decks::transient $stop {v(aoutp) v(aoutn) v(hia) v(loa)} stage.txt]
+    puts $channel [decks::transient $stop {v(aoutp) v(aoutn) v(hia) v(loa)} stage.txt klu]
     close $channel
     lappend stage_decks $deck
     lappend stage_reads [list [file join $folder stage.txt] $reads]
@@ -155,7 +155,7 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
 + [join $raws " "]
 + raw_done vdda 0 vddd 0 adc_core
 }]
-    puts $channel [decks::transient $stop $probes convert.txt]
+    puts $channel [decks::transient $stop $probes convert.txt klu]
     close $channel
     lappend convert_decks $deck
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]

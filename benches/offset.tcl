@@ -70,7 +70,7 @@ foreach {name changes} $controls {
 }
 puts $channel [decks::analog_path]
 set probes {v(aoutp) v(aoutn) v(boutp) v(boutn) v(hia) v(loa) v(hib) v(lob)}
-puts $channel [decks::transient $stop $probes offset.txt]
+puts $channel [decks::transient $stop $probes offset.txt klu]
 close $channel
 
 if {[catch {jobs::run [list $deck] 1} cpu]} {

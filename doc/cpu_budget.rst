@@ -465,3 +465,83 @@ that the 400000-clock limit ends (design failure note 28). The planted
 ladder fault would rerun the model bench at three corners, about 50 CPU
 minutes more, and is not a fault of CI for that reason. The flow takes 62.7
 CPU minutes, most of them in detailed routing, and runs as `make flow`.
+
+
+10. Matrix solver
+=================
+
+The transient decks of the convert and offset benches run on the KLU solver
+of ngspice (``option klu`` in the control block), where they ran on its
+sparse solver. Nothing else in the decks changed. The model bench's residue,
+the loop bench and every .noise deck keep the sparse solver, because KLU
+breaks .noise and the model residue has not been compared on both solvers.
+
+The conversion run 0 at tt on KLU spent 78 % of its analysis time loading the
+matrix (the device models), 10 % factoring it and 3 % solving it, by
+ngspice's ``rusage``, for 5861 equations and 6671 time points, of which 875
+were rejected. Reading and expanding the deck took 9 s of each run. The
+sparse runs were made without ``rusage``, so their split is not known.
+
+The table below compares the runs on commit 23f5d67 with the same decks on
+KLU. The convert runs were made with ``signoff sim`` at tt and ss_cold with
+two ngspice runs at a time. The tt runs on KLU were the decks of the sparse
+run with the solver line and a ``rusage`` line added, and without the latter
+they are the decks that the bench now writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Bench and runs
+     - Corner
+     - Sparse (CPU s)
+     - KLU (CPU s)
+     - Saving
+   * - convert, stage runs 0 and 1
+     - tt
+     - 501, 495
+     - 322, 325
+     - 35 %
+   * - convert, conversion runs 0 and 1
+     - tt
+     - 490, 492
+     - 295, 301
+     - 39 %
+   * - convert, whole bench
+     - tt
+     - 1978 (32.96 min)
+     - 1243 (20.71 min)
+     - 37 %
+   * - convert, stage runs 0 and 1
+     - ss_cold
+     - 567, 565
+     - 376, 367
+     - 34 %
+   * - convert, conversion runs 0 and 1
+     - ss_cold
+     - 521, 521
+     - 330, 330
+     - 37 %
+   * - convert, whole bench
+     - ss_cold
+     - 2174 (36.24 min)
+     - 1402 (23.37 min)
+     - 36 %
+   * - offset, samples 1 and 2
+     - tt
+     - 107.2, 107.0
+     - 69.8, 69.4
+     - 35 %
+
+Every figure that the convert bench prints was the same on both solvers to
+its printed digits, at tt and at ss_cold: the stage gains, offsets and fit
+residuals, the raw code and error of each of the eight levels, error_lsb and
+power_mw. At tt the 64 stage residues moved by at most 1.7 uV, read from the
+two runs' tables, and at ss_cold by at most 0.04 uV. The offset bench, run
+with ``signoff sim --samples 2`` at tt, printed the same four residues, gains
+and offsets for both samples on both solvers.
+
+If the savings of this table hold at ff_hot and under CI's load, the three
+convert corners of the CI run of 7b409d4 (106.1 CPU minutes) come to about
+67, and its 30 offset samples (48.0) to about 31, about 56 CPU minutes
+less in all. ff_hot and a CI run on KLU have not been run.

@@ -122,9 +122,18 @@ xsb binp binn boutp boutn vrefp vrefn vcm vcmi thp thn vbn vbnc vbpc vbcm
 # deck with the co-simulated sequencer would take far more steps than the
 # same circuit on transistors. xtrtol keeps the truncation tolerance of the
 # transistor decks.
-proc decks::transient {stop probes table} {
+#
+# A solver of klu replaces the sparse solver of ngspice here. Pass it only to
+# transient decks whose figures were compared on both solvers, because KLU
+# breaks .noise.
+proc decks::transient {stop probes table {solver ""}} {
     set names [join $probes " "]
-    return ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\nsave $names\ntran 0.5n $stop 0 2n\nwrdata $table $names\n.endc\n.end\n"
+    set text ".control\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\nsave $names\n"
+    if {$solver ne ""} {
+        append text "option $solver\n"
+    }
+    append text "tran 0.5n $stop 0 2n\nwrdata $table $names\n.endc\n.end\n"
+    return $text
 }
 
 proc decks::require_env {names} {
