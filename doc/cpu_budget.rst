@@ -468,7 +468,54 @@ fault would have cost about 50 CPU minutes more, so the fault is aimed at
 the nominal model bench of section 10 instead.
 
 10. Nominal model bench
-================
+=======================
+
+The model bench run as ``tclsh benches/model.tcl nominal`` (bench
+model_nominal) simulates the blocks of the nominal stage set alone, skips
+the transistor residue, and runs the ring of that set with calibration. Its
+row sndr_nominal is held at tt only, and the planted ladder fault reruns
+that row alone. CI therefore pays two runs at tt, one for the row and one
+for the fault.
+
+The runs below were made with ``signoff sim signoff/spipwl.toml
+model_nominal --corner tt`` and one ngspice run at a time
+(SPIPWL_JOBS=1), the clean and the faulted run of each tree side by side.
+CPU is the figure that the bench prints (ngspice and Icarus).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 28
+
+   * - Tree
+     - CPU (min)
+     - Ring (CPU s)
+     - sndr_db
+     - Calibration
+   * - 954026a
+     - 5.27
+     - 225.8
+     - 58.87
+     - unfinished at 400000 clocks
+   * - 954026a with the ladder fault
+     - 4.92
+     - 208.1
+     - 21.39
+     - unfinished at 400000 clocks
+   * - 954026a with the changes of d254f29
+     - 2.74
+     - 92.9
+     - 58.54
+     - ended after 107918 clocks
+   * - 954026a with the changes of d254f29 and the ladder fault
+     - 7.39
+     - 372.5
+     - 22.24
+     - cal_fail after 4096 evaluations
+
+The block decks take about 1.5 CPU minutes a run and the ring the rest. The
+two runs add about 10 CPU minutes to CI with either calibration unit. The
+faulted ring costs most under the unit of d254f29, because its search runs
+to the last evaluation.
 
 
 11. Matrix solver
