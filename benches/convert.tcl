@@ -161,8 +161,10 @@ xadc vinp vinn vrefp vrefn ibias clk rst_n start
     lappend convert_runs [list [file join $folder convert.txt] $mine $changes]
 }
 
-# Longest runs first, so that fewer cores than runs still finish early
-if {[catch {jobs::run [concat $convert_decks $stage_decks] $parallel} cpu]} {
+# Longest runs first, so that fewer cores than runs still finish early. The
+# co-simulated sequencer cannot step back when ngspice rejects a time point,
+# and the shim's notices of it are counted and printed, not failed.
+if {[catch {jobs::run [concat $convert_decks $stage_decks] $parallel -cosim} cpu]} {
     puts stderr $cpu
     exit 1
 }
@@ -253,5 +255,10 @@ foreach entry $convert_runs {
     set deck [file join [file dirname [lindex $entry 0]] convert.sp]
     puts [format "cpu %s: %.0f s" [file tail [file dirname $deck]] [dict get $cpu $deck]]
 }
+set reversals 0
+foreach deck $convert_decks {
+    incr reversals [dict get $jobs::notices $deck]
+}
+puts [format "cosim_time_reversals = %d" $reversals]
 puts [format "cpu_minutes = %.2f" [expr {[jobs::total $cpu] / 60.0}]]
 puts [format "run_seconds = %.0f" [expr {([clock milliseconds] - $started) / 1000.0}]]

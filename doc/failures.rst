@@ -461,3 +461,17 @@ prints the lost ones (model.end_codes_lost).
 The stage models in the ring were evaluated in every clock while start was
 low and took half the run time of a calibration. They now rest while start
 is low, which changes the noise drawn for the records that follow.
+
+33. An error scan that never matched
+====================================
+
+The scan of ngspice logs in measure/jobs.tcl used ``\b`` for a word
+boundary, which in a Tcl regular expression is a backspace, so it never
+caught an error line. With ``\y`` it does. Every co-simulated conversion run
+of the convert bench logs time-reversal notices of the Icarus shim (51 a run
+at tt, 39 at ss_cold, on either matrix solver), printed when ngspice rejects
+a time point that the logic has already passed, because the logic cannot
+step back. These notices are now counted and printed as
+convert.cosim_time_reversals, and any other error line fails the run. The
+co-simulated sequencer gave the same raw codes as the transistor sequencer
+for all eight levels at tt on the circuit of 97819c4 (README section 2.2).

@@ -2,7 +2,9 @@
 # jobs.tcl    parallel batch ngspice runs for command benches
 # ==============================================================================
 
-namespace eval jobs {}
+namespace eval jobs {
+    variable notices [dict create]
+}
 
 # ------------------------------------------------------------------------------
 # One run
@@ -26,10 +28,14 @@ echo $? > "$stem.status"
 # caller's own rusage. A run in the background would escape it.
 #
 # Fails if any run exits non-zero, leaves no status or CPU time, or logs an
-# error. Returns a dict of deck to CPU seconds (user and system).
+# error. With -cosim the time-reversal notices of the Icarus shim of d_cosim
+# are counted in jobs::notices instead. Returns a dict of deck to CPU
+# seconds (user and system).
 
-proc jobs::run {decks parallel} {
+proc jobs::run {decks parallel args} {
     variable one_run
+    variable notices
+    set cosim [expr {"-cosim" in $args}]
     foreach deck $decks {
         set stem [file rootname $deck]
         file delete -force $stem.status $stem.log $stem.cpu
@@ -55,12 +61,11 @@ proc jobs::run {decks parallel} {
             lappend failures "[file tail $deck]: no log"
             continue
         }
-        foreach line [split [jobs::slurp $stem.log] \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command} $line]} {
-                lappend failures "[file tail $deck]: $line"
-                break
-            }
+        lassign [jobs::scan_log [jobs::slurp $stem.log] $cosim] failure count
+        if {$failure ne ""} {
+            lappend failures "[file tail $deck]: $failure"
         }
+        dict set notices $deck $count
         set times [lindex [split [string trim [jobs::slurp $stem.cpu]] \n] end]
         if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]
                 || ![string is double -strict [lindex $times 1]]} {
@@ -73,6 +78,29 @@ proc jobs::run {decks parallel} {
         error "ngspice failed:\n[join $failures \n]"
     }
     return $seconds
+}
+
+# ------------------------------------------------------------------------------
+# Log scan
+# ------------------------------------------------------------------------------
+# Returns the first line of an ngspice log that reports an error, or "", and
+# the count of shim notices. The Icarus shim prints a time-reversal notice
+# when ngspice rejects a time point that the logic has already passed,
+# because the logic cannot step back. With cosim set these lines are counted,
+# and without it they fail like any other error.
+
+proc jobs::scan_log {text cosim} {
+    set count 0
+    foreach line [split $text \n] {
+        if {$cosim && [regexp {^Error: time reversal \([-+0-9.e]+->[-+0-9.e]+\) in Icarus Shim VPI!$} [string trim $line]]} {
+            incr count
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation\(s\) aborted|no such command} $line]} {
+            return [list $line $count]
+        }
+    }
+    return [list "" $count]
 }
 
 # Total CPU seconds of a result of jobs::run
