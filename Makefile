@@ -197,17 +197,19 @@ model: all
 # ------------------------------------------------------------------------------
 # Calibration unit and flow
 # ------------------------------------------------------------------------------
-# The logic bench runs in Icarus through signoff. The flow runs the kit's
-# stock OpenROAD flow outside CI, because it takes about 70 CPU minutes, and
-# writes its figures into $(BUILD)/flow.
+# The logic bench runs in Icarus through signoff. The flow bench runs the
+# stock OpenROAD flow on the RTL itself and needs nothing built first. CI runs
+# it through signoff. Run here, it works in $(BUILD)/flow.
 
 .PHONY: logic flow cal_cells
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
-flow: sequencer
-	tclsh benches/flow.tcl 2>&1 | tee $(BUILD)/flow.log
+# The log is printed after the run, so that make keeps the bench's exit code
+flow:
+	@mkdir -p $(BUILD)
+	tclsh benches/flow.tcl > $(BUILD)/flow.log 2>&1; status=$$?; cat $(BUILD)/flow.log; exit $$status
 
 # Cell count of cal_unit alone, with the flow's synthesis settings
 cal_cells:

@@ -24,20 +24,24 @@ export ABC_AREA              = 1
 # ------------------------------------------------------------------------------
 # Floorplan, placement and corners
 # ------------------------------------------------------------------------------
-# At 45 % utilisation the detailed router left thousands of met1 shorts in
-# the pair store and the multipliers, so the core is kept sparse. Timing at
-# 7 MHz has tens of nanoseconds to spare, so placement ignores it and the
-# global router does no repair of its own.
+# The detailed router reroutes every net three times whatever it starts from,
+# so its cost follows the wiring, not the violation count. One free site on
+# each side of every cell stops the pin access of neighbours from clashing,
+# which otherwise cost about 5 CPU minutes in each of the two pin access runs.
+# Timing at 7 MHz has tens of nanoseconds to spare, so placement ignores it
+# and the global router does no repair of its own.
 
-export CORE_UTILIZATION        = 30
-export PLACE_DENSITY           = 0.45
-export GPL_TIMING_DRIVEN       = 0
-export SKIP_INCREMENTAL_REPAIR = 1
-export OR_SEED                 = 1
+export CORE_UTILIZATION                   = 50
+export PLACE_DENSITY                      = 0.62
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL                      = $(PROJECT_ROOT)/flow/fastroute.tcl
+export GPL_TIMING_DRIVEN                  = 0
+export SKIP_INCREMENTAL_REPAIR            = 1
+export OR_SEED                            = 1
 
 # A margin of 0.1 ns put a hold buffer on nearly every bit of the pair
-# store's shift chain (1258 of them), and detailed routing then started from
-# about 5000 violations, most of them met1 shorts.
+# store's shift chain (1258 of them).
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
