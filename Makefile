@@ -197,9 +197,10 @@ model: all
 # ------------------------------------------------------------------------------
 # Calibration unit and flow
 # ------------------------------------------------------------------------------
-# The logic bench runs in Icarus through signoff. The flow bench runs the
-# stock OpenROAD flow on the RTL itself and needs nothing built first. CI runs
-# it through signoff. Run here, it works in $(BUILD)/flow.
+# The logic bench runs in Icarus through signoff. The flow runs the stock
+# OpenROAD flow on the RTL itself and needs nothing built first. It is not yet
+# a bench of CI, because on the present calibration unit it stopped in global
+# routing at 50 % utilisation. Run here, it works in $(BUILD)/flow.
 
 .PHONY: logic flow cal_cells
 
