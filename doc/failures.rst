@@ -475,3 +475,20 @@ step back. These notices are now counted and printed as
 convert.cosim_time_reversals, and any other error line fails the run. The
 co-simulated sequencer gave the same raw codes as the transistor sequencer
 for all eight levels at tt on the circuit of 97819c4 (README section 2.2).
+
+34. Flow cost and congestion
+============================
+
+Detailed routing reroutes every net in its first three passes whatever it
+starts from, so its cost follows the wiring, not the violation count.
+Abutting cells made each of the two pin access runs spend about five CPU
+minutes on rows of neighbours, and the global router put most of the wire
+on met1, where every pin is reached. One free site beside every cell and a
+met1 capacity adjustment of 0.6 (flow/fastroute.tcl) address both. At 50 %
+utilisation this routed the earlier calibration unit with 0 violations in
+49.4 CPU minutes (hold 0.021 ns), but on the unit with the doubling search
+the global router stopped on congestion (GRT-0232, `signoff sim` of the flow
+bench on 610fb1b). At 35 % the present unit routed with 0 violations, 39.429
+ns of setup slack and 0.006 ns of hold slack in 51.3 CPU minutes
+(benches/flow.tcl on 610fb1b). The flow stays outside CI, because the hold
+margin is a few picoseconds and the run was not repeated in CI.

@@ -28,11 +28,13 @@ export ABC_AREA              = 1
 # so its cost follows the wiring, not the violation count. One free site on
 # each side of every cell stops the pin access of neighbours from clashing,
 # which otherwise cost about 5 CPU minutes in each of the two pin access runs.
-# Timing at 7 MHz has tens of nanoseconds to spare, so placement ignores it
-# and the global router does no repair of its own.
+# At 50 % utilisation the global router stopped on congestion (GRT-0232) once
+# the calibration unit grew, so the core is at 35 %. Timing at 7 MHz has tens
+# of nanoseconds to spare, so placement ignores it and the global router does
+# no repair of its own.
 
-export CORE_UTILIZATION                   = 50
-export PLACE_DENSITY                      = 0.62
+export CORE_UTILIZATION                   = 35
+export PLACE_DENSITY                      = 0.50
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL                      = $(PROJECT_ROOT)/flow/fastroute.tcl
