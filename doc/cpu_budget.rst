@@ -596,3 +596,40 @@ If the savings of this table hold at ff_hot and under CI's load, the three
 convert corners of the CI run of 7b409d4 (106.1 CPU minutes) come to about
 67, and its 30 offset samples (48.0) to about 31, about 56 CPU minutes
 less in all. ff_hot and a CI run on KLU have not been run.
+
+
+12. CI run of 9a04537
+=====================
+
+.ci/run on a clean clone of commit 9a04537 with an empty HOME counted 266.1
+CPU minutes (user 263.9, system 2.1) and took 62.8 minutes. Two runs of the
+flow outside CI shared the eight cores for its first half. The table below
+gives the CPU that each command bench printed in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - Predicted (CPU min)
+     - Run of 9a04537 (CPU min)
+   * - convert, three corners, KLU
+     - 148
+     - 65.8 (21.7 tt, 24.0 ss_cold, 20.1 ff_hot)
+   * - offset, 30 samples, KLU
+     - 81
+     - 37.3
+   * - model, three corners
+     - 15
+     - 68.3 (23.4 tt, 21.6 ss_cold, 23.3 ff_hot)
+   * - model_nominal and the ladder fault's rerun, tt
+     - not predicted
+     - 4.2 for the row; the rerun is inside the 389 s of the faults step
+   * - flow
+     - 15
+     - not in CI; 51.3 in benches/flow.tcl on 610fb1b
+
+The model bench grew by about 8 CPU minutes over the run of 7b409d4 because
+every calibration now runs to its end: each of the twelve ring runs takes
+about 160 s on a quiet machine, of which about 110 s are the search. The
+convert and offset benches lost 40 and 11 CPU minutes to the KLU solver.

@@ -300,34 +300,34 @@ The rows of the specification are listed below.
      - CI c7f845b
    * - inl
      - at most 1 LSB
-     - 1.178 LSB, missed (see note)
-     - ff_hot (tt 0.936, ss_cold 1.044)
+     - 0.965 LSB
+     - ff_hot (tt 0.883, ss_cold 0.934)
      - model
-     - model 7b409d4
+     - CI 9a04537
    * - sndr
      - at least 56 dB
-     - 57.78 dB
-     - ff_hot (tt 58.87, ss_cold 58.06)
+     - 57.29 dB
+     - ss_cold (tt 58.67, ff_hot 58.39)
      - model, noise estimated
-     - model 7b409d4
+     - CI 9a04537
    * - residue, model against transistors
      - at most 2 mV
      - 1.548 mV
      - ff_hot (tt 0.937, ss_cold 0.747)
      - model and extracted
-     - model 7b409d4
+     - CI 9a04537
    * - sfdr (stretch)
      - at least 72 dB
-     - 63.6 dB, missed
-     - ss_cold (tt 66.9, ff_hot 63.9)
+     - 67.19 dB, missed
+     - ss_cold (tt 71.71, ff_hot 71.09)
      - model
-     - model 7b409d4
+     - CI 9a04537
    * - inl_fine (stretch)
      - at most 0.5 LSB
-     - 1.178 LSB, missed
+     - 0.965 LSB, missed
      - ff_hot
      - model
-     - model 7b409d4
+     - CI 9a04537
    * - logic_bench
      - 0 failures
      - 0 of 126800 checks
@@ -345,27 +345,31 @@ The rows of the specification are listed below.
      - 0
      - no corner
      - flow
-     - flow 5ce3561
+     - flow 610fb1b
    * - setup_slack
      - at least 0 ns
-     - 39.357 ns
-     - slow (fast 41.415)
+     - 39.429 ns
+     - slow (fast 41.451)
      - flow
-     - flow 5ce3561
+     - flow 610fb1b
    * - hold_slack
      - at least 0 ns
-     - 0.026 ns
-     - fast (slow 0.537)
+     - 0.006 ns
+     - fast (slow 0.543)
      - flow
-     - flow 5ce3561
+     - flow 610fb1b
 
-The inl figures are those before calibration. In every mismatch set of the
-model bench the calibration unit was still searching when the ring's limit
-of 400000 clocks ended the run, so the codes were recovered with the ideal
-vector (design failure note 28). The SNDR of the model is an estimate,
-because ngspice devices are silent in transient and the model takes its
-noise from .noise. The flow runs outside CI, and its rows stand in the
-pending list with the run above.
+Each model figure is the worst of the nominal stage set and three fixed-seed
+mismatch sets. Every calibration ended within its 4096 evaluations. Before
+calibration the worst INL was 0.826, 1.054 and 1.169 LSB at tt, ss_cold and
+ff_hot. After calibration the converter loses up to 3 end codes (code 0 and
+its neighbours, or code 1023), because the search leaves the overall offset
+free, and the code density takes the codes reached as its end codes (design
+failure note 32). The INL after calibration moved by 0.24 LSB between two
+noise draws of one stage set at tt (ring runs outside the bench), so the
+margin at ff_hot is small. The SNDR of the model is an estimate, because ngspice devices are silent in
+transient and the model takes its noise from .noise. The flow runs outside
+CI, and its rows stand in the pending list with the run above.
 
 5.2 Blocks
 ----------
@@ -601,14 +605,11 @@ signoff/pending.
 
    * - Row or part
      - Miss
-   * - inl
-     - 1.178 LSB at ff_hot and 1.044 LSB at ss_cold against at most 1 LSB
-       (tt 0.936 LSB), run model 7b409d4, with the calibration unfinished
-       in every mismatch set
    * - route, setup_slack, hold_slack
-     - not run in CI, because the flow takes 62.7 CPU minutes. The run
-       flow 5ce3561 routed with 0 violations, 39.357 ns of setup slack and
-       0.026 ns of hold slack, so these rows are met outside CI only.
+     - not run in CI, because the flow takes 51.3 CPU minutes and its hold
+       margin is 0.006 ns. The run flow 610fb1b routed with 0 violations,
+       39.429 ns of setup slack and 0.006 ns of hold slack, so these rows are
+       met outside CI only.
    * - settling
      - 0.074 mV against at most 0.05 mV at ss_cold on the extracted core,
        run CI c7f845b. More bias current settles ss_cold but compresses the
@@ -622,8 +623,9 @@ signoff/pending.
      - non-overlap 1.43 ns at ff, 1.89 V, -40 C against at least 1.5 ns, and
        3.09 ns with an early lead of 1.18 ns at ss, 1.71 V, 125 C against at
        most 3 ns and 1 ns (outside CI)
-   * - ci_wall_minutes
-     - 60.5 minutes on eight cores against the 30 aimed at, run CI c7f845b,
-       on a machine shared with other runs
+   * - ci_cpu_minutes, ci_wall_minutes
+     - 266.1 CPU minutes against the 240 aimed at, and 62.8 minutes on eight
+       cores against the 30 aimed at, run CI 9a04537, on a machine shared
+       with two flow runs for half of that time
    * - background_calibration
      - calibration interleaved with conversion is left to later work

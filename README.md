@@ -65,10 +65,11 @@ the rest of those rows, with the routing channels above and below them.
 
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
-of commit 7b409d4 with an empty HOME. That run ended SIGNOFF OPEN, with only
-the rows of `signoff/pending` failing, and the transistor figures were the
-same as in the run of commit c7f845b before the model landed. The flow rows
-come from `make flow` outside CI. Each value is the worst over the
+of commit 9a04537 with an empty HOME. That run ended SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing (route, setup_slack, hold_slack and
+settling), and the transistor figures were the same as in the run of commit
+c7f845b before the model landed. The flow rows come from benches/flow.tcl
+outside CI on the tree of 610fb1b, with the flow/config.mk of 59c9e18. Each value is the worst over the
 corners that the row covers. The netlist column says whether mdac_core was
 simulated from its extraction or everything from schematics. CPU is the
 ngspice time that a command bench printed in that run, on eight cores shared
@@ -78,19 +79,19 @@ outside CI, marked "outside CI".
 
 | Row | Limit | Value | Margin | Corner of the value | Bench | Netlist | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| convert_tt, worst code error | at most 2 LSB | 0 LSB | 2 LSB | tt | convert | extracted core | 34.2 at tt |
-| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | ss_cold (tt 0, ff_hot 0) | convert | extracted core | 37.5 ss_cold, 31.9 ff_hot |
+| convert_tt, worst code error | at most 2 LSB | 0 LSB | 2 LSB | tt | convert | extracted core | 21.7 at tt |
+| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | ss_cold (tt 0, ff_hot 0) | convert | extracted core | 24.0 ss_cold, 20.1 ff_hot |
 | power while converting | at most 1.0 mW | 0.608 mW | 0.392 mW | tt | convert | extracted core | with convert |
-| offset, sigma of 30 samples | at most 3.0 mV | 1.62 mV | 1.38 mV | tt, 30 seeds | offset | extracted core | 55.0 for 30 samples |
+| offset, sigma of 30 samples | at most 3.0 mV | 1.62 mV | 1.38 mV | tt, 30 seeds | offset | extracted core | 37.3 for 30 samples |
 | pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
 | pm_cm | at least 50 deg | 106.0 deg | 56.0 deg | tt (ss_cold 107.7, ff_hot 111.0) | loop | extracted core | with loop |
 | startup, common-mode error 4 us after the ramp | at most 20 mV | 13.8 mV | 6.2 mV | ss_cold (tt 1.3, ff_hot 9.6) | startup | extracted core | 15 to 25 a corner, wall |
-| inl, after calibration | at most 1 LSB | 1.178 LSB, missed | -0.178 LSB | ff_hot (tt 0.936, ss_cold 1.044), calibration unfinished | model | model, extracted core | 20 to 21 a corner |
-| sndr, after calibration | at least 56 dB | 57.78 dB | 1.78 dB | ff_hot (tt 58.87, ss_cold 58.06), noise estimated | model | model, extracted core | with model |
+| inl, after calibration | at most 1 LSB | 0.965 LSB | 0.035 LSB | ff_hot (tt 0.883, ss_cold 0.934), worst of four stage sets | model | model, extracted core | 23.4 tt, 21.6 ss_cold, 23.3 ff_hot |
+| sndr, after calibration | at least 56 dB | 57.29 dB | 1.29 dB | ss_cold (tt 58.67, ff_hot 58.39), noise estimated | model | model, extracted core | with model |
 | residue, model against transistors | at most 2 mV | 1.548 mV | 0.452 mV | ff_hot (tt 0.937, ss_cold 0.747) | model | extracted core | with model |
-| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 63.6 dB, 1.178 LSB | | ss_cold, ff_hot | model | model | with model |
-| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | about 4.5 |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.357 ns, 0.026 ns | 0, 39.357 ns, 0.026 ns | slow and fast, outside CI | flow (make flow) | merged calibration unit (5ce3561) | 62.7, outside CI |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 67.19 dB, 0.965 LSB | | ss_cold, ff_hot | model | model | with model |
+| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.429 ns, 0.006 ns | 0, 39.429 ns, 0.006 ns | slow and fast, outside CI | flow (benches/flow.tcl) | present calibration unit (610fb1b) | 51.3, outside CI |
 | stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
 | settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
@@ -103,7 +104,7 @@ outside CI, marked "outside CI".
 | nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | 0.15, 0.20 ns | ff_hot, ss_cold | clkgen | schematic | 2 a corner, outside CI |
 | early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | 0.04, 0.08 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
 | sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
-| sndr_nominal (own) | at least 56 dB | 58.87 dB | 2.87 dB | tt, nominal stages | model_nominal | model, extracted core | 5.3, outside CI (954026a) |
+| sndr_nominal (own) | at least 56 dB | 58.95 dB | 2.95 dB | tt, nominal stages | model_nominal | model, extracted core | 4.2 |
 
 The drawn core has its own configuration, signoff/mdac_core.toml, which ended
 SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
@@ -116,14 +117,19 @@ planted layout fault (two capacitor units swapped in the script) passes DRC
 and LVS and is caught by capacitor_centroid at 28 um. The planted switch
 fault (a transmission gate in regular-threshold devices) is caught by
 frontend_ron. The planted ladder fault (the two centre ladder resistors ten
-times too long) is caught by sndr_nominal, which it took to 21.39 dB in
-`signoff sim` of model_nominal at tt on commit 954026a, outside CI.
+times too long) is caught by sndr_nominal in the same run; in `signoff sim`
+of model_nominal at tt on commit 954026a, outside CI, it took that row to
+21.39 dB. The planted logic fault (stage A's vector in stage B's cycles) is
+caught by logic_bench.
 
-The CI run of 7b409d4 took 271.0 CPU minutes with every ngspice run counted
-(the closing line of .ci/run), over the 240 aimed at, and 47.8 minutes of
-wall time on eight cores. The flow of `make flow` shared the machine for its
-first half. The model bench costs 20 to 21 CPU minutes a corner. Both totals
-stand in `signoff/pending`.
+The CI run of 9a04537 took 266.1 CPU minutes with every ngspice run counted
+(the closing line of .ci/run), over the 240 aimed at, and 62.8 minutes of
+wall time on eight cores, which two runs of the flow outside CI shared for
+its first half. The convert and offset benches now run their transient
+decks on ngspice's KLU solver (about 36 % less CPU, the same figures). The
+model bench costs 21.6 to 23.4 CPU minutes a corner, most of it in four
+calibrations of up to 4096 evaluations each. Both totals stand in
+`signoff/pending`.
 doc/cpu_budget.rst holds the predicted and measured tables.
 
 ### 2.1 Startup
