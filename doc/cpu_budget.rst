@@ -630,6 +630,6 @@ gives the CPU that each command bench printed in that run.
      - not in CI; 51.3 in benches/flow.tcl on 610fb1b
 
 The model bench grew by about 8 CPU minutes over the run of 7b409d4 because
-every calibration now runs to its end: each of the twelve ring runs takes
-about 160 s on a quiet machine, of which about 110 s are the search. The
+every calibration now runs to its end: each of the twelve ring runs took
+about 160 CPU s in ring runs outside the bench, most of it in the search. The
 convert and offset benches lost 40 and 11 CPU minutes to the KLU solver.
