@@ -28,8 +28,10 @@ in progress always completes. With start low the sequencer waits in
 tracking, and rst_n returns it there. Each rising edge of cal_en starts one
 calibration, and code[9:0] keeps the previous correction until the new one
 is complete. The adaptation pauses in every clock in which a conversion is
-recovered, so it runs about 3.5 times faster with start low. A calibration
-of 4096 evaluations takes about 1.02 million clocks (146 ms) with start low.
+recovered (5 of the 7 clocks of a frame), so it runs about 3.5 times faster
+with start low. A calibration of 4087 to 4096 evaluations took 1.02 million
+clocks (146 ms) with start low in the ring runs of the model bench at tt (CI
+9a04537).
 
 2. Block diagram
 ================

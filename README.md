@@ -126,7 +126,9 @@ The CI run of 9a04537 took 266.1 CPU minutes with every ngspice run counted
 (the closing line of .ci/run), over the 240 aimed at, and 62.8 minutes of
 wall time on eight cores, which two runs of the flow outside CI shared for
 its first half. The convert and offset benches now run their transient
-decks on ngspice's KLU solver (about 36 % less CPU, the same figures). The
+decks on ngspice's KLU solver (about 36 % less CPU and the same figures in
+`signoff sim` of convert at tt and ss_cold and of two offset samples on
+ac24aca). The
 model bench costs 21.6 to 23.4 CPU minutes a corner, most of it in four
 calibrations of up to 4096 evaluations each. Both totals stand in
 `signoff/pending`.
