@@ -197,10 +197,9 @@ model: all
 # ------------------------------------------------------------------------------
 # Calibration unit and flow
 # ------------------------------------------------------------------------------
-# The logic bench runs in Icarus through signoff. The flow runs the stock
-# OpenROAD flow on the RTL itself and needs nothing built first. It is not yet
-# a bench of CI, because on the present calibration unit it stopped in global
-# routing at 50 % utilisation. Run here, it works in $(BUILD)/flow.
+# The logic bench and the flow run through signoff in CI. The flow runs the
+# stock OpenROAD flow on the RTL itself and needs nothing built first. Run
+# here, it works in $(BUILD)/flow.
 
 .PHONY: logic flow cal_cells
 

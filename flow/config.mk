@@ -43,8 +43,9 @@ export SKIP_INCREMENTAL_REPAIR            = 1
 export OR_SEED                            = 1
 
 # A margin of 0.1 ns put a hold buffer on nearly every bit of the pair
-# store's shift chain (1258 of them).
+# store's shift chain (1258 of them). At 0.03 ns the routed hold slack at the
+# fast corner was 6 ps, so the margin is 0.05 ns (644 hold buffers).
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.03
+export HOLD_SLACK_MARGIN = 0.05
