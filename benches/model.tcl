@@ -61,9 +61,11 @@ set mismatch_sweep  0.01
 set track_levels    {-0.6 -0.45 -0.3 -0.15 0.0 0.15 0.3 0.45 0.6}
 set track_frequency 490e3
 
-# Ring records: 16 conversions a code for the code density, and a coherent
-# near-Nyquist sine of 2039 cycles in 4096 conversions
-set ramp_count      16384
+# Ring records: 64 conversions a code for the code density, and a coherent
+# near-Nyquist sine of 2039 cycles in 4096 conversions. With 16 a code the
+# worst INL of one calibrated ring moved by up to 0.2 LSB between ramps,
+# because each transition then carries about 0.08 LSB of noise.
+set ramp_count      65536
 set sine_count      4096
 set sine_cycles     2039
 

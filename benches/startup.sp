@@ -39,7 +39,9 @@ bvrefp   vrefp_s 0 v = 1.2 * v(ramp)
 rrefp    vrefp_s vrefp 50
 bvrefn   vrefn_s 0 v = 0.6 * v(ramp)
 rrefn    vrefn_s vrefn 50
-bibias   vdda ibias i = 10u * v(ramp)
+bibias   vdda ibias_s i = 10u * v(ramp)
+rbiaspar vdda ibias_s 10meg
+rbias    ibias_s ibias 1k
 vclkunit clku 0 pulse(0 1 {period} 0.2n 0.2n {period / 2 - 0.2n} {period})
 bclk     clk_s 0 v = v(vddd) * v(clku)
 rclk     clk_s clk 50

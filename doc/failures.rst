@@ -492,3 +492,37 @@ bench on 610fb1b). At 35 % the present unit routed with 0 violations, 39.429
 ns of setup slack and 0.006 ns of hold slack in 51.3 CPU minutes
 (benches/flow.tcl on 610fb1b). The flow stays outside CI, because the hold
 margin is a few picoseconds and the run was not repeated in CI.
+
+35. INL read from too short a ramp, and an ideal bias source
+============================================================
+
+The model bench's block decks, and the decks of the convert, offset and
+startup benches, fed the 10 uA bias from a current source with no source
+impedance. They now have 10 MOhm across it and 1 kOhm in series, as the loop
+bench has. At ff_hot the worst INL after calibration then read 1.103 LSB
+against 1 LSB (set seed102, `signoff sim` of the model bench on the tree of
+0eda45a). Repeating that set's ring run with the same calibration and a
+ramp of 32 and 64 conversions a code gave 0.904 and 0.898 LSB, and set
+seed101 read 0.889, 1.015 and 0.877 LSB at 16, 32 and 64. With 16
+conversions a code each transition carries about 0.08 LSB of noise, so the
+worst of 1000 transitions is read up to 0.2 LSB high or low. The ramp now
+has 64 conversions a code, and the bench gave 0.827, 0.870 and 0.898 LSB at
+tt, ss_cold and ff_hot, at 2.5 CPU minutes more a corner.
+
+The calibration itself sets most of what remains. Three trials on the four
+stage sets at ff_hot, run outside the bench, bound it.
+
+- A search of up to 16384 evaluations ended by its bound after 4858 to
+  9125 evaluations with the same INL (1.103 and 0.701 LSB on two sets).
+- With the noise of both stages set to zero the best metric was still
+  5.07 LSB, and the INL 0.44 and 1.03 LSB on two sets. The floor is the
+  quantisation of 40 single conversions, each up to 0.5 LSB off its
+  monitor code.
+- A metric measured from the mean of all points instead of the point of
+  least monitor code (two passes over the pairs for each evaluation) gave
+  1.114, 0.817, 0.545 and 0.846 LSB on the four sets, against 0.806,
+  0.877, 0.898 and 0.648 LSB, and was not kept.
+
+The INL after calibration therefore moves by about 0.25 LSB with the draw
+of noise and quantisation in the 40 training conversions, and its margin
+to 1 LSB is about 0.1 LSB at every corner.

@@ -23,8 +23,9 @@ proc decks::includes {files} {
 # Bench sources
 # ------------------------------------------------------------------------------
 # References through 50 ohm, the bias current drawn from vdda so that it
-# counts in the supply current, and a clock with 0.2 ns edges through 50 ohm
-# that first rises at one period.
+# counts in the supply current, with 10 MOhm across the source and 1 kOhm in
+# series, and a clock with 0.2 ns edges through 50 ohm that first rises at one
+# period.
 
 proc decks::sources {vdd vddd} {
     variable period
@@ -38,7 +39,9 @@ vrefp_src vrefp_s 0 $vref_p
 rrefp     vrefp_s vrefp 50
 vrefn_src vrefn_s 0 $vref_n
 rrefn     vrefn_s vrefn 50
-ibias_src vdda ibias 10u
+ibias_src vdda ibias_s 10u
+rbias_par vdda ibias_s 10meg
+rbias     ibias_s ibias 1k
 vclk_src  clk_s 0 pulse(0 $vddd $period 0.2n 0.2n $high $period)
 rclk      clk_s clk 50
 }]
