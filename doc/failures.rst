@@ -490,8 +490,10 @@ utilisation this routed the earlier calibration unit with 0 violations in
 the global router stopped on congestion (GRT-0232, `signoff sim` of the flow
 bench on 610fb1b). At 35 % the present unit routed with 0 violations, 39.429
 ns of setup slack and 0.006 ns of hold slack in 51.3 CPU minutes
-(benches/flow.tcl on 610fb1b). The flow stays outside CI, because the hold
-margin is a few picoseconds and the run was not repeated in CI.
+(benches/flow.tcl on 610fb1b). A hold margin of 0.05 ns then put 644 hold
+buffers in, and the run routed with 0 violations, 39.421 ns of setup slack
+and 0.022 ns of hold slack in 19.2 CPU minutes (`signoff sim` of the flow
+bench on the tree of 331fc5d), so the flow is now a bench of CI.
 
 35. INL read from too short a ramp, and an ideal bias source
 ============================================================
