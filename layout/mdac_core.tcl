@@ -267,6 +267,22 @@ proc draw_tracks {} {
 #                                                 channel, between two links
 # and the guard rings sit on the row's supply rail.
 
+# A bar ends in a link to the right of the group, or at a column given in
+# left_x for its net
+
+proc bar {row net y points xl} {
+    set points [lsort -real $points]
+    set channel [expr {$row eq "N" ? "B" : "T"}]
+    if {[info exists ::left_x($net)]} {
+        hwire metal2 $y $::left_x($net) [lindex $points end] 0.32
+        link $channel $net $::left_x($net) $y
+        return $xl
+    }
+    hwire metal2 $y [lindex $points 0] $xl 0.32
+    link $channel $net $xl $y
+    return [expr {$xl + $::pitch}]
+}
+
 proc group {row name x terminals {copies ""}} {
     lassign $::device($name) kind w l nf count
     if {$copies ne ""} { set count $copies }
@@ -323,10 +339,8 @@ proc group {row name x terminals {copies ""}} {
                     lappend points $xs
                 }
             }
-            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
-            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [bar $row $net $yb $points $xl]
             lappend bar_ys $yb
-            set xl [expr {$xl + $::pitch}]
         } else {
             # gate contacts of the listed fingers on one side
             if {$kind eq "gate"} {
@@ -359,10 +373,8 @@ proc group {row name x terminals {copies ""}} {
                     lappend points $xp
                 }
             }
-            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
-            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [bar $row $net $yb $points $xl]
             lappend bar_ys $yb
-            set xl [expr {$xl + $::pitch}]
         }
     }
 
@@ -402,11 +414,12 @@ proc group {row name x terminals {copies ""}} {
 # move only by vcmfb - vbcm.
 
 set tracks(B) {
+    sump - vssa - sumn - outp - outn -
     smp smpe amp dp dz dn ph_ref ph_sh
     inp inn vrefp vrefn vcm vcmi sp sn
-    - b1p - b2p - b1n - b2n - outp - outn -
+    - b1p - b2p - b1n - b2n -
     vbcm vcmfb sgp sgn -
-    tail xn xp vbnc vbn - sump - vssa - sumn
+    tail xn xp vbnc vbn
 }
 set tracks(T) {
     sumn - vdda - sump - vbpc yn yp vssa
@@ -418,7 +431,7 @@ set tracks(T) {
 
 # Nets in both channels, joined in two blocks of columns: the summing nodes
 # left of the amplifier, the rest right of it
-set joined_left {sumn sump vcmi vssa}
+set joined_left {vcmi vssa sumn sump}
 set joined_right {}
 foreach net $tracks(T) {
     if {$net eq "-" && [lindex $joined_right end] ni {- ""}} {
@@ -505,11 +518,13 @@ proc tgate {name a b en en_b copies x} {
     return [expr {max($xn, $xp) + 0.6}]
 }
 
-set x [joins $joined_left 1.0]
+set x [joins {vcmi vssa} 1.0]
 foreach {name a b en en_b copies} [lrange $gates 0 11] {
     set x [tgate $name $a $b $en $en_b $copies $x]
 }
-set x_amp $x
+set left_x(sumn) $x
+set left_x(sump) [expr {$x + $pitch}]
+set x_amp [joins {sumn sump} $x]
 
 # ------------------------------------------------------------------------------
 # Amplifier
@@ -519,12 +534,13 @@ set x_amp $x
 # centroid at finger 9.5. Loads are split the same way, cascodes ABBA.
 
 set x [group N pair $x_amp {
+    sumn fingers {top 0 {0 3 4 7 8 11 12 15 16 19}}
+    sump fingers {bottom 0 {1 2 5 6 9 10 13 14 17 18}}
     xn   sd {0 {0 4 8 12 16 20}}
     xp   sd {0 {2 6 10 14 18}}
     tail sd {0 {1 3 5 7 9 11 13 15 17 19}}
-    sumn fingers {top 0 {0 3 4 7 8 11 12 15 16 19}}
-    sump fingers {bottom 0 {1 2 5 6 9 10 13 14 17 18}}
 }]
+array unset left_x
 set x [group N tail [expr {$x + 0.6}] {
     tail sd {0 {1 3 5 7}}
     vssa sd {0 {0 2 4 6 8}}
@@ -658,15 +674,15 @@ while {[meets sump $drop_x [track_y T sump] [track_y T sump]]
 set gap(sump) [list [expr {($row_y(1) + $row_y(2)) / 2.0}]]
 set gap(sumn) [list [expr {$row_y(1) - $pitch_y / 2.0}] [expr {$row_y(2) + $pitch_y / 2.0}]]
 foreach y $gap(sump) {
-    hwire metal5 $y $drop_x $top_x(4) 2.0
+    hwire metal5 $y $drop_x $top_x(4) 1.6
     via via4 $drop_x $y
 }
 foreach y $gap(sumn) {
-    hwire metal5 $y [expr {$drop_x - 3.8}] $top_x(4) 2.0
+    hwire metal5 $y [expr {$drop_x - 3.8}] $top_x(4) 1.6
 }
 foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] metal5] {
     set yt [track_y T $net]
-    vwire $layer $xd $yt [lindex $gap($net) end] [expr {$layer eq "metal4" ? 1.4 : 2.0}]
+    vwire $layer $xd $yt [lindex $gap($net) end] [expr {$layer eq "metal4" ? 0.6 : 1.6}]
     if {$layer eq "metal5"} { via via4 $xd $yt }
     via via3 $xd $yt
     square metal3 $xd $yt 0.6
