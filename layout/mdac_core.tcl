@@ -434,8 +434,8 @@ set tracks(T) {
 set joined_left {vcmi vssa sumn sump}
 set joined_right {}
 foreach net $tracks(T) {
-    if {$net eq "-" && [lindex $joined_right end] ni {- ""}} {
-        lappend joined_right -
+    if {$net eq "-"} {
+        if {[lindex $joined_right end] ni {- ""}} { lappend joined_right - }
     } elseif {[lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
         lappend joined_right $net
     }
@@ -569,9 +569,16 @@ set x [group P pcas [expr {$x + 0.6}] {
     vbpc gate {0 1 2 3}
 }]
 set x [expr {max($x_n, $x) + 0.6}]
+if {[lrange $joined_right 0 3] ne {outp - outn -}} { error "outputs are not first in the joins" }
 
-set x [joins $joined_right $x]
-foreach {name a b en en_b copies} [lrange $gates 12 end] {
+# Outputs joined first, then their switches, then the other joins
+set x [joins {outp - outn} $x]
+foreach {name a b en en_b copies} [lrange $gates 12 41] {
+    set x [tgate $name $a $b $en $en_b $copies $x]
+}
+set x [joins [lrange $joined_right 4 end] $x]
+set x_joined $x
+foreach {name a b en en_b copies} [lrange $gates 42 end] {
     set x [tgate $name $a $b $en $en_b $copies $x]
 }
 
@@ -697,7 +704,7 @@ foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] met
 # Top plate, bottom plate and size of each. The top plate leaves through a
 # met4 tab below the MIM, clear of the bottom plate.
 
-set x [expr {$b_right + 2.0}]
+set x [expr {max($b_right + 2.0, $x_joined)}]
 foreach {name top bottom size} [list \
         cc1 vcmfb outp $sense_size cc2 vcmfb outn $sense_size \
         cs1 sgp sp $refresh_size cs2 sgn sn $refresh_size] {
