@@ -278,6 +278,10 @@ proc bar {row net y points xl} {
         link $channel $net $::left_x($net) $y
         return $xl
     }
+    if {$row in {P2 N2}} {
+        set yt [track_y $channel $net]
+        while {[meets $net $xl $y $yt]} { set xl [expr {$xl + 0.1}] }
+    }
     hwire metal2 $y [lindex $points 0] $xl 0.32
     link $channel $net $xl $y
     return [expr {$xl + $::pitch}]
@@ -295,7 +299,7 @@ proc group {row name x terminals {copies ""}} {
     } elseif {$name ne "pair"} {
         lappend params botc 0
     }
-    set y [expr {$row eq "N" ? $::row_n : $::row_p}]
+    set y $::row_y($row)
     set cells {}
     for {set i 0} {$i < $count} {incr i} {
         set info [place ${name}_[incr ::serial] $kind $params $x $y]
@@ -312,7 +316,7 @@ proc group {row name x terminals {copies ""}} {
     foreach {net kind spec} $terminals { if {$kind eq "sd"} { lappend sd $net } }
     set slots [llength $sd]
 
-    set xl [expr {$right + $::link_gap}]
+    set xl [expr {max($right + $::link_gap, $::link_from)}]
     set k 0
     set shields {}
     set bar_ys {}
@@ -415,8 +419,8 @@ proc group {row name x terminals {copies ""}} {
 
 set tracks(B) {
     sump - vssa - sumn - outp - outn -
-    smp smpe amp dp dz dn ph_ref ph_sh
-    inp inn vrefp vrefn vcm vcmi sp sn
+    smp smpe amp ph_ref ph_sh
+    inp inn vcm vcmi sp sn
     - b1p - b2p - b1n - b2n -
     vbcm vcmfb sgp sgn -
     tail xn xp vbnc vbn
@@ -424,7 +428,7 @@ set tracks(B) {
 set tracks(T) {
     sumn - vdda - sump - vbpc yn yp vssa
     - outp - outn - b1p - b2p - b1n - b2n -
-    smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
+    smp_b smpe_b amp_b dp dp_b dz dz_b dn dn_b ph_ref_b ph_sh_b
     - inp inn vrefp vrefn vcm vcmi sp sn
     sgn sgp vcmfb vbcm
 }
@@ -445,6 +449,8 @@ set row_n     [expr {$channel_b + 1.2}]
 set row_p     [expr {$row_n + 14.6}]
 set channel_t [expr {$row_p + 10.8}]
 set serial    0
+set link_from 0
+array set row_y [list N $row_n P $row_p]
 
 drc off
 snap internal
@@ -571,31 +577,48 @@ set x [group P pcas [expr {$x + 0.6}] {
 set x [expr {max($x_n, $x) + 0.6}]
 if {[lrange $joined_right 0 3] ne {outp - outn -}} { error "outputs are not first in the joins" }
 
-# Outputs joined first, then their switches, then the other joins
-set x [joins {outp - outn} $x]
-foreach {name a b en en_b copies} [lrange $gates 12 41] {
-    set x [tgate $name $a $b $en $en_b $copies $x]
+# Outputs joined first, then their switches, then the other joins, the cmfb
+# switches and the sampling switches. The reference switches sit in the upper
+# rows beside the capacitors.
+
+foreach {name a b en en_b copies} $gates {
+    set gate($name) [list $a $b $en $en_b $copies]
 }
+proc gates {names x} {
+    foreach name $names {
+        set x [tgate $name {*}$::gate($name) $x]
+    }
+    return $x
+}
+
+set x [joins {outp - outn} $x]
+set x [gates {xsho xfp xfn xm9 xm13} $x]
 set x [joins [lrange $joined_right 4 end] $x]
 set x_joined $x
-foreach {name a b en en_b copies} [lrange $gates 42 end] {
-    set x [tgate $name $a $b $en $en_b $copies $x]
-}
+set x [gates {xm11 xm15 xm1 xm5 xm3 xm7 xs1p xs1n xs2p xs2n} $x]
 
 set x_right [expr {$x - 0.6}]
 
 # Supply rails over the guard rings, nwell over the pmos row
-foreach {row net channel} {N vssa B P vdda T} {
-    set y [lindex $rail($row) 0]
-    set box [bounds $row_boxes($row)]
-    hwire metal1 $y [lindex $box 0] [expr {$x_right + 0.2}] 0.32
-    via via1 [expr {$x_right + 0.2}] $y
-    hwire metal2 $y [expr {$x_right + 0.2}] [expr {$x_right + 0.9}] 0.32
-    link $channel $net [expr {$x_right + 0.9}] $y
+proc rails {rows x_right} {
+    foreach {row net channel} $rows {
+        set y [lindex $::rail($row) 0]
+        set box [bounds $::row_boxes($row)]
+        set xl [expr {$x_right + 0.9}]
+        while {[meets $net $xl $y [track_y $channel $net]]} { set xl [expr {$xl + 0.1}] }
+        hwire metal1 $y [lindex $box 0] [expr {$x_right + 0.2}] 0.32
+        via via1 [expr {$x_right + 0.2}] $y
+        hwire metal2 $y [expr {$x_right + 0.2}] $xl 0.32
+        link $channel $net $xl $y
+    }
 }
-set box [bounds $row_boxes(P)]
-rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
-           [expr {$x_right + 0.2}] [expr {[lindex $box 3] + 0.3}]
+proc nwell_over {row x_right} {
+    set box [bounds $::row_boxes($row)]
+    rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
+               [expr {$x_right + 0.2}] [expr {[lindex $box 3] + 0.3}]
+}
+rails {N vssa B P vdda T} $x_right
+nwell_over P $x_right
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -726,6 +749,34 @@ foreach {name top bottom size} [list \
     set x [expr {$mx2 + 2.0}]
 }
 set cap_right $x
+
+# ------------------------------------------------------------------------------
+# Reference switches
+# ------------------------------------------------------------------------------
+# Upper rows over channel T, pmos below and nmos above, both linked down into
+# channel T. The nmos links start beyond the pmos links of the same switch and
+# any column that a link of the lower rows already holds is skipped.
+
+set row_y(P2) $array_y
+set row_y(N2) [expr {$array_y + 11.5}]
+
+proc upper_gate {name a b en en_b x} {
+    set xp [group P2 tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
+    set ::link_from [expr {$xp - 0.1}]
+    set xn [group N2 tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
+    set ::link_from 0
+    return [expr {max($xn, $xp) + 0.6}]
+}
+
+set x $cap_right
+foreach name {xdpp xdpn xdzp xdzn xdnp xdnn} {
+    lassign $gate($name) a b en en_b
+    set x [upper_gate $name $a $b $en $en_b $x]
+}
+set x_upper [expr {$x - 0.6}]
+rails {P2 vdda T} $x_upper
+rails {N2 vssa T} [expr {$x_upper + 0.8}]
+nwell_over P2 $x_upper
 
 # ------------------------------------------------------------------------------
 # Tracks and ports
