@@ -577,8 +577,8 @@ set x [group P pcas [expr {$x + 0.6}] {
 set x [expr {max($x_n, $x) + 0.6}]
 if {[lrange $joined_right 0 3] ne {outp - outn -}} { error "outputs are not first in the joins" }
 
-# Outputs joined first, then their switches, then the other joins, the cmfb
-# switches and the sampling switches. The reference switches sit in the upper
+# Outputs joined first, then the other joins under the capacitor array, the
+# output switches, the cmfb switches and the sampling switches. The reference switches sit in the upper
 # rows beside the capacitors.
 
 foreach {name a b en en_b copies} $gates {
@@ -592,9 +592,9 @@ proc gates {names x} {
 }
 
 set x [joins {outp - outn} $x]
-set x [gates {xsho xfp xfn xm9 xm13} $x]
 set x [joins [lrange $joined_right 4 end] $x]
 set x_joined $x
+set x [gates {xsho xfp xfn xm9 xm13} $x]
 set x [gates {xm11 xm15 xm1 xm5 xm3 xm7 xs1p xs1n xs2p xs2n} $x]
 
 set x_right [expr {$x - 0.6}]
