@@ -182,8 +182,34 @@ proc bounds {boxes} {
 set links {}
 array set reach {}
 
+# A track may hold two nets, one at each end of the channel
+
+proc track_index {channel net} {
+    set index 0
+    foreach entry $::tracks($channel) {
+        if {$net in [split $entry /]} { return $index }
+        incr index
+    }
+    return -1
+}
+
+proc track_nets {channel} {
+    set nets {}
+    foreach entry $::tracks($channel) {
+        foreach net [split $entry /] { if {$net ne "-"} { lappend nets $net } }
+    }
+    return $nets
+}
+
+proc index_y {channel index} {
+    if {$channel eq "B"} {
+        return [expr {$::channel_b - $index * $::pitch}]
+    }
+    return [expr {$::channel_t + $index * $::pitch}]
+}
+
 proc track_y {channel net} {
-    set index [lsearch -exact $::tracks($channel) $net]
+    set index [track_index $channel $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
     if {$channel eq "B"} {
         return [expr {$::channel_b - $index * $::pitch}]
@@ -195,6 +221,20 @@ proc meets {net x y1 y2} {
     foreach other $::links {
         lassign $other onet ox oy1 oy2
         if {$onet ne $net && abs($ox - $x) < $::pitch - 0.01
+            && min($y1, $y2) < $oy2 + 0.4 && max($y1, $y2) > $oy1 - 0.4} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Links of one net from above and below may end on the same track, so their
+# vias must not come closer than a pitch either
+
+proc crowds {x y1 y2} {
+    foreach other $::links {
+        lassign $other onet ox oy1 oy2
+        if {abs($ox - $x) > 0.01 && abs($ox - $x) < $::pitch - 0.01
             && min($y1, $y2) < $oy2 + 0.4 && max($y1, $y2) > $oy1 - 0.4} {
             return 1
         }
@@ -245,11 +285,21 @@ proc link {channel net x y {start via2}} {
 
 proc draw_tracks {} {
     foreach channel {B T} {
-        foreach net $::tracks($channel) {
-            if {![info exists ::reach($channel,$net)]} { continue }
-            set xs [lsort -real $::reach($channel,$net)]
-            set y [track_y $channel $net]
-            hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+        foreach entry $::tracks($channel) {
+            set spans {}
+            foreach net [split $entry /] {
+                if {![info exists ::reach($channel,$net)]} { continue }
+                set xs [lsort -real $::reach($channel,$net)]
+                set y [track_y $channel $net]
+                hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+                lappend spans [list [lindex $xs 0] [lindex $xs end] $net]
+            }
+            if {[llength $spans] == 2} {
+                lassign [lsort -real -index 0 $spans] first second
+                if {[lindex $first 1] + 1.0 > [lindex $second 0]} {
+                    error "shared track $entry in channel $channel overlaps"
+                }
+            }
         }
     }
 }
@@ -280,7 +330,7 @@ proc bar {row net y points xl} {
     }
     if {$row in {P2 N2}} {
         set yt [track_y $channel $net]
-        while {[meets $net $xl $y $yt]} { set xl [expr {$xl + 0.1}] }
+        while {[meets $net $xl $y $yt] || [crowds $xl $y $yt]} { set xl [expr {$xl + 0.1}] }
     }
     hwire metal2 $y [lindex $points 0] $xl 0.32
     link $channel $net $xl $y
@@ -384,7 +434,7 @@ proc group {row name x terminals {copies ""}} {
 
     # shields: a supply column from the bars across the whole channel
     set channel [expr {$row eq "N" ? "B" : "T"}]
-    set far [track_y $channel [lindex $::tracks($channel) end]]
+    set far [index_y $channel [expr {[llength $::tracks($channel)] - 1}]]
     set near [expr {$row eq "N" ? [tcl::mathfunc::max {*}$bar_ys] : [tcl::mathfunc::min {*}$bar_ys]}]
     foreach {net xs} $shields {
         set y1 [expr {min($near, $far)}]
@@ -417,31 +467,37 @@ proc group {row name x terminals {copies ""}} {
 # runs beside them or crosses them, and they sit between vbcm and nodes that
 # move only by vcmfb - vbcm.
 
+# Nets of the switches and the amplifier share tracks where their spans do
+# not overlap, the amplifier's on the left and the switches' on the right.
+
 set tracks(B) {
-    sump - vssa - sumn - outp - outn -
-    smp smpe amp ph_ref ph_sh
-    inp inn vcm vcmi sp sn
+    sump/smp - vssa - sumn/amp - outp - outn -
+    smpe/ph_ref vcmi/ph_sh
+    inp inn vcm sp sn
     - b1p - b2p - b1n - b2n -
-    vbcm vcmfb sgp sgn -
-    tail xn xp vbnc vbn
+    vbcm/tail vcmfb/xn sgp/xp sgn/vbnc vbn
 }
 set tracks(T) {
-    sumn - vdda - sump - vbpc yn yp vssa
+    sumn/ph_sh_b - vdda - sump/ph_ref_b - vbpc/amp_b yn/inp yp/inn vssa
     - outp - outn - b1p - b2p - b1n - b2n -
-    smp_b smpe_b amp_b dp dp_b dz dz_b dn dn_b ph_ref_b ph_sh_b
-    - inp inn vrefp vrefn vcm vcmi sp sn
+    smpe_b/smp_b dp dp_b dz dz_b dn dn_b
+    - vcmi/vrefp vrefn vcm sp sn
     sgn sgp vcmfb vbcm
 }
 
-# Nets in both channels, joined in two blocks of columns: the summing nodes
-# left of the amplifier, the rest right of it
+# Nets in both channels, joined in blocks of columns: the summing nodes and
+# vcmi left of the amplifier, the outputs and then the rest right of it
 set joined_left {vcmi vssa sumn sump}
 set joined_right {}
-foreach net $tracks(T) {
-    if {$net eq "-"} {
+foreach entry $tracks(T) {
+    if {$entry eq "-"} {
         if {[lindex $joined_right end] ni {- ""}} { lappend joined_right - }
-    } elseif {[lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
-        lappend joined_right $net
+        continue
+    }
+    foreach net [split $entry /] {
+        if {$net in [track_nets B] && $net ni [concat $joined_left outp outn]} {
+            lappend joined_right $net
+        }
     }
 }
 set channel_b [expr {[llength $tracks(B)] * $pitch}]
@@ -575,7 +631,6 @@ set x [group P pcas [expr {$x + 0.6}] {
     vbpc gate {0 1 2 3}
 }]
 set x [expr {max($x_n, $x) + 0.6}]
-if {[lrange $joined_right 0 3] ne {outp - outn -}} { error "outputs are not first in the joins" }
 
 # Outputs joined first, then the other joins under the capacitor array, the
 # output switches, the cmfb switches and the sampling switches. The reference switches sit in the upper
@@ -592,7 +647,7 @@ proc gates {names x} {
 }
 
 set x [joins {outp - outn} $x]
-set x [joins [lrange $joined_right 4 end] $x]
+set x [joins $joined_right $x]
 set x_joined $x
 set x [gates {xsho xfp xfn xm9 xm13} $x]
 set x [gates {xm11 xm15 xm1 xm5 xm3 xm7 xs1p xs1n xs2p xs2n} $x]
@@ -805,7 +860,7 @@ foreach net $ports {
 
 # inner nets named too, for reading the extraction
 foreach channel {B T} {
-    foreach net $tracks($channel) {
+    foreach net [track_nets $channel] {
         if {[lsearch -exact $ports $net] >= 0 || ![info exists reach($channel,$net)]} { continue }
         label_track $channel $net
     }
