@@ -478,10 +478,10 @@ set tracks(B) {
     vbcm/tail vcmfb/xn sgp/xp sgn/vbnc vbn
 }
 set tracks(T) {
-    sumn/ph_sh_b - vdda - sump/ph_ref_b - vbpc/amp_b yn/inp yp/inn vssa
-    - outp - outn - b1p - b2p - b1n - b2n -
-    smpe_b/smp_b dp dp_b dz dz_b dn dn_b
-    - vcmi/vrefp vrefn vcm sp sn
+    sumn/ph_sh_b/dn vrefn vdda - sump/ph_ref_b - vbpc/amp_b/dn_b yn/inp yp/inn vssa
+    dp outp/dp_b dz outn/dz_b - b1p - b2p - b1n - b2n -
+    smpe_b/smp_b
+    - vcmi/vrefp vcm sp sn
     sgn sgp vcmfb vbcm
 }
 
