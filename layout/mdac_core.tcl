@@ -242,6 +242,22 @@ proc crowds {x y1 y2} {
     return 0
 }
 
+# A link from the upper rows never crosses a track of vcmfb or a refresh node
+
+proc crosses_quiet {net x y1 y2} {
+    if {$net in $::quiet} { return 0 }
+    foreach quiet $::quiet {
+        if {![info exists ::reach(T,$quiet)]} { continue }
+        set xs [lsort -real $::reach(T,$quiet)]
+        set yq [track_y T $quiet]
+        if {$x > [lindex $xs 0] - 3 * $::pitch && $x < [lindex $xs end] + 3 * $::pitch
+            && $yq > min($y1, $y2) - 0.4 && $yq < max($y1, $y2) + 0.4} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # vcmfb and the refresh nodes float, so a link of theirs keeps three pitches
 # from any clock, decision or bottom-plate link that runs beside it.
 
@@ -330,7 +346,9 @@ proc bar {row net y points xl} {
     }
     if {$row in {P2 N2}} {
         set yt [track_y $channel $net]
-        while {[meets $net $xl $y $yt] || [crowds $xl $y $yt]} { set xl [expr {$xl + 0.1}] }
+        while {[meets $net $xl $y $yt] || [crowds $xl $y $yt] || [crosses_quiet $net $xl $y $yt]} {
+            set xl [expr {$xl + 0.1}]
+        }
     }
     hwire metal2 $y [lindex $points 0] $xl 0.32
     link $channel $net $xl $y
