@@ -182,7 +182,7 @@ proc bounds {boxes} {
 set links {}
 array set reach {}
 
-# A track may hold two nets, one at each end of the channel
+# A track may hold several nets whose spans lie apart
 
 proc track_index {channel net} {
     set index 0
@@ -310,9 +310,9 @@ proc draw_tracks {} {
                 hwire metal2 $y [lindex $xs 0] [lindex $xs end]
                 lappend spans [list [lindex $xs 0] [lindex $xs end] $net]
             }
-            if {[llength $spans] == 2} {
-                lassign [lsort -real -index 0 $spans] first second
-                if {[lindex $first 1] + 1.0 > [lindex $second 0]} {
+            set spans [lsort -real -index 0 $spans]
+            for {set i 1} {$i < [llength $spans]} {incr i} {
+                if {[lindex $spans $i-1 1] + 1.0 > [lindex $spans $i 0]} {
                     error "shared track $entry in channel $channel overlaps"
                 }
             }
@@ -477,8 +477,8 @@ proc group {row name x terminals {copies ""}} {
 # Floor plan
 # ------------------------------------------------------------------------------
 # Channel B (controls and the nmos nets) lies under the nmos row, channel T
-# (complements, pmos nets and the capacitors) over the pmos row. Nets in both
-# are joined at the right end.
+# (complements, pmos nets, the capacitors and the upper rows) over the pmos
+# row. Nets in both are joined by columns between the device groups.
 # vcmfb floats between refreshes, so any charge coupled onto it stays as a
 # common-mode error. Its tracks and those of the refresh nodes lie beyond
 # every clock, decision, bottom-plate and input track, so no link of those
@@ -666,7 +666,6 @@ proc gates {names x} {
 
 set x [joins {outp - outn} $x]
 set x [joins $joined_right $x]
-set x_joined $x
 set x [gates {xsho xfp xfn xm9 xm13} $x]
 set x [gates {xm11 xm15 xm1 xm5 xm3 xm7 xs1p xs1n xs2p xs2n} $x]
 
@@ -800,7 +799,7 @@ foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] met
 # Top plate, bottom plate and size of each. The top plate leaves through a
 # met4 tab below the MIM, clear of the bottom plate.
 
-set x [expr {max($b_right + 2.0, $x_joined)}]
+set x [expr {$b_right + 2.0}]
 foreach {name top bottom size} [list \
         cc1 vcmfb outp $sense_size cc2 vcmfb outn $sense_size \
         cs1 sgp sp $refresh_size cs2 sgn sn $refresh_size] {
