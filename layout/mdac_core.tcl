@@ -651,8 +651,8 @@ set x [group P pcas [expr {$x + 0.6}] {
 set x [expr {max($x_n, $x) + 0.6}]
 
 # Outputs joined first, then the other joins under the capacitor array, the
-# output switches, the cmfb switches and the sampling switches. The reference switches sit in the upper
-# rows beside the capacitors.
+# output switches, the cmfb switches and the sampling switches. The reference
+# switches sit in the upper rows beside the capacitors.
 
 foreach {name a b en en_b copies} $gates {
     set gate($name) [list $a $b $en $en_b $copies]
