@@ -182,8 +182,34 @@ proc bounds {boxes} {
 set links {}
 array set reach {}
 
+# A track may hold several nets whose spans lie apart
+
+proc track_index {channel net} {
+    set index 0
+    foreach entry $::tracks($channel) {
+        if {$net in [split $entry /]} { return $index }
+        incr index
+    }
+    return -1
+}
+
+proc track_nets {channel} {
+    set nets {}
+    foreach entry $::tracks($channel) {
+        foreach net [split $entry /] { if {$net ne "-"} { lappend nets $net } }
+    }
+    return $nets
+}
+
+proc index_y {channel index} {
+    if {$channel eq "B"} {
+        return [expr {$::channel_b - $index * $::pitch}]
+    }
+    return [expr {$::channel_t + $index * $::pitch}]
+}
+
 proc track_y {channel net} {
-    set index [lsearch -exact $::tracks($channel) $net]
+    set index [track_index $channel $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
     if {$channel eq "B"} {
         return [expr {$::channel_b - $index * $::pitch}]
@@ -196,6 +222,36 @@ proc meets {net x y1 y2} {
         lassign $other onet ox oy1 oy2
         if {$onet ne $net && abs($ox - $x) < $::pitch - 0.01
             && min($y1, $y2) < $oy2 + 0.4 && max($y1, $y2) > $oy1 - 0.4} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Links of one net from above and below may end on the same track, so their
+# vias must not come closer than a pitch either
+
+proc crowds {x y1 y2} {
+    foreach other $::links {
+        lassign $other onet ox oy1 oy2
+        if {abs($ox - $x) > 0.01 && abs($ox - $x) < $::pitch - 0.01
+            && min($y1, $y2) < $oy2 + 0.4 && max($y1, $y2) > $oy1 - 0.4} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# A link from the upper rows never crosses a track of vcmfb or a refresh node
+
+proc crosses_quiet {net x y1 y2} {
+    if {$net in $::quiet} { return 0 }
+    foreach quiet $::quiet {
+        if {![info exists ::reach(T,$quiet)]} { continue }
+        set xs [lsort -real $::reach(T,$quiet)]
+        set yq [track_y T $quiet]
+        if {$x > [lindex $xs 0] - 3 * $::pitch && $x < [lindex $xs end] + 3 * $::pitch
+            && $yq > min($y1, $y2) - 0.4 && $yq < max($y1, $y2) + 0.4} {
             return 1
         }
     }
@@ -245,11 +301,21 @@ proc link {channel net x y {start via2}} {
 
 proc draw_tracks {} {
     foreach channel {B T} {
-        foreach net $::tracks($channel) {
-            if {![info exists ::reach($channel,$net)]} { continue }
-            set xs [lsort -real $::reach($channel,$net)]
-            set y [track_y $channel $net]
-            hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+        foreach entry $::tracks($channel) {
+            set spans {}
+            foreach net [split $entry /] {
+                if {![info exists ::reach($channel,$net)]} { continue }
+                set xs [lsort -real $::reach($channel,$net)]
+                set y [track_y $channel $net]
+                hwire metal2 $y [lindex $xs 0] [lindex $xs end]
+                lappend spans [list [lindex $xs 0] [lindex $xs end] $net]
+            }
+            set spans [lsort -real -index 0 $spans]
+            for {set i 1} {$i < [llength $spans]} {incr i} {
+                if {[lindex $spans $i-1 1] + 1.0 > [lindex $spans $i 0]} {
+                    error "shared track $entry in channel $channel overlaps"
+                }
+            }
         }
     }
 }
@@ -267,6 +333,28 @@ proc draw_tracks {} {
 #                                                 channel, between two links
 # and the guard rings sit on the row's supply rail.
 
+# A bar ends in a link to the right of the group, or at a column given in
+# left_x for its net
+
+proc bar {row net y points xl} {
+    set points [lsort -real $points]
+    set channel [expr {$row eq "N" ? "B" : "T"}]
+    if {[info exists ::left_x($net)]} {
+        hwire metal2 $y $::left_x($net) [lindex $points end] 0.32
+        link $channel $net $::left_x($net) $y
+        return $xl
+    }
+    if {$row in {P2 N2}} {
+        set yt [track_y $channel $net]
+        while {[meets $net $xl $y $yt] || [crowds $xl $y $yt] || [crosses_quiet $net $xl $y $yt]} {
+            set xl [expr {$xl + 0.1}]
+        }
+    }
+    hwire metal2 $y [lindex $points 0] $xl 0.32
+    link $channel $net $xl $y
+    return [expr {$xl + $::pitch}]
+}
+
 proc group {row name x terminals {copies ""}} {
     lassign $::device($name) kind w l nf count
     if {$copies ne ""} { set count $copies }
@@ -279,7 +367,7 @@ proc group {row name x terminals {copies ""}} {
     } elseif {$name ne "pair"} {
         lappend params botc 0
     }
-    set y [expr {$row eq "N" ? $::row_n : $::row_p}]
+    set y $::row_y($row)
     set cells {}
     for {set i 0} {$i < $count} {incr i} {
         set info [place ${name}_[incr ::serial] $kind $params $x $y]
@@ -296,7 +384,7 @@ proc group {row name x terminals {copies ""}} {
     foreach {net kind spec} $terminals { if {$kind eq "sd"} { lappend sd $net } }
     set slots [llength $sd]
 
-    set xl [expr {$right + $::link_gap}]
+    set xl [expr {max($right + $::link_gap, $::link_from)}]
     set k 0
     set shields {}
     set bar_ys {}
@@ -323,10 +411,8 @@ proc group {row name x terminals {copies ""}} {
                     lappend points $xs
                 }
             }
-            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
-            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [bar $row $net $yb $points $xl]
             lappend bar_ys $yb
-            set xl [expr {$xl + $::pitch}]
         } else {
             # gate contacts of the listed fingers on one side
             if {$kind eq "gate"} {
@@ -359,16 +445,14 @@ proc group {row name x terminals {copies ""}} {
                     lappend points $xp
                 }
             }
-            hwire metal2 $yb [lindex [lsort -real $points] 0] $xl 0.32
-            link [expr {$row eq "N" ? "B" : "T"}] $net $xl $yb
+            set xl [bar $row $net $yb $points $xl]
             lappend bar_ys $yb
-            set xl [expr {$xl + $::pitch}]
         }
     }
 
     # shields: a supply column from the bars across the whole channel
     set channel [expr {$row eq "N" ? "B" : "T"}]
-    set far [track_y $channel [lindex $::tracks($channel) end]]
+    set far [index_y $channel [expr {[llength $::tracks($channel)] - 1}]]
     set near [expr {$row eq "N" ? [tcl::mathfunc::max {*}$bar_ys] : [tcl::mathfunc::min {*}$bar_ys]}]
     foreach {net xs} $shields {
         set y1 [expr {min($near, $far)}]
@@ -393,38 +477,45 @@ proc group {row name x terminals {copies ""}} {
 # Floor plan
 # ------------------------------------------------------------------------------
 # Channel B (controls and the nmos nets) lies under the nmos row, channel T
-# (complements, pmos nets and the capacitors) over the pmos row. Nets in both
-# are joined at the right end.
+# (complements, pmos nets, the capacitors and the upper rows) over the pmos
+# row. Nets in both are joined by columns between the device groups.
 # vcmfb floats between refreshes, so any charge coupled onto it stays as a
 # common-mode error. Its tracks and those of the refresh nodes lie beyond
 # every clock, decision, bottom-plate and input track, so no link of those
 # runs beside them or crosses them, and they sit between vbcm and nodes that
 # move only by vcmfb - vbcm.
 
+# Nets of the switches and the amplifier share tracks where their spans do
+# not overlap, the amplifier's on the left and the switches' on the right.
+
 set tracks(B) {
-    smp smpe amp dp dz dn ph_ref ph_sh
-    inp inn vrefp vrefn vcm vcmi sp sn
-    - b1p - b2p - b1n - b2n - outp - outn -
-    vbcm vcmfb sgp sgn -
-    tail xn xp vbnc vbn - sump - vssa - sumn
+    sump/smp - vssa - sumn/amp - outp - outn -
+    smpe/ph_ref vcmi/ph_sh
+    inp inn vcm sp sn
+    - b1p - b2p - b1n - b2n -
+    vbcm/tail vcmfb/xn sgp/xp sgn/vbnc vbn
 }
 set tracks(T) {
-    sumn - vdda - sump - vbpc yn yp vssa
-    - outp - outn - b1p - b2p - b1n - b2n -
-    smp_b smpe_b amp_b dp_b dz_b dn_b ph_ref_b ph_sh_b
-    - inp inn vrefp vrefn vcm vcmi sp sn
+    sumn/ph_sh_b/dn vrefn vdda - sump/ph_ref_b - vbpc/amp_b/dn_b yn/inp yp/inn vssa
+    dp outp/dp_b dz outn/dz_b - b1p - b2p - b1n - b2n -
+    smpe_b/smp_b
+    - vcmi/vrefp vcm sp sn
     sgn sgp vcmfb vbcm
 }
 
-# Nets in both channels, joined in two blocks of columns: the summing nodes
-# left of the amplifier, the rest right of it
-set joined_left {sumn sump vcmi vssa}
+# Nets in both channels, joined in blocks of columns: the summing nodes and
+# vcmi left of the amplifier, the outputs and then the rest right of it
+set joined_left {vcmi vssa sumn sump}
 set joined_right {}
-foreach net $tracks(T) {
-    if {$net eq "-" && [lindex $joined_right end] ni {- ""}} {
-        lappend joined_right -
-    } elseif {[lsearch -exact $tracks(B) $net] >= 0 && $net ni $joined_left} {
-        lappend joined_right $net
+foreach entry $tracks(T) {
+    if {$entry eq "-"} {
+        if {[lindex $joined_right end] ni {- ""}} { lappend joined_right - }
+        continue
+    }
+    foreach net [split $entry /] {
+        if {$net in [track_nets B] && $net ni [concat $joined_left outp outn]} {
+            lappend joined_right $net
+        }
     }
 }
 set channel_b [expr {[llength $tracks(B)] * $pitch}]
@@ -432,6 +523,8 @@ set row_n     [expr {$channel_b + 1.2}]
 set row_p     [expr {$row_n + 14.6}]
 set channel_t [expr {$row_p + 10.8}]
 set serial    0
+set link_from 0
+array set row_y [list N $row_n P $row_p]
 
 drc off
 snap internal
@@ -505,11 +598,13 @@ proc tgate {name a b en en_b copies x} {
     return [expr {max($xn, $xp) + 0.6}]
 }
 
-set x [joins $joined_left 1.0]
+set x [joins {vcmi vssa} 1.0]
 foreach {name a b en en_b copies} [lrange $gates 0 11] {
     set x [tgate $name $a $b $en $en_b $copies $x]
 }
-set x_amp $x
+set left_x(sumn) $x
+set left_x(sump) [expr {$x + $pitch}]
+set x_amp [joins {sumn sump} $x]
 
 # ------------------------------------------------------------------------------
 # Amplifier
@@ -519,12 +614,13 @@ set x_amp $x
 # centroid at finger 9.5. Loads are split the same way, cascodes ABBA.
 
 set x [group N pair $x_amp {
+    sumn fingers {top 0 {0 3 4 7 8 11 12 15 16 19}}
+    sump fingers {bottom 0 {1 2 5 6 9 10 13 14 17 18}}
     xn   sd {0 {0 4 8 12 16 20}}
     xp   sd {0 {2 6 10 14 18}}
     tail sd {0 {1 3 5 7 9 11 13 15 17 19}}
-    sumn fingers {top 0 {0 3 4 7 8 11 12 15 16 19}}
-    sump fingers {bottom 0 {1 2 5 6 9 10 13 14 17 18}}
 }]
+array unset left_x
 set x [group N tail [expr {$x + 0.6}] {
     tail sd {0 {1 3 5 7}}
     vssa sd {0 {0 2 4 6 8}}
@@ -554,25 +650,47 @@ set x [group P pcas [expr {$x + 0.6}] {
 }]
 set x [expr {max($x_n, $x) + 0.6}]
 
-set x [joins $joined_right $x]
-foreach {name a b en en_b copies} [lrange $gates 12 end] {
-    set x [tgate $name $a $b $en $en_b $copies $x]
+# Outputs joined first, then the other joins under the capacitor array, the
+# output switches, the cmfb switches and the sampling switches. The reference
+# switches sit in the upper rows beside the capacitors.
+
+foreach {name a b en en_b copies} $gates {
+    set gate($name) [list $a $b $en $en_b $copies]
 }
+proc gates {names x} {
+    foreach name $names {
+        set x [tgate $name {*}$::gate($name) $x]
+    }
+    return $x
+}
+
+set x [joins {outp - outn} $x]
+set x [joins $joined_right $x]
+set x [gates {xsho xfp xfn xm9 xm13} $x]
+set x [gates {xm11 xm15 xm1 xm5 xm3 xm7 xs1p xs1n xs2p xs2n} $x]
 
 set x_right [expr {$x - 0.6}]
 
 # Supply rails over the guard rings, nwell over the pmos row
-foreach {row net channel} {N vssa B P vdda T} {
-    set y [lindex $rail($row) 0]
-    set box [bounds $row_boxes($row)]
-    hwire metal1 $y [lindex $box 0] [expr {$x_right + 0.2}] 0.32
-    via via1 [expr {$x_right + 0.2}] $y
-    hwire metal2 $y [expr {$x_right + 0.2}] [expr {$x_right + 0.9}] 0.32
-    link $channel $net [expr {$x_right + 0.9}] $y
+proc rails {rows x_right} {
+    foreach {row net channel} $rows {
+        set y [lindex $::rail($row) 0]
+        set box [bounds $::row_boxes($row)]
+        set xl [expr {$x_right + 0.9}]
+        while {[meets $net $xl $y [track_y $channel $net]]} { set xl [expr {$xl + 0.1}] }
+        hwire metal1 $y [lindex $box 0] [expr {$x_right + 0.2}] 0.32
+        via via1 [expr {$x_right + 0.2}] $y
+        hwire metal2 $y [expr {$x_right + 0.2}] $xl 0.32
+        link $channel $net $xl $y
+    }
 }
-set box [bounds $row_boxes(P)]
-rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
-           [expr {$x_right + 0.2}] [expr {[lindex $box 3] + 0.3}]
+proc nwell_over {row x_right} {
+    set box [bounds $::row_boxes($row)]
+    rect nwell [expr {[lindex $box 0] - 0.4}] [expr {[lindex $box 1] - 0.3}] \
+               [expr {$x_right + 0.2}] [expr {[lindex $box 3] + 0.3}]
+}
+rails {N vssa B P vdda T} $x_right
+nwell_over P $x_right
 
 # ------------------------------------------------------------------------------
 # Capacitor array
@@ -658,15 +776,15 @@ while {[meets sump $drop_x [track_y T sump] [track_y T sump]]
 set gap(sump) [list [expr {($row_y(1) + $row_y(2)) / 2.0}]]
 set gap(sumn) [list [expr {$row_y(1) - $pitch_y / 2.0}] [expr {$row_y(2) + $pitch_y / 2.0}]]
 foreach y $gap(sump) {
-    hwire metal5 $y $drop_x $top_x(4) 2.0
+    hwire metal5 $y $drop_x $top_x(4) 1.6
     via via4 $drop_x $y
 }
 foreach y $gap(sumn) {
-    hwire metal5 $y [expr {$drop_x - 3.8}] $top_x(4) 2.0
+    hwire metal5 $y [expr {$drop_x - 3.8}] $top_x(4) 1.6
 }
 foreach {net xd layer} [list sump $drop_x metal4 sumn [expr {$drop_x - 3.8}] metal5] {
     set yt [track_y T $net]
-    vwire $layer $xd $yt [lindex $gap($net) end] [expr {$layer eq "metal4" ? 1.4 : 2.0}]
+    vwire $layer $xd $yt [lindex $gap($net) end] [expr {$layer eq "metal4" ? 0.6 : 1.6}]
     if {$layer eq "metal5"} { via via4 $xd $yt }
     via via3 $xd $yt
     square metal3 $xd $yt 0.6
@@ -705,6 +823,34 @@ foreach {name top bottom size} [list \
 set cap_right $x
 
 # ------------------------------------------------------------------------------
+# Reference switches
+# ------------------------------------------------------------------------------
+# Upper rows over channel T, pmos below and nmos above, both linked down into
+# channel T. The nmos links start beyond the pmos links of the same switch and
+# any column that a link of the lower rows already holds is skipped.
+
+set row_y(P2) $array_y
+set row_y(N2) [expr {$array_y + 11.5}]
+
+proc upper_gate {name a b en en_b x} {
+    set xp [group P2 tg_p2 $x [list $a sd {0 {0 2}} $b sd {0 1} $en_b gate {0}]]
+    set ::link_from [expr {$xp - 0.1}]
+    set xn [group N2 tg_n $x [list $a sd {0 0 1 0} $b sd {0 1 1 1} $en gate {0 1}] 2]
+    set ::link_from 0
+    return [expr {max($xn, $xp) + 0.6}]
+}
+
+set x $cap_right
+foreach name {xdpp xdpn xdzp xdzn xdnp xdnn} {
+    lassign $gate($name) a b en en_b
+    set x [upper_gate $name $a $b $en $en_b $x]
+}
+set x_upper [expr {$x - 0.6}]
+rails {P2 vdda T} $x_upper
+rails {N2 vssa T} [expr {$x_upper + 0.8}]
+nwell_over P2 $x_upper
+
+# ------------------------------------------------------------------------------
 # Tracks and ports
 # ------------------------------------------------------------------------------
 
@@ -731,7 +877,7 @@ foreach net $ports {
 
 # inner nets named too, for reading the extraction
 foreach channel {B T} {
-    foreach net $tracks($channel) {
+    foreach net [track_nets $channel] {
         if {[lsearch -exact $ports $net] >= 0 || ![info exists reach($channel,$net)]} { continue }
         label_track $channel $net
     }
