@@ -528,3 +528,42 @@ stage sets at ff_hot, run outside the bench, bound it.
 The INL after calibration therefore moves by about 0.25 LSB with the draw
 of noise and quantisation in the 40 training conversions, and its margin
 to 1 LSB is about 0.1 LSB at every corner.
+
+36. Settling at ss_cold and the wiring of the summing nodes
+===========================================================
+
+The settling row missed at ss_cold (0.0744 mV, note 24) because the drawn
+summing nodes carried 123.4 and 136.0 fF. The floor plan now puts the sump
+and sumn tracks beside the nmos row, takes the input pair's gate bars out
+on their left onto the summing-node join columns, narrows the top-plate
+drops (met4 0.6 um, met5 1.6 um) and moves the six reference switches into
+rows of their own over channel T. The summing nodes then carry 101.6 and
+111.6 fF, the outputs 66.5 and 70.9 fF (78.7 and 83.4 before), and the cell
+shrank from 252.0 x 154.4 um to 224.1 x 134.4 um. The loop bench gave
+0.0401, 0.0119 and 0.0184 mV at ss_cold, tt and ff_hot, and the convert
+bench a stage fit residual of 0.142, 0.136 and 0.235 mV (commit 46aafd4 on
+its own branch, `signoff sim` of both benches at each corner).
+
+Three slips were met on the way. The list of joined nets took every spacer
+of channel T as a net, which left five empty join columns (about 4 um of
+width); spacers now have a branch of their own. A b2n link from an upper row
+and one from below ended 0.32 um apart on one track (via2.2 in both DRC
+decks), because the overlap check skipped links of one net; links from the
+upper rows now keep a pitch from every link they are not aligned with. The
+sense-capacitor link of outp found no free column once the joins ran under
+the cmfb capacitors; the joins now sit under the capacitor array, where no
+capacitor link comes down.
+
+The cmfb switches moved ahead of the sampling switches, and their links to
+vcmfb, sgp and sgn now cross the bottom-plate and input tracks. The
+switching coupling on vcmfb rose from 3.15 to 4.39 fF, on sgp and sgn from
+about 1.6 to 3.2 fF, in pairs that move differentially and are balanced to
+0.04 fF. The startup bench gave 11.2, 3.2 and 10.7 mV at ss_cold, tt and
+ff_hot (at most 20 mV), so this was left.
+
+The area is still over the plan's budget of about 150 x 120 um. Every net
+has its own track across two full-width channels (about 50 um of height),
+the capacitor array above them is 58 um tall, and every switch has three link
+columns a device and a guard ring of its own. Reaching the budget needs
+another wiring scheme, with each switch's devices joined locally, one ring
+for the switches of a kind and one shared channel.
