@@ -11,7 +11,8 @@ the extracted mdac_core, and the other benches on their schematics. The
 figures below come from one run of the four benches at the five crossings
 (`signoff sim benches/crossings.toml loop frontend comparator clkgen`, the
 command of `make crossings` with two jobs), on the circuit of the commit that
-carries the bias of design failure note 24.
+carries the bias of design failure note 24. The clock generator was changed
+after that run, and section 2.4 gives its own runs.
 
 1. Crossings
 ============
@@ -31,8 +32,7 @@ ff_hot_rc_high         ff       1.89 V  125 C     high
 2. Results
 ==========
 
-The clkgen bench took 528 CPU seconds at the five crossings, and the loop,
-frontend and comparator benches 314 CPU seconds together.
+The loop, frontend and comparator benches took 314 CPU seconds together.
 
 2.1 Loop bench
 --------------
@@ -92,35 +92,41 @@ Limit                  2 ns        30 mV
 -------------------
 
 The clkgen bench gives the least and greatest non-overlap between a stage's
-sample and amplify phases and the lead of the early sampling edge.
+sample and amplify phases and the lead of the early sampling edge. The
+figures below are from `signoff sim benches/crossings.toml clkgen` at each
+crossing on commit 0099fc9, whose lead and gap delay lines are RC sections of
+res_high_po and an nfet gate. The five runs took 724 CPU seconds, two at a
+time on a shared machine.
 
 =====================  ================  ================
 Crossing               Non-overlap       Early lead
 =====================  ================  ================
-ss_hot                 2.50 to 3.09 ns   0.65 to 1.18 ns
-ff_cold                1.43 to 1.64 ns   0.54 to 0.61 ns
-ff_hot_low_supply      1.92 to 2.17 ns   0.65 to 0.83 ns
-ss_cold_rc_low         2.53 to 2.80 ns   0.85 to 0.92 ns
-ff_hot_rc_high         1.65 to 1.88 ns   0.54 to 0.70 ns
+ss_hot                 2.33 to 2.84 ns   0.74 to 0.96 ns
+ff_cold                1.59 to 1.82 ns   0.53 to 0.62 ns
+ff_hot_low_supply      1.80 to 2.07 ns   0.55 to 0.63 ns
+ss_cold_rc_low         1.96 to 2.40 ns   0.55 to 0.67 ns
+ff_hot_rc_high         2.25 to 2.48 ns   0.83 to 0.93 ns
 Limit                  1.5 to 3 ns       0.5 to 1 ns
 =====================  ================  ================
+
+On the earlier clock generator, whose delay lines were kit cells, the same
+bench gave 1.43 ns of non-overlap at ff_cold, and 3.09 ns of non-overlap
+with an early lead of 1.18 ns at ss_hot. The cells spread 2.16 to 1 from
+ff_cold to ss_hot, more than the 2 to 1 of the window. The RC lines spread
+about 1.6 to 1 over the eight corners. At ss_hot the clkinv_8 stage drivers
+also bring a switch and its complement to within 0.05 to 0.17 ns of each
+other as amplify starts, where the clkinv_4 drivers left 0.20 to 0.25 ns. The
+locked corners on commit 0099fc9 give 2.00 to 2.25 ns and 0.65 to 0.77 ns
+at tt, 2.49 to 2.89 ns and 0.79 to 0.94 ns at ss_cold, and 1.76 to 2.00 ns
+and 0.56 to 0.67 ns at ff_hot (`signoff sim signoff/spipwl.toml clkgen`).
 
 3. Misses
 =========
 
-Four figures miss their rows at a crossing. They stand in `signoff/pending`
-under the keys ``crossings_clkgen`` and ``crossings_stage``.
+One figure misses its row at a crossing. It stands in `signoff/pending`
+under the key ``crossings_stage``.
 
-- Non-overlap 1.43 ns at ff_cold (row at least 1.5 ns).
-- Non-overlap 3.09 ns at ss_hot (row at most 3 ns).
-- Early lead 1.18 ns at ss_hot (row at most 1 ns).
 - Settling error 0.055 mV at ss_hot (row at most 0.05 mV).
-
-The gaps of the clock generator are chains of kit-cell delays, and their
-delay spreads by 2.16 to 1 from ff_cold to ss_hot, more than the 2 to 1 of
-the window. The phases still never overlap at ff_cold, and the extra 0.09 ns
-at ss_hot is 0.1 % of an amplify phase. Holding the window needs a gap delay
-that moves less than a gate over process and temperature.
 
 At ss_hot the OTA has its least transconductance and the switches their
 highest resistance. The trials outside CI that bound the repair were made on

@@ -15,12 +15,13 @@
 * 125 C, more than the 2 to 1 window of either figure, while a two-section
 * line of this kind spreads 1.6 to 1 over the eight corners, most of it the
 * resistor corner. Every clock edge crosses one section rising and the other
-* falling, so both edges see the same delay.
+* falling, so both edges see about the same delay.
 *
 * The nfet gate holds little charge until its channel inverts, so at a slow
 * corner its higher threshold shortens the rising section. The same line with
 * a MIM capacitor, which moves with the resistor in the cap corner, spread
-* 2.4 to 1.
+* 2.4 to 1. The readers are inv_2, with which the line spread 1.61 to 1
+* against 1.64 to 1 with inv_1.
 *
 * sky130_fd_sc_hd__dlygate4sd3_1 is not used because ngspice aborts on its
 * 0.42/0.5 hvt pfet bin at ss and -40 C.
@@ -85,10 +86,12 @@ xph2_bo      phase2                  vssd vssd vddd vddd ph2_b         sky130_fd
 * that changes just after the clock falls can't cut the amplify phase short,
 * and smpe closes no earlier than smp.
 *
-* The stage switches have clkinv_8 drivers. Into 0.3 pF a clkinv_4 falls
-* 0.18 ns slower than it rises at ss, 125 C and 0.08 ns faster at ff, -40 C.
-* That skew between a switch and its complement spread the early lead over
-* 0.53 ns at ss, 125 C, more than its 0.5 ns window.
+* The stage switches have clkinv_8 drivers, and the gates ahead of them are
+* upsized to match. Into 0.3 pF a clkinv_4 falls 0.18 ns slower than it rises
+* at ss, 125 C and 0.08 ns faster at ff, -40 C. That skew between a switch
+* and its complement spread the early lead over 0.53 ns at ss, 125 C, more
+* than its 0.5 ns window. The sample complement is an inv_6, because its
+* delay adds to the skew between smp and smp_b as sampling ends.
 *
 * smpe follows a_active through a delay cell, which takes out about as much
 * gate delay as the lead path adds, so the lead is mostly its RC.
