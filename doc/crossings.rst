@@ -38,20 +38,27 @@ The loop, frontend and comparator benches took 314 CPU seconds together.
 --------------
 
 The loop bench gives the phase margins in the amplify phase and the settling
-error of its settling deck. Its operating point was within 0.07 mV of vcm at
-every crossing, ff_hot_low_supply included. It runs with the servo sources
-clamped to the supply (failure note 12).
+error of its settling deck, with vcm from the ladder. Its operating point was
+within 0.07 mV of vcm at every crossing, ff_hot_low_supply included. It runs
+with the servo sources clamped to the supply (failure note 12). The figures
+below are from `signoff sim benches/crossings.toml loop` at the five
+crossings on commit 8e5e69c, the second floor plan of the core (failure note
+36), in 5.1 minutes with two jobs.
 
 =====================  ==========  ==========  ===============
 Crossing               pm_diff     pm_cm       settling error
 =====================  ==========  ==========  ===============
-ss_hot                 95.1 deg    105.4 deg   0.055 mV (miss)
-ff_cold                89.8 deg    107.2 deg   0.013 mV
-ff_hot_low_supply      90.4 deg    111.3 deg   0.042 mV
-ss_cold_rc_low         94.8 deg    115.6 deg   0.046 mV
-ff_hot_rc_high         91.2 deg    100.9 deg   0.022 mV
+ss_hot                 95.2 deg    105.6 deg   0.0745 mV (miss)
+ff_cold                89.8 deg    107.4 deg   0.004 mV
+ff_hot_low_supply      90.4 deg    111.5 deg   0.027 mV
+ss_cold_rc_low         95.0 deg    115.9 deg   0.033 mV
+ff_hot_rc_high         91.3 deg    101.0 deg   0.017 mV
 Limit                  60 deg      50 deg      0.05 mV
 =====================  ==========  ==========  ===============
+
+On the first floor plan the same bench at ss_hot gave 0.0461 mV (commit
+1519564), so the new wiring settles ss_cold better (0.0401 against
+0.0744 mV) and ss_hot worse.
 
 2.2 Front end
 -------------
@@ -120,13 +127,26 @@ locked corners on commit 0099fc9 give 2.00 to 2.25 ns and 0.65 to 0.77 ns
 at tt, 2.49 to 2.89 ns and 0.79 to 0.94 ns at ss_cold, and 1.76 to 2.00 ns
 and 0.56 to 0.67 ns at ff_hot (`signoff sim signoff/spipwl.toml clkgen`).
 
+2.5 Whole converter
+-------------------
+
+The convert bench, which runs the whole converter on transistors and fits
+the stage pattern of stage A over 64 inputs, was run at ss_hot alone
+(`signoff sim benches/crossings.toml convert --corner ss_hot` on commit
+e1294e6, 14.1 CPU minutes). Its eight levels converted within 1 LSB of ideal
+and the power was 0.606 mW. The sub-range fits left 1.437, 0.267 and
+1.392 mV for the minus, zero and plus sub-ranges, against the 0.3 mV budget
+of the stage dispersion row. On the first floor plan the same run gave
+1.418 mV (commit 1519564).
+
 3. Misses
 =========
 
-One figure misses its row at a crossing. It stands in `signoff/pending`
+Two figures miss their rows at a crossing. They stand in `signoff/pending`
 under the key ``crossings_stage``.
 
-- Settling error 0.055 mV at ss_hot (row at most 0.05 mV).
+- Settling error 0.0745 mV at ss_hot (row at most 0.05 mV).
+- Stage dispersion 1.437 mV at ss_hot (row at most 0.3 mV).
 
 At ss_hot the OTA has its least transconductance and the switches their
 highest resistance. The trials outside CI that bound the repair were made on
@@ -137,16 +157,15 @@ ideal common-mode servo on vcmfb, showed what that costs. The open-loop gain
 at ss_hot fell from 2465 at zero to 297 at 0.6 V differential (2926 and 1493
 at ff_hot), and the larger tail current made the curvature 1/A(0.6 V) - 1/A(0)
 two to ten times worse at every corner. The low supply at 125 C on slow
-transistors is where the telescopic OTA runs out of swing. A trial of the
-convert bench's stage pattern with 32 inputs at ss_hot, on that schematic
-core, fitted the minus, zero and plus sub-ranges within 0.47, 0.25 and
-0.44 mV, over the 0.3 mV budget of the stage dispersion row. It was not
-repeated on the drawn core with the present bias.
+transistors is where the telescopic OTA runs out of swing. On the drawn core
+the outer sub-ranges, whose residues reach the edges of the swing, are the
+ones that miss (section 2.5). The model's sub-range fit leaves this
+curvature in the code, so the INL after calibration at ss_hot is likely to be
+worse than at the locked corners; the model bench has not been run there.
 
 4. Corner to lock
 =================
 
 ss_hot (ss, 1.71 V, 125 C, res and cap high) should become a locked corner. It
 is the slowest of all the crossings for the logic, the switches and the OTA
-together, and it is the only crossing at which an analog row misses. The
-convert bench has not been run there.
+together, and it is the only crossing at which an analog row misses.
