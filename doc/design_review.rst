@@ -341,10 +341,13 @@ in doc/failures.rst.
      - Clock generator non-overlap 1.43 ns at ff, 1.89 V, -40 C, and 3.09 ns
        with an early lead of 1.18 ns at ss, 1.71 V, 125 C.
      - minor
-     - Not mended. The gap spread over the crossings is 2.16 to 1 against a
-       window of 2 to 1. The cases stand in signoff/pending with their
-       figures.
-     - clkgen bench at the crossings (doc/crossings.rst).
+     - The lead and gap lines are two RC sections each, of res_high_po into
+       an nfet gate, read by an inv_2, and spread about 1.6 to 1 where the
+       kit-cell chains spread 2.16 to 1. The stage switches have clkinv_8
+       drivers (failure note 37).
+     - clkgen bench at the locked corners in CI, and at the five crossings
+       on commit 0099fc9: non-overlap 1.59 to 2.89 ns and lead 0.53 to
+       0.96 ns (doc/crossings.rst).
    * - F9
      - The crossings of passives against transistors were not those that
        the locked corners leave out.

@@ -567,3 +567,35 @@ the capacitor array above them is 58 um tall, and every switch has three link
 columns a device and a guard ring of its own. Reaching the budget needs
 another wiring scheme, with each switch's devices joined locally, one ring
 for the switches of a kind and one shared channel.
+
+37. Clock generator outside its window at the crossings
+=======================================================
+
+The non-overlap between a stage's sample and amplify phases was 1.43 ns at
+ff, 1.89 V, -40 C and 3.09 ns at ss, 1.71 V, 125 C, and the early lead
+1.18 ns at the latter (clkgen bench at the crossings, commit 331fc5d). The
+delays were chains of kit cells, which spread 2.16 to 1 between those
+corners against a window of 2 to 1. At ss, 125 C a clkinv_4 into 0.3 pF also
+fell 0.18 ns slower than it rose, and that skew between a switch and its
+complement alone spread the lead over more than its 0.5 ns window.
+
+Each delay line is now two RC sections of res_high_po (W 0.35, L 19 um,
+about 20 kOhm) into an nfet gate, read by an inv_2, so each clock edge passes
+one rising and one falling section. A MIM capacitor in the same line moved
+with the resistor in the cap corner and spread 2.4 to 1, pfet gates 1.91 to
+1, nfet and pfet gates 1.75 to 1 and nfet gates alone 1.64 to 1. An inv_1
+buffers the gap resistor, because loading clk_lead_b directly made it switch
+up to 0.19 ns late at ss_cold and put the two stages' leads 0.13 ns apart.
+The stage switches have clkinv_8 drivers, with the gates ahead of them
+upsized as well, because clkinv_8 behind the old gates dropped stage B's
+lead at ff_cold to 0.39 ns. smpe follows a delay cell, so the lead is mostly
+the RC. An amplify phase made as a NOR of phase1_b rose too slowly at cold
+and was not kept.
+
+The clkgen bench then gave 1.59 to 2.89 ns of non-overlap and 0.53 to 0.96 ns
+of lead over the three corners and five crossings (commit 0099fc9). The
+clock generator has 47 cells and 458 transistors with four resistors and
+four nfet capacitors, against 50 cells and 318 transistors, and a 1 us run of
+it alone took 58.3 against 36.9 CPU s at tt on a machine with a load of 4.
+The convert bench at ss_cold took 26.9 against 22.3 CPU minutes on a shared
+machine, with the same rows met (0 LSB, stage fit residual 0.136 mV).
