@@ -62,8 +62,9 @@ gates are driven by the common-mode feedback (vcmfb).
 
 The drawn MDAC core (OTA, common-mode feedback, capacitors and switches) is
 shown below (doc/mdac_core.png, made by ``make layout_png``). It measures
-252.0 x 154.4 um. The capacitor array with its ring of dummies is at the top
-left and the common-mode feedback capacitors are to its right.
+224.1 x 134.4 um. The capacitor array with its ring of dummies is at the top
+left, the common-mode feedback capacitors are to its right and the six
+reference switches sit in a row of their own at the top right.
 
 .. figure:: mdac_core.png
    :width: 100%

@@ -44,10 +44,10 @@ The converter is built from the blocks below.
 | bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi replica |
 | comparator | xschem/comparator.sch | StrongARM with threshold inputs and a cleared set-reset latch |
 | ladder | xschem/ladder.sch | res_high_po ladder, taps 0.975, 0.9 and 0.825 V, MIM decoupling |
-| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 252.0 x 154.4 um |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 224.1 x 134.4 um |
 | mdac_stage | spice/mdac_stage.spice | core, two comparators, threshold select, DAC decoder |
 | frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
-| clkgen | spice/clkgen.spice | non-overlapping phases in kit cells |
+| clkgen | spice/clkgen.spice | non-overlapping phases in kit cells, lead and gap from RC sections of res_high_po and nfet gates |
 | sequencer | rtl/sequencer.sv | frame of seven periods, raw code capture, synthesised by Yosys |
 | cal_unit | rtl/cal_unit.sv | stage error vector of 12 values, recovery with two multiply-adds a clock, training on 40 monitor codes |
 | model | model/stage.sv, model/ring_tb.sv | real-number stage and the ring with the sequencer and cal_unit in Icarus |
@@ -55,9 +55,10 @@ The converter is built from the blocks below.
 
 The layout of mdac_core is shown below (doc/mdac_core.png, made by
 `make layout_png` from the GDS that `make layout` writes). The capacitor array
-with its ring of dummies is at the top left and the cmfb capacitors to its
-right. The OTA sits at the left of the two device rows, and the switches fill
-the rest of those rows, with the routing channels above and below them.
+with its ring of dummies is at the top left, the cmfb capacitors to its right
+and the six reference switches in a row of their own at the top right. The
+OTA sits at the left of the two device rows, and the other switches fill the
+rest of those rows, with the routing channels above and below them.
 
 ![mdac_core layout](doc/mdac_core.png)
 
