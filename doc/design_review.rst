@@ -241,6 +241,11 @@ limit. They have not yet had a review by readers outside the design.
        and cal_fail marks a best metric above 8 LSB.
      - A bound above the reachable metric stopped the search at its first
        crossing with no gain in INL (design failure note 32).
+   * - The clock generator's lead and gap delays are RC sections of
+       res_high_po and nfet gates between kit cells, where the plan has kit
+       cells alone.
+     - Chains of kit cells spread 2.16 to 1 over the crossings, more than
+       the 2 to 1 of the non-overlap window (design failure note 37).
 
 4. Review of the first circuit
 ==============================
