@@ -108,15 +108,15 @@ signoff/pending until it lands.
      - The INL budget did not close with the first recovery.
      - serious
      - Recovery of R2 and an INL budget of 0.72 LSB.
-     - tests/recovery.test, and the model's inl row (0.936 to 1.178 LSB
-       in the CI run of 7b409d4, before calibration because the searches
-       did not end, pending).
+     - tests/recovery.test, and the model's inl row after calibration
+       (design failure note 35 gives its margin).
    * - R12
      - Bench run times were several times too low, and a whole converter
        with a 2300-transistor sequencer does not fit CI.
      - serious
      - Lean sequencer (43 kit cells, 978 transistors) and clock generator
-       (50 cells, 318 transistors), offset on the analog path with
+       (50 cells, 318 transistors, since grown to 47 cells and 458
+       transistors with RC delay lines, note 37), offset on the analog path with
        bench-driven controls, conversions split into parallel runs, and
        every bench's run time recorded.
      - README table of results (run time of each bench).
@@ -138,8 +138,8 @@ signoff/pending until it lands.
      - minor
      - Two multiply-adds a clock.
      - logic bench converting back to back (done 6 clock periods after
-       raw_done). The flow's slack is outside CI (make flow) and its rows
-       stand in signoff/pending.
+       raw_done), and the flow bench of CI (rows route, setup_slack and
+       hold_slack at 7 MHz with the 5 % derate).
 
 2. Second review
 ================

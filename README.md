@@ -18,9 +18,9 @@ and every bench simulates its extraction. A real-number model of the stage,
 with parameters from block simulations of the extracted core at each corner,
 runs two stages in a ring with the sequencer and the calibration unit in
 Icarus, and gives the INL and SNDR after calibration. The calibration unit
-(rtl/cal_unit.sv) has its own self-checking bench and goes through the kit's
-stock OpenROAD flow outside CI. doc/datasheet.rst is the datasheet. Every
-row that is not met stands in `signoff/pending`.
+(rtl/cal_unit.sv) has its own self-checking bench and goes with the
+sequencer through the kit's stock OpenROAD flow. doc/datasheet.rst is the
+datasheet. Every row that is not met stands in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -182,8 +182,8 @@ short benches at the five crossings of doc/crossings.rst, `make cosim-check`
 compares the two sequencers, and `make layout_png` redraws the layout plot.
 `make model` and `make logic` run the model and logic benches at tt, and
 `make flow` puts the sequencer and the calibration unit through the stock
-OpenROAD flow into build/flow (about 70 CPU minutes, so it is not part of
-CI). `make plots` draws the datasheet's plots, the model plots from the files
+OpenROAD flow into build/flow (about 20 CPU minutes), as the flow bench of
+CI does. `make plots` draws the datasheet's plots, the model plots from the files
 that the model bench writes into `PLOT_RUN`.
 
 The project needs `signoff`, the sign-off command of this machine, with
