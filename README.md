@@ -66,35 +66,31 @@ rest of those rows, with the routing channels above and below them.
 
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
-of commit 9a04537 with an empty HOME. That run ended SIGNOFF OPEN, with only
-the rows of `signoff/pending` failing (route, setup_slack, hold_slack and
-settling), and the transistor figures were the same as in the run of commit
-c7f845b before the model landed. The flow rows come from benches/flow.tcl
-outside CI on the tree of 610fb1b, with the flow/config.mk of 59c9e18. Each value is the worst over the
-corners that the row covers. The netlist column says whether mdac_core was
-simulated from its extraction or everything from schematics. CPU is the
-ngspice time that a command bench printed in that run, on eight cores shared
-by every bench. The decks print no CPU figure, so their column gives the wall
-time of the run (startup, one thread) or the CPU of runs of the same bench
+of commit e732ba8 with an empty HOME. That run ended SIGNOFF PASS, as did
+signoff/mdac_core.toml. Each value is the worst over the corners that the
+row covers. The netlist column says whether mdac_core was simulated from its
+extraction or everything from schematics. CPU is the figure that a command
+bench printed in that run, on eight cores shared by every bench. The decks
+print no CPU figure, so their column gives the CPU of runs of the same bench
 outside CI, marked "outside CI".
 
 | Row | Limit | Value | Margin | Corner of the value | Bench | Netlist | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| convert_tt, worst code error | at most 2 LSB | 0 LSB | 2 LSB | tt | convert | extracted core | 21.7 at tt |
-| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | ss_cold (tt 0, ff_hot 0) | convert | extracted core | 24.0 ss_cold, 20.1 ff_hot |
-| power while converting | at most 1.0 mW | 0.608 mW | 0.392 mW | tt | convert | extracted core | with convert |
-| offset, sigma of 30 samples | at most 3.0 mV | 1.62 mV | 1.38 mV | tt, 30 seeds | offset | extracted core | 37.3 for 30 samples |
-| pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.1, ss_cold 98.0) | loop | extracted core | under 1 a corner, outside CI |
-| pm_cm | at least 50 deg | 106.0 deg | 56.0 deg | tt (ss_cold 107.7, ff_hot 111.0) | loop | extracted core | with loop |
-| startup, common-mode error 4 us after the ramp | at most 20 mV | 13.8 mV | 6.2 mV | ss_cold (tt 1.3, ff_hot 9.6) | startup | extracted core | 15 to 25 a corner, wall |
-| inl, after calibration | at most 1 LSB | 0.965 LSB | 0.035 LSB | ff_hot (tt 0.883, ss_cold 0.934), worst of four stage sets | model | model, extracted core | 23.4 tt, 21.6 ss_cold, 23.3 ff_hot |
-| sndr, after calibration | at least 56 dB | 57.29 dB | 1.29 dB | ss_cold (tt 58.67, ff_hot 58.39), noise estimated | model | model, extracted core | with model |
-| residue, model against transistors | at most 2 mV | 1.548 mV | 0.452 mV | ff_hot (tt 0.937, ss_cold 0.747) | model | extracted core | with model |
-| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 67.19 dB, 0.965 LSB | | ss_cold, ff_hot | model | model | with model |
-| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.429 ns, 0.006 ns | 0, 39.429 ns, 0.006 ns | slow and fast, outside CI | flow (benches/flow.tcl) | present calibration unit (610fb1b) | 51.3, outside CI |
-| stage_dispersion (own) | at most 0.3 mV | 0.240 mV | 0.060 mV | ff_hot (tt 0.142, ss_cold 0.146) | convert | extracted core | with convert |
-| settling (own) | at most 0.05 mV | 0.074 mV, missed | -0.024 mV | ss_cold (tt 0.040, ff_hot 0.003) | loop | extracted core | with loop |
+| convert_tt, worst code error | at most 2 LSB | 1 LSB | 1 LSB | tt | convert | extracted core | 15.5 at tt |
+| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | every corner | convert | extracted core | 16.2 ss_cold, 14.8 ff_hot |
+| power while converting | at most 1.0 mW | 0.615 mW | 0.385 mW | tt | convert | extracted core | with convert |
+| offset, sigma of 30 samples | at most 3.0 mV | 1.40 mV | 1.60 mV | tt, 30 seeds | offset | extracted core | 22.1 for 30 samples |
+| pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.2, ss_cold 98.3) | loop | extracted core | under 1 a corner, outside CI |
+| pm_cm | at least 50 deg | 105.4 deg | 55.4 deg | tt (ss_cold 107.4, ff_hot 110.1) | loop | extracted core | with loop |
+| startup, common-mode error 4 us after the ramp | at most 20 mV | 11.3 mV | 8.7 mV | ss_cold (tt 3.3, ff_hot 10.6) | startup | extracted core | 10.6 at ss_cold, outside CI |
+| inl, after calibration | at most 1 LSB | 0.973 LSB | 0.027 LSB | ss_cold (tt 0.914, ff_hot 0.853), worst of four stage sets | model | model, extracted core | 15.6 tt, 15.8 ss_cold, 16.0 ff_hot |
+| sndr, after calibration | at least 56 dB | 57.28 dB | 1.28 dB | ss_cold (tt 58.56, ff_hot 57.90), noise estimated | model | model, extracted core | with model |
+| residue, model against transistors | at most 2 mV | 1.545 mV | 0.455 mV | ff_hot (tt 0.876, ss_cold 0.622) | model | extracted core | with model |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 66.99 dB, 0.973 LSB | | ff_hot, ss_cold | model | model | with model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.421 ns, 0.022 ns | 0, 39.421 ns, 0.022 ns | slow and fast Liberty corners, 5 % derate | flow | RTL through Yosys and OpenROAD | 17.5 |
+| stage_dispersion (own) | at most 0.3 mV | 0.244 mV | 0.056 mV | ff_hot (tt 0.141, ss_cold 0.150) | convert | extracted core | with convert |
+| settling (own) | at most 0.05 mV | 0.0401 mV | 0.0099 mV | ss_cold (tt 0.0119, ff_hot 0.0184) | loop | extracted core | with loop |
 | startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
 | frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | schematic | 0.2 a corner, outside CI |
 | track_break (own) | at least 0.3 ns | 0.69 ns | 0.39 ns | ff_hot | frontend | schematic | with frontend |
@@ -102,38 +98,39 @@ outside CI, marked "outside CI".
 | comparator_decision (own) | at most 2 ns | 0.89 ns | 1.11 ns | ss_cold | comparator | schematic | 1 to 2 a corner, outside CI |
 | comparator_threshold (own) | at most 30 mV | 9.0 mV | 21 mV | ff_hot | comparator | schematic | with comparator |
 | comparator_mismatch (own) | at most 150 mV, every sample | 38.1 mV | 111.9 mV | tt, sample 17 of 30 | comparator_mismatch | schematic | 4.1 for 30 samples, outside CI |
-| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.65, 2.80 ns | 0.15, 0.20 ns | ff_hot, ss_cold | clkgen | schematic | 2 a corner, outside CI |
-| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.54, 0.92 ns | 0.04, 0.08 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
+| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.76, 2.89 ns | 0.26, 0.11 ns | ff_hot, ss_cold | clkgen | schematic | 1 to 3 a corner, outside CI |
+| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.56, 0.94 ns | 0.06, 0.06 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
 | sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
-| sndr_nominal (own) | at least 56 dB | 58.95 dB | 2.95 dB | tt, nominal stages | model_nominal | model, extracted core | 4.2 |
+| sndr_nominal (own) | at least 56 dB | 58.92 dB | 2.92 dB | tt, nominal stages | model_nominal | model, extracted core | 2.3 |
 
 The drawn core has its own configuration, signoff/mdac_core.toml, which ended
 SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
 capacitor_centroid (0 um between the centroids of C1 and C2, at most 0.5 um).
 The capacitors bench also prints the effective C1 and C2 with the extracted
-coupling (520.64 and 520.68 fF, a ratio error of -0.043 %) beside the kit's
+coupling (520.57 and 520.61 fF, a ratio error of -0.037 %) beside the kit's
 random ratio spread (0.042 % per sigma), and the loop bench prints the
-extracted summing-node wiring (123.4 fF on sump, 136.0 fF on sumn). The
+extracted summing-node wiring (101.6 fF on sump, 111.6 fF on sumn). The
 planted layout fault (two capacitor units swapped in the script) passes DRC
-and LVS and is caught by capacitor_centroid at 28 um. The planted switch
-fault (a transmission gate in regular-threshold devices) is caught by
-frontend_ron. The planted ladder fault (the two centre ladder resistors ten
-times too long) is caught by sndr_nominal in the same run; in `signoff sim`
-of model_nominal at tt on commit 954026a, outside CI, it took that row to
-21.39 dB. The planted logic fault (stage A's vector in stage B's cycles) is
-caught by logic_bench.
+and LVS and is caught by capacitor_centroid. The planted switch fault (a
+transmission gate in regular-threshold devices) is caught by frontend_ron
+(162 ohm to 89.7 kOhm of spread). The planted ladder fault (the two centre
+ladder resistors ten times too long) is caught by sndr_nominal (22.22 dB).
+The planted logic fault (stage A's vector in stage B's cycles) is caught by
+logic_bench (7065 failures). The three faults of the converter took 123 s.
 
-The CI run of 9a04537 took 266.1 CPU minutes with every ngspice run counted
-(the closing line of .ci/run), over the 240 aimed at, and 62.8 minutes of
-wall time on eight cores, which two runs of the flow outside CI shared for
-its first half. The convert and offset benches now run their transient
-decks on ngspice's KLU solver (about 36 % less CPU and the same figures in
-`signoff sim` of convert at tt and ss_cold and of two offset samples on
-ac24aca). The
-model bench costs 21.6 to 23.4 CPU minutes a corner, most of it in four
-calibrations of up to 4096 evaluations each. Both totals stand in
-`signoff/pending`.
-doc/cpu_budget.rst holds the predicted and measured tables.
+The INL after calibration is set mostly by the 40 training conversions, each
+of which is up to 0.5 LSB off its monitor code, and it moves by about
+0.25 LSB from one stage set or noise draw to another (design failure note
+35). Its margin at ss_cold is small for that reason. After calibration the
+converter does not reach up to 3 end codes, because the search leaves the
+overall offset free, and the code density takes the codes reached as its
+end codes (model.end_codes_lost 2, 3 and 2 at tt, ss_cold and ff_hot).
+
+The CI run of e732ba8 took 174.9 CPU minutes with every ngspice run counted
+(the closing line of .ci/run) and 25.8 minutes of wall time on eight cores,
+within the 240 CPU minutes and 30 minutes aimed at. The convert and offset
+benches run their transient decks on ngspice's KLU solver. doc/cpu_budget.rst
+holds the predicted and measured tables.
 
 ### 2.1 Startup
 
@@ -142,9 +139,8 @@ after the supply ramp, with the converter converting. In the CI run of
 97819c4 it missed at every corner (22.7, 31.1 and 22.1 mV), because clock and
 bottom-plate lines of the drawn core coupled charge onto vcmfb, which floats
 between refreshes. The layout now keeps vcmfb and the cmfb refresh nodes
-clear of every switching line (design failure note 25). `signoff sim` of the
-startup bench on commit 4afcdbe gave 1.3, 13.8 and 9.6 mV at tt, ss_cold and
-ff_hot.
+clear of every switching line (design failure note 25). The CI run of e732ba8
+gave 3.3, 11.3 and 10.6 mV at tt, ss_cold and ff_hot.
 
 ### 2.2 Sequencer in Icarus
 
