@@ -29,9 +29,9 @@ tracking, and rst_n returns it there. Each rising edge of cal_en starts one
 calibration, and code[9:0] keeps the previous correction until the new one
 is complete. The adaptation pauses in every clock in which a conversion is
 recovered (5 of the 7 clocks of a frame), so it runs about 3.5 times faster
-with start low. A calibration of 4087 to 4096 evaluations took 1.02 million
-clocks (146 ms) with start low in the ring runs of the model bench at tt (CI
-9a04537).
+with start low. A calibration of 2552 to 4096 evaluations took 0.64 to 1.02
+million clocks (91 to 146 ms) with start low in the ring runs of the model
+bench at tt (CI e732ba8).
 
 2. Block diagram
 ================
@@ -218,31 +218,10 @@ comes from the real-number model of the stages in Icarus, and a schematic
 figure from ngspice on the xschem and SPICE netlists. An extracted figure
 comes from ngspice with the drawn mdac_core simulated from its extraction,
 while the blocks that are not drawn stay schematics. Each value is the worst
-over the corners that its row covers. The runs are named in the table below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 84
-
-   * - Run
-     - What was run
-   * - CI c7f845b
-     - ``signoff run`` of signoff/spipwl.toml and signoff/mdac_core.toml in
-       .ci/run on a clean clone of commit c7f845b, which ended SIGNOFF OPEN
-       (every failing row on the pending list) and SIGNOFF PASS
-   * - model 7b409d4
-     - ``signoff sim signoff/spipwl.toml model`` at tt, ss_cold and ff_hot,
-       outside CI, on the tree of commit 7b409d4 (the merged model and
-       calibration unit)
-   * - logic 7b409d4
-     - ``signoff sim signoff/spipwl.toml logic``, outside CI, on the same
-       tree
-   * - flow 5ce3561
-     - ``make flow`` on the tree of commit 5ce3561 (the merged calibration
-       unit and sequencer), outside CI
-   * - model_nominal 954026a
-     - ``signoff sim signoff/spipwl.toml model_nominal`` at tt, outside CI,
-       on the tree of commit 954026a
+over the corners that its row covers. Unless a row says otherwise, the run
+is CI e732ba8, ``signoff run`` of signoff/spipwl.toml and
+signoff/mdac_core.toml in .ci/run on a clean clone of commit e732ba8 with an
+empty HOME, which ended SIGNOFF PASS on both.
 
 5.1 Converter
 -------------
@@ -261,217 +240,207 @@ The rows of the specification are listed below.
      - Run
    * - convert_tt, worst code error
      - at most 2 LSB
-     - 0 LSB
+     - 1 LSB
      - tt
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - convert, worst code error
      - at most 3 LSB
      - 1 LSB
-     - ss_cold (tt 0, ff_hot 0)
+     - every corner
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - power while converting
      - at most 1.0 mW
-     - 0.608 mW
+     - 0.615 mW
      - tt
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - offset, sigma of 30 samples
      - at most 3.0 mV
-     - 1.62 mV
+     - 1.40 mV
      - tt, 30 seeds
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - pm_diff
      - at least 60 deg
      - 89.7 deg
-     - ff_hot
+     - ff_hot (tt 92.2, ss_cold 98.3)
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - pm_cm
      - at least 50 deg
-     - 106.0 deg
-     - tt
+     - 105.4 deg
+     - tt (ss_cold 107.4, ff_hot 110.1)
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - startup, common-mode error 4 us after the ramp
      - at most 20 mV
-     - 13.8 mV
-     - ss_cold (tt 1.3, ff_hot 9.6)
+     - 11.3 mV
+     - ss_cold (tt 3.3, ff_hot 10.6)
      - extracted
-     - CI c7f845b
+     - CI e732ba8
    * - inl
      - at most 1 LSB
-     - 0.965 LSB
-     - ff_hot (tt 0.883, ss_cold 0.934)
+     - 0.973 LSB
+     - ss_cold (tt 0.914, ff_hot 0.853)
      - model
-     - CI 9a04537
+     - CI e732ba8
    * - sndr
      - at least 56 dB
-     - 57.29 dB
-     - ss_cold (tt 58.67, ff_hot 58.39)
+     - 57.28 dB
+     - ss_cold (tt 58.56, ff_hot 57.90)
      - model, noise estimated
-     - CI 9a04537
+     - CI e732ba8
    * - residue, model against transistors
      - at most 2 mV
-     - 1.548 mV
-     - ff_hot (tt 0.937, ss_cold 0.747)
+     - 1.545 mV
+     - ff_hot (tt 0.876, ss_cold 0.622)
      - model and extracted
-     - CI 9a04537
+     - CI e732ba8
    * - sfdr (stretch)
      - at least 72 dB
-     - 67.19 dB, missed
-     - ss_cold (tt 71.71, ff_hot 71.09)
+     - 66.99 dB, missed
+     - ff_hot (tt 72.54, ss_cold 68.65)
      - model
-     - CI 9a04537
+     - CI e732ba8
    * - inl_fine (stretch)
      - at most 0.5 LSB
-     - 0.965 LSB, missed
-     - ff_hot
+     - 0.973 LSB, missed
+     - ss_cold
      - model
-     - CI 9a04537
+     - CI e732ba8
    * - logic_bench
      - 0 failures
      - 0 of 126800 checks
      - no corner
      - logic, Icarus
-     - logic 7b409d4
+     - CI e732ba8
    * - logic_reset
      - 0 unknown outputs
      - 0
      - no corner
      - logic, Icarus
-     - logic 7b409d4
+     - CI e732ba8
    * - route
      - 0 violations
      - 0
      - no corner
      - flow
-     - flow 610fb1b
+     - CI e732ba8
    * - setup_slack
      - at least 0 ns
-     - 39.429 ns
-     - slow (fast 41.451)
+     - 39.421 ns
+     - slow (fast 41.452)
      - flow
-     - flow 610fb1b
+     - CI e732ba8
    * - hold_slack
      - at least 0 ns
-     - 0.006 ns
-     - fast (slow 0.543)
+     - 0.022 ns
+     - fast (slow 0.550)
      - flow
-     - flow 610fb1b
+     - CI e732ba8
 
 Each model figure is the worst of the nominal stage set and three fixed-seed
 mismatch sets. Every calibration ended within its 4096 evaluations. Before
-calibration the worst INL was 0.826, 1.054 and 1.169 LSB at tt, ss_cold and
-ff_hot. After calibration the converter loses up to 3 end codes (code 0 and
-its neighbours, or code 1023), because the search leaves the overall offset
-free, and the code density takes the codes reached as its end codes (design
-failure note 32). The INL after calibration moved by 0.24 LSB between two
-noise draws of one stage set at tt (ring runs outside the bench), so the
-margin at ff_hot is small. The SNDR of the model is an estimate, because ngspice devices are silent in
-transient and the model takes its noise from .noise. The flow runs outside
-CI, and its rows stand in the pending list with the run above.
+calibration the worst INL was 0.768, 0.967 and 1.060 LSB at tt, ss_cold and
+ff_hot. The INL after calibration is set mostly by the 40 training
+conversions, each up to 0.5 LSB off its monitor code, and it moves by about
+0.25 LSB from one stage set or noise draw to another (design failure note
+35), so its margin is small. On set seed102 at ss_cold the calibration left
+0.973 LSB where the ideal recovery gave 0.837 LSB. After calibration the
+converter loses up to 3 end codes (model.end_codes_lost 2, 3 and 2 at tt,
+ss_cold and ff_hot), because the search leaves the overall offset free, and
+the code density takes the codes reached as its end codes. The SNDR of the
+model is an estimate, because ngspice devices are silent in transient and
+the model takes its noise from .noise. The flow put 7715 cells through
+Yosys and the stock OpenROAD flow for sky130hd in 17.5 CPU minutes.
 
 5.2 Blocks
 ----------
 
-The project's own rows on the blocks are listed below.
+The project's own rows on the blocks are listed below, all from run
+CI e732ba8.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 16 20 12 10
+   :widths: 26 16 16 20 12
 
    * - Row
      - Limit
      - Value
      - Corner of the value
      - Source
-     - Run
    * - stage_dispersion
      - at most 0.3 mV
-     - 0.240 mV
-     - ff_hot
+     - 0.244 mV
+     - ff_hot (tt 0.141, ss_cold 0.150)
      - extracted
-     - CI c7f845b
    * - settling
      - at most 0.05 mV
-     - 0.074 mV, missed
-     - ss_cold
+     - 0.0401 mV
+     - ss_cold (tt 0.0119, ff_hot 0.0184)
      - extracted
-     - CI c7f845b
    * - startup_judge_time
      - 5 us
      - 5 us
      - every corner
      - extracted
-     - CI c7f845b
    * - frontend_ron
      - at most 270 ohm
      - 123 ohm
      - ss_cold
      - schematic
-     - CI c7f845b
    * - track_break
      - at least 0.3 ns
      - 0.69 ns
      - ff_hot
      - schematic
-     - CI c7f845b
    * - track_edge
      - at most 1 ns
      - 0.55 ns
      - ff_hot
      - schematic
-     - CI c7f845b
    * - comparator_decision
      - at most 2 ns
      - 0.89 ns
      - ss_cold
      - schematic
-     - CI c7f845b
    * - comparator_threshold
      - at most 30 mV
      - 9.0 mV
      - ff_hot
      - schematic
-     - CI c7f845b
    * - comparator_mismatch
      - at most 150 mV
      - 38.1 mV
      - tt, sample 17 of 30
      - schematic
-     - CI c7f845b
    * - nonoverlap_min, nonoverlap_max
      - 1.5 to 3 ns
-     - 1.65, 2.80 ns
+     - 1.76, 2.89 ns
      - ff_hot, ss_cold
      - schematic
-     - CI c7f845b
    * - early_lead_min, early_lead_max
      - 0.5 to 1 ns
-     - 0.54, 0.92 ns
+     - 0.56, 0.94 ns
      - ff_hot, ss_cold
      - schematic
-     - CI c7f845b
    * - sequencer_rtl, sequencer_gate, sequencer_reset
      - 0
      - 0, 0, 0
      - no corner
      - RTL and gates, Icarus
-     - CI c7f845b
    * - sndr_nominal
      - at least 56 dB
-     - 58.87 dB
+     - 58.92 dB
      - tt, nominal stages
      - model
-     - model_nominal 954026a
 
 5.3 Drawn core
 --------------
 
-The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI c7f845b.
+The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI e732ba8.
 Its own figures from that run are listed below.
 
 .. list-table::
@@ -488,43 +457,47 @@ Its own figures from that run are listed below.
      - layout
    * - C1 and C2 with the extracted coupling
      -
-     - 520.64 fF, 520.68 fF
+     - 520.57 fF, 520.61 fF
      - extracted
    * - Ratio error of C1 and C2
      -
-     - -0.043 %
+     - -0.037 %
      - extracted
    * - Wiring on the summing nodes sump, sumn
      -
-     - 123.4 fF, 136.0 fF
+     - 101.6 fF, 111.6 fF
      - extracted
+   * - Area
+     - about 150 x 120 um in the plan
+     - 224.1 x 134.4 um (30111 um2), missed
+     - layout
 
 5.4 Model plots
 ---------------
 
 The plots below are drawn by ``make inl_png``, ``make spectrum_png`` and
 ``make residue_png`` from the files that the model bench wrote into its run
-folder at tt (`signoff sim` of the model bench on commit 4bd3b0a, run model
-4bd3b0a). The codes of the INL plot and the spectrum are those of the
-calibration unit after its calibration had ended.
+folder at tt in run CI e732ba8 (``make plots PLOT_RUN=`` that run's
+build/signoff/spipwl/spec/model/tt). The codes of the INL plot and the
+spectrum are those of the calibration unit after its calibration had ended.
 
 .. figure:: inl.png
    :width: 100%
 
-   DNL and INL after calibration of the worst mismatch set (model, run
-   model 4bd3b0a, tt).
+   DNL and INL after calibration of the worst mismatch set (model, run CI
+   e732ba8, tt).
 
 .. figure:: spectrum.png
    :width: 100%
 
    Output spectrum of the near-Nyquist sine at -1 dBFS after calibration
-   (model, run model 4bd3b0a, tt).
+   (model, run CI e732ba8, tt).
 
 .. figure:: residue.png
    :width: 100%
 
-   Stage residue of the transistors against the model at 64 inputs (run
-   model 4bd3b0a, tt).
+   Stage residue of the transistors against the model at 64 inputs (run CI
+   e732ba8, tt).
 
 5.5 Model
 ---------
@@ -541,7 +514,7 @@ start, the front end's tracking delay and the noise from .noise. The noise
 is an estimate. Stages A and B take unequal capacitor ratios, offsets and
 thresholds from three fixed-seed mismatch runs, and inl and sndr are the
 worst over these sets and the nominal one. The parameters of the nominal
-stage at each corner (run model 7b409d4) are listed below.
+stage at each corner (run CI e732ba8) are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -556,79 +529,67 @@ stage at each corner (run model 7b409d4) are listed below.
      - 586.4
      - 457.5
    * - Summing-node total (fF)
-     - 1735
-     - 1874
-     - 1630
+     - 1706
+     - 1846
+     - 1599
    * - Feedback factor
-     - 0.2995
-     - 0.3129
-     - 0.2808
+     - 0.3046
+     - 0.3177
+     - 0.2861
    * - Stage gain
      - 1.9989
      - 1.9990
-     - 1.9987
+     - 1.9988
    * - OTA DC gain (dB)
-     - 68.6
-     - 66.6
-     - 65.9
+     - 68.7
+     - 66.5
+     - 66.0
    * - Comparator thresholds (mV)
      - +134.0, -149.9
      - +106.7, -152.7
      - +137.9, -159.9
    * - Time constant (ns)
-     - 6.10
-     - 7.04
-     - 7.73
+     - 5.93
+     - 6.87
+     - 7.60
    * - Slew rate (V/us)
-     - 143
-     - 175
-     - 122
+     - 151
+     - 198
+     - 119
    * - Sampled noise, input referred (uV rms)
-     - 76.9
-     - 60.5
-     - 94.5
+     - 76.8
+     - 60.4
+     - 94.4
    * - Amplify noise, output (uV rms)
-     - 228
+     - 227
      - 235
-     - 263
+     - 262
    * - Tracking delay (ns)
-     - 2.24
-     - 2.44
-     - 2.09
+     - 2.26
+     - 2.46
+     - 2.11
 
 6. Misses
 =========
 
-The rows and parts below are not met or not built. Each of them stands in
-signoff/pending.
+The parts below are not met or not built. Each of them stands in
+signoff/pending. Every row of the specification and every row of the
+project's own is met at the three corners in run CI e732ba8.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 78
 
-   * - Row or part
+   * - Part
      - Miss
-   * - route, setup_slack, hold_slack
-     - not run in CI, because the flow takes 51.3 CPU minutes and its hold
-       margin is 0.006 ns. The run flow 610fb1b routed with 0 violations,
-       39.429 ns of setup slack and 0.006 ns of hold slack, so these rows are
-       met outside CI only.
-   * - settling
-     - 0.074 mV against at most 0.05 mV at ss_cold on the extracted core,
-       run CI c7f845b. More bias current settles ss_cold but compresses the
-       residue at ff_hot past the 0.3 mV dispersion budget.
    * - mdac_core_area
-     - 252.0 x 154.4 um against an area budget of about 150 x 120 um
+     - 224.1 x 134.4 um against the plan's budget of about 150 x 120 um,
+       after a second floor plan that took it from 252.0 x 154.4 um (design
+       failure note 36)
    * - crossings_stage
-     - settling error 0.055 mV at ss, 1.71 V, 125 C on the extracted core
-       against at most 0.05 mV (outside CI)
-   * - crossings_clkgen
-     - non-overlap 1.43 ns at ff, 1.89 V, -40 C against at least 1.5 ns, and
-       3.09 ns with an early lead of 1.18 ns at ss, 1.71 V, 125 C against at
-       most 3 ns and 1 ns (outside CI)
-   * - ci_cpu_minutes, ci_wall_minutes
-     - 266.1 CPU minutes against the 240 aimed at, and 62.8 minutes on eight
-       cores against the 30 aimed at, run CI 9a04537, on a machine shared
-       with two flow runs for half of that time
+     - at ss, 1.71 V, 125 C, outside CI: settling error 0.0745 mV against at
+       most 0.05 mV (loop bench, commit 8e5e69c) and stage dispersion
+       1.437 mV against at most 0.3 mV (convert bench, commit e1294e6),
+       because the telescopic OTA runs out of swing there (doc/crossings.rst)
    * - background_calibration
      - calibration interleaved with conversion is left to later work

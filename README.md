@@ -87,7 +87,7 @@ outside CI, marked "outside CI".
 | sndr, after calibration | at least 56 dB | 57.28 dB | 1.28 dB | ss_cold (tt 58.56, ff_hot 57.90), noise estimated | model | model, extracted core | with model |
 | residue, model against transistors | at most 2 mV | 1.545 mV | 0.455 mV | ff_hot (tt 0.876, ss_cold 0.622) | model | extracted core | with model |
 | sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 66.99 dB, 0.973 LSB | | ff_hot, ss_cold | model | model | with model |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
+| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
 | route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.421 ns, 0.022 ns | 0, 39.421 ns, 0.022 ns | slow and fast Liberty corners, 5 % derate | flow | RTL through Yosys and OpenROAD | 17.5 |
 | stage_dispersion (own) | at most 0.3 mV | 0.244 mV | 0.056 mV | ff_hot (tt 0.141, ss_cold 0.150) | convert | extracted core | with convert |
 | settling (own) | at most 0.05 mV | 0.0401 mV | 0.0099 mV | ss_cold (tt 0.0119, ff_hot 0.0184) | loop | extracted core | with loop |
