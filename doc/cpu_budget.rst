@@ -633,3 +633,43 @@ The model bench grew by about 8 CPU minutes over the run of 7b409d4 because
 every calibration now runs to its end: each of the twelve ring runs took
 about 160 CPU s in ring runs outside the bench, most of it in the search. The
 convert and offset benches lost 40 and 11 CPU minutes to the KLU solver.
+
+13. CI run of e732ba8
+=====================
+
+.ci/run on a clean clone of commit e732ba8 with an empty HOME counted 174.9
+CPU minutes (user 173.0, system 1.9) and took 25.8 minutes on eight cores,
+with no other work on the machine. The spec step of signoff/spipwl.toml took
+1400 s of wall time and its faults step 123 s. The table below gives the CPU
+that each command bench printed in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - Predicted (CPU min)
+     - Run of e732ba8 (CPU min)
+   * - convert, three corners, KLU
+     - 148
+     - 46.5 (15.5 tt, 16.2 ss_cold, 14.8 ff_hot)
+   * - offset, 30 samples, KLU
+     - 81
+     - 22.1
+   * - model, three corners
+     - 15
+     - 47.4 (15.6 tt, 15.8 ss_cold, 16.0 ff_hot)
+   * - model_nominal, tt
+     - not predicted
+     - 2.3; the ladder fault's rerun is inside the 123 s of the faults step
+   * - flow
+     - 15
+     - 17.5
+
+Against the run of 9a04537 the model bench has a ramp of 64 conversions a
+code (design failure note 35), the clock generator has RC delay lines (note
+37) and the flow has joined CI. The per-bench figures of the two runs were
+taken on different machines of the same kind, and a machine shared with
+other work counts more CPU for the same run, so they do not compare bench
+by bench. The whole run is now within the 240 CPU minutes and 30 minutes
+aimed at, with about 14 % and 16 % to spare.
