@@ -278,8 +278,9 @@ in doc/failures.rst.
        clocks.
      - Row stage_dispersion (convert.fit_residual_mv at most 0.3 mV, every
        corner) and row settling (loop.settling_error_mv at most 0.05 mV,
-       every corner), both on the extracted core. Settling misses at ss_cold
-       (0.069 mV with vcm from the ladder) and stands in signoff/pending.
+       every corner), both on the extracted core. Settling missed at ss_cold
+       until the second floor plan cut the summing-node wiring (failure 36);
+       CI e732ba8 gave 0.0401 mV there.
    * - F2
      - cap_mim_m3_1's met3 bottom plate (c1) sat on the summing nodes.
      - serious once drawn
