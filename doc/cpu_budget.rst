@@ -665,6 +665,13 @@ that each command bench printed in that run.
    * - flow
      - 15
      - 17.5
+   * - logic
+     - 1
+     - not printed by the bench; 5.4 to 6.0 in runs outside CI
+   * - faults step of signoff/spipwl.toml (switch fault at three corners,
+       ladder fault on model_nominal, logic fault)
+     - 18
+     - 123 s of wall time for the three
 
 Against the run of 9a04537 the model bench has a ramp of 64 conversions a
 code (design failure note 35), the clock generator has RC delay lines (note
