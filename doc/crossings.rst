@@ -139,14 +139,40 @@ and the power was 0.606 mW. The sub-range fits left 1.437, 0.267 and
 of the stage dispersion row. On the first floor plan the same run gave
 1.418 mV (commit 1519564).
 
+2.6 Model
+---------
+
+The model bench was run at ss_hot alone as well (`signoff sim
+benches/crossings.toml model --corner ss_hot` on commit c1a65d1 with the
+same circuit as e732ba8, 9.2 CPU minutes). Its block simulations take the
+OTA's compression at that crossing into the model stages. The four stage
+sets read the INL and SNDR below.
+
+===========  ==================  =================  ========
+Stage set    INL before (LSB)    INL after (LSB)    SNDR
+===========  ==================  =================  ========
+nominal      2.115               1.471              57.98 dB
+seed101      2.259               1.135              57.34 dB
+seed102      2.227               1.243              56.77 dB
+seed103      2.148               1.049              57.78 dB
+Limit                            1                  56 dB
+===========  ==================  =================  ========
+
+Calibration halves the INL there but leaves it above 1 LSB on every set,
+and cal_fail was set on seed101 and seed102, whose best metric stayed above
+8 LSB. The model's stage residue was 2.446 mV off the transistors (row
+residue at most 2 mV). The SNDR holds.
+
 3. Misses
 =========
 
-Two figures miss their rows at a crossing. They stand in `signoff/pending`
-under the key ``crossings_stage``.
+Four figures miss their rows at a crossing, all at ss_hot. They stand in
+`signoff/pending` under the key ``crossings_stage``.
 
-- Settling error 0.0745 mV at ss_hot (row at most 0.05 mV).
-- Stage dispersion 1.437 mV at ss_hot (row at most 0.3 mV).
+- Settling error 0.0745 mV (row at most 0.05 mV).
+- Stage dispersion 1.437 mV (row at most 0.3 mV).
+- INL after calibration 1.471 LSB (row inl at most 1 LSB).
+- Model residue 2.446 mV off the transistors (row residue at most 2 mV).
 
 At ss_hot the OTA has its least transconductance and the switches their
 highest resistance. The trials outside CI that bound the repair were made on
@@ -160,8 +186,10 @@ two to ten times worse at every corner. The low supply at 125 C on slow
 transistors is where the telescopic OTA runs out of swing. On the drawn core
 the outer sub-ranges, whose residues reach the edges of the swing, are the
 ones that miss (section 2.5). The model's sub-range fit leaves this
-curvature in the code, so the INL after calibration at ss_hot is likely to be
-worse than at the locked corners; the model bench has not been run there.
+curvature in the code, so the INL after calibration at ss_hot misses its
+row (section 2.6). Mending it needs more output swing from the OTA at low
+supply and 125 C on slow transistors, which the present bias does not give
+without losing the dispersion at ff_hot (failure note 24).
 
 4. Corner to lock
 =================

@@ -587,9 +587,12 @@ project's own is met at the three corners in run CI e732ba8.
        after a second floor plan that took it from 252.0 x 154.4 um (design
        failure note 36)
    * - crossings_stage
-     - at ss, 1.71 V, 125 C, outside CI: settling error 0.0745 mV against at
-       most 0.05 mV (loop bench, commit 8e5e69c) and stage dispersion
-       1.437 mV against at most 0.3 mV (convert bench, commit e1294e6),
-       because the telescopic OTA runs out of swing there (doc/crossings.rst)
+     - at ss, 1.71 V, 125 C with res and cap high, outside CI: INL after
+       calibration 1.471 LSB against at most 1 LSB and model residue
+       2.446 mV against at most 2 mV (model bench, commit c1a65d1),
+       settling error 0.0745 mV against at most 0.05 mV (loop bench,
+       commit 8e5e69c) and stage dispersion 1.437 mV against at most 0.3 mV
+       (convert bench, commit e1294e6). The telescopic OTA runs out of
+       swing there (doc/crossings.rst). The SNDR, 56.77 dB, holds.
    * - background_calibration
      - calibration interleaved with conversion is left to later work

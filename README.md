@@ -126,6 +126,11 @@ converter does not reach up to 3 end codes, because the search leaves the
 overall offset free, and the code density takes the codes reached as its
 end codes (model.end_codes_lost 2, 3 and 2 at tt, ss_cold and ff_hot).
 
+At ss, 1.71 V, 125 C with res and cap high, a crossing that the locked
+corners leave out, the telescopic OTA runs out of swing. The INL after
+calibration is 1.471 LSB there and three rows of the stage miss as well
+(doc/crossings.rst, run outside CI); the case stands in `signoff/pending`.
+
 The CI run of e732ba8 took 174.9 CPU minutes with every ngspice run counted
 (the closing line of .ci/run) and 25.8 minutes of wall time on eight cores,
 within the 240 CPU minutes and 30 minutes aimed at. The convert and offset
