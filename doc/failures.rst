@@ -599,3 +599,18 @@ four nfet capacitors, against 50 cells and 318 transistors, and a 1 us run of
 it alone took 58.3 against 36.9 CPU s at tt on a machine with a load of 4.
 The convert bench at ss_cold took 26.9 against 22.3 CPU minutes on a shared
 machine, with the same rows met (0 LSB, stage fit residual 0.136 mV).
+
+38. INL at the slow and hot crossing
+====================================
+
+At ss, 1.71 V, 125 C with res and cap high the model bench read an INL
+after calibration of 1.049 to 1.471 LSB over the four stage sets, against
+2.115 to 2.259 LSB before calibration, and the model's stage residue was
+2.446 mV off the transistors (`signoff sim benches/crossings.toml model
+--corner ss_hot` on commit c1a65d1). The convert bench there fitted the
+outer sub-ranges of stage A within 1.437 and 1.392 mV (commit e1294e6). The
+telescopic OTA runs out of swing on slow transistors at low supply and
+125 C, so the residue bends near both ends of each outer sub-range, and a
+straight line a sub-range cannot follow it. The trials of note 24 show that
+the bias that would give that swing costs the dispersion at ff_hot. The case
+is not mended and is listed with its figures.
