@@ -583,9 +583,11 @@ project's own is met at the three corners in run CI e732ba8.
    * - Part
      - Miss
    * - mdac_core_area
-     - 224.1 x 134.4 um against the plan's budget of about 150 x 120 um,
-       after a second floor plan that took it from 252.0 x 154.4 um (design
-       failure note 36)
+     - 224.1 x 134.4 um against the plan's budget of about 150 x 120 um.
+       Three floor plans on one wiring scheme gave 38912, 30111 and
+       25534 um2 (design failure notes 36 and 39). The third was not kept,
+       because the INL after calibration then read 1.007 LSB at ff_hot on
+       one stage set. The budget needs another wiring scheme.
    * - crossings_stage
      - at ss, 1.71 V, 125 C with res and cap high, outside CI: INL after
        calibration 1.471 LSB against at most 1 LSB and model residue

@@ -614,3 +614,49 @@ telescopic OTA runs out of swing on slow transistors at low supply and
 straight line a sub-range cannot follow it. The trials of note 24 show that
 the bias that would give that swing costs the dispersion at ff_hot. The case
 is not mended and is listed with its figures.
+
+39. Third floor plan of mdac_core
+=================================
+
+A third floor plan stacks the two refresh capacitors above the sense
+capacitors with a corridor beside them to channel T, puts the six reference
+switches in three tiers of two that share one supply column a rail, moves
+the joins of the inputs, bottom plates, vcm, sp and sn over the sampling
+switches, and lets vcm, vrefp and vrefn run on the ends of the quiet tracks
+past the point where those nets stop. The cell went from 224.1 x 134.4 um
+to 198.3 x 128.8 um (25534 um2). The summing nodes kept 101.1 and 111.3 fF,
+the outputs fell to 62.5 and 66.1 fF, and the switching coupling on vcmfb
+fell from 4.39 to 2.90 fF. The loop bench gave 0.0342, 0.0081 and 0.0095 mV
+of settling at ss_cold, tt and ff_hot (commit bb06e6b on its own branch).
+
+Five slips were met on the way. The vcmfb corridor column was taken by the
+vdda shield of a lower cmfb switch, so corridor columns are now searched
+against every link. Stacking alone made the cell wider, because the
+reference switches can only start past the quiet tracks, which ended at the
+last cmfb switch; the cmfb switches on vcmfb, sgp and sgn now come first. A
+stack of all four cmfb capacitors raised outp and outn to 68.4 and 73.5 fF,
+so only the refresh capacitors are stacked. The joins over the sampling
+switches found no free column while every join kept a free column from
+every other, so the gap now applies between bottom-plate joins only and
+these joins are placed before the upper rows. The outn join ran beside the
+sgn join (2.37 fF), so one free column follows outn and the quiet joins run
+in reverse order with vbcm nearest the outputs (0.17 fF).
+
+The third floor plan was not kept. In .ci/run on a clean clone of its merge
+(commit d754395), stopped once the model bench's first ring runs had
+printed, set seed101 read an INL after calibration of 1.007 LSB at ff_hot
+(0.961 LSB before calibration), against 0.726 LSB on the second floor plan.
+The INL after calibration moves by about 0.25 LSB with the draw of the
+training conversions (note 35), so any change of the stage parameters can
+cross the 1 LSB row, and the second floor plan, which meets it, stays in
+place.
+
+The area is still over the plan's budget of about 150 x 120 um. The links of
+each reference switch are full met3 columns down to channel T, the fifteen
+switches of the lower row each have their own ring and link columns beside
+the 58 um amplifier, and the capacitor array with its dummy ring is 58.4 um
+tall over two channels of 24.8 and 22.4 um. Three floor plans on one wiring
+scheme came to 38912, 30111 and 25534 um2. The budget needs the scheme of
+note 36, with each switch's devices joined locally, one ring for the
+switches of a kind and one shared channel, which is a rewrite of the
+drawing code.
