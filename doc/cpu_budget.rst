@@ -680,3 +680,17 @@ taken on different machines of the same kind, and a machine shared with
 other work counts more CPU for the same run, so they do not compare bench
 by bench. The whole run is now within the 240 CPU minutes and 30 minutes
 aimed at, with about 14 % and 16 % to spare.
+
+14. CI run of 7a35be1
+=====================
+
+.ci/run on a clean clone of commit 7a35be1, which has the circuit of
+e732ba8, gave the same value for every figure of both configurations and
+counted 114.2 CPU minutes (user 113.0, system 1.3) in 18.0 minutes on eight
+cores. The benches printed 9.9, 10.4 and 9.6 CPU minutes for convert at tt,
+ss_cold and ff_hot, 9.9, 10.0 and 10.0 for the model, 11.8 for the 30
+offset samples, 13.5 for the flow and 1.9 for model_nominal, about two
+thirds of the figures of section 13. The same work on two machines of the
+same kind thus counted 114 and 175 CPU minutes, so the budget's margin
+holds only on the faster of the two by much.
+

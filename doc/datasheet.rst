@@ -221,7 +221,8 @@ while the blocks that are not drawn stay schematics. Each value is the worst
 over the corners that its row covers. Unless a row says otherwise, the run
 is CI e732ba8, ``signoff run`` of signoff/spipwl.toml and
 signoff/mdac_core.toml in .ci/run on a clean clone of commit e732ba8 with an
-empty HOME, which ended SIGNOFF PASS on both.
+empty HOME, which ended SIGNOFF PASS on both. The same run on commit
+7a35be1, whose circuit is the same, gave the same value for every figure.
 
 5.1 Converter
 -------------

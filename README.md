@@ -135,7 +135,10 @@ The CI run of e732ba8 took 174.9 CPU minutes with every ngspice run counted
 (the closing line of .ci/run) and 25.8 minutes of wall time on eight cores,
 within the 240 CPU minutes and 30 minutes aimed at. The convert and offset
 benches run their transient decks on ngspice's KLU solver. doc/cpu_budget.rst
-holds the predicted and measured tables.
+holds the predicted and measured tables. .ci/run on a clean clone of
+commit 7a35be1, the tree of this README's circuit with later documents,
+gave the same value for every row and figure of both configurations and
+ended SIGNOFF PASS on both, in 114.2 CPU minutes and 18.0 minutes.
 
 ### 2.1 Startup
 
