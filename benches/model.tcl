@@ -21,6 +21,7 @@ set vdd     $env(SIGNOFF_VDD)
 set vddd    $env(SIGNOFF_VDDD)
 set corner  $env(SIGNOFF_CORNER)
 set period  $decks::period
+set supplies [decks::supplies $vdd $vddd]
 set started [clock milliseconds]
 file mkdir $work
 
@@ -227,7 +228,7 @@ foreach seed $mismatch_seeds {
 }
 
 proc blocks_deck {name} {
-    global work set_stages set_header opened vdd vddd units sweep_volts sweep_step test_frequency mismatch_sweep
+    global work set_stages set_header opened supplies vdd vddd units sweep_volts sweep_step test_frequency mismatch_sweep
     set includes [includes $set_header($name) {}]
     set controls [static_drivers amp amplify]
     set control_nets [nets amp $::core_controls]

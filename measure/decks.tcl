@@ -22,16 +22,13 @@ proc decks::includes {files} {
 # ------------------------------------------------------------------------------
 # Bench sources
 # ------------------------------------------------------------------------------
-# References through 50 ohm, the bias current drawn from vdda so that it
+# References through 50 ohm, and the bias current drawn from vdda so that it
 # counts in the supply current, with 10 MOhm across the source and 1 kOhm in
-# series, and a clock with 0.2 ns edges through 50 ohm that first rises at one
-# period.
+# series. The decks of the model's block simulations take these alone.
 
-proc decks::sources {vdd vddd} {
-    variable period
+proc decks::supplies {vdd vddd} {
     variable vref_p
     variable vref_n
-    set high [expr {$period / 2 - 0.2e-9}]
     return [subst {
 vdda_src  vdda    0 $vdd
 vddd_src  vddd    0 $vddd
@@ -42,9 +39,18 @@ rrefn     vrefn_s vrefn 50
 ibias_src vdda ibias_s 10u
 rbias_par vdda ibias_s 10meg
 rbias     ibias_s ibias 1k
+}]
+}
+
+# The supplies with a clock of 0.2 ns edges through 50 ohm that first rises
+# at one period.
+proc decks::sources {vdd vddd} {
+    variable period
+    set high [expr {$period / 2 - 0.2e-9}]
+    return "[string trimright [decks::supplies $vdd $vddd]]
 vclk_src  clk_s 0 pulse(0 $vddd $period 0.2n 0.2n $high $period)
 rclk      clk_s clk 50
-}]
+"
 }
 
 # Differential input through 1 kOhm per side, from a list of {time volts}.

@@ -8,15 +8,7 @@
 
 $includes
 
-vdda_src  vdda    0 $vdd
-vddd_src  vddd    0 $vddd
-vrefp_src vrefp_s 0 1.2
-rrefp     vrefp_s vrefp 50
-vrefn_src vrefn_s 0 0.6
-rrefn     vrefn_s vrefn 50
-ibias_src vdda ibias_s 10u
-rbias_par vdda ibias_s 10meg
-rbias     ibias_s ibias 1k
+$supplies
 xladder vrefp vrefn vcm thp thn 0 ladder
 xbias   ibias vbn vbnc vbpc vbcm vcmi vdda 0 bias
 xdec_refp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
