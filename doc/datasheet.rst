@@ -573,9 +573,10 @@ stage at each corner (run CI e732ba8) are listed below.
 6. Misses
 =========
 
-The parts below are not met or not built. Each of them stands in
-signoff/pending. Every row of the specification and every row of the
-project's own is met at the three corners in run CI e732ba8.
+The figures and parts below are not met or not built. Each of them stands
+in signoff/pending. Every row of the specification that gates, and every row
+of the project's own, is met at the three corners in run CI e732ba8; the two
+stretch rows are printed as misses.
 
 .. list-table::
    :header-rows: 1
@@ -583,6 +584,10 @@ project's own is met at the three corners in run CI e732ba8.
 
    * - Part
      - Miss
+   * - stretch_sfdr
+     - 66.99 dB at ff_hot against the stretch goal of 72 dB (model)
+   * - stretch_inl_fine
+     - 0.973 LSB at ss_cold against the stretch goal of 0.5 LSB (model)
    * - mdac_core_area
      - 224.1 x 134.4 um against the plan's budget of about 150 x 120 um.
        Three floor plans on one wiring scheme gave 38912, 30111 and

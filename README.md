@@ -82,7 +82,7 @@ outside CI, marked "outside CI".
 | offset, sigma of 30 samples | at most 3.0 mV | 1.40 mV | 1.60 mV | tt, 30 seeds | offset | extracted core | 22.1 for 30 samples |
 | pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.2, ss_cold 98.3) | loop | extracted core | under 1 a corner, outside CI |
 | pm_cm | at least 50 deg | 105.4 deg | 55.4 deg | tt (ss_cold 107.4, ff_hot 110.1) | loop | extracted core | with loop |
-| startup, common-mode error 4 us after the ramp | at most 20 mV | 11.3 mV | 8.7 mV | ss_cold (tt 3.3, ff_hot 10.6) | startup | extracted core | 10.6 at ss_cold, outside CI |
+| startup, common-mode error 4 us after the ramp | at most 20 mV | 11.3 mV | 8.7 mV | ss_cold (tt 3.3, ff_hot 10.6) | startup | extracted core | 10.6 at ss_cold in `signoff sim` on 0c663eb, outside CI |
 | inl, after calibration | at most 1 LSB | 0.973 LSB | 0.027 LSB | ss_cold (tt 0.914, ff_hot 0.853), worst of four stage sets | model | model, extracted core | 15.6 tt, 15.8 ss_cold, 16.0 ff_hot |
 | sndr, after calibration | at least 56 dB | 57.28 dB | 1.28 dB | ss_cold (tt 58.56, ff_hot 57.90), noise estimated | model | model, extracted core | with model |
 | residue, model against transistors | at most 2 mV | 1.545 mV | 0.455 mV | ff_hot (tt 0.876, ss_cold 0.622) | model | extracted core | with model |
@@ -98,7 +98,7 @@ outside CI, marked "outside CI".
 | comparator_decision (own) | at most 2 ns | 0.89 ns | 1.11 ns | ss_cold | comparator | schematic | 1 to 2 a corner, outside CI |
 | comparator_threshold (own) | at most 30 mV | 9.0 mV | 21 mV | ff_hot | comparator | schematic | with comparator |
 | comparator_mismatch (own) | at most 150 mV, every sample | 38.1 mV | 111.9 mV | tt, sample 17 of 30 | comparator_mismatch | schematic | 4.1 for 30 samples, outside CI |
-| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.76, 2.89 ns | 0.26, 0.11 ns | ff_hot, ss_cold | clkgen | schematic | 1 to 3 a corner, outside CI |
+| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.76, 2.89 ns | 0.26, 0.11 ns | ff_hot, ss_cold | clkgen | schematic | 1.5 to 2.9 a corner in `signoff sim` on 0099fc9, outside CI |
 | early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.56, 0.94 ns | 0.06, 0.06 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
 | sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
 | sndr_nominal (own) | at least 56 dB | 58.92 dB | 2.92 dB | tt, nominal stages | model_nominal | model, extracted core | 2.3 |
