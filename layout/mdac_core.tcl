@@ -211,10 +211,7 @@ proc index_y {channel index} {
 proc track_y {channel net} {
     set index [track_index $channel $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
-    if {$channel eq "B"} {
-        return [expr {$::channel_b - $index * $::pitch}]
-    }
-    return [expr {$::channel_t + $index * $::pitch}]
+    return [index_y $channel $index]
 }
 
 proc meets {net x y1 y2} {
