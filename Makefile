@@ -115,12 +115,15 @@ convert: all
 	signoff sim $(CONFIG) convert --corner tt
 
 # Each block's shortest bench at the crossings of the specification's ranges,
-# outside CI
+# and the convert bench at the fast and hot crossing on the low supply, where
+# the stage dispersion once missed, outside CI
 CROSSINGS  := ss_hot,ff_cold,ff_hot_low_supply,ss_cold_rc_low,ff_hot_rc_high
 
 crossings: all
 	signoff sim benches/crossings.toml loop frontend comparator clkgen \
 	  --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings
+	signoff sim benches/crossings.toml convert \
+	  --corner ff_hot_low_supply --out $(BUILD)/crossings_convert
 
 # ------------------------------------------------------------------------------
 # Tests
