@@ -38,7 +38,32 @@ switch -- $argv {
     default { fail "unknown mode '$argv'" }
 }
 
-set mismatch_seeds  [expr {$mode eq "full" ? {101 102 103} : {}}]
+# SPIPWL_MODEL_SEEDS sets the count of mismatch sets from seed 101 for a
+# sweep outside CI, in which every set trains on both patterns. Otherwise the
+# sets alternate two apiece between the patterns.
+set sweep_count     [expr {[info exists env(SPIPWL_MODEL_SEEDS)] ? $env(SPIPWL_MODEL_SEEDS) : 0}]
+if {![string is integer -strict $sweep_count] || $sweep_count < 0 || $sweep_count > 100} {
+    fail "SPIPWL_MODEL_SEEDS '$sweep_count' is not a count of 0 to 100"
+}
+if {$sweep_count > 0 && $mode ne "full"} {
+    fail "a sweep needs the full mode"
+}
+if {$sweep_count > 0} {
+    set mismatch_seeds {}
+    for {set k 0} {$k < $sweep_count} {incr k} {
+        lappend mismatch_seeds [expr {101 + $k}]
+    }
+} else {
+    set mismatch_seeds [expr {$mode eq "full" ? {101 102 103} : {}}]
+}
+set patterns        {nominal even seed101 even seed102 shuffled seed103 shuffled}
+
+# SPIPWL_MONITOR_ERROR adds a ring on the nominal stages whose monitor codes
+# carry a random error of up to that many LSB, outside CI.
+set monitor_error   [expr {[info exists env(SPIPWL_MONITOR_ERROR)] ? $env(SPIPWL_MONITOR_ERROR) : 0}]
+if {![string is integer -strict $monitor_error] || $monitor_error < 0} {
+    fail "SPIPWL_MONITOR_ERROR '$monitor_error' is not a count of LSB"
+}
 set residue_points  64
 set settle_clocks   4
 set parallel        [expr {[info exists env(SPIPWL_JOBS)] ? $env(SPIPWL_JOBS) : 2}]
@@ -69,6 +94,11 @@ set track_frequency 490e3
 set ramp_count      65536
 set sine_count      4096
 set sine_cycles     2039
+set full_scale      1.2
+
+# A plain FFT of the sine record must read the fit's SFDR within this, or
+# the record is not coherent.
+set coherence_db    3.0
 
 # Clock limit of one calibration, with conversions stopped while it adapts
 set cal_clocks      1500000
@@ -804,17 +834,107 @@ if {$mode eq "full"} {
 
 run_timed iverilog_ring iverilog -g2012 -o $vvp_ring {*}$rtl_sources
 
+# Stages free of error for the calibration's own floor: the corner's
+# reference, settling and noise, with ideal gains, no offset, a flat curve
+# over the nominal swing and the nominal +-150 mV thresholds.
+proc ideal_parameter_file {} {
+    global work corner nominal tau slew amplify_time noise_sample noise_amplify
+    set path [file join $work stage_ideal.par]
+    set lines [list "# stage free of error, model bench at $corner"]
+    foreach {key value} [list \
+        gain            2.0 \
+        dac_gain        1.0 \
+        offset          0.0 \
+        vref            [dict get $nominal vref_volts] \
+        threshold_hi    0.15 \
+        threshold_lo    -0.15 \
+        threshold_final 0.0 \
+        tau             $tau \
+        slew            $slew \
+        amplify_time    $amplify_time \
+        noise_sample    $noise_sample \
+        noise_amplify   $noise_amplify] {
+        lappend lines [format "%-16s %.9g" $key $value]
+    }
+    set curve [dict get $nominal curve]
+    lappend lines [format "curve %.6f 0" [lindex $curve 0 0]] [format "curve %.6f 0" [lindex $curve end 0]]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# Ring cases: {name kind set pattern noise_seed extra_plusargs}. Kind ci
+# enters the figures of the rows, floor and monitor have their own.
+set cases {}
+set seed 1
+foreach name $sets {
+    if {$sweep_count > 0} {
+        foreach pattern {even shuffled} {
+            lappend cases [list ${name}_$pattern ci $name $pattern $seed {}]
+            incr seed
+        }
+    } else {
+        lappend cases [list $name ci $name [dict get $patterns $name] $seed {}]
+        incr seed
+    }
+}
+if {$mode eq "full" && $sweep_count == 0} {
+    set parameters(ideal,a) [ideal_parameter_file]
+    set parameters(ideal,b) $parameters(ideal,a)
+    lappend cases [list floor_even floor ideal even 21 {}] [list floor_shuffled floor ideal shuffled 22 {}]
+}
+if {$monitor_error > 0} {
+    lappend cases [list monitor_error monitor nominal even 31 [list +monitor_error=$monitor_error]]
+}
+
+# Every ring runs in the foreground through xargs, at most `parallel` at
+# once, so that its CPU time is counted.
+proc run_rings {cases} {
+    global work vvp_ring parameters track_path ramp_count sine_count sine_cycles cal_clocks parallel cpu
+    set scripts {}
+    foreach entry $cases {
+        lassign $entry name kind set pattern seed extra
+        set command [list vvp -n $vvp_ring +stage_a=$parameters($set,a) +stage_b=$parameters($set,b) \
+            +track=$track_path +ramp=[file join $work ramp_$name.txt] +sine=[file join $work sine_$name.txt] \
+            +seed=$seed +pattern=$pattern +ramp_count=$ramp_count +sine_count=$sine_count \
+            +sine_cycles=$sine_cycles +cal_clocks=$cal_clocks {*}$extra]
+        set stem [file join $work ring_$name]
+        file delete -force $stem.out $stem.cpu $stem.status
+        write_file $stem.sh "[join $command] > $stem.out 2>&1"
+        lappend scripts $stem
+    }
+    set one {/usr/bin/time -f '%U %S' -o "$1.cpu" sh "$1.sh"; echo $? > "$1.status"}
+    catch {exec xargs -d \n -n 1 -P $parallel sh -c $one sh << [join $scripts \n] 2>@ stderr} message
+    set outputs [dict create]
+    foreach stem $scripts entry $cases {
+        set name [lindex $entry 0]
+        if {![file exists $stem.status] || [string trim [slurp $stem.status]] ne "0"} {
+            set text [expr {[file exists $stem.out] ? [slurp $stem.out] : $message}]
+            fail "ring $name failed:\n$text"
+        }
+        set times [lindex [split [string trim [slurp $stem.cpu]] \n] end]
+        if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]]} {
+            fail "ring $name left no CPU time"
+        }
+        dict set cpu ring_$name [expr {[lindex $times 0] + [lindex $times 1]}]
+        dict set outputs $name [slurp $stem.out]
+    }
+    return $outputs
+}
+
 proc read_record {path} {
     set codes {}
     set raws {}
+    set inputs {}
     foreach line [split [string trim [slurp $path]] \n] {
-        if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]} {
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 2]]} {
             fail "$path has '$line'"
         }
         lappend codes [lindex $line 0]
         lappend raws [scan [lindex $line 1] %x]
+        lappend inputs [lindex $line 2]
     }
-    return [list $codes $raws]
+    return [list $codes $raws $inputs]
 }
 
 proc ideal_codes {raws} {
@@ -822,74 +942,151 @@ proc ideal_codes {raws} {
     return [lmap raw $raws {recovery::code_of [recovery::recover_volts $raw $fits]}]
 }
 
-set results {}
-set seed 1
-foreach name $sets {
-    set ramp_path [file join $work ramp_$name.txt]
-    set sine_path [file join $work sine_$name.txt]
-    set output [run_timed ring_$name vvp -n $vvp_ring +stage_a=$parameters($name,a) +stage_b=$parameters($name,b) \
-        +track=$track_path +ramp=$ramp_path +sine=$sine_path +seed=$seed \
-        +ramp_count=$ramp_count +sine_count=$sine_count +sine_cycles=$sine_cycles +cal_clocks=$cal_clocks]
-    incr seed
-    if {![regexp -line {^cal_fail = (\d)} $output -> cal_fail] || ![regexp -line {^calibration_clocks = (\d+)} $output -> clocks]
-            || ![regexp -line {^cal_busy = (\d)} $output -> cal_busy]
-            || ![regexp -line {^evaluations = (\d+)} $output -> evaluations]} {
-        fail "ring $name printed no calibration result:\n$output"
+proc printed {output name} {
+    if {![regexp -line "^$name = (\\d+)\\s*\$" $output -> value]} {
+        return -code error $name
+    }
+    return $value
+}
+
+# Measures one ring. The INL and DNL take the end codes 0 and 1023, and the
+# INL over the codes reached is kept beside it to tell the lost range from
+# the curvature.
+proc measure_ring {entry output} {
+    global work full_scale coherence_db
+    lassign $entry name kind set pattern
+    set result [dict create name $name kind $kind set $set pattern $pattern]
+    foreach key {cal_fail cal_busy calibration_clocks evaluations metric_best} {
+        if {[catch {printed $output $key} value]} {
+            fail "ring $name printed no $key:\n$output"
+        }
+        dict set result $key $value
     }
 
-    lassign [read_record $ramp_path] codes raws
-    # An offset that calibration takes out can keep the converter from one
-    # end code, so the end codes are the lowest and highest ones reached.
-    set after [linearity::code_density $codes 10 -reached]
-    set before [linearity::code_density [ideal_codes $raws] 10 -reached]
-    lassign [read_record $sine_path] codes raws
-    set fit_after [spectrum::sine_fit $codes 1e6]
-    set fit_before [spectrum::sine_fit [ideal_codes $raws] 1e6]
+    lassign [read_record [file join $work ramp_$name.txt]] codes raws inputs
+    set ideal [ideal_codes $raws]
+    if {[catch {
+        set after [linearity::code_density $codes 10]
+        set reached [linearity::code_density $codes 10 -reached]
+        set before [linearity::code_density $ideal 10]
+        set transfer [linearity::transfer $codes $inputs 10 $full_scale]
+        set transfer_before [linearity::transfer $ideal $inputs 10 $full_scale]
+    } message]} {
+        fail "ring $name: $message"
+    }
+    set lost [dict get $after lost]
+    dict set result density $after
+    dict set result inl [expr {abs([lindex [dict get $after inl_worst] 1])}]
+    dict set result dnl [expr {abs([lindex [dict get $after dnl_worst] 1])}]
+    dict set result inl_reached [expr {abs([lindex [dict get $reached inl_worst] 1])}]
+    dict set result inl_before [expr {abs([lindex [dict get $before inl_worst] 1])}]
+    dict set result missing [llength [dict get $after missing]]
+    dict set result lost [llength $lost]
+    dict set result lost_low [llength [lmap code $lost {if {$code >= 512} continue; set code}]]
+    dict set result lost_before [llength [dict get $before lost]]
+    dict set result offset [dict get $transfer offset_lsb]
+    dict set result gain_error [expr {100 * [dict get $transfer gain_error]}]
+    dict set result low_code [dict get $transfer low_code]
+    dict set result high_code [dict get $transfer high_code]
+    dict set result offset_before [dict get $transfer_before offset_lsb]
+    dict set result gain_error_before [expr {100 * [dict get $transfer_before gain_error]}]
+    dict set result changed [expr {$codes ne $ideal}]
 
-    set entry [dict create \
-        inl [expr {abs([lindex [dict get $after inl_worst] 1])}] \
-        dnl [expr {abs([lindex [dict get $after dnl_worst] 1])}] \
-        missing [llength [dict get $after missing]] \
-        lost [llength [dict get $after lost]] \
-        inl_before [expr {abs([lindex [dict get $before inl_worst] 1])}] \
-        sndr [dict get $fit_after sndr_db] \
-        sfdr [dict get $fit_after sfdr_db] \
-        sndr_before [dict get $fit_before sndr_db] \
-        cal_fail $cal_fail cal_busy $cal_busy clocks $clocks evaluations $evaluations density $after codes $codes]
-    dict set results $name $entry
-    puts [format "ring %s: inl %.3f LSB (before %.3f), dnl %.3f LSB, %d missing, %d end codes lost, sndr %.2f dB (before %.2f), sfdr %.2f dB, cal_fail %d, cal_busy %d after %d clocks and %d evaluations" \
-        $name [dict get $entry inl] [dict get $entry inl_before] [dict get $entry dnl] \
-        [dict get $entry missing] [dict get $entry lost] [dict get $entry sndr] [dict get $entry sndr_before] \
-        [dict get $entry sfdr] $cal_fail $cal_busy $clocks $evaluations]
+    lassign [read_record [file join $work sine_$name.txt]] codes raws
+    if {[catch {
+        set fit [spectrum::sine_fit $codes 1e6]
+        set fit_before [spectrum::sine_fit [ideal_codes $raws] 1e6]
+        set plain [spectrum::plain_spectrum $codes]
+    } message]} {
+        fail "ring $name: $message"
+    }
+    if {abs([dict get $plain sfdr_db] - [dict get $fit sfdr_db]) > $coherence_db} {
+        fail [format "ring %s: the plain FFT reads an SFDR of %.2f dB against %.2f dB from the fit, so the sine record is not coherent" \
+            $name [dict get $plain sfdr_db] [dict get $fit sfdr_db]]
+    }
+    dict set result codes $codes
+    dict set result sndr [dict get $fit sndr_db]
+    dict set result sfdr [dict get $fit sfdr_db]
+    dict set result spur_khz [expr {1e-3 * [dict get $fit spur_frequency]}]
+    dict set result sfdr_fft [dict get $plain sfdr_db]
+    dict set result spur_bin [dict get $plain spur_bin]
+    dict set result sndr_before [dict get $fit_before sndr_db]
+    dict set result sfdr_before [dict get $fit_before sfdr_db]
+    return $result
+}
+
+set outputs [run_rings $cases]
+set results [dict create]
+foreach entry $cases {
+    set name [lindex $entry 0]
+    set result [measure_ring $entry [dict get $outputs $name]]
+    dict set results $name $result
+    dict with result {
+        puts [format "ring %s (%s, %s pattern): inl %.3f LSB (before %.3f), over codes reached %.3f, dnl %.3f LSB, %d missing, %d end codes lost (%d low, %d high; before %d), offset %+.2f LSB (before %+.2f), gain error %+.3f %% (before %+.3f), full scale at codes %.2f and %.2f, sndr %.2f dB (before %.2f), sfdr %.2f dB (before %.2f, plain FFT %.2f at bin %d), spur at %.1f kHz, cal_fail %d, cal_busy %d after %d clocks and %d evaluations, metric_best %d, vector %s" \
+            $name $set $pattern $inl $inl_before $inl_reached $dnl $missing $lost $lost_low [expr {$lost - $lost_low}] \
+            $lost_before $offset $offset_before $gain_error $gain_error_before $low_code $high_code \
+            $sndr $sndr_before $sfdr $sfdr_before $sfdr_fft $spur_bin $spur_khz $cal_fail $cal_busy \
+            $calibration_clocks $evaluations $metric_best [expr {$changed ? "changed" : "kept"}]]
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Worst set and data files
 # ------------------------------------------------------------------------------
 
+proc of_kind {results kind} {
+    return [dict filter $results script {name entry} {expr {[dict get $entry kind] eq $kind}}]
+}
+
 proc worst_of {results key sense} {
     set best ""
     dict for {name entry} $results {
         set value [dict get $entry $key]
-        if {$best eq "" || ($sense eq "max" ? $value > [lindex $best 1] : $value < [lindex $best 1])} {
+        if {$sense eq "abs"} {
+            set better [expr {$best eq "" || abs($value) > abs([lindex $best 1])}]
+        } else {
+            set better [expr {$best eq "" || ($sense eq "max" ? $value > [lindex $best 1] : $value < [lindex $best 1])}]
+        }
+        if {$better} {
             set best [list $name $value]
         }
     }
     return $best
 }
 
-lassign [worst_of $results inl max] inl_set inl
-lassign [worst_of $results inl_before max] - inl_before
-lassign [worst_of $results sndr min] sndr_set sndr
-lassign [worst_of $results sndr_before min] - sndr_before
-lassign [worst_of $results sfdr min] - sfdr
-lassign [worst_of $results cal_fail max] - cal_fail
-lassign [worst_of $results cal_busy max] - cal_busy
-lassign [worst_of $results lost max] - lost
-lassign [worst_of $results evaluations max] - evaluations
+set ci [of_kind $results ci]
+dict for {name entry} $ci {
+    dict set ci $name inl_gain [expr {[dict get $entry inl_before] - [dict get $entry inl]}]
+    dict set ci $name sndr_gain [expr {[dict get $entry sndr] - [dict get $entry sndr_before]}]
+}
 
-set density [dict get $results $inl_set density]
-set lines [list "# model bench, corner $corner: code density after calibration, set $inl_set (worst INL)" \
+puts "calibration, set by set (INL in LSB, SNDR in dB, gain = improvement):"
+puts [format "  %-18s %-9s %10s %10s %10s %10s %10s %10s" set pattern inl_before inl inl_gain sndr_before sndr sndr_gain]
+dict for {name entry} $ci {
+    dict with entry {
+        puts [format "  %-18s %-9s %10.3f %10.3f %+10.3f %10.2f %10.2f %+10.2f" \
+            $name $pattern $inl_before $inl $inl_gain $sndr_before $sndr $sndr_gain]
+    }
+}
+
+lassign [worst_of $ci inl max] inl_set inl
+lassign [worst_of $ci inl_before max] - inl_before
+lassign [worst_of $ci inl_reached max] - inl_reached
+lassign [worst_of $ci inl_gain min] - inl_gain
+lassign [worst_of $ci sndr min] sndr_set sndr
+lassign [worst_of $ci sndr_before min] - sndr_before
+lassign [worst_of $ci sndr_gain min] - sndr_gain
+lassign [worst_of $ci sfdr min] sfdr_set sfdr
+lassign [worst_of $ci cal_fail max] - cal_fail
+lassign [worst_of $ci cal_busy max] - cal_busy
+lassign [worst_of $ci lost max] - lost
+lassign [worst_of $ci missing max] - missing
+lassign [worst_of $ci evaluations max] - evaluations
+lassign [worst_of $ci offset abs] - offset
+lassign [worst_of $ci gain_error abs] - gain_error
+
+set density [dict get $ci $inl_set density]
+set lines [list "# model bench, corner $corner: code density after calibration, set $inl_set (worst INL), end codes 0 and 1023" \
     "# code dnl_lsb inl_lsb"]
 for {set code 0} {$code < 1024} {incr code} {
     set dnl [expr {[dict exists $density dnl $code] ? [dict get $density dnl $code] : 0.0}]
@@ -898,12 +1095,12 @@ for {set code 0} {$code < 1024} {incr code} {
 }
 write_file [file join $work inl.dat] [join $lines \n]
 
-# Spectrum of the worst-SNDR set, rectangular window on a coherent record
-set codes [dict get $results $sndr_set codes]
+# Spectrum of the worst-SNDR set, rectangular window on its coherent record
+set codes [dict get $ci $sndr_set codes]
 set mean [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
 lassign [spectrum::fft [lmap code $codes {expr {$code - $mean}}]] re im
 set count [llength $re]
-set lines [list "# model bench, corner $corner: output spectrum after calibration, set $sndr_set (worst SNDR)" \
+set lines [list "# model bench, corner $corner: output spectrum after calibration, set $sndr_set (worst SNDR), $sine_cycles cycles in $sine_count conversions" \
     "# frequency_hz power_dbfs"]
 for {set k 1} {$k <= $count / 2} {incr k} {
     set amplitude [expr {2 * hypot([lindex $re $k], [lindex $im $k]) / $count}]
@@ -912,6 +1109,30 @@ for {set k 1} {$k <= $count / 2} {incr k} {
 }
 write_file [file join $work spectrum.dat] [join $lines \n]
 
+# Sweep table: worst and spread of each figure over the sets
+if {$sweep_count > 0} {
+    set lines [list "# model bench, corner $corner: sweep of [llength $mismatch_seeds] mismatch sets on both training patterns" \
+        [format "# %-16s %10s %10s %10s %10s  %s" figure worst lowest highest spread worst_set]]
+    foreach {key sense} {inl max inl_before max inl_reached max sndr min sndr_before min sfdr min
+                         metric_best max cal_fail max cal_busy max lost max offset abs gain_error abs
+                         calibration_clocks max} {
+        lassign [worst_of $ci $key $sense] where value
+        set values [lmap {name entry} $ci {dict get $entry $key}]
+        set lowest [tcl::mathfunc::min {*}$values]
+        set highest [tcl::mathfunc::max {*}$values]
+        lappend lines [format "%-18s %10.4g %10.4g %10.4g %10.4g  %s" $key $value $lowest $highest \
+            [expr {$highest - $lowest}] $where]
+    }
+    lappend lines "# set pattern inl inl_before sndr sndr_before sfdr metric_best cal_fail lost clocks"
+    dict for {name entry} $ci {
+        dict with entry {
+            lappend lines [format "# %s %s %.3f %.3f %.2f %.2f %.2f %d %d %d %d" $set $pattern $inl $inl_before \
+                $sndr $sndr_before $sfdr $metric_best $cal_fail $lost $calibration_clocks]
+        }
+    }
+    write_file [file join $work sweep.txt] [join $lines \n]
+}
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -919,8 +1140,12 @@ write_file [file join $work spectrum.dat] [join $lines \n]
 puts [format "inl_before_lsb = %.3f" $inl_before]
 puts [format "sndr_before_db = %.2f" $sndr_before]
 puts [format "inl_lsb = %.3f" $inl]
+puts [format "inl_reached_lsb = %.3f" $inl_reached]
+puts [format "inl_gain_lsb = %.3f" $inl_gain]
 puts [format "sndr_db = %.2f" $sndr]
+puts [format "sndr_gain_db = %.2f" $sndr_gain]
 puts [format "sfdr_db = %.2f" $sfdr]
+puts [format "sfdr_fft_db = %.2f" [dict get $ci $sfdr_set sfdr_fft]]
 if {$mode eq "full"} {
     puts [format "residue_error_mv = %.3f" $worst]
 }
@@ -928,6 +1153,19 @@ puts [format "cal_fail = %d" $cal_fail]
 puts [format "cal_unfinished = %d" $cal_busy]
 puts [format "cal_evaluations = %d" $evaluations]
 puts [format "end_codes_lost = %d" $lost]
+puts [format "missing_codes = %d" $missing]
+puts [format "offset_lsb = %.2f" $offset]
+puts [format "gain_error_pct = %.3f" $gain_error]
+set floor [of_kind $results floor]
+if {[dict size $floor] > 0} {
+    puts [format "floor_inl_lsb = %.3f" [lindex [worst_of $floor inl max] 1]]
+    puts [format "floor_inl_reached_lsb = %.3f" [lindex [worst_of $floor inl_reached max] 1]]
+}
+dict for {name entry} [of_kind $results monitor] {
+    puts [format "monitor_inl_lsb = %.3f" [dict get $entry inl]]
+    puts [format "monitor_cal_fail = %d" [dict get $entry cal_fail]]
+    puts [format "monitor_vector_changed = %d" [dict get $entry changed]]
+}
 dict for {name seconds} $cpu {
     puts [format "cpu %s: %.1f s" [file tail [file rootname $name]] $seconds]
 }

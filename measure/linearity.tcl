@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval linearity {
-    namespace export read_codes code_density worst
+    namespace export read_codes code_density transfer worst
 }
 
 # ------------------------------------------------------------------------------
@@ -43,8 +43,13 @@ proc linearity::read_codes {path} {
 # ramp (every level equally likely) or, with `-sine`, a sine that overdrives
 # both end codes. The end codes 0 and 2^bits - 1 collect the overrange and
 # get no DNL. With `-reached` the end codes are the lowest and highest codes
-# of the record instead, for a converter whose offset keeps it from one end
-# code, and the codes beyond them are listed as lost.
+# of the record instead, which leaves out the range that the converter lost.
+#
+# A ramp record that never reaches an end code has no transition for the
+# codes it lost. The lowest code reached then collects the overrange, so it
+# gets the mean width of the inner codes, and the lost codes between it and
+# the end code get no width. The highest code reached is treated the same
+# way. Each lost inner code so reads DNL -1 and moves the INL by one LSB.
 #
 # Returns a dict:
 #   dnl      code -> DNL in LSB, for codes 1 to 2^bits - 2
@@ -54,7 +59,7 @@ proc linearity::read_codes {path} {
 #   dnl_worst, inl_worst   {code value} of the largest magnitude, signed,
 #            the lower code on a tie
 #   missing  codes between the end codes that got no hit
-#   lost     codes beyond the end codes (only with -reached)
+#   lost     codes beyond the lowest and highest codes reached
 #   hits     list of hits of every code, 0 to 2^bits - 1
 
 proc linearity::code_density {codes bits args} {
@@ -84,31 +89,52 @@ proc linearity::code_density {codes bits args} {
     }
     set total [llength $codes]
 
-    # End codes
-    set low 0
-    set high $top
-    set lost {}
-    if {$reached} {
-        if {$stimulus eq "sine"} {
-            error "code_density: -reached is for a ramp record"
-        }
-        while {$low < $top && [lindex $hits $low] == 0} {
-            lappend lost $low
-            incr low
-        }
-        while {$high > $low && [lindex $hits $high] == 0} {
-            lappend lost $high
-            incr high -1
-        }
-        set lost [lsort -integer $lost]
+    # Codes reached
+    if {$reached && $stimulus eq "sine"} {
+        error "code_density: -reached is for a ramp record"
     }
-    set inner [expr {$total - [lindex $hits $low] - [lindex $hits $high]}]
-    if {$high - $low < 2 || $inner <= 0} {
+    set first_reached 0
+    while {$first_reached < $top && [lindex $hits $first_reached] == 0} {
+        incr first_reached
+    }
+    set last_reached $top
+    while {$last_reached > $first_reached && [lindex $hits $last_reached] == 0} {
+        incr last_reached -1
+    }
+    set lost {}
+    for {set code 0} {$code < $first_reached} {incr code} {
+        lappend lost $code
+    }
+    for {set code [expr {$last_reached + 1}]} {$code <= $top} {incr code} {
+        lappend lost $code
+    }
+    set inner [expr {$total - [lindex $hits $first_reached] - [lindex $hits $last_reached]}]
+    if {$last_reached - $first_reached < 2 || $inner <= 0} {
         error "code_density: no code between the end codes"
+    }
+
+    # End codes
+    if {$reached} {
+        set low $first_reached
+        set high $last_reached
+    } else {
+        set low 0
+        set high $top
     }
 
     # Transition levels, on a scale where the stimulus is uniform
     set transitions [linearity::transitions $hits $total $stimulus]
+    if {!$reached && [llength $lost] > 0} {
+        set bottom [lindex $transitions [expr {$first_reached + 1}]]
+        set upper [lindex $transitions $last_reached]
+        set mean [expr {double($upper - $bottom) / ($last_reached - $first_reached - 1)}]
+        for {set code 1} {$code <= $first_reached} {incr code} {
+            lset transitions $code [expr {$bottom - $mean}]
+        }
+        for {set code [expr {$last_reached + 1}]} {$code <= $top} {incr code} {
+            lset transitions $code [expr {$upper + $mean}]
+        }
+    }
 
     # Widths, DNL and INL against the end-point line. A ramp keeps its levels
     # in whole counts until the one division, so equal codes read equal.
@@ -158,6 +184,92 @@ proc linearity::transitions {hits total stimulus} {
         error "code_density: a sine record must overdrive both end codes"
     }
     return $levels
+}
+
+# ------------------------------------------------------------------------------
+# Transfer against the ideal
+# ------------------------------------------------------------------------------
+# Takes the codes of a ramp record, the input of each conversion in volts, the
+# resolution and the full scale. The ideal converter is centred on 0 V, with
+# its transition into code k at (k - 2^(bits - 1)) LSB. Each transition
+# reached is read from the record, between the inputs of the two conversions
+# that the code density places on either side of it, and a line is fitted to
+# them by least squares.
+#
+# Returns a dict:
+#   offset_lsb    code at 0 V of the fitted line, less the ideal's, in LSB
+#   gain_error    slope of the fitted line over the ideal's, less 1
+#   low_code, high_code   codes of the fitted line at both ends of full scale
+#                 (0 and 2^bits for the ideal)
+#   transitions   count of transitions fitted
+
+proc linearity::transfer {codes inputs bits full_scale} {
+    if {[llength $codes] != [llength $inputs]} {
+        error "transfer: [llength $codes] codes against [llength $inputs] inputs"
+    }
+    if {![string is double -strict $full_scale] || $full_scale <= 0} {
+        error "transfer: full scale '$full_scale' is not positive"
+    }
+    set count [expr {1 << $bits}]
+    set lsb [expr {double($full_scale) / $count}]
+    set hits [lrepeat $count 0]
+    foreach code $codes value $inputs {
+        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+            error "transfer: '$code' is not a $bits-bit code"
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "transfer: input '$value' is not a number"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    set total [llength $inputs]
+    set mean_code [expr {[tcl::mathop::+ 0.0 {*}$codes] / $total}]
+    set mean_input [expr {[tcl::mathop::+ 0.0 {*}$inputs] / $total}]
+    set covariance 0.0
+    foreach code $codes value $inputs {
+        set covariance [expr {$covariance + ($code - $mean_code) * ($value - $mean_input)}]
+    }
+    if {$covariance <= 0} {
+        error "transfer: the codes fall as the input rises"
+    }
+    set sorted [lsort -real $inputs]
+
+    # Transitions into codes above the lowest reached, up to the highest
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    set points 0
+    set below 0
+    for {set code 1} {$code < $count} {incr code} {
+        incr below [lindex $hits [expr {$code - 1}]]
+        if {$below == 0 || $below == $total} continue
+        set level [expr {([lindex $sorted [expr {$below - 1}]] + [lindex $sorted $below]) / 2.0}]
+        set ideal [expr {($code - $count / 2) * $lsb}]
+        set sx  [expr {$sx + $ideal}]
+        set sy  [expr {$sy + $level}]
+        set sxx [expr {$sxx + $ideal * $ideal}]
+        set sxy [expr {$sxy + $ideal * $level}]
+        incr points
+    }
+    if {$points < 2} {
+        error "transfer: the record holds fewer than two transitions"
+    }
+    set det [expr {$points * $sxx - $sx * $sx}]
+    if {$det <= 0} {
+        error "transfer: the transitions have no spread"
+    }
+    set slope [expr {($points * $sxy - $sx * $sy) / $det}]
+    set intercept [expr {($sy - $slope * $sx) / $points}]
+
+    # Code of the line at an input: 2^(bits - 1) + (v - intercept) / (slope lsb)
+    set middle [expr {$count / 2}]
+    return [dict create \
+        offset_lsb  [expr {-$intercept / ($slope * $lsb)}] \
+        gain_error  [expr {1.0 / $slope - 1.0}] \
+        low_code    [expr {$middle + (-$full_scale / 2.0 - $intercept) / ($slope * $lsb)}] \
+        high_code   [expr {$middle + ($full_scale / 2.0 - $intercept) / ($slope * $lsb)}] \
+        transitions $points]
 }
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval spectrum {
-    namespace export sine_fit
+    namespace export sine_fit plain_spectrum
     variable pi [expr {acos(-1)}]
 }
 
@@ -338,4 +338,54 @@ proc spectrum::largest_bin {values} {
         }
     }
     return [list $where $best]
+}
+
+# ------------------------------------------------------------------------------
+# Plain spectrum
+# ------------------------------------------------------------------------------
+# Rectangular window on a record of a power-of-two length, so a record that is
+# not coherent leaks. Returns a dict:
+#   power_db       list of the power of bins 1 to N/2 against the largest, dB
+#   signal_bin     bin of the largest
+#   spur_bin, sfdr_db   bin of the next largest and its distance, dB
+
+proc spectrum::plain_spectrum {samples} {
+    set count [llength $samples]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "plain_spectrum: $count samples, a power of two of at least 16 is needed"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value] || $value != $value} {
+            error "plain_spectrum: sample '$value' is not a number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$samples] / $count}]
+    lassign [spectrum::fft [lmap value $samples {expr {$value - $mean}}]] re im
+    set sizes {}
+    for {set k 1} {$k <= $count / 2} {incr k} {
+        lappend sizes [expr {hypot([lindex $re $k], [lindex $im $k])}]
+    }
+    set signal 0
+    set spur -1
+    for {set k 1} {$k < [llength $sizes]} {incr k} {
+        if {[lindex $sizes $k] > [lindex $sizes $signal]} {
+            set signal $k
+        }
+    }
+    set peak [lindex $sizes $signal]
+    if {$peak == 0} {
+        error "plain_spectrum: the record holds no signal"
+    }
+    for {set k 0} {$k < [llength $sizes]} {incr k} {
+        if {$k != $signal && ($spur < 0 || [lindex $sizes $k] > [lindex $sizes $spur])} {
+            set spur $k
+        }
+    }
+    set power [lmap size $sizes {expr {$size > 0 ? 20 * log10($size / $peak) : -400.0}}]
+    set largest [lindex $sizes $spur]
+    return [dict create \
+        power_db   $power \
+        signal_bin [expr {$signal + 1}] \
+        spur_bin   [expr {$spur + 1}] \
+        sfdr_db    [expr {$largest > 0 ? 20 * log10($peak / $largest) : 400.0}]]
 }

@@ -2,7 +2,7 @@
 // ring_tb.sv    two model stages, sequencer and calibration in a ring
 // ==============================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module ring_tb;
 
@@ -137,14 +137,30 @@ module ring_tb;
     // Records
     // --------------------------------------------------------------------------
 
+    // Each line holds the code, the raw code and the input at the last edge
+    // of its conversion's tracking phase, where the front end holds it.
+    bit  tracking = 1'b0;
+    real last_tracked = 0.0;
+    real tracked [$];
     int  record_file = 0;
     int  done_count = 0;
+    real converted;
 
     always @(posedge clk) begin
+        if (track)
+            last_tracked = input_at($realtime);
+        else if (tracking)
+            tracked.push_back(last_tracked);
+        tracking = track;
         if (done) begin
             done_count++;
+            if (tracked.size() == 0) begin
+                $display("ring_tb: a conversion ended that was never tracked");
+                $fatal(1);
+            end
+            converted = tracked.pop_front();
             if (record_file != 0)
-                $fdisplay(record_file, "%0d %05h", code, raw_held);
+                $fdisplay(record_file, "%0d %05h %.9f", code, raw_held, converted);
         end
     end
 
@@ -171,7 +187,7 @@ module ring_tb;
 
     string parameters_a, parameters_b, track_path, ramp_path, sine_path;
     int    seed, ramp_count, sine_count, sine_cycles, cal_clocks, file, clocks;
-    real   level_in, delay_in, margin;
+    real   level_in, delay_in, margin, clock_start, clock_period;
 
     initial begin
         if (!$value$plusargs("stage_a=%s", parameters_a) || !$value$plusargs("stage_b=%s", parameters_b)
@@ -253,9 +269,13 @@ module ring_tb;
         $fclose(record_file);
         record_file = 0;
 
-        // Near-Nyquist sine at -1 dBFS, coherent with the record
+        // Near-Nyquist sine at -1 dBFS. Its frequency comes from the clock
+        // period as simulated, which the time precision rounds, so that the
+        // record holds exactly sine_cycles periods.
+        @(posedge clk) clock_start = $realtime;
+        @(posedge clk) clock_period = $realtime - clock_start;
         sine_amplitude = FULL_SCALE / 2.0 * 10.0 ** (-1.0 / 20.0);
-        sine_frequency = sine_cycles / (sine_count * 7.0 * PERIOD);
+        sine_frequency = sine_cycles / (sine_count * 7.0 * clock_period);
         sine_start = $realtime;
         mode = 2;
         wait_conversions(3);
@@ -264,6 +284,8 @@ module ring_tb;
         $fclose(record_file);
         record_file = 0;
         $display("conversions = %0d", done_count);
+        $display("clock_period_ns = %.9f", clock_period);
+        $display("tracked_pending = %0d", tracked.size());
         $finish;
     end
 

@@ -89,10 +89,10 @@ test ramp-wide-code {a code twice as wide reads DNL +1, not +2 or -1} -body {
 test ramp-reached-low {with -reached, code 1 is the end code of a record without code 0} -body {
     set plain [linearity::code_density [ramp_record {0 0 1 40}] 10]
     set result [linearity::code_density [ramp_record {0 0 1 40 500 12}] 10 -reached]
-    list [format %.2f [dict get $plain dnl 1]] [dict get $result lost] [dict get $result missing] \
-        [dict size [dict get $result dnl]] [dict exists $result dnl 1] \
+    list [format %.2f [dict get $plain dnl 1]] [dict get $plain lost] [dict get $result lost] \
+        [dict get $result missing] [dict size [dict get $result dnl]] [dict exists $result dnl 1] \
         [format %.2f [dict get $result dnl 500]] [lindex [dict get $result dnl_worst] 0]
-} -result {3.98 0 {} 1021 0 0.50 500}
+} -result {0.00 0 0 {} 1021 0 0.50 500}
 
 test ramp-reached-high {with -reached, code 1022 is the end code; INL after a short code is -0.5 + 0.5 x 300 / 1021} -body {
     set result [linearity::code_density [ramp_record {1023 0 1022 40 300 4}] 10 -reached]
@@ -100,6 +100,29 @@ test ramp-reached-high {with -reached, code 1022 is the end code; INL after a sh
         [format %.2f [dict get $result dnl 300]] [format %.2f [dict get $result inl 301]] \
         [format %.2f [dict get $result inl 1022]]
 } -result {1023 0 -0.50 -0.35 0.00}
+
+test ramp-lost-low {codes 0 and 1 lost: code 1 reads DNL -1 and the INL falls by one LSB at the low end} -body {
+    set result [linearity::code_density [ramp_record {0 0 1 0 2 40}] 10]
+    list [dict get $result lost] [dict get $result missing] [format %.3f [dict get $result dnl 1]] \
+        [format %.3f [dict get $result dnl 2]] [format %.4f [dict get $result inl 2]] \
+        [format %.4f [dict get $result inl 3]] [rounded [dict get $result inl_worst]] \
+        [rounded [dict get $result dnl_worst]]
+} -result {{0 1} 1 -1.000 0.001 -1.0000 -0.9990 {2 -1.0000} {1 -1.0000}}
+
+test ramp-lost-high {codes 1022 and 1023 lost: the INL rises by one LSB at the high end} -body {
+    set result [linearity::code_density [ramp_record {1023 0 1022 0 1021 40}] 10]
+    list [dict get $result lost] [dict get $result missing] [format %.3f [dict get $result dnl 1021]] \
+        [format %.3f [dict get $result dnl 1022]] [format %.4f [dict get $result inl 1021]] \
+        [format %.4f [dict get $result inl 1022]] [format %.4f [dict get $result inl 1023]] \
+        [rounded [dict get $result inl_worst]]
+} -result {{1022 1023} 1022 0.001 -1.000 0.9990 1.0000 0.0000 {1022 1.0000}}
+
+test ramp-lost-both {one code lost at each end, listed in order, and -reached reads no loss in the INL} -body {
+    set plain [linearity::code_density [ramp_record {0 0 1 40 1023 0 1022 40}] 10]
+    set reached [linearity::code_density [ramp_record {0 0 1 40 1023 0 1022 40}] 10 -reached]
+    list [dict get $plain lost] [dict get $plain missing] [rounded [dict get $plain inl_worst]] \
+        [dict get $reached lost] [rounded [dict get $reached inl_worst]]
+} -result {{0 1023} {} {1 0.0000} {0 1023} {2 0.0000}}
 
 test ramp-reached-sine {-reached with a sine record fails} -body {
     linearity::code_density [sine_record 1.0 0.0] 10 -sine -reached
@@ -165,5 +188,57 @@ test worst-both-orders {the largest magnitude keeps its sign and key in either o
     list [linearity::worst {1 0.5 2 -0.75}] [linearity::worst {1 -0.75 2 0.5}] \
         [linearity::worst {1 0.75 2 -0.5}] [linearity::worst {1 -0.5 2 0.75}]
 } -result {{2 -0.75} {1 -0.75} {1 0.75} {2 0.75}}
+
+
+# ------------------------------------------------------------------------------
+# Transfer
+# ------------------------------------------------------------------------------
+# A ramp from -0.624 to 0.624 V in 32768 conversions through a 10-bit
+# quantiser of 1.2 V full scale with an offset in LSB and a gain.
+
+proc ramp_inputs {offset gain} {
+    set lsb [expr {1.2 / 1024}]
+    set codes {}
+    set inputs {}
+    for {set n 0} {$n < 32768} {incr n} {
+        set volts [expr {-0.624 + 1.248 * $n / 32768.0}]
+        lappend inputs $volts
+        lappend codes [expr {min(1023, max(0, int(floor(512 + $gain * $volts / $lsb + $offset))))}]
+    }
+    return [list $codes $inputs]
+}
+
+proc transfer_of {offset gain} {
+    set result [linearity::transfer {*}[ramp_inputs $offset $gain] 10 1.2]
+    list [format %.2f [dict get $result offset_lsb]] [format %.4f [dict get $result gain_error]] \
+        [format %.2f [dict get $result low_code]] [format %.2f [dict get $result high_code]]
+}
+
+test transfer-ideal {an ideal quantiser reads no offset and no gain error} -body {
+    transfer_of 0.0 1.0
+} -result {0.00 0.0000 0.00 1024.00}
+
+test transfer-high {an offset of +3 LSB and a gain of 1.01} -body {
+    transfer_of 3.0 1.01
+} -result {3.00 0.0100 -2.12 1032.12}
+
+test transfer-low {an offset of -2.5 LSB and a gain of 0.98} -body {
+    transfer_of -2.5 0.98
+} -result {-2.50 -0.0200 7.74 1011.26}
+
+test transfer-short {fewer inputs than codes fail} -body {
+    lassign [ramp_inputs 0.0 1.0] codes inputs
+    linearity::transfer $codes [lrange $inputs 1 end] 10 1.2
+} -returnCodes error -match glob -result {*32768 codes against 32767 inputs*}
+
+test transfer-garbled {an input that is not a number fails} -body {
+    lassign [ramp_inputs 0.0 1.0] codes inputs
+    linearity::transfer $codes [lreplace $inputs 5 5 0.1x] 10 1.2
+} -returnCodes error -match glob -result {*input '0.1x' is not a number*}
+
+test transfer-falling {a record whose codes fall as the input rises fails} -body {
+    lassign [ramp_inputs 0.0 1.0] codes inputs
+    linearity::transfer $codes [lreverse $inputs] 10 1.2
+} -returnCodes error -match glob -result {*codes fall*}
 
 cleanupTests

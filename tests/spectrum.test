@@ -87,6 +87,41 @@ test harmonic-start-given {a start frequency a tenth of a bin off reaches the sa
 } -result {1 60.00}
 
 # ------------------------------------------------------------------------------
+# Plain spectrum
+# ------------------------------------------------------------------------------
+# With a rectangular window a coherent record reads the fit's SFDR, and the
+# 2039.012 cycles of a clock rounded to 1 ps leak about 38 dB below the sine.
+
+test plain-coherent {HD3 at -60 dBc over HD2 at -70 dBc reads 60 dB at bin 3 x 1913 less 4096} -body {
+    set record [sine_record 0.5 1913 0.01 {{2 0.00015811} {3 0.0005}}]
+    set result [spectrum::plain_spectrum $record]
+    list [dict get $result signal_bin] [dict get $result spur_bin] [format %.2f [dict get $result sfdr_db]] \
+        [format %.2f [lindex [dict get $result power_db] [expr {4096 - 2 * 1913 - 1}]]]
+} -result {1913 1643 60.00 -70.00}
+
+test plain-second-larger {HD2 at -60 dBc over HD3 at -70 dBc reads 60 dB at bin 2 x 1913 folded} -body {
+    set record [sine_record 0.5 1913 0.0 {{2 0.0005} {3 0.00015811}}]
+    set result [spectrum::plain_spectrum $record]
+    list [dict get $result spur_bin] [format %.2f [dict get $result sfdr_db]]
+} -result {270 60.00}
+
+test plain-leak {2039.012 cycles leak into the next bin at about 38 dB} -body {
+    set result [spectrum::plain_spectrum [sine_record 0.5 2039.012 0.0 {}]]
+    list [dict get $result signal_bin] [expr {abs([dict get $result spur_bin] - 2039) == 1}] \
+        [expr {[dict get $result sfdr_db] > 36 && [dict get $result sfdr_db] < 40}]
+} -result {2039 1 1}
+
+test plain-length {a record of 4095 samples fails} -body {
+    spectrum::plain_spectrum [lrange [sine_record 0.5 1913 0.0 {}] 1 end]
+} -returnCodes error -match glob -result {*power of two*}
+
+test plain-garbled {a sample that is no number fails} -body {
+    set record [sine_record 0.5 1913 0.0 {}]
+    lset record 9 0.2y
+    spectrum::plain_spectrum $record
+} -returnCodes error -match glob -result {*sample '0.2y' is not a number*}
+
+# ------------------------------------------------------------------------------
 # Bad records
 # ------------------------------------------------------------------------------
 
