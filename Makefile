@@ -195,6 +195,41 @@ model: all
 	signoff sim $(CONFIG) model --corner tt
 
 # ------------------------------------------------------------------------------
+# Model cases outside CI
+# ------------------------------------------------------------------------------
+# The sweep runs SWEEP_SETS mismatch sets from seed 101, each on both training
+# patterns, at every locked corner, SWEEP_JOBS corners at once with
+# SWEEP_RINGS decks or rings each, and gathers the worst figure and the
+# spread of each corner into SWEEP_OUT/sweep.txt. With the defaults it keeps
+# eight simulations running.
+
+SWEEP_SETS    ?= 8
+SWEEP_JOBS    ?= 4
+SWEEP_RINGS   ?= 2
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot,ss_hot
+SWEEP_OUT     ?= $(BUILD)/model_sweep
+MONITOR_ERROR ?= 8
+MONITOR_OUT   ?= $(BUILD)/model_monitor
+comma         := ,
+
+.PHONY: model_sweep model_monitor
+
+model_sweep: all
+	SPIPWL_MODEL_SEEDS=$(SWEEP_SETS) SPIPWL_JOBS=$(SWEEP_RINGS) signoff sim $(CONFIG) model \
+	  --corner $(SWEEP_CORNERS) -j $(SWEEP_JOBS) --out $(SWEEP_OUT)
+	for corner in $(subst $(comma), ,$(SWEEP_CORNERS)); do \
+	  cat $(SWEEP_OUT)/spec/model/$$corner/sweep.txt || exit 1; echo; \
+	done > $(SWEEP_OUT)/sweep.txt
+	cat $(SWEEP_OUT)/sweep.txt
+
+# The nominal stages with monitor codes that carry a random error of up to
+# MONITOR_ERROR LSB, beside the same stages with a clean monitor
+model_monitor: all
+	SPIPWL_MONITOR_ERROR=$(MONITOR_ERROR) signoff sim $(CONFIG) model_nominal --corner tt \
+	  --out $(MONITOR_OUT)
+	grep -E "^ring |^monitor_" $(MONITOR_OUT)/spec/model_nominal/tt/command.log
+
+# ------------------------------------------------------------------------------
 # Calibration unit and flow
 # ------------------------------------------------------------------------------
 # The logic bench and the flow run through signoff in CI. The flow runs the

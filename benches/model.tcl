@@ -992,6 +992,27 @@ proc measure_ring {entry output} {
     dict set result gain_error_before [expr {100 * [dict get $transfer_before gain_error]}]
     dict set result changed [expr {$codes ne $ideal}]
 
+    # Range of inputs between the saturated raw codes, all decisions low and
+    # all high, in LSB of the monitor's transfer
+    set bottom [scan 2aaaa %x]
+    set top [scan 55555 %x]
+    set range_low ""
+    set range_high ""
+    foreach raw $raws value $inputs {
+        if {$range_low eq "" && $raw != $bottom} {
+            set range_low $value
+        }
+        if {$range_high eq "" && $raw == $top} {
+            set range_high $value
+        }
+    }
+    if {$range_low eq "" || $range_high eq "" || [lindex $raws 0] != $bottom} {
+        fail "ring $name: the ramp does not saturate the raw code at both ends"
+    }
+    dict set result range_low $range_low
+    dict set result range_high $range_high
+    dict set result range_codes [expr {($range_high - $range_low) / $full_scale * 1024}]
+
     lassign [read_record [file join $work sine_$name.txt]] codes raws
     if {[catch {
         set fit [spectrum::sine_fit $codes 1e6]
@@ -1022,9 +1043,10 @@ foreach entry $cases {
     set result [measure_ring $entry [dict get $outputs $name]]
     dict set results $name $result
     dict with result {
-        puts [format "ring %s (%s, %s pattern): inl %.3f LSB (before %.3f), over codes reached %.3f, dnl %.3f LSB, %d missing, %d end codes lost (%d low, %d high; before %d), offset %+.2f LSB (before %+.2f), gain error %+.3f %% (before %+.3f), full scale at codes %.2f and %.2f, sndr %.2f dB (before %.2f), sfdr %.2f dB (before %.2f, plain FFT %.2f at bin %d), spur at %.1f kHz, cal_fail %d, cal_busy %d after %d clocks and %d evaluations, metric_best %d, vector %s" \
+        puts [format "ring %s (%s, %s pattern): inl %.3f LSB (before %.3f), over codes reached %.3f, dnl %.3f LSB, %d missing, %d end codes lost (%d low, %d high; before %d), offset %+.2f LSB (before %+.2f), gain error %+.3f %% (before %+.3f), full scale at codes %.2f and %.2f, raw code saturated below %+.4f V and above %+.4f V (%.1f codes), sndr %.2f dB (before %.2f), sfdr %.2f dB (before %.2f, plain FFT %.2f at bin %d), spur at %.1f kHz, cal_fail %d, cal_busy %d after %d clocks and %d evaluations, metric_best %d, vector %s" \
             $name $set $pattern $inl $inl_before $inl_reached $dnl $missing $lost $lost_low [expr {$lost - $lost_low}] \
             $lost_before $offset $offset_before $gain_error $gain_error_before $low_code $high_code \
+            $range_low $range_high $range_codes \
             $sndr $sndr_before $sfdr $sfdr_before $sfdr_fft $spur_bin $spur_khz $cal_fail $cal_busy \
             $calibration_clocks $evaluations $metric_best [expr {$changed ? "changed" : "kept"}]]
     }
@@ -1080,6 +1102,10 @@ lassign [worst_of $ci sfdr min] sfdr_set sfdr
 lassign [worst_of $ci cal_fail max] - cal_fail
 lassign [worst_of $ci cal_busy max] - cal_busy
 lassign [worst_of $ci lost max] - lost
+lassign [worst_of $ci lost_low max] - lost_low
+set high_losses [dict map {name entry} $ci {expr {[dict get $entry lost] - [dict get $entry lost_low]}}]
+set lost_high [tcl::mathfunc::max {*}[dict values $high_losses]]
+lassign [worst_of $ci range_codes min] - range_codes
 lassign [worst_of $ci missing max] - missing
 lassign [worst_of $ci evaluations max] - evaluations
 lassign [worst_of $ci offset abs] - offset
@@ -1117,18 +1143,18 @@ if {$sweep_count > 0} {
                          metric_best max cal_fail max cal_busy max lost max offset abs gain_error abs
                          calibration_clocks max} {
         lassign [worst_of $ci $key $sense] where value
-        set values [lmap {name entry} $ci {dict get $entry $key}]
-        set lowest [tcl::mathfunc::min {*}$values]
-        set highest [tcl::mathfunc::max {*}$values]
+        set spread [lmap {name entry} $ci {dict get $entry $key}]
+        set lowest [tcl::mathfunc::min {*}$spread]
+        set highest [tcl::mathfunc::max {*}$spread]
         lappend lines [format "%-18s %10.4g %10.4g %10.4g %10.4g  %s" $key $value $lowest $highest \
             [expr {$highest - $lowest}] $where]
     }
     lappend lines "# set pattern inl inl_before sndr sndr_before sfdr metric_best cal_fail lost clocks"
     dict for {name entry} $ci {
-        dict with entry {
-            lappend lines [format "# %s %s %.3f %.3f %.2f %.2f %.2f %d %d %d %d" $set $pattern $inl $inl_before \
-                $sndr $sndr_before $sfdr $metric_best $cal_fail $lost $calibration_clocks]
-        }
+        set row [lmap key {set pattern inl inl_before sndr sndr_before sfdr metric_best cal_fail lost calibration_clocks} {
+            dict get $entry $key
+        }]
+        lappend lines [format "# %s %s %.3f %.3f %.2f %.2f %.2f %d %d %d %d" {*}$row]
     }
     write_file [file join $work sweep.txt] [join $lines \n]
 }
@@ -1153,6 +1179,9 @@ puts [format "cal_fail = %d" $cal_fail]
 puts [format "cal_unfinished = %d" $cal_busy]
 puts [format "cal_evaluations = %d" $evaluations]
 puts [format "end_codes_lost = %d" $lost]
+puts [format "end_codes_lost_low = %d" $lost_low]
+puts [format "end_codes_lost_high = %d" $lost_high]
+puts [format "input_range_codes = %.1f" $range_codes]
 puts [format "missing_codes = %d" $missing]
 puts [format "offset_lsb = %.2f" $offset]
 puts [format "gain_error_pct = %.3f" $gain_error]
