@@ -144,7 +144,7 @@ module ring_tb;
     real tracked [$];
     int  record_file = 0;
     int  done_count = 0;
-    real converted;
+    real converted, clock_start, clock_period;
 
     always @(posedge clk) begin
         if (track)
@@ -187,7 +187,7 @@ module ring_tb;
 
     string parameters_a, parameters_b, track_path, ramp_path, sine_path;
     int    seed, ramp_count, sine_count, sine_cycles, cal_clocks, file, clocks;
-    real   level_in, delay_in, margin, clock_start, clock_period;
+    real   level_in, delay_in, margin;
 
     initial begin
         if (!$value$plusargs("stage_a=%s", parameters_a) || !$value$plusargs("stage_b=%s", parameters_b)
