@@ -214,8 +214,11 @@ comma         := ,
 
 .PHONY: model_sweep model_monitor
 
+# signoff's verdict on the rows is ignored here, because a sweep is expected
+# to miss some. A corner whose bench failed leaves no table, and that fails.
 model_sweep: all
-	SPIPWL_MODEL_SEEDS=$(SWEEP_SETS) SPIPWL_JOBS=$(SWEEP_RINGS) signoff sim $(CONFIG) model \
+	rm -f $(SWEEP_OUT)/sweep.txt $(SWEEP_OUT)/spec/model/*/sweep.txt
+	-SPIPWL_MODEL_SEEDS=$(SWEEP_SETS) SPIPWL_JOBS=$(SWEEP_RINGS) signoff sim $(CONFIG) model \
 	  --corner $(SWEEP_CORNERS) -j $(SWEEP_JOBS) --out $(SWEEP_OUT)
 	for corner in $(subst $(comma), ,$(SWEEP_CORNERS)); do \
 	  cat $(SWEEP_OUT)/spec/model/$$corner/sweep.txt || exit 1; echo; \
@@ -225,7 +228,7 @@ model_sweep: all
 # The nominal stages with monitor codes that carry a random error of up to
 # MONITOR_ERROR LSB, beside the same stages with a clean monitor
 model_monitor: all
-	SPIPWL_MONITOR_ERROR=$(MONITOR_ERROR) signoff sim $(CONFIG) model_nominal --corner tt \
+	-SPIPWL_MONITOR_ERROR=$(MONITOR_ERROR) signoff sim $(CONFIG) model_nominal --corner tt \
 	  --out $(MONITOR_OUT)
 	grep -E "^ring |^monitor_" $(MONITOR_OUT)/spec/model_nominal/tt/command.log
 
