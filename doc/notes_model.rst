@@ -18,7 +18,8 @@ transfer against the monitor's (code 512 at 0 V, 1.2 V full scale) as
 model.offset_lsb and model.gain_error_pct.
 
 The table below lists the six rings of the model bench at tt (commit 7430085,
-run folder full_7430085). The offset and gain error come from a line fitted to
+run folder full_7430085, and the same figures again at commit 8d21396, run
+folder full_8d21396). The offset and gain error come from a line fitted to
 every transition reached.
 
 .. list-table::
@@ -87,9 +88,11 @@ runs out of range. That range is set by vref at the core, 0.5985 V at tt and
 0.5984 to 0.5987 V at the four locked corners (model bench of 0ec79cc in
 /work/runs/model_base), and shifted by the stage offsets. The calibration fits
 the gain to the monitor's 1.2 V full scale (gain error within 0.05 % after
-it), so the saturated raw codes recover to codes 1 to 2 and 1021 to 1022. On
-stages free of error the codes reached span 1021 codes, the 1024 x 0.5985 / 0.6
-= 1021.4 that the reference allows, and lose 2 low and 1 high.
+it), so the saturated raw codes recover to codes 1 to 2 and 1021 to 1022. The
+inputs between the two saturated raw codes span 1019.4 to 1021.0 codes of the
+monitor's transfer at tt (model.input_range_codes, 1020.8 on the worst set of
+8d21396), against the 1024 x 0.5985 / 0.6 = 1021.4 that the reference allows,
+and on stages free of error the converter loses 2 codes low and 1 high.
 
 The calibration leaves the overall offset anywhere from -4.13 to +2.73 LSB of
 the monitor's transfer (tt), and the offset decides which end loses the
@@ -239,3 +242,60 @@ below. The table gives the figures before and after calibration at tt
 
 Part of the loss in INL is the lost end codes of model-1. Over the codes
 reached the INL after calibration is 0.548, 0.712, 0.914 and 0.680 LSB.
+
+model-6. Sweep outside CI
+=========================
+
+``make model_sweep`` runs the model bench with SPIPWL_MODEL_SEEDS set, so the
+mismatch sets run from seed 101 upwards, and every set, the nominal one
+included, trains once on each pattern with its own noise seed. The floor
+rings are left out. Each corner writes sweep.txt in its run folder with the
+worst, lowest and highest value and the spread of each figure, and one row
+per ring, and the target gathers the corners into SWEEP_OUT/sweep.txt.
+
+It was tested with two mismatch sets at tt (commit 7d90139, run folder
+sweep_small_2). The bench ran 6 rings in 13.65 CPU minutes, 477 s on two
+jobs. The table gathers the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Lowest
+     - Highest
+   * - INL after calibration (LSB)
+     - 1.641
+     - 0.569
+     - 1.641
+   * - INL before calibration (LSB)
+     - 0.733
+     - 0.677
+     - 0.733
+   * - SNDR after calibration (dB)
+     - 58.21
+     - 58.21
+     - 59.07
+   * - SFDR after calibration (dB)
+     - 68.53
+     - 68.53
+     - 75.45
+   * - End codes lost
+     - 2
+     - 1
+     - 2
+
+signoff reports the rows that the sweep misses and exits non-zero, so the
+first version of the target stopped before gathering the table. The target
+now ignores that verdict, removes old tables first and fails if a corner
+wrote none. The gathering step was checked by hand on sweep_small_2, and the
+whole target was not rerun.
+
+The ring of 7d90139 does not read +pattern yet, so the two rings of a set
+differ only in their noise seed. Even so the INL after calibration moved from
+1.355 to 0.870 LSB on the nominal set and from 1.048 to 1.641 LSB on
+seed101, a spread from the noise draw alone of up to 0.6 LSB.
+
+At eight sets the bench runs 18 rings a corner. From the ring times above
+(95 to 126 CPU s) that is about 35 CPU minutes a corner and 140 for the four,
+or about 20 minutes on eight cores. The whole sweep was not run.
