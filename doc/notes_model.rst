@@ -299,3 +299,21 @@ seed101, a spread from the noise draw alone of up to 0.6 LSB.
 At eight sets the bench runs 18 rings a corner. From the ring times above
 (95 to 126 CPU s) that is about 35 CPU minutes a corner and 140 for the four,
 or about 20 minutes on eight cores. The whole sweep was not run.
+
+model-7. Calibration with a noisy monitor
+=========================================
+
+``make model_monitor`` runs the nominal mode of the model bench at tt with
+SPIPWL_MONITOR_ERROR set (8 LSB by default), which adds a ring on the nominal
+stages with +monitor_error passed to ring_tb. It prints model.monitor_inl_lsb,
+model.monitor_cal_fail and model.monitor_vector_changed. Every ring starts
+from reset, where the vector in use is the ideal one, so the vector counts as
+changed when any code of the ramp record differs from the ideal recovery of
+its raw code. The ring is not in CI, because one ring costs about 1.7 CPU
+minutes at every corner.
+
+The target was run at commit 8d21396 (run folder monitor_8d21396). The ring
+of that commit does not read +monitor_error yet, so the case trained on clean
+monitor codes with its own noise seed and read an INL of 1.137 LSB, cal_fail 0
+and a changed vector. The case shows that the plumbing works and says nothing
+yet about a failed calibration.
