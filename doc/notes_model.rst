@@ -94,6 +94,11 @@ monitor's transfer at tt (model.input_range_codes, 1020.8 on the worst set of
 8d21396), against the 1024 x 0.5985 / 0.6 = 1021.4 that the reference allows,
 and on stages free of error the converter loses 2 codes low and 1 high.
 
+At ff_hot (commit 8d21396, run folder full_8d21396_ff_hot) every set loses
+2 codes at the low end and none at the high end, with offsets of -2.95 to
++4.02 LSB and gain errors within 0.03 %, and the floor rings lose 3 codes
+each (2 low and 1 high, 1 low and 2 high).
+
 The calibration leaves the overall offset anywhere from -4.13 to +2.73 LSB of
 the monitor's transfer (tt), and the offset decides which end loses the
 codes. With the offset held at zero about 1.3 codes would still be lost at
@@ -167,6 +172,12 @@ their spurs near -85 dBc. Quantised to 10 bits the same recovery reads
 error at tt the calibration alone brings the SFDR from 77.52 to 69.10 dB
 (floor_even) and from 78.98 to 72.30 dB (floor_shuffled).
 
+The whole model bench at ff_hot (commit 8d21396, run folder
+full_8d21396_ff_hot) reads the same 66.15 dB on seed103, with SFDR after
+calibration of 72.37, 74.25 and 72.74 dB on the other three sets and 72.79
+and 68.56 dB on the two floor rings (second harmonic on floor_shuffled). The
+plain FFT agrees with the fit on every ring.
+
 The spur at ff_hot is therefore the calibration's. Its vector leaves a
 second-order error about 20 dB above what the model's own errors and a
 perfect recovery would give, and a perfect linear recovery quantised to
@@ -183,9 +194,11 @@ noise, one on each training pattern. model.floor_inl_lsb is the worst INL
 after calibration with the end codes 0 and 1023. At tt (commit 7430085) it
 reads 1.795 LSB (floor_even) and 1.129 LSB (floor_shuffled), and over the
 codes reached 0.997 and 0.481 LSB, against 0.127 and 0.184 LSB before
-calibration. The aim of 0.25 LSB at every corner is missed, and calibration
-makes a converter without stage errors worse. The two rings cost 104.8 and
-101.6 CPU s.
+calibration. At ff_hot (commit 8d21396) it reads 1.291 and 1.045 LSB, and
+0.626 and 0.591 LSB over the codes reached, against 0.155 and 0.189 LSB
+before. The aim of 0.25 LSB at every corner is missed, and calibration makes
+a converter without stage errors worse. The two rings cost 104.8 and
+101.6 CPU s at tt (7430085).
 
 model-5. Training patterns and the calibration's gain
 =====================================================
