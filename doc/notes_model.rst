@@ -99,6 +99,13 @@ At ff_hot (commit 8d21396, run folder full_8d21396_ff_hot) every set loses
 +4.02 LSB and gain errors within 0.03 %, and the floor rings lose 3 codes
 each (2 low and 1 high, 1 low and 2 high).
 
+At ss_hot (commit 8d21396, run folder full_8d21396_ss_hot) no mismatch set
+loses a code. There the inputs between the saturated raw codes span 1025.6 to
+1025.7 codes, wider than the monitor's 1024, while the floor rings, whose
+stages keep a flat curve, span 1019.8 and 1019.9 codes and lose 1 code at
+each end. The end codes are lost exactly where the converter's range falls
+short of the monitor's.
+
 The calibration leaves the overall offset anywhere from -4.13 to +2.73 LSB of
 the monitor's transfer (tt), and the offset decides which end loses the
 codes. With the offset held at zero about 1.3 codes would still be lost at
@@ -177,6 +184,11 @@ full_8d21396_ff_hot) reads the same 66.15 dB on seed103, with SFDR after
 calibration of 72.37, 74.25 and 72.74 dB on the other three sets and 72.79
 and 68.56 dB on the two floor rings (second harmonic on floor_shuffled). The
 plain FFT agrees with the fit on every ring.
+
+At ss_hot (commit 8d21396, run folder full_8d21396_ss_hot) the worst SFDR is
+64.99 dB on seed101 (62.93 dB before calibration), with the third harmonic
+largest on all four sets, where the OTA runs out of swing. Those sets were not
+put through the trials above.
 
 The spur at ff_hot is therefore the calibration's. Its vector leaves a
 second-order error about 20 dB above what the model's own errors and a
@@ -330,3 +342,8 @@ of that commit does not read +monitor_error yet, so the case trained on clean
 monitor codes with its own noise seed and read an INL of 1.137 LSB, cal_fail 0
 and a changed vector. The case shows that the plumbing works and says nothing
 yet about a failed calibration.
+
+At ss_hot (commit 8d21396) the calibration does remove error. The INL goes
+from 2.094 to 2.273 LSB before it to 1.047 to 1.471 LSB after it, a gain of
+0.622 to 1.139 LSB, and no end code is lost. Sets seed101 and seed102 end
+with cal_fail set and their vector in use.
