@@ -346,4 +346,5 @@ yet about a failed calibration.
 At ss_hot (commit 8d21396) the calibration does remove error. The INL goes
 from 2.094 to 2.273 LSB before it to 1.047 to 1.471 LSB after it, a gain of
 0.622 to 1.139 LSB, and no end code is lost. Sets seed101 and seed102 end
-with cal_fail set and their vector in use.
+with cal_fail set, and their records show a vector changed from the reset
+one, so a failed calibration still loads its vector there.
