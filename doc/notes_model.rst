@@ -313,8 +313,8 @@ jobs. The table gathers the figures below.
 signoff reports the rows that the sweep misses and exits non-zero, so the
 first version of the target stopped before gathering the table. The target
 now ignores that verdict, removes old tables first and fails if a corner
-wrote none. The gathering step was checked by hand on sweep_small_2, and the
-whole target was not rerun.
+wrote none. Rerun the same way at commit 8563e36 (run folder
+sweep_small_8563e36), it ran through and gathered the same figures.
 
 The ring of 7d90139 does not read +pattern yet, so the two rings of a set
 differ only in their noise seed. Even so the INL after calibration moved from
