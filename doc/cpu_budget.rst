@@ -694,3 +694,58 @@ thirds of the figures of section 13. The same work on two machines of the
 same kind thus counted 114 and 175 CPU minutes. Both are within the 240
 aimed at, the slower with 14 % to spare.
 
+
+15. Predicted for four corners
+==============================
+
+The fourth locked corner, ss_hot, adds one run of every bench that holds a
+corner. The prediction below scales the bench figures of the CI run of
+7a35be1 (section 14), a quiet machine, and adds the parts that the calibration
+work brings: two floor rings a corner on stages free of error, and training
+frames of thirteen cycles, whose ring runs took 82 to 122 CPU s against 83 to
+109 s before. The startup deck prints no CPU figure, so its row is taken from
+runs outside CI (5.5 to 10 wall minutes a corner with three runs sharing the
+machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Bench
+     - Three corners, run of 7a35be1 (CPU min)
+     - Four corners, predicted (CPU min)
+   * - convert
+     - 29.9
+     - 40
+   * - model (four sets and, from now, two floor rings a corner)
+     - 29.9
+     - 54
+   * - offset, 30 samples at tt
+     - 11.8
+     - 12
+   * - startup
+     - about 24
+     - 32
+   * - loop, frontend, comparator, comparator_mismatch, clkgen
+     - about 8
+     - 11
+   * - model_nominal, logic, sequencer
+     - about 8
+     - 9
+   * - flow
+     - 13.5
+     - 14
+   * - faults (switch fault at every corner, ladder and logic faults)
+     - about 4
+     - 6
+   * - build, tests and signoff/mdac_core.toml
+     - about 5
+     - 5
+   * - whole run
+     - 114.2
+     - 183
+
+The prediction keeps the run within the 240 CPU minutes aimed at. The model
+bench now runs its rings in parallel, so its wall time at a corner is about
+that of its block decks and two rings, and the run should stay near 25
+minutes on eight cores.
