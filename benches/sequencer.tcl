@@ -8,7 +8,7 @@ set sim [file join $root build sim]
 file mkdir $sim
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set netlists [list \
-    rtl  [list [file join $root rtl sequencer.sv]] \
+    rtl  [list -DTRAINING [file join $root rtl sequencer.sv]] \
     gate [list -DFUNCTIONAL -DUNIT_DELAY=#1 [file join $cells primitives.v] \
               [file join $cells sky130_fd_sc_hd.v] [file join $root build synth sequencer.v]]]
 

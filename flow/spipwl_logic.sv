@@ -25,12 +25,15 @@ module spipwl_logic (
 );
 
     logic        raw_done;
-    logic [18:0] raw;
+    logic        train;
+    logic        training;
+    logic [26:0] raw;
 
-    sequencer frame (
+    frame_sequencer frame (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
+        .train    (train),
         .hia      (hia),
         .loa      (loa),
         .hib      (hib),
@@ -40,6 +43,7 @@ module spipwl_logic (
         .track    (track),
         .\final   (final_bit),
         .raw_done (raw_done),
+        .training (training),
         .raw      (raw)
     );
 
@@ -49,6 +53,7 @@ module spipwl_logic (
         .start     (start),
         .track     (track),
         .raw_done  (raw_done),
+        .training  (training),
         .raw       (raw),
         .cal_en    (cal_en),
         .mon_code  (mon_code),
@@ -57,7 +62,8 @@ module spipwl_logic (
         .raw_held  (raw_held),
         .done      (done),
         .cal_busy  (cal_busy),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .train     (train)
     );
 
 endmodule

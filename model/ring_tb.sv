@@ -23,8 +23,8 @@ module ring_tb;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        hia = 1'b0, loa = 1'b0, hib = 1'b0, lob = 1'b0;
-    logic        a_amp_en, b_amp_en, track, final_bit, raw_done;
-    logic [18:0] raw;
+    logic        a_amp_en, b_amp_en, track, final_bit, raw_done, train, training;
+    logic [26:0] raw;
     logic        cal_en = 1'b0;
     logic [11:0] mon_code = '0;
     logic        mon_valid = 1'b0;
@@ -32,19 +32,19 @@ module ring_tb;
     logic [18:0] raw_held;
     logic        done, cal_busy, cal_fail;
 
-    sequencer sequencer (
-        .clk(clk), .rst_n(rst_n), .start(start),
+    frame_sequencer sequencer (
+        .clk(clk), .rst_n(rst_n), .start(start), .train(train),
         .hia(hia), .loa(loa), .hib(hib), .lob(lob),
         .a_amp_en(a_amp_en), .b_amp_en(b_amp_en), .track(track), .\final (final_bit),
-        .raw_done(raw_done), .raw(raw)
+        .raw_done(raw_done), .training(training), .raw(raw)
     );
 
     cal_unit cal_unit (
         .clk(clk), .rst_n(rst_n), .start(start), .track(track),
-        .raw_done(raw_done), .raw(raw),
+        .raw_done(raw_done), .training(training), .raw(raw),
         .cal_en(cal_en), .mon_code(mon_code), .mon_valid(mon_valid),
         .code(code), .raw_held(raw_held), .done(done),
-        .cal_busy(cal_busy), .cal_fail(cal_fail)
+        .cal_busy(cal_busy), .cal_fail(cal_fail), .train(train)
     );
 
     stage_model stage_a ();
@@ -155,15 +155,50 @@ module ring_tb;
             @(posedge clk);
     endtask
 
+    // The shuffled pattern's monitor bows by monitor_bow codes, and every
+    // code may carry a random error of up to monitor_error codes.
+    real monitor_bow = 0.0;
+    int  monitor_error = 0;
+    int  monitor_seed = 7321;
+
     function automatic logic [11:0] monitor(input real vin);
+        real position;
         real scaled;
-        scaled = $floor((vin / FULL_SCALE + 0.5) * 4096.0);
+        position = vin / FULL_SCALE + 0.5;
+        scaled = $floor(position * 4096.0 + monitor_bow * $sin(2.0 * PI * position));
+        if (monitor_error > 0)
+            scaled = scaled + $dist_uniform(monitor_seed, -monitor_error, monitor_error);
         if (scaled < 0.0)
             return 12'd0;
         if (scaled > 4095.0)
             return 12'd4095;
         return 12'(int'(scaled));
     endfunction
+
+    // Training levels
+    string pattern = "even";
+    real   training_level [PAIRS];
+    int    pattern_seed = 90411;
+
+    task automatic draw_pattern;
+        real position;
+        real swap;
+        int  other;
+        for (int k = 0; k < PAIRS; k++) begin
+            if (pattern == "shuffled")
+                position = (k + 0.5 + 0.9 * $dist_uniform(pattern_seed, -500, 500) / 1000.0) / PAIRS;
+            else
+                position = k / (PAIRS - 1.0);
+            training_level[k] = FULL_SCALE * (-0.49 + 0.98 * position);
+        end
+        if (pattern == "shuffled")
+            for (int k = PAIRS - 1; k > 0; k--) begin
+                other = $dist_uniform(pattern_seed, 0, k);
+                swap = training_level[k];
+                training_level[k] = training_level[other];
+                training_level[other] = swap;
+            end
+    endtask
 
     // --------------------------------------------------------------------------
     // Run
@@ -184,6 +219,14 @@ module ring_tb;
             $display("ring_tb: a plusarg is missing");
             $fatal(1);
         end
+        if ($value$plusargs("pattern=%s", pattern) && pattern != "even" && pattern != "shuffled") begin
+            $display("ring_tb: pattern %s is neither even nor shuffled", pattern);
+            $fatal(1);
+        end
+        void'($value$plusargs("monitor_error=%d", monitor_error));
+        if (pattern == "shuffled")
+            monitor_bow = 0.3;
+        draw_pattern();
         stage_a.load(parameters_a, seed);
         stage_b.load(parameters_b, seed + 1000);
 
@@ -210,10 +253,11 @@ module ring_tb;
 
         // Training: one rising cal_en, then 40 levels with their monitor codes.
         // mon_valid rises away from the clock edges and stays high for several
-        // frames, so only its rising edge may count.
+        // frames, so only its rising edge may count. A training conversion
+        // gives no done, so the level holds through it.
         #(0.37 * PERIOD) cal_en = 1'b1;
         for (int k = 0; k < PAIRS; k++) begin
-            level = FULL_SCALE * (-0.49 + 0.98 * k / (PAIRS - 1.0));
+            level = training_level[k];
             wait_conversions(2);
             #(0.29 * PERIOD) mon_code = monitor(level);
             #(0.11 * PERIOD) mon_valid = 1'b1;
@@ -237,6 +281,10 @@ module ring_tb;
         $display("metric_best = %0d", cal_unit.metric_best);
         $display("cal_busy = %0d", cal_busy);
         $display("cal_fail = %0d", cal_fail);
+        for (int e = 0; e < 6; e++)
+            $display("vector %0d = %0d %0d", e, $signed(cal_unit.gain_active[e]), $signed(cal_unit.offset_active[e]));
+        $display("pattern = %s", pattern);
+        $display("monitor_error = %0d", monitor_error);
         #(0.41 * PERIOD) start = 1'b1;
         wait_conversions(2);
 

@@ -4,6 +4,7 @@
 
 module cal_unit #(
     parameter int          PAIRS           = 40,
+    parameter int          REPEATS         = 1,
     parameter int          MAX_EVALUATIONS = 4096,
     parameter int          START_BOUND     = 1024,         // 4 LSB in 1/256 LSB
     parameter int          FAIL_BOUND      = 2048,         // 8 LSB
@@ -16,7 +17,8 @@ module cal_unit #(
     input  logic        start,
     input  logic        track,
     input  logic        raw_done,
-    input  logic [18:0] raw,
+    input  logic        training,
+    input  logic [26:0] raw,
     input  logic        cal_en,
     input  logic [11:0] mon_code,
     input  logic        mon_valid,
@@ -24,7 +26,8 @@ module cal_unit #(
     output logic [18:0] raw_held,
     output logic        done,
     output logic        cal_busy,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        train
 );
 
     // --------------------------------------------------------------------------
@@ -42,6 +45,10 @@ module cal_unit #(
     localparam int MW   = 20;
     localparam int PW   = RW + 14;
 
+    // Each monitor code takes REPEATS training conversions, each a point of
+    // its own, and the bounds are given for one conversion a code.
+    localparam int POINTS = PAIRS * REPEATS;
+
     localparam logic signed [RW-1:0] QUARTER_REF = RW'(128 << FRAC);
     localparam logic signed [OW-1:0] HALF_REF    = OW'(256 * 16);
     localparam logic [MW-1:0]        WORST       = '1;
@@ -55,15 +62,17 @@ module cal_unit #(
     // Input synchronisers
     // --------------------------------------------------------------------------
 
-    logic [2:0] start_sync;
-    logic [2:0] cal_en_sync;
-    logic [2:0] mon_valid_sync;
-    logic       track_last;
-    logic       start_rise;
-    logic       cal_en_rise;
-    logic       cal_en_fall;
-    logic       mon_rise;
-    logic       sampled;
+    logic [2:0]  start_sync;
+    logic [2:0]  cal_en_sync;
+    logic [2:0]  mon_valid_sync;
+    logic [11:0] mon_first;
+    logic [11:0] mon_second;
+    logic        track_last;
+    logic        start_rise;
+    logic        cal_en_rise;
+    logic        cal_en_fall;
+    logic        mon_rise;
+    logic        sampled;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -85,24 +94,40 @@ module cal_unit #(
     assign mon_rise    = mon_valid_sync[1] && !mon_valid_sync[2];
     assign sampled     = track_last && !track;
 
+    // mon_code is taken at the clock edge at which the first synchroniser
+    // flop sees mon_valid high, and passes two flops so that it reaches
+    // mon_rise in step. It must be settled when mon_valid rises and held
+    // for one clock period (143 ns) after it, which a mon_valid pulse of at
+    // least one period with mon_code stable while it is high meets.
+    always_ff @(posedge clk) begin
+        mon_first  <= mon_code;
+        mon_second <= mon_first;
+    end
+
     // --------------------------------------------------------------------------
     // Raw code fields
     // --------------------------------------------------------------------------
 
-    function automatic logic garbled(input logic [18:0] value);
+    // An ordinary conversion fills raw[18:0] with nine cycles, a training
+    // conversion all of raw with thirteen. Both end with the final bit in
+    // raw[0], so cycle fields are counted back from the last cycle.
+    function automatic logic garbled(input logic [26:0] value, input int cycles);
         logic any;
         any = 1'b0;
-        for (int k = 0; k < 9; k++)
-            any |= value[18 - 2 * k] & value[17 - 2 * k];
+        for (int j = 0; j < 13; j++)
+            if (j < cycles)
+                any |= value[2 + 2 * j] & value[1 + 2 * j];
         return any;
     endfunction
 
-    // Sub-range index of cycle k (1 to 9): 0, 1, 2 for d = -1, 0, +1
-    function automatic logic [1:0] subrange(input logic [18:0] value, input logic [3:0] k);
-        logic hi;
-        logic lo;
-        hi = value[20 - 2 * k];
-        lo = value[19 - 2 * k];
+    // Sub-range index of the cycle j before the last: 0, 1, 2 for d = -1, 0, +1
+    function automatic logic [1:0] subrange(input logic [26:0] value, input logic [3:0] j);
+        logic [29:0] padded;
+        logic        hi;
+        logic        lo;
+        padded = {3'b0, value};
+        hi = padded[5'(2 + 2 * j)];
+        lo = padded[5'(1 + 2 * j)];
         return hi ? 2'd2 : (lo ? 2'd0 : 2'd1);
     endfunction
 
@@ -128,8 +153,9 @@ module cal_unit #(
     // Recovery datapath
     // --------------------------------------------------------------------------
     // Two multiply-adds in series each clock: the first on stage A (odd
-    // cycles), the second on stage B (even cycles). Cycles 9 and 8 go in the
-    // first clock, 1 alone in the fifth.
+    // cycles), the second on stage B (even cycles). The last two cycles go
+    // in the first clock and cycle 1 alone in the last, the fifth of an
+    // ordinary conversion and the seventh of a training one.
 
     logic signed [RW:0]   mult_a_first, mult_a_second;
     logic signed [12:0]   mult_b_first, mult_b_second;
@@ -139,11 +165,11 @@ module cal_unit #(
     assign product_second = mult_a_second * mult_b_second;
 
     logic                 conv_busy;
-    logic [18:0]          conv_raw;
+    logic [26:0]          conv_raw;
     logic signed [RW-1:0] conv_residue;
     logic [2:0]           conv_step;
 
-    logic [18:0]          eval_raw;
+    logic [26:0]          eval_raw;
     logic signed [RW-1:0] eval_residue;
     logic [2:0]           eval_step;
 
@@ -152,9 +178,10 @@ module cal_unit #(
     logic [2:0]           stride;
     logic [OW-1:0]        trial_saved;
 
-    logic [18:0]          job_raw;
+    logic [26:0]          job_raw;
     logic signed [RW-1:0] job_residue;
     logic [2:0]           job_step;
+    logic                 job_last;
     logic [1:0]           sub_first, sub_second;
     logic signed [GW-1:0] gain_first, gain_second;
     logic signed [OW-1:0] offset_first, offset_second;
@@ -164,9 +191,10 @@ module cal_unit #(
     assign job_residue = conv_busy ? conv_residue : eval_residue;
     assign job_step    = conv_busy ? conv_step    : eval_step;
 
-    // The fifth clock has no even cycle, and its second product goes unused.
-    assign sub_first  = subrange(job_raw, 4'(9 - 2 * job_step));
-    assign sub_second = subrange(job_raw, job_step == 3'd4 ? 4'd1 : 4'(8 - 2 * job_step));
+    // The last clock has no even cycle, and its second product goes unused.
+    assign sub_first  = subrange(job_raw, {job_step, 1'b0});
+    assign sub_second = subrange(job_raw, {job_step, 1'b1});
+    assign job_last   = job_step == (conv_busy ? 3'd4 : 3'd6);
 
     function automatic logic [GW+OW-1:0] pick(input logic [2:0][GW+OW-1:0] entries, input logic [1:0] sub);
         case (sub)
@@ -205,7 +233,11 @@ module cal_unit #(
     // --------------------------------------------------------------------------
     // A garbled raw code (hi and lo both set in one cycle) is never recovered:
     // done stays low for it, and code and raw_held keep the last good
-    // conversion.
+    // conversion. A training conversion gives no done either.
+
+    logic ordinary;
+
+    assign ordinary = raw_done && !training && !garbled(raw, 9);
 
     logic signed [RW-FRAC-1:0] whole;
     logic signed [RW-FRAC:0]   shifted;
@@ -222,15 +254,15 @@ module cal_unit #(
             done      <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (raw_done && !garbled(raw)) begin
+            if (ordinary) begin
                 conv_busy <= 1'b1;
                 conv_step <= '0;
             end else if (conv_busy) begin
                 conv_step <= conv_step + 3'd1;
-                if (conv_step == 3'd4) begin
+                if (job_last) begin
                     conv_busy <= 1'b0;
                     done      <= 1'b1;
-                    raw_held  <= conv_raw;
+                    raw_held  <= conv_raw[18:0];
                     if (shifted < 0)
                         code <= '0;
                     else if (shifted > 1023)
@@ -244,8 +276,8 @@ module cal_unit #(
 
     // Datapath registers are written before they are read and need no reset.
     always_ff @(posedge clk) begin
-        if (raw_done && !garbled(raw)) begin
-            conv_raw     <= raw;
+        if (ordinary) begin
+            conv_raw     <= {8'b0, raw[18:0]};
             conv_residue <= raw[0] ? QUARTER_REF : -QUARTER_REF;
         end else if (conv_busy) begin
             conv_residue <= value_second;
@@ -255,17 +287,18 @@ module cal_unit #(
     // --------------------------------------------------------------------------
     // Calibration control and training pairs
     // --------------------------------------------------------------------------
-    // Each monitor code waits for the first sampling instant that follows its
-    // synchronised mon_valid edge, then for the raw code of that conversion.
-    // An edge that arrives while a pair is still waiting is ignored.
+    // Each monitor code waits for the sampling instant of the first training
+    // frame that follows its synchronised mon_valid edge, then for the raw
+    // code of that conversion. An edge that arrives while a pair is still
+    // waiting is ignored.
 
     typedef enum logic [3:0] {
         IDLE, COLLECT, PREPARE, EVALUATE, FIRST, CHECK, TRY, JUDGE, KEEP_BEST,
         NEXT, JUMP_COPY, JUMP, JUMPED, FINISH
     } phase_t;
 
-    typedef enum logic [2:0] {
-        RECOVER_LOW, RECOVER_POINT, DISTANCE, SUMMED
+    typedef enum logic [1:0] {
+        RECOVER_POINT, DISTANCE, SUMMED
     } part_t;
 
     phase_t                    phase;
@@ -276,14 +309,14 @@ module cal_unit #(
     logic [1:0]                waiting;
     logic [11:0]               mon_pending;
     logic [5:0]                pair_count;
+    logic [2:0]                repeat_count;
     logic                      garbled_pairs;
     logic                      restart;
     logic                      pair_taken;
     logic                      pair_dropped;
 
-    logic [PAIRS-1:0][18:0]    pair_raw;
-    logic [PAIRS-1:0][11:0]    pair_mon;
-    logic [18:0]               low_raw;
+    logic [POINTS-1:0][26:0]   pair_raw;
+    logic [POINTS-1:0][11:0]   pair_mon;
     logic [11:0]               low_mon, high_mon;
     logic                      rotate;
 
@@ -301,24 +334,25 @@ module cal_unit #(
     logic [30:0]               lfsr_next;
 
     // metric state
-    logic signed [RW:0]        low_x;
-    logic [5:0]                point;
+    logic [7:0]                point;
     logic [27:0]               total;
 
-    logic signed [RW:0]        from_low_x;
-    logic [11:0]               from_low_m;
+    logic signed [RW:0]        target;
     logic signed [RW+1:0]      distance;
     logic                      evaluated;
+    logic                      failing;
     logic [MW-1:0]             metric_next;
 
-    assign eval_raw = part == RECOVER_LOW ? low_raw : pair_raw[PAIRS-1];
+    assign eval_raw = pair_raw[POINTS-1];
 
     // One monitor code is 1/4 LSB, which is 2^(FRAC-2) in recovered units,
     // and a recovered unit of 2^-FRAC LSB is exactly one unit of the metric.
-    assign from_low_x  = eval_residue - low_x;
-    assign from_low_m  = pair_mon[PAIRS-1] - low_mon;
-    assign distance    = {from_low_x[RW], from_low_x} - {{(RW + 2 - 12 - (FRAC - 2)){1'b0}}, from_low_m, {(FRAC - 2){1'b0}}};
+    // Code m covers the input from m to m + 1 monitor codes, so its level
+    // lies half a code above m on average. Mid-scale is monitor code 2048.
+    assign target   = {{(RW - 16){~pair_mon[POINTS-1][11]}}, pair_mon[POINTS-1][10:0], 1'b1, {(FRAC - 3){1'b0}}};
+    assign distance = {{2{eval_residue[RW-1]}}, eval_residue} - {target[RW], target};
     assign evaluated   = phase == EVALUATE && part == SUMMED;
+    assign failing     = high_mon == low_mon || garbled_pairs || metric_best > MW'(FAIL_BOUND * REPEATS);
     assign metric_next = total > 28'(WORST) ? WORST : total[MW-1:0];
 
     // Five steps of x^31 + x^28 + 1 give the next jump value
@@ -336,19 +370,26 @@ module cal_unit #(
     assign go     = !conv_busy;
     assign rotate = go && phase == EVALUATE && part == DISTANCE;
 
-    // A pair is complete at the raw_done of its conversion.
-    assign pair_taken   = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && !garbled(raw);
-    assign pair_dropped = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && garbled(raw);
+    // A pair is complete at the raw_done of its conversion. The sequencer
+    // makes a training frame of every frame that starts while a monitor code
+    // waits, and only such a frame's sampling instant takes the pair. The
+    // repeats of one code follow back to back, because train is decided at
+    // the same edge as the pair is taken.
+    assign train        = phase == COLLECT && (waiting == 2'd1 || (waiting == 2'd2 && repeat_count != 3'(REPEATS - 1)));
+    assign pair_taken   = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && training
+                       && !garbled(raw, 13);
+    assign pair_dropped = phase == COLLECT && !cal_en_fall && waiting == 2'd2 && raw_done && training
+                       && garbled(raw, 13);
 
     // The pairs are read only once all of them are written, so they need no
     // reset and take plain enable flops.
     always_ff @(posedge clk) begin
         if (pair_taken) begin
-            pair_raw <= {pair_raw[PAIRS-2:0], raw};
-            pair_mon <= {pair_mon[PAIRS-2:0], mon_pending};
+            pair_raw <= {pair_raw[POINTS-2:0], raw};
+            pair_mon <= {pair_mon[POINTS-2:0], mon_pending};
         end else if (rotate) begin
-            pair_raw <= {pair_raw[PAIRS-2:0], pair_raw[PAIRS-1]};
-            pair_mon <= {pair_mon[PAIRS-2:0], pair_mon[PAIRS-1]};
+            pair_raw <= {pair_raw[POINTS-2:0], pair_raw[POINTS-1]};
+            pair_mon <= {pair_mon[POINTS-2:0], pair_mon[POINTS-1]};
         end
     end
 
@@ -394,19 +435,20 @@ module cal_unit #(
     // Search control
     // --------------------------------------------------------------------------
     // The metric is the sum of the distances of the recovered values from
-    // the line through the point of least monitor code with the monitor's
-    // slope of four codes per LSB. A line through both end points leaves the
-    // overall gain free, and the search then stretched the transfer by
-    // several percent, so the slope is the monitor's own.
+    // the monitor's own line, four codes per LSB through mid-scale. Both the
+    // slope and the offset are the monitor's, because a free gain let the
+    // search stretch the transfer by several percent and a free offset cost
+    // end codes.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= IDLE;
             after_eval    <= IDLE;
-            part          <= RECOVER_LOW;
+            part          <= RECOVER_POINT;
             armed         <= 1'b0;
             waiting       <= '0;
             pair_count    <= '0;
+            repeat_count  <= '0;
             garbled_pairs <= 1'b0;
             restart       <= 1'b0;
             cal_busy      <= 1'b0;
@@ -442,15 +484,20 @@ module cal_unit #(
                         phase    <= IDLE;
                         cal_busy <= 1'b0;
                     end else begin
-                        if (waiting == 2'd0 && mon_rise && armed)
-                            waiting <= 2'd1;
-                        if (waiting == 2'd1 && sampled)
+                        if (waiting == 2'd0 && mon_rise && armed) begin
+                            waiting      <= 2'd1;
+                            repeat_count <= '0;
+                        end
+                        if (waiting == 2'd1 && sampled && training)
                             waiting <= 2'd2;
                         if (pair_dropped) begin
                             waiting       <= 2'd0;
                             garbled_pairs <= 1'b1;
                         end
-                        if (pair_taken) begin
+                        if (pair_taken && repeat_count != 3'(REPEATS - 1)) begin
+                            waiting      <= 2'd1;
+                            repeat_count <= repeat_count + 3'd1;
+                        end else if (pair_taken) begin
                             waiting    <= 2'd0;
                             pair_count <= pair_count + 6'd1;
                             if (pair_count == 6'(PAIRS - 1))
@@ -468,23 +515,22 @@ module cal_unit #(
                     end else begin
                         phase      <= EVALUATE;
                         after_eval <= FIRST;
-                        part       <= RECOVER_LOW;
+                        part       <= RECOVER_POINT;
                     end
                 end
 
                 EVALUATE: if (go) begin
                     case (part)
-                        RECOVER_LOW:   if (eval_step == 3'd4) part <= RECOVER_POINT;
-                        RECOVER_POINT: if (eval_step == 3'd4) part <= DISTANCE;
+                        RECOVER_POINT: if (job_last) part <= DISTANCE;
                         DISTANCE: begin
-                            if (point == 6'(PAIRS - 1))
+                            if (point == 8'(POINTS - 1))
                                 part <= SUMMED;
                             else
                                 part <= RECOVER_POINT;
                         end
                         default: begin
                             if (evaluated) begin
-                                part  <= RECOVER_LOW;
+                                part  <= RECOVER_POINT;
                                 phase <= after_eval;
                             end
                         end
@@ -547,17 +593,17 @@ module cal_unit #(
 
                 JUMPED: phase <= CHECK;
 
-                // Load the best vector between two conversion recoveries.
-                // The search starts below the metric of an exact fit, so it
-                // runs most of its count; cal_fail marks a best metric above
-                // the fail bound instead, 0.2 LSB a point.
+                // Load the best vector between two conversion recoveries,
+                // unless the calibration fails, which keeps the vector in
+                // use. The search starts below the metric of an exact fit, so
+                // it runs most of its count, and cal_fail marks a best metric
+                // above a bound of its own instead.
                 FINISH: if (go) begin
-                    if (high_mon != low_mon) begin
+                    if (!failing) begin
                         gain_active   <= gain_best;
                         offset_active <= offset_best;
                     end
-                    cal_fail <= high_mon == low_mon || garbled_pairs
-                             || metric_best > MW'(FAIL_BOUND);
+                    cal_fail <= failing;
                     cal_busy <= 1'b0;
                     phase    <= IDLE;
                 end
@@ -573,13 +619,11 @@ module cal_unit #(
 
     always_ff @(posedge clk) begin
         if (phase == COLLECT && waiting == 2'd0 && mon_rise)
-            mon_pending <= mon_code;
+            mon_pending <= mon_second;
 
         if (pair_taken) begin
-            if (pair_count == 0 || mon_pending < low_mon) begin
+            if (pair_count == 0 || mon_pending < low_mon)
                 low_mon <= mon_pending;
-                low_raw <= raw;
-            end
             if (pair_count == 0 || mon_pending > high_mon)
                 high_mon <= mon_pending;
         end
@@ -595,7 +639,7 @@ module cal_unit #(
             PREPARE: if (go) begin
                 gain_current   <= gain_active;
                 offset_current <= offset_active;
-                bound          <= MW'(START_BOUND);
+                bound          <= MW'(START_BOUND * REPEATS);
                 evaluations    <= '0;
                 fails          <= '0;
                 trial_param    <= '0;
@@ -605,23 +649,18 @@ module cal_unit #(
                 sweep_improved <= 1'b0;
                 metric_best    <= WORST;
                 eval_step      <= '0;
-                eval_residue   <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                point          <= '0;
+                total          <= '0;
+                eval_residue   <= pair_raw[POINTS-1][0] ? QUARTER_REF : -QUARTER_REF;
             end
 
             EVALUATE: if (go) begin
                 case (part)
-                    RECOVER_LOW, RECOVER_POINT: begin
+                    RECOVER_POINT: begin
                         eval_step <= eval_step + 3'd1;
-                        if (eval_step == 3'd4) begin
-                            eval_step <= '0;
-                            if (part == RECOVER_LOW) begin
-                                low_x        <= {value_first[RW-1], value_first};
-                                point        <= '0;
-                                total        <= '0;
-                                eval_residue <= pair_raw[PAIRS-1][0] ? QUARTER_REF : -QUARTER_REF;
-                            end else begin
-                                eval_residue <= value_first;
-                            end
+                        if (job_last) begin
+                            eval_step    <= '0;
+                            eval_residue <= value_first;
                         end else begin
                             eval_residue <= value_second;
                         end
@@ -631,15 +670,17 @@ module cal_unit #(
                     DISTANCE: begin
                         total        <= total + 28'(distance ^ {(RW + 2){distance[RW+1]}})
                                       + 28'(distance[RW+1]);
-                        point        <= point + 6'd1;
-                        eval_residue <= pair_raw[PAIRS-2][0] ? QUARTER_REF : -QUARTER_REF;
+                        point        <= point + 8'd1;
+                        eval_residue <= pair_raw[POINTS-2][0] ? QUARTER_REF : -QUARTER_REF;
                     end
 
                     default: begin
                         metric       <= metric_next;
                         evaluations  <= evaluations + 13'd1;
                         eval_step    <= '0;
-                        eval_residue <= low_raw[0] ? QUARTER_REF : -QUARTER_REF;
+                        point        <= '0;
+                        total        <= '0;
+                        eval_residue <= pair_raw[POINTS-1][0] ? QUARTER_REF : -QUARTER_REF;
                     end
                 endcase
             end
@@ -686,7 +727,7 @@ module cal_unit #(
                         if (!sweep_improved) begin
                             if (fails == 3'(FAILS_PER_STEP - 1)) begin
                                 fails <= '0;
-                                bound <= bound + MW'(BOUND_STEP);
+                                bound <= bound + MW'(BOUND_STEP * REPEATS);
                             end else begin
                                 fails <= fails + 3'd1;
                             end

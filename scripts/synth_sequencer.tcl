@@ -19,6 +19,12 @@ read_slang rtl/sequencer.sv --top sequencer
 hierarchy -check -top sequencer
 synth -top sequencer -flatten
 
+# Names kept from frame_sequencer alias the ports and would reach the SPICE
+# netlist as assigns, so they are hidden and purged.
+yosys rename -hide w:frame.* w:raw_long
+splitnets
+opt_clean -purge
+
 # ------------------------------------------------------------------------------
 # Map to kit cells
 # ------------------------------------------------------------------------------

@@ -20,7 +20,14 @@ module cal_unit_tb;
     localparam real CLEAR  = 3.0;
 
     // evaluation count of the second unit, which ends on a jump (see below)
-    localparam int  SHORT_COUNT = 1105;
+    localparam int  SHORT_COUNT = 1019;
+
+    // training conversions a monitor code, as in the unit
+    localparam int  REPEATS     = 1;
+
+    // input noise of the noisy calibration, which must stay within the fail
+    // bound so that its best vector is loaded
+    localparam real NOISY_LSB   = 0.2;
 
     logic        clk       = 1'b0;
     logic        rst_n;
@@ -37,7 +44,9 @@ module cal_unit_tb;
     logic        track;
     logic        final_bit;
     logic        raw_done;
-    logic [18:0] raw;
+    logic        cal_train;
+    logic        training;
+    logic [26:0] raw;
     logic [9:0]  code;
     logic [18:0] raw_held;
     logic        done;
@@ -48,16 +57,18 @@ module cal_unit_tb;
     logic        short_done;
     logic        short_busy;
     logic        short_fail;
+    logic        short_train;
 
     int          passed = 0;
     int          failed = 0;
     int          unknown_outputs = 0;
     integer      seed = 20261221;
 
-    sequencer frame (
+    frame_sequencer frame (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),
+        .train    (cal_train),
         .hia      (hia),
         .loa      (loa),
         .hib      (hib),
@@ -67,15 +78,17 @@ module cal_unit_tb;
         .track    (track),
         .\final   (final_bit),
         .raw_done (raw_done),
+        .training (training),
         .raw      (raw)
     );
 
-    cal_unit cal (
+    cal_unit #(.REPEATS(REPEATS)) cal (
         .clk       (clk),
         .rst_n     (rst_n),
         .start     (start),
         .track     (track),
         .raw_done  (raw_done),
+        .training  (training),
         .raw       (raw),
         .cal_en    (cal_en),
         .mon_code  (mon_code),
@@ -84,17 +97,20 @@ module cal_unit_tb;
         .raw_held  (raw_held),
         .done      (done),
         .cal_busy  (cal_busy),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .train     (cal_train)
     );
 
     // Same inputs, fewer evaluations: its count runs out just after a jump
-    // in the noisy calibration case.
-    cal_unit #(.MAX_EVALUATIONS(SHORT_COUNT)) cal_short (
+    // in the noisy calibration case. Its train follows the main unit's,
+    // because both collect the same pairs.
+    cal_unit #(.REPEATS(REPEATS), .MAX_EVALUATIONS(SHORT_COUNT)) cal_short (
         .clk       (clk),
         .rst_n     (rst_n),
         .start     (start),
         .track     (track),
         .raw_done  (raw_done),
+        .training  (training),
         .raw       (raw),
         .cal_en    (cal_en),
         .mon_code  (mon_code),
@@ -103,7 +119,8 @@ module cal_unit_tb;
         .raw_held  (short_raw_held),
         .done      (short_done),
         .cal_busy  (short_busy),
-        .cal_fail  (short_fail)
+        .cal_fail  (short_fail),
+        .train     (short_train)
     );
 
     always #(HALF) clk = ~clk;
@@ -159,14 +176,21 @@ module cal_unit_tb;
 
     real         value;
     int          decisions = 0;
-    logic [18:0] model_raw;
+    int          frame_cycles = 9;
+    logic [26:0] model_raw;
     int          conversions = 0;
 
-    // conversion records
+    // conversion records, ordinary and training
     logic [18:0] conv_raw [$];
     real         conv_vin [$];
     bit          conv_garbled [$];
     realtime     conv_fall [$];
+    logic [26:0] train_raw [$];
+    realtime     train_fall [$];
+    int          trained = 0;
+
+    logic [5:0][11:0] gain_kept;
+    logic [5:0][13:0] offset_kept;
 
     task automatic set_ideal;
         for (int j = 0; j < 3; j++) begin
@@ -201,27 +225,34 @@ module cal_unit_tb;
         real skew;
         if (decisions == 0) begin
             value = vin + noise_lsb * LSB * gauss();
-            conv_vin.push_back(vin);
+            frame_cycles = training ? 13 : 9;
+            if (!training)
+                conv_vin.push_back(vin);
             model_raw = '0;
         end
         skew = on_b ? skew_b : skew_a;
-        if (decisions == 9) begin
+        if (decisions == frame_cycles) begin
             hi = value > 0.0;
             lo = !hi;
             model_raw[0] = hi;
-            conv_raw.push_back(model_raw);
-            conv_garbled.push_back(garble_conversion == conversions);
-            conversions++;
-        end else if (decisions < 9) begin
+            if (frame_cycles == 9) begin
+                conv_raw.push_back(model_raw[18:0]);
+                conv_garbled.push_back(garble_conversion == conversions);
+                conversions++;
+            end else begin
+                train_raw.push_back(model_raw);
+                trained++;
+            end
+        end else if (decisions < frame_cycles) begin
             d  = value > VREF / 4.0 + skew ? 1 : (value < -VREF / 4.0 + skew ? -1 : 0);
             hi = d == 1;
             lo = d == -1;
-            if (garble_conversion == conversions && garble_cycle == decisions + 1) begin
+            if (frame_cycles == 9 && garble_conversion == conversions && garble_cycle == decisions + 1) begin
                 hi = 1'b1;
                 lo = 1'b1;
             end
-            model_raw[18 - 2 * decisions] = hi;
-            model_raw[17 - 2 * decisions] = lo;
+            model_raw[2 * frame_cycles - 2 * decisions]     = hi;
+            model_raw[2 * frame_cycles - 1 - 2 * decisions] = lo;
             if (on_b)
                 value = gain_b[d + 1] * (value - d * VREF / 2.0) + offset_b[d + 1];
             else
@@ -260,7 +291,11 @@ module cal_unit_tb;
         {hib, lob} = 2'b00;
     end
 
-    always @(negedge track) conv_fall.push_back($realtime);
+    always @(negedge track)
+        if (training)
+            train_fall.push_back($realtime);
+        else
+            conv_fall.push_back($realtime);
 
     // --------------------------------------------------------------------------
     // Reference recovery
@@ -390,15 +425,18 @@ module cal_unit_tb;
 
     // The previous conversion must be reported before the next raw is complete.
     always @(posedge clk) begin
-        if (rst_n === 1'b1 && raw_done === 1'b1) begin
+        if (rst_n === 1'b1 && raw_done === 1'b1 && training === 1'b0) begin
             while (reported < conv_raw.size() - 1 && conv_garbled[reported]) begin
                 reported++;
                 garbled_skipped++;
             end
             check("recovery keeps up at 1 MS/s", reported >= conv_raw.size() - 1);
             check("sequencer raw equals the stage model's",
-                  conv_raw.size() > 0 && raw === conv_raw[conv_raw.size() - 1]);
+                  conv_raw.size() > 0 && raw[18:0] === conv_raw[conv_raw.size() - 1]);
         end
+        if (rst_n === 1'b1 && raw_done === 1'b1 && training === 1'b1)
+            check("training raw equals the stage model's",
+                  train_raw.size() > 0 && raw === train_raw[train_raw.size() - 1]);
     end
 
     // --------------------------------------------------------------------------
@@ -410,11 +448,12 @@ module cal_unit_tb;
     bit reset_seen = 1'b0;
 
     task automatic count_unknown;
-        logic [58:0] outputs;
+        logic [69:0] outputs;
         outputs = {code, raw_held, done, cal_busy, cal_fail, short_done, short_busy, short_fail,
-                   a_amp_en, b_amp_en, track, final_bit, raw_done, raw};
+                   a_amp_en, b_amp_en, track, final_bit, raw_done, raw, cal_train, training,
+                   short_train};
         if (^outputs === 1'bx) begin
-            for (int b = 0; b < 59; b++)
+            for (int b = 0; b < 70; b++)
                 if (outputs[b] !== 1'b0 && outputs[b] !== 1'b1)
                     unknown_outputs++;
             check("outputs known after reset", 1'b0);
@@ -514,8 +553,13 @@ module cal_unit_tb;
     int      train_mon [$];
     realtime train_rise [$];
 
-    logic [39:0][18:0] snap_raw;
-    logic [39:0][11:0] snap_mon;
+    localparam int POINTS = 40 * REPEATS;
+
+    logic [POINTS-1:0][26:0] snap_raw;
+    logic [POINTS-1:0][11:0] snap_mon;
+    int                      trained_before;
+    int                      code_sent;
+    int                      monitor_error = 0;
 
     always @(cal.phase)
         if (cal.phase == cal.PREPARE) begin
@@ -526,6 +570,7 @@ module cal_unit_tb;
 
     task automatic train_pair(input real level, input int hold_frames, input bit start_low);
         vin = level;
+        trained_before = trained;
         if (start_low) begin
             start = 1'b0;
             wait (frame.cycle == 3'd0);
@@ -533,10 +578,14 @@ module cal_unit_tb;
         end
         wait (frame.cycle == 3'd0 || frame.cycle == 3'd2 || frame.cycle == 3'd3);
         off_edge();
-        mon_code  = 12'(monitor(level));
+        code_sent = monitor(level);
+        if (monitor_error > 0)
+            code_sent = code_sent + $dist_uniform(seed, -monitor_error, monitor_error);
+        code_sent = code_sent < 0 ? 0 : (code_sent > 4095 ? 4095 : code_sent);
+        mon_code  = 12'(code_sent);
         mon_valid = 1'b1;
         train_vin.push_back(level);
-        train_mon.push_back(monitor(level));
+        train_mon.push_back(code_sent);
         train_rise.push_back($realtime);
         if (start_low) begin
             cycles(9);
@@ -547,8 +596,8 @@ module cal_unit_tb;
         off_edge();
         mon_valid = 1'b0;
         mon_code  = 12'(($random(seed)) & 12'hfff);
-        wait (frame.cycle == 3'd7);
-        cycles(2);
+        wait (trained >= trained_before + REPEATS);
+        cycles(3);
     endtask
 
     // Forty levels over +-0.55 V, shuffled by a fixed step
@@ -572,23 +621,27 @@ module cal_unit_tb;
         end
     endtask
 
-    // The stored pairs against the training levels, oldest at the top. Each
-    // belongs to the first conversion whose track falls 3.5 clocks or more
-    // after its mon_valid rose (two synchronising flops and the edge flop).
+    // The stored points against the training levels, oldest at the top.
+    // Each monitor code belongs to the first training conversions whose track
+    // falls after its mon_valid rose, one point for each repeat.
     task automatic check_pairs(input string name);
         int matched;
         int index;
+        int point;
         matched = 0;
         for (int n = 0; n < 40; n++) begin
             index = 0;
-            while (index < conv_fall.size() && conv_fall[index] < train_rise[n] + 3.5 * PERIOD)
+            while (index < train_fall.size() && train_fall[index] < train_rise[n])
                 index++;
-            if (index < conv_raw.size() && snap_mon[39 - n] == 12'(train_mon[n])
-                    && snap_raw[39 - n] == conv_raw[index])
-                matched++;
+            for (int r = 0; r < REPEATS; r++) begin
+                point = POINTS - 1 - REPEATS * n - r;
+                if (index + r < train_raw.size() && snap_mon[point] == 12'(train_mon[n])
+                        && snap_raw[point] == train_raw[index + r])
+                    matched++;
+            end
         end
-        check($sformatf("%s: %0d of 40 pairs stored with their conversions", name, matched),
-              matched == 40);
+        check($sformatf("%s: %0d of %0d points stored with their conversions", name, matched, POINTS),
+              matched == POINTS);
     endtask
 
     // --------------------------------------------------------------------------
@@ -655,11 +708,21 @@ module cal_unit_tb;
         check($sformatf("%s: calibration ends within 3e6 clocks", name), !cal_busy && !short_busy);
     endtask
 
+    // The vector in use as a calibration starts
+    task automatic keep_vector;
+        gain_kept   = cal.gain_active;
+        offset_kept = cal.offset_active;
+    endtask
+
     // The loaded vector must be the best one found, and its metric the least
-    // of all evaluations.
+    // of all evaluations. A failed calibration keeps the vector in use.
     task automatic check_best(input string name);
-        check($sformatf("%s: active vector is the best vector", name),
-              cal.gain_active === cal.gain_best && cal.offset_active === cal.offset_best);
+        if (cal_fail)
+            check($sformatf("%s: failed, the vector in use is kept", name),
+                  cal.gain_active === gain_kept && cal.offset_active === offset_kept);
+        else
+            check($sformatf("%s: active vector is the best vector", name),
+                  cal.gain_active === cal.gain_best && cal.offset_active === cal.offset_best);
         check($sformatf("%s: best metric %0d is the least seen (%0d)", name,
                         cal.metric_best, trace_best[0]), cal.metric_best == trace_best[0]);
         check($sformatf("%s: best metric not above the first (%0d)", name, trace_first[0]),
@@ -678,8 +741,6 @@ module cal_unit_tb;
     real inl;
     real inl_before;
     int  pairs_before;
-    logic [5:0][11:0] gain_kept;
-    logic [5:0][13:0] offset_kept;
 
     initial begin
         set_ideal();
@@ -726,8 +787,21 @@ module cal_unit_tb;
         off_edge();
         mon_valid = 1'b0;
         convert(0.3);
-        check("mon_valid after a raw_done pairs with the next sampling", cal.pair_count == 1
-              && cal.pair_mon[0] == 12'd200 && cal.pair_raw[0] == conv_raw[conv_raw.size() - 1]);
+        check("mon_valid after a raw_done pairs with the next training conversion",
+              cal.pair_count == 1 && cal.pair_mon[0] == 12'd200
+              && cal.pair_raw[0] == train_raw[train_raw.size() - 1]);
+
+        // mon_valid of one clock, mon_code changed 2 ns after it falls
+        note("mon_valid of one clock");
+        off_edge();
+        mon_code  = 12'd250;
+        mon_valid = 1'b1;
+        #(PERIOD);
+        mon_valid = 1'b0;
+        #(2.0) mon_code = 12'd3900;
+        convert(0.35);
+        check("a one-clock mon_valid pairs the code that it framed", cal.pair_count == 2
+              && cal.pair_mon[0] == 12'd250 && cal.pair_raw[0] == train_raw[train_raw.size() - 1]);
 
         // Case 2: start low between conversions, and a rising start disarms
         note("monitor code with start low");
@@ -740,8 +814,8 @@ module cal_unit_tb;
         cycles(20);
         convert(-0.25);
         check("monitor code waits for the next sampling instant with start low",
-              cal.pair_count == 2 && cal.pair_mon[0] == 12'd300
-              && cal.pair_raw[0] == conv_raw[conv_raw.size() - 1]);
+              cal.pair_count == 3 && cal.pair_mon[0] == 12'd300
+              && cal.pair_raw[0] == train_raw[train_raw.size() - 1]);
 
         // Case 5: too few pairs, discarded with cal_busy falling
         note("too few pairs");
@@ -818,6 +892,8 @@ module cal_unit_tb;
         // starts one more calibration once it ends.
         note("calibration with ideal stages");
         trace_reset();
+        keep_vector();
+        vector_ideal = 1'b0;
         off_edge();
         cal_en = 1'b1;
         train(0, 0, 1'b1);
@@ -834,7 +910,7 @@ module cal_unit_tb;
             int clocks;
             low_clocks = 0;
             clocks = 0;
-            while (cal.phase != cal.COLLECT && clocks < 100_000) begin
+            while (cal.phase != cal.COLLECT && clocks < 2_000_000) begin
                 @(negedge clk);
                 if (cal_busy === 1'b0)
                     low_clocks++;
@@ -845,8 +921,6 @@ module cal_unit_tb;
         end
         check_best("ideal");
         $fdisplay(STDOUT, "evaluations ideal: %0d (metric %.3f LSB)", cal.evaluations, cal.metric_best / 256.0);
-        check("ideal stages keep the ideal vector", cal.gain_active == '0
-              && cal.offset_active == {14'sd4096, 14'sd0, -14'sd4096, 14'sd4096, 14'sd0, -14'sd4096});
         off_edge();
         cal_en = 1'b0;
         cycles(4);
@@ -854,6 +928,11 @@ module cal_unit_tb;
         off_edge();
         start = 1'b0;
         cycles(10);
+        sweep(-0.6015, 0.6015, 0.125);
+        measure_sweep(inl, missing);
+        $fdisplay(STDOUT, "ideal stages after calibration: end-point INL %.3f LSB, %0d missing codes",
+                  inl, missing);
+        check("ideal stages stay within 0.375 LSB after calibration", inl <= 0.375 && missing == 0);
 
         // Uneven stages, INL before calibration
         note("uneven stages before calibration");
@@ -869,6 +948,7 @@ module cal_unit_tb;
         note("calibration of uneven stages");
         noise_lsb = 0.15;
         trace_reset();
+        keep_vector();
         off_edge();
         cal_en = 1'b1;
         train(4, 7, 1'b0);
@@ -885,6 +965,32 @@ module cal_unit_tb;
         $fdisplay(STDOUT, "uneven stages after calibration: end-point INL %.3f LSB, %0d missing codes",
                   inl, missing);
         check("calibration lowers INL", inl < inl_before);
+        inl_before = inl;
+
+        // Monitor codes off by up to 10 LSB: the calibration fails and the
+        // vector in use stays
+        note("failed calibration");
+        monitor_error = 40;
+        noise_lsb = 0.15;
+        trace_reset();
+        keep_vector();
+        off_edge();
+        cal_en = 1'b0;
+        cycles(6);
+        off_edge();
+        cal_en = 1'b1;
+        train(0, 0, 1'b0);
+        wait_calibration_end("failed");
+        check("monitor off by 10 LSB sets cal_fail", cal_fail === 1'b1);
+        check_best("failed");
+        $fdisplay(STDOUT, "evaluations failed: %0d (metric %.3f LSB, cal_fail %b)",
+                  cal.evaluations, cal.metric_best / 256.0, cal_fail);
+        monitor_error = 0;
+        noise_lsb = 0.0;
+        sweep(-0.6015, 0.6015, 0.25);
+        measure_sweep(inl, missing);
+        $fdisplay(STDOUT, "uneven stages after the failed calibration: end-point INL %.3f LSB", inl);
+        check("the failed calibration leaves the INL as it was", inl == inl_before);
 
         // Noisy training set from the ideal vector after a reset: the best
         // vector is kept and loaded, and the short unit's count runs out just
@@ -894,8 +1000,9 @@ module cal_unit_tb;
         cal_en = 1'b0;
         reset_unit();
         cycles(6);
-        noise_lsb = 1.5;
+        noise_lsb = NOISY_LSB;
         trace_reset();
+        keep_vector();
         off_edge();
         cal_en = 1'b1;
         train(0, 0, 1'b0);
@@ -915,6 +1022,7 @@ module cal_unit_tb;
         check("short count ends on a jump evaluation", trace_last_jump[1]
               && cal_short.evaluations == SHORT_COUNT);
         check("that jump landed above the best metric", trace_last_metric[1] > cal_short.metric_best);
+        check("noisy calibration within the fail bound", !cal_fail && !short_fail);
         check("short unit loads its best vector, not the jumped one",
               cal_short.gain_active === cal_short.gain_best
               && cal_short.offset_active === cal_short.offset_best

@@ -30,12 +30,38 @@ module sequencer_tb;
     logic        track;
     logic        final_bit;
     logic        raw_done;
-    logic [18:0] raw;
+    logic        train = 1'b0;
+    logic        training;
+    logic [26:0] raw;
 
     int          passed = 0;
     int          failed = 0;
     int          unknown_outputs = 0;
     integer      seed = 20240611;
+
+    // The gate netlist holds the ordinary sequencer alone, so training frames
+    // are checked on the RTL.
+`ifdef TRAINING
+    frame_sequencer dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (start),
+        .train    (train),
+        .hia      (hia),
+        .loa      (loa),
+        .hib      (hib),
+        .lob      (lob),
+        .a_amp_en (a_amp_en),
+        .b_amp_en (b_amp_en),
+        .track    (track),
+        .\final   (final_bit),
+        .raw_done (raw_done),
+        .training (training),
+        .raw      (raw)
+    );
+`else
+    assign raw[26:19] = '0;
+    assign training   = 1'b0;
 
     sequencer dut (
         .clk      (clk),
@@ -50,8 +76,9 @@ module sequencer_tb;
         .track    (track),
         .\final   (final_bit),
         .raw_done (raw_done),
-        .raw      (raw)
+        .raw      (raw[18:0])
     );
+`endif
 
     always #(HALF) clk = ~clk;
 
@@ -59,7 +86,7 @@ module sequencer_tb;
     // Bookkeeping
     // --------------------------------------------------------------------------
 
-    task automatic check(input string name, input logic [18:0] got, input logic [18:0] want);
+    task automatic check(input string name, input logic [26:0] got, input logic [26:0] want);
         if (got === want) begin
             passed++;
         end else begin
@@ -71,26 +98,34 @@ module sequencer_tb;
     // --------------------------------------------------------------------------
     // Reference frame position
     // --------------------------------------------------------------------------
-    // position is the frame cycle (0 to 6) or WAITING. A frame starts at the
-    // third rising edge after start is seen, through two synchroniser flops.
+    // position is the frame cycle (0 to 6, or 0 to 8 in a training frame) or
+    // WAITING. A frame starts at the third rising edge after start is seen,
+    // through two synchroniser flops, and takes its kind from train at the
+    // edge where it starts.
 
     int          position = WAITING;
+    int          extra = 0;
     logic [1:0]  start_seen = 2'b00;
     int          decisions = 0;
-    logic [18:0] expected_raw = '0;
+    logic [26:0] expected_raw = '0;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             position   = WAITING;
+            extra      = 0;
             start_seen = 2'b00;
         end else begin
-            if (position == 6 || position == WAITING)
+            if (position == 6 + extra || position == WAITING) begin
                 position = start_seen[1] ? 0 : WAITING;
-            else
+                extra    = start_seen[1] && train ? 2 : 0;
+            end else begin
                 position = position + 1;
+            end
             start_seen = {start_seen[0], start};
-            if (position == 0)
-                decisions = 0;
+            if (position == 0) begin
+                decisions    = 0;
+                expected_raw = '0;
+            end
         end
     end
 
@@ -100,9 +135,9 @@ module sequencer_tb;
         logic tracking;
         if (cycle == WAITING)
             return 5'b00100;
-        a_enable = high ? (cycle >= 1 && cycle <= 5) : (cycle >= 0 && cycle <= 4);
-        tracking = high ? !(cycle >= 2 && cycle <= 5) : !(cycle >= 1 && cycle <= 4);
-        return {a_enable, cycle >= 1 && cycle <= 5, tracking, cycle == 5, cycle == 6};
+        a_enable = high ? (cycle >= 1 && cycle <= 5 + extra) : (cycle >= 0 && cycle <= 4 + extra);
+        tracking = high ? !(cycle >= 2 && cycle <= 5 + extra) : !(cycle >= 1 && cycle <= 4 + extra);
+        return {a_enable, cycle >= 1 && cycle <= 5 + extra, tracking, cycle == 5 + extra, cycle == 6 + extra};
     endfunction
 
     // --------------------------------------------------------------------------
@@ -122,13 +157,17 @@ module sequencer_tb;
         endcase
     endfunction
 
+    // A training frame's raw has thirteen cycles, an ordinary one's nine in
+    // raw[18:0], with the bits above left from the frame before.
     task automatic record(input logic from_a, input logic [1:0] decision);
-        if (decisions > 9) begin
-            check("decisions in one frame", 19'(decisions), 19'd9);
+        int cycles;
+        cycles = 9 + 2 * extra;
+        if (decisions > cycles) begin
+            check("decisions in one frame", 27'(decisions), 27'(cycles));
         end else begin
-            check("deciding stage", {18'b0, from_a}, {18'b0, decisions % 2 == 0});
-            if (decisions < 9)
-                {expected_raw[18 - 2 * decisions], expected_raw[17 - 2 * decisions]} = decision;
+            check("deciding stage", {26'b0, from_a}, {26'b0, decisions % 2 == 0});
+            if (decisions < cycles)
+                {expected_raw[2 * cycles - 2 * decisions], expected_raw[2 * cycles - 1 - 2 * decisions]} = decision;
             else
                 expected_raw[0] = decision[1];
         end
@@ -169,18 +208,21 @@ module sequencer_tb;
     task automatic check_half;
         logic [4:0] want;
         want = expected(position, clk);
-        check("a_amp_en", {18'b0, a_amp_en}, {18'b0, want[4]});
-        check("b_amp_en", {18'b0, b_amp_en}, {18'b0, want[3]});
-        check("track",    {18'b0, track},    {18'b0, want[2]});
-        check("final",    {18'b0, final_bit}, {18'b0, want[1]});
-        check("raw_done", {18'b0, raw_done}, {18'b0, want[0]});
+        check("a_amp_en", {26'b0, a_amp_en}, {26'b0, want[4]});
+        check("b_amp_en", {26'b0, b_amp_en}, {26'b0, want[3]});
+        check("track",    {26'b0, track},    {26'b0, want[2]});
+        check("final",    {26'b0, final_bit}, {26'b0, want[1]});
+        check("raw_done", {26'b0, raw_done}, {26'b0, want[0]});
+        check("training", {26'b0, training}, {26'b0, position != WAITING && extra != 0});
         if (!rst_n)
             check("raw in reset", raw, '0);
-        else if (position == 6)
-            check("raw", raw, expected_raw);
-        if (^{a_amp_en, b_amp_en, track, final_bit, raw_done, raw} === 1'bx) begin
+        else if (position == 6 + extra && extra != 0)
+            check("training raw", raw, expected_raw);
+        else if (position == 6 && extra == 0)
+            check("raw", {8'b0, raw[18:0]}, {8'b0, expected_raw[18:0]});
+        if (^{a_amp_en, b_amp_en, track, final_bit, raw_done, raw, training} === 1'bx) begin
             unknown_outputs++;
-            check("known outputs", 19'b1, 19'b0);
+            check("known outputs", 27'b1, 27'b0);
         end
     endtask
 
@@ -193,10 +235,10 @@ module sequencer_tb;
     end
 
     // Enables change only in the phase that does not use them
-    always @(a_amp_en) if (rst_n === 1'b1) check("a_amp_en changes with clk low", {18'b0, clk}, 19'b0);
-    always @(track)    if (rst_n === 1'b1) check("track changes with clk low",    {18'b0, clk}, 19'b0);
-    always @(b_amp_en) if (rst_n === 1'b1) check("b_amp_en changes with clk high", {18'b0, clk}, 19'b1);
-    always @(final_bit) if (rst_n === 1'b1) check("final changes with clk high",  {18'b0, clk}, 19'b1);
+    always @(a_amp_en) if (rst_n === 1'b1) check("a_amp_en changes with clk low", {26'b0, clk}, 27'b0);
+    always @(track)    if (rst_n === 1'b1) check("track changes with clk low",    {26'b0, clk}, 27'b0);
+    always @(b_amp_en) if (rst_n === 1'b1) check("b_amp_en changes with clk high", {26'b0, clk}, 27'b1);
+    always @(final_bit) if (rst_n === 1'b1) check("final changes with clk high",  {26'b0, clk}, 27'b1);
 
     // --------------------------------------------------------------------------
     // Conversion counting
@@ -218,15 +260,15 @@ module sequencer_tb;
     endtask
 
     task automatic expect_conversions(input string name, input int count);
-        check(name, 19'(conversions), 19'(count));
+        check(name, 27'(conversions), 27'(count));
         conversions = 0;
     endtask
 
     task automatic check_reset_outputs;
         check("outputs known in reset",
-              {18'b0, ^{a_amp_en, b_amp_en, track, final_bit, raw_done, raw} !== 1'bx}, 19'b1);
-        check("reset value", {a_amp_en, b_amp_en, track, final_bit, raw_done, 14'b0},
-              {5'b00100, 14'b0});
+              {26'b0, ^{a_amp_en, b_amp_en, track, final_bit, raw_done, raw, training} !== 1'bx}, 27'b1);
+        check("reset value", {a_amp_en, b_amp_en, track, final_bit, raw_done, training, 21'b0},
+              {6'b001000, 21'b0});
     endtask
 
     // --------------------------------------------------------------------------
@@ -302,6 +344,29 @@ module sequencer_tb;
         #(10.0) start = 1'b0;
         cycles(12);
         expect_conversions("conversions around a mid-frame reset", 1);
+
+`ifdef TRAINING
+        // Training frames back to back and between ordinary ones, with train
+        // changing inside a frame, which keeps the frame's kind
+        @(negedge clk) #(25.0) train = 1'b1;
+        #(10.0) start = 1'b1;
+        wait_position(0);
+        wait_position(4);
+        #(15.0) train = 1'b0;
+        wait_position(0);
+        wait_position(3);
+        #(15.0) train = 1'b1;
+        wait_position(0);
+        wait_position(1);
+        wait_position(0);
+        wait_position(7);
+        #(10.0) train = 1'b0;
+        wait_position(0);
+        wait_position(2);
+        #(10.0) start = 1'b0;
+        cycles(14);
+        expect_conversions("training and ordinary conversions", 5);
+`endif
 
         $fdisplay(STDOUT, "unknown outputs: %0d", unknown_outputs);
         $fdisplay(STDOUT, "%0d passed, %0d failed", passed, failed);
