@@ -151,9 +151,9 @@ module frame_sequencer (
 
 endmodule
 
-// ==============================================================================
+// ------------------------------------------------------------------------------
 // Ordinary frames only
-// ==============================================================================
+// ------------------------------------------------------------------------------
 // The analog core's netlists take this one, because their benches convert
 // and never train. It is frame_sequencer with train tied low.
 
