@@ -176,3 +176,194 @@ violations, 39.556 ns of setup slack and 0.043 ns of hold slack in 14 CPU
 minutes. The convert bench at tt with the sequencer of commit 1b9d7ec gave
 an error of 1 LSB on its eight levels, 0.6149 mW and 40 time-reversal notices
 in 8.85 CPU minutes.
+
+cal-8. What sets the floor
+==========================
+
+The notes from here on were run on the tree of commit 956948c (the first cut
+with the model bench's measurement merged), with a copy of ring_tb that also
+prints the 40 training pairs after the calibration. Run folders are under
+/work/runs/cal on this machine. The old ideal stage is the one of notes cal-1
+to cal-7, the lean ideal stage is stage_ideal.par of the lean OTA's model
+bench.
+
+The pairs of three floor runs with the old ideal stage (run t8/base, noise
+seed 1) were fitted off line with the same 13-cycle recovery in floating
+point, once to the least sum of squares and once to the least sum of
+absolute distances (iteratively reweighted), and each vector was rounded and
+applied to the run's own ramp of 65536 conversions. The metric is the
+logic's own, recomputed in integers, which matches metric_best exactly for
+the vector in use.
+
+The INL after calibration of each vector is listed here, with its metric.
+
+=======================  ==================  ==================  ==================  ==================
+Run                      Logic's vector      Least squares       Least absolute      Ideal vector
+                         INL, metric (LSB)   INL, metric (LSB)   INL, metric (LSB)   INL, metric (LSB)
+=======================  ==================  ==================  ==================  ==================
+ss_cold, even            0.386, 4.574        0.643, 4.852        0.428, 4.746        0.151, 23.281
+ss_cold, shuffled        0.428, 3.988        0.635, 4.340        0.472, 3.859        0.151, 24.000
+tt, even                 0.718, 4.664        0.673, 4.793        0.742, 4.676        0.135, 25.438
+=======================  ==================  ==================  ==================  ==================
+
+The search reaches the metric of the off-line optimum within 0.13 LSB and
+below it on two runs, and neither optimum reads a lower INL, so the search
+does not set the floor. Nor do the 40 points. With the true training levels
+in place of the monitor codes (even pattern, which removes the monitor's
+quantisation of 0.072 LSB rms) the fits read 0.563 to 0.730 LSB, and a fit
+of about 8000 conversions of the ramp itself against their tracked inputs
+reads 0.410 to 0.531 LSB at ss_cold and tt.
+
+The cause is the resolution of an ordinary frame. Nine 1.5-bit cycles and the
+final bit resolve half an LSB, so with the ideal vector every code but the
+two end codes collects exactly two of the 2046 raw levels. The error-free
+stage's range is +-vref (0.5986 V at ss_cold), 0.23 % short of the monitor's,
+and any vector that stretches the transfer to the monitor's slope moves the
+raw levels against the code grid. About every 200 codes (half an LSB over
+0.23 %) a code then collects one level instead of two, which reads a DNL of
+-0.5 and a sawtooth of half an LSB peak to peak in the INL. That is the
+sawtooth of the floor runs' INL, with its teeth about 200 codes apart.
+
+The table below gives the INL of exact stretches, all inverse gains at 1/2
+and the three offsets of each stage at -o, 0 and +o units of 1/16 LSB, on the
+ramps of run t8/base. An offset of 4105.4 units matches the monitor at
+ss_cold.
+
+==========  ===============  ===============
+Offset o    ss_cold (LSB)    tt (LSB)
+==========  ===============  ===============
+4096        0.151            0.135
+4100        0.313            0.321
+4104        0.361            0.338
+4106        0.442            0.463
+4108        0.336            0.349
+4112        0.316            0.347
+==========  ===============  ===============
+
+An ideal stage with vref set to 0.6 V needs no stretch (run t8/unity,
+sets_unity). There the calibration read 0.101 LSB (ss_cold, shuffled) and
+0.131 LSB (tt, even), equal to the INL before calibration, because the
+search kept a vector equal in effect to the ideal one. At ss_cold on the even
+pattern it moved to a vector of lower metric (4.523 LSB) and read 0.586 LSB,
+so a vector off the ideal one costs the same sawtooth.
+
+A floor of 0.25 LSB is therefore out of reach for a stage whose range falls
+short of the monitor's by 0.2 % while the metric holds the monitor's slope,
+whatever the search or the number of points. It needs vref at the core equal
+to half the monitor's full scale, or ordinary frames that resolve finer than
+half an LSB.
+
+cal-9. Training levels to +-0.497 of full scale
+===============================================
+
+The training levels were spread over +-0.497 of full scale instead of
++-0.49 (ring_tb's patterns, run folder t9), which reaches closer to the codes
+that the end-point line takes and still lies within the error-free stage's
+range. The floor runs are listed here, the old ideal stage in t8/base and
+t9/reach, the lean ideal stage in t10.
+
+=========  ==========  =========  ==================  ==================  ===============
+Stage      Corner      Pattern    INL at +-0.49       INL at +-0.497      Clocks at
+                                  (LSB)               (LSB)               +-0.497
+=========  ==========  =========  ==================  ==================  ===============
+old        ss_cold     even       0.386               0.737               460305
+old        ss_cold     shuffled   0.428               0.395               1009817
+old        tt          even       0.718               0.622               471353
+lean       ss_cold     even       0.592               0.685               404466
+lean       ss_cold     shuffled   0.447               0.386               854921
+lean       ff_hot      even       0.595               0.595               828630
+lean       ff_hot      shuffled   0.653               0.705               884814
+lean       ss_hot      even       0.640               0.764               816613
+lean       ss_hot      shuffled   0.396               0.396               1001319
+=========  ==========  =========  ==================  ==================  ===============
+
+The same comparison was made off line over 16 noise seeds a case, with the
+40 pairs of a ring run stopped before the search (run t9/pts, the old ideal
+stage) fitted to the least sum of absolute distances and applied to the ramp
+of run t8/base. The mean INL over the seeds moved from 0.427 to 0.492 LSB
+(ss_cold, even), 0.550 to 0.517 LSB (ss_cold, shuffled), 0.549 to 0.594 LSB
+(tt, even) and 0.635 to 0.612 LSB (tt, shuffled). The wider levels change the
+floor by less than the spread between seeds, which note cal-8 explains, and
+the sweep of note cal-10 shows no gain either. They are not kept.
+
+cal-10. Lean OTA, first cut and wider training levels
+=====================================================
+
+The lean OTA's four stage sets at ss_cold, ff_hot and ss_hot were run on both
+patterns with the first cut (levels at +-0.49) and with the levels of note
+cal-9 (run t10, noise seeds 2 to 13, ramps of 16384 conversions, 16 a code,
+which read up to 0.2 LSB high or low). The INL before calibration is the same
+record recovered with the ideal vector. The table gives the INL after
+calibration.
+
+=========  =========  ==========  ===============  ===============  ===============
+Corner     Set        Pattern     INL before       +-0.49 (LSB)     +-0.497 (LSB)
+                                  (LSB)
+=========  =========  ==========  ===============  ===============  ===============
+ss_cold    nominal    even        1.875            0.670            0.709
+ss_cold    nominal    shuffled    1.875            0.578            0.670
+ss_cold    seed101    even        2.038            0.905            0.802
+ss_cold    seed101    shuffled    2.038            0.836            0.836
+ss_cold    seed102    even        2.038            0.933            0.919
+ss_cold    seed102    shuffled    2.038            0.936            1.012
+ss_cold    seed103    even        2.208            0.841            0.869
+ss_cold    seed103    shuffled    2.208            0.607            0.740
+ff_hot     nominal    even        1.933            0.888            0.688
+ff_hot     nominal    shuffled    1.933            0.560            0.760
+ff_hot     seed101    even        2.027            0.772            0.575
+ff_hot     seed101    shuffled    2.027            0.603            0.826
+ff_hot     seed102    even        2.143            0.501            0.585
+ff_hot     seed102    shuffled    2.143            1.011            0.755
+ff_hot     seed103    even        2.028            0.666            0.703
+ff_hot     seed103    shuffled    2.028            0.914            0.917
+ss_hot     nominal    even        2.232            0.796            0.665
+ss_hot     nominal    shuffled    2.232            0.792            0.662
+ss_hot     seed101    even        2.455            0.682            0.779
+ss_hot     seed101    shuffled    2.455            0.745            0.857
+ss_hot     seed102    even        2.368            0.716            0.714
+ss_hot     seed102    shuffled    2.368            0.778            0.904
+ss_hot     seed103    even        2.308            0.668            0.687
+ss_hot     seed103    shuffled    2.308            0.913            0.691
+=========  =========  ==========  ===============  ===============  ===============
+
+With the lean OTA the first cut reads a worst INL of 1.011 LSB (ff_hot,
+seed102, shuffled), 0.936 LSB at ss_cold and 0.913 LSB at ss_hot, so every
+corner is within 1 LSB at this ramp and ss_hot is no longer the worst. The
+wider levels read a worst of 1.012 LSB. Every run ended with cal_fail low,
+the metric between 3.926 and 5.824 LSB, at most 1329753 clocks and at most
+94.9 CPU s.
+
+Many of these searches ended early, because the search stops once its best
+metric falls to the bound, which starts at 4 LSB, and the lean stages reach
+that within 44823 to 140624 clocks at ss_cold. The pairs of each run of the
+first cut were therefore fitted off line to the least sum of absolute
+distances and applied to the run's own ramp. That optimum reads a worst of
+0.924 LSB (ss_hot, seed102, shuffled) and lowers the ss_cold runs that ended
+early by up to 0.157 LSB (seed101, even, 0.905 to 0.748 LSB), while it raises
+nine runs by up to 0.146 LSB.
+
+cal-11. Two conversions a monitor code and gains tied within a stage
+====================================================================
+
+Both were weighed off line on the 16-seed pairs of note cal-9 before any
+logic was built. Two conversions a code were emulated by joining the pairs of
+seeds s and s + 8, whose levels and monitor codes are equal and whose noise
+is independent. Tied gains hold the three inverse gains of a stage equal and
+stage B's at 1/2, which removes the scale of stage B's domain. The mean and
+worst INL over the seeds are listed here for the levels at +-0.49.
+
+==========  =========  =========================  =========================  =========================
+Corner      Pattern    One a code, 12 parameters  Two a code, 12 parameters  Two a code, tied gains
+                       mean, worst (LSB)          mean, worst (LSB)          mean, worst (LSB)
+==========  =========  =========================  =========================  =========================
+ss_cold     even       0.427, 0.536               0.403, 0.452               0.408, 0.441
+ss_cold     shuffled   0.550, 0.678               0.480, 0.620               0.473, 0.524
+tt          even       0.549, 0.810               0.512, 0.636               0.469, 0.622
+tt          shuffled   0.635, 0.845               0.607, 0.711               0.523, 0.622
+==========  =========  =========================  =========================  =========================
+
+Twice the points lower the mean by 0.02 to 0.07 LSB, and tied gains by up to
+0.08 LSB more, which stays far from 0.25 LSB because of the stretch of note
+cal-8. Two conversions a code also halve the search's count within the clock
+limit (note cal-3), and tied gains give up the gain per sub-range that the
+stage error model needs at the swing's edges. Neither was built.
