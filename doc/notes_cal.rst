@@ -367,3 +367,63 @@ Twice the points lower the mean by 0.02 to 0.07 LSB, and tied gains by up to
 cal-8. Two conversions a code also halve the search's count within the clock
 limit (note cal-3), and tied gains give up the gain per sub-range that the
 stage error model needs at the swing's edges. Neither was built.
+
+cal-12. Search bound started at 2 LSB
+=====================================
+
+A start bound of 2 LSB (START_BOUND 512) instead of 4 LSB was tried, so
+that the search runs its whole count of 4096 evaluations on the lean stages
+as it did on the stages of commit 0ec79cc, and does not stop at the first
+vector whose metric falls to 4 LSB. The fail bound stayed at 8 LSB. The
+lean OTA's sets were run as in note cal-10 (run t11, same noise seeds), and
+the table gives the INL after calibration beside the first cut's.
+
+=========  =========  ==========  ===================  ===================
+Corner     Set        Pattern     Bound 4 LSB (LSB)    Bound 2 LSB (LSB)
+=========  =========  ==========  ===================  ===================
+ss_cold    nominal    even        0.670                0.670
+ss_cold    nominal    shuffled    0.578                0.627
+ss_cold    seed101    even        0.905                0.721
+ss_cold    seed101    shuffled    0.836                0.683
+ss_cold    seed102    even        0.933                0.933
+ss_cold    seed102    shuffled    0.936                0.883
+ss_cold    seed103    even        0.841                0.740
+ss_cold    seed103    shuffled    0.607                0.607
+ff_hot     nominal    even        0.888                0.888
+ff_hot     nominal    shuffled    0.560                0.560
+ff_hot     seed101    even        0.772                0.772
+ff_hot     seed101    shuffled    0.603                0.603
+ff_hot     seed102    even        0.501                0.501
+ff_hot     seed102    shuffled    1.011                0.660
+ff_hot     seed103    even        0.666                0.666
+ff_hot     seed103    shuffled    0.914                0.914
+ss_hot     nominal    even        0.796                0.796
+ss_hot     nominal    shuffled    0.792                0.815
+ss_hot     seed101    even        0.682                0.682
+ss_hot     seed101    shuffled    0.745                0.745
+ss_hot     seed102    even        0.716                0.714
+ss_hot     seed102    shuffled    0.778                0.778
+ss_hot     seed103    even        0.668                0.668
+ss_hot     seed103    shuffled    0.913                0.913
+=========  =========  ==========  ===================  ===================
+
+The worst INL of the sweep fell from 1.011 to 0.933 LSB (ss_cold, seed102,
+even), with 0.914 LSB at ff_hot and 0.913 LSB at ss_hot, so every corner is
+within 1 LSB and the aim of 0.75 LSB is still missed on seven runs. Every
+run ended with cal_fail low and the metric between 3.047 and 5.648 LSB,
+after 1329195 to 1329800 clocks and at most 80.7 CPU s. Runs whose search
+had run its count before read the same vector.
+
+The lean floor with the 2 LSB bound (run t11, ramps of 65536 conversions)
+read 0.592 and 0.385 LSB at ss_cold, 0.595 and 0.653 LSB at ff_hot and
+0.640 and 0.396 LSB at ss_hot (even and shuffled), against 0.592, 0.447,
+0.595, 0.653, 0.640 and 0.396 LSB with the first cut, after at most 1329511
+clocks and 133.9 CPU s.
+
+The logic bench on the unit with the 2 LSB bound (run logic5, tree of commit
+c72be62 with that bound) failed one check, the short unit's count of 1019
+evaluations no longer ending on a jump, because that count was chosen on the
+old search's path. Its uneven stages read 0.929 LSB after calibration against
+0.665 LSB with the first cut. The bench took 8.5 CPU minutes. The bound is
+not kept until the bench passes with it, which needs a short count chosen on
+the new path and a look at the uneven case.
