@@ -182,6 +182,7 @@ module cal_unit #(
     logic signed [RW-1:0] job_residue;
     logic [2:0]           job_step;
     logic                 job_last;
+    logic                 centring;
     logic [1:0]           sub_first, sub_second;
     logic signed [GW-1:0] gain_first, gain_second;
     logic signed [OW-1:0] offset_first, offset_second;
@@ -194,7 +195,7 @@ module cal_unit #(
     // The last clock has no even cycle, and its second product goes unused.
     assign sub_first  = subrange(job_raw, {job_step, 1'b0});
     assign sub_second = subrange(job_raw, {job_step, 1'b1});
-    assign job_last   = job_step == (conv_busy ? 3'd4 : 3'd6);
+    assign job_last   = job_step == (conv_busy || centring ? 3'd4 : 3'd6);
 
     function automatic logic [GW+OW-1:0] pick(input logic [2:0][GW+OW-1:0] entries, input logic [1:0] sub);
         case (sub)
@@ -206,17 +207,21 @@ module cal_unit #(
 
     logic [5:0][GW+OW-1:0] vector_active;
     logic [5:0][GW+OW-1:0] vector_current;
+    logic [5:0][GW+OW-1:0] vector_best;
 
     always_comb
         for (int e = 0; e < 6; e++) begin
             vector_active[e]  = {gain_active[e], offset_active[e]};
             vector_current[e] = {gain_current[e], offset_current[e]};
+            vector_best[e]    = {gain_best[e], offset_best[e]};
         end
 
     assign {gain_first, offset_first}   = conv_busy ? pick(vector_active[2:0], sub_first)
-                                                    : pick(vector_current[2:0], sub_first);
+                                        : centring  ? pick(vector_best[2:0], sub_first)
+                                        :             pick(vector_current[2:0], sub_first);
     assign {gain_second, offset_second} = conv_busy ? pick(vector_active[5:3], sub_second)
-                                                    : pick(vector_current[5:3], sub_second);
+                                        : centring  ? pick(vector_best[5:3], sub_second)
+                                        :             pick(vector_current[5:3], sub_second);
 
     assign mult_a_first  = {job_residue[RW-1], job_residue};
     assign mult_b_first  = {gain_first[GW-1], gain_first};
@@ -239,10 +244,16 @@ module cal_unit #(
 
     assign ordinary = raw_done && !training && !garbled(raw, 9);
 
+    logic signed [RW-1:0]      centred;
+    logic signed [RW-1:0]      centre_active;
+    logic signed [RW-1:0]      centre_best;
+    logic signed [RW-1:0]      centre_high;
+    logic                      centre_low;
     logic signed [RW-FRAC-1:0] whole;
     logic signed [RW-FRAC:0]   shifted;
 
-    assign whole   = value_first[RW-1:FRAC];
+    assign centred = value_first - centre_active;
+    assign whole   = centred[RW-1:FRAC];
     assign shifted = {whole[RW-FRAC-1], whole} + (RW - FRAC + 1)'(512);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -294,7 +305,7 @@ module cal_unit #(
 
     typedef enum logic [3:0] {
         IDLE, COLLECT, PREPARE, EVALUATE, FIRST, CHECK, TRY, JUDGE, KEEP_BEST,
-        NEXT, JUMP_COPY, JUMP, JUMPED, FINISH
+        NEXT, JUMP_COPY, JUMP, JUMPED, CENTER_START, CENTER, FINISH
     } phase_t;
 
     typedef enum logic [1:0] {
@@ -343,7 +354,12 @@ module cal_unit #(
     logic                      failing;
     logic [MW-1:0]             metric_next;
 
-    assign eval_raw = pair_raw[POINTS-1];
+    // The centring recoveries take the two saturated ordinary codes, every
+    // cycle at d = +1 with the final bit high, and every cycle at d = -1.
+    assign centring = phase == CENTER;
+    assign eval_raw = !centring  ? pair_raw[POINTS-1]
+                    : centre_low ? 27'h2aaaa
+                    :              27'h55555;
 
     // One monitor code is 1/4 LSB, which is 2^(FRAC-2) in recovered units,
     // and a recovered unit of 2^-FRAC LSB is exactly one unit of the metric.
@@ -458,6 +474,7 @@ module cal_unit #(
                 gain_active[e]   <= '0;
                 offset_active[e] <= ideal_offset(e);
             end
+            centre_active <= '0;
         end else begin
             if (start_rise)
                 armed <= 1'b0;
@@ -541,7 +558,7 @@ module cal_unit #(
 
                 CHECK: begin
                     if (metric_best <= bound || evaluations >= 13'(MAX_EVALUATIONS))
-                        phase <= FINISH;
+                        phase <= CENTER_START;
                     else
                         phase <= TRY;
                 end
@@ -598,10 +615,20 @@ module cal_unit #(
                 // use. The search starts below the metric of an exact fit, so
                 // it runs most of its count, and cal_fail marks a best metric
                 // above a bound of its own instead.
+                // The best vector recovers the two saturated codes, and the
+                // code range is centred between them, so that both end codes
+                // are produced while the converter's own range is only a few
+                // codes wider than full scale. The converter then keeps the
+                // offset of that range against the monitor.
+                CENTER_START: phase <= CENTER;
+
+                CENTER: if (go && job_last && centre_low) phase <= FINISH;
+
                 FINISH: if (go) begin
                     if (!failing) begin
                         gain_active   <= gain_best;
                         offset_active <= offset_best;
+                        centre_active <= centre_best;
                     end
                     cal_fail <= failing;
                     cal_busy <= 1'b0;
@@ -744,6 +771,27 @@ module cal_unit #(
             end
 
             JUMP: jump_param <= jump_param + 4'd1;
+
+            CENTER_START: begin
+                eval_step      <= '0;
+                eval_residue   <= QUARTER_REF;
+                centre_low     <= 1'b0;
+            end
+
+            CENTER: if (go) begin
+                eval_step <= eval_step + 3'd1;
+                if (job_last) begin
+                    eval_step    <= '0;
+                    eval_residue <= -QUARTER_REF;
+                    centre_low   <= 1'b1;
+                    if (!centre_low)
+                        centre_high <= value_first;
+                    else
+                        centre_best <= (centre_high >>> 1) + (value_first >>> 1);
+                end else begin
+                    eval_residue <= value_second;
+                end
+            end
 
             JUMPED: begin
                 metric_current <= metric;

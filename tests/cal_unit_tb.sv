@@ -332,7 +332,7 @@ module cal_unit_tb;
             v = (0.5 + $signed(cal.gain_active[entry]) / 16384.0) * v
               + $signed(cal.offset_active[entry]) / 16.0;
         end
-        return v;
+        return v - $signed(cal.centre_active) / 256.0;
     endfunction
 
     function automatic bit code_matches(input int got, input logic [18:0] value_raw);
@@ -716,6 +716,9 @@ module cal_unit_tb;
 
     // The loaded vector must be the best one found, and its metric the least
     // of all evaluations. A failed calibration keeps the vector in use.
+    real high_end;
+    real low_end;
+
     task automatic check_best(input string name);
         if (cal_fail)
             check($sformatf("%s: failed, the vector in use is kept", name),
@@ -731,6 +734,12 @@ module cal_unit_tb;
               cal.evaluations <= 4096);
         check($sformatf("%s: cal_fail %b for best metric %0d against %0d", name,
                         cal_fail, cal.metric_best, cal.FAIL_BOUND), cal_fail == (cal.metric_best > cal.FAIL_BOUND));
+
+        // the two saturated codes recover to equal distances from mid-scale
+        high_end = recover_active(19'h55555);
+        low_end  = recover_active(19'h2aaaa);
+        check($sformatf("%s: code range centred, saturated codes at %.3f and %.3f LSB", name,
+                        high_end, low_end), $abs(high_end + low_end) < 0.05);
     endtask
 
     // --------------------------------------------------------------------------
