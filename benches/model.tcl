@@ -835,8 +835,12 @@ if {$mode eq "full"} {
 run_timed iverilog_ring iverilog -g2012 -o $vvp_ring {*}$rtl_sources
 
 # Stages free of error for the calibration's own floor: the corner's
-# reference, settling and noise, with ideal gains, no offset, a flat curve
-# over the nominal swing and the nominal +-150 mV thresholds.
+# settling and noise, with ideal gains, no offset, a flat curve over the
+# nominal swing and the nominal +-150 mV thresholds. The reference is half
+# the monitor's full scale, 0.6 V, and not the 0.5985 V that reaches the
+# core, because a stage of gain 2 on the lower reference ends 0.25 % short of
+# the monitor's range, and stretching half-LSB raw levels over that gap
+# costs a sawtooth of half an LSB in the INL whatever the calibration does.
 proc ideal_parameter_file {} {
     global work corner nominal tau slew amplify_time noise_sample noise_amplify
     set path [file join $work stage_ideal.par]
@@ -845,7 +849,7 @@ proc ideal_parameter_file {} {
         gain            2.0 \
         dac_gain        1.0 \
         offset          0.0 \
-        vref            [dict get $nominal vref_volts] \
+        vref            0.6 \
         threshold_hi    0.15 \
         threshold_lo    -0.15 \
         threshold_final 0.0 \
