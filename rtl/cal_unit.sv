@@ -610,11 +610,6 @@ module cal_unit #(
 
                 JUMPED: phase <= CHECK;
 
-                // Load the best vector between two conversion recoveries,
-                // unless the calibration fails, which keeps the vector in
-                // use. The search starts below the metric of an exact fit, so
-                // it runs most of its count, and cal_fail marks a best metric
-                // above a bound of its own instead.
                 // The best vector recovers the two saturated codes, and the
                 // code range is centred between them, so that both end codes
                 // are produced while the converter's own range is only a few
@@ -624,6 +619,10 @@ module cal_unit #(
 
                 CENTER: if (go && job_last && centre_low) phase <= FINISH;
 
+                // Load the best vector and its centre between two conversion
+                // recoveries, unless the calibration fails, which keeps the
+                // vector in use. cal_fail marks a best metric above a bound of
+                // its own, set from the metric that good training reaches.
                 FINISH: if (go) begin
                     if (!failing) begin
                         gain_active   <= gain_best;
