@@ -21,8 +21,8 @@ array set device {
     cmfb_p    {pfet_01v8_lvt 0.84 0.35 1  1}
     tail      {nfet_01v8     11.5 1    8  1}
     pair      {nfet_01v8     10   1    20 1}
-    ncas      {nfet_01v8     5    0.5  2  4}
-    pcas      {pfet_01v8     5    0.5  2  4}
+    ncas      {nfet_01v8     7.5  0.5  4  4}
+    pcas      {pfet_01v8     5    0.5  6  4}
     load      {pfet_01v8     5    1    12 1}
 }
 
@@ -624,10 +624,10 @@ set x [group N tail [expr {$x + 0.6}] {
     vbn  gate {0}
 }]
 set x [group N ncas [expr {$x + 0.6}] {
-    xn   sd {0 {0 2} 3 {0 2}}
-    xp   sd {1 {0 2} 2 {0 2}}
-    outn sd {0 1 3 1}
-    outp sd {1 1 2 1}
+    xn   sd {0 {0 2 4} 3 {0 2 4}}
+    xp   sd {1 {0 2 4} 2 {0 2 4}}
+    outn sd {0 {1 3} 3 {1 3}}
+    outp sd {1 {1 3} 2 {1 3}}
     vbnc gate {0 1 2 3}
 }]
 set x_n $x
@@ -639,10 +639,10 @@ set x [group P load $x_amp {
     vcmfb gate {0}
 }]
 set x [group P pcas [expr {$x + 0.6}] {
-    yn   sd {0 {0 2} 3 {0 2}}
-    yp   sd {1 {0 2} 2 {0 2}}
-    outn sd {0 1 3 1}
-    outp sd {1 1 2 1}
+    yn   sd {0 {0 2 4 6} 3 {0 2 4 6}}
+    yp   sd {1 {0 2 4 6} 2 {0 2 4 6}}
+    outn sd {0 {1 3 5} 3 {1 3 5}}
+    outp sd {1 {1 3 5} 2 {1 3 5}}
     vbpc gate {0 1 2 3}
 }]
 set x [expr {max($x_n, $x) + 0.6}]

@@ -50,7 +50,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -500 0 0 {name=M3
 L=0.5
-W=3.5
+W=10.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,7 +92,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 740 -620 0 0 {name=M6
 L=2
-W=1
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,7 +120,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1740 -500 0 0 {name=M8
 L=0.5
-W=3.5
+W=10.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1760 -380 0 0 {name=R2
 W=0.35
-L=26
+L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1760 -140 0 0 {name=R3
 W=0.35
-L=15
+L=13
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -59,8 +59,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 -320 0 1 {name=M4
 L=0.5
-W=20
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,8 +73,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=M5
 L=0.5
-W=20
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,8 +87,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 220 -440 0 1 {name=M6
 L=0.5
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,8 +101,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 420 -440 0 0 {name=M7
 L=0.5
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
