@@ -20,7 +20,7 @@ array set device {
     cmfb_n    {nfet_01v8_lvt 0.42 0.15 1  1}
     cmfb_p    {pfet_01v8_lvt 0.84 0.35 1  1}
     tail      {nfet_01v8     11.5 1    8  1}
-    pair      {nfet_01v8     10   1    20 1}
+    pair      {nfet_01v8     10   0.7  20 1}
     ncas      {nfet_01v8     7.5  0.5  4  4}
     pcas      {pfet_01v8     5    0.5  6  4}
     load      {pfet_01v8     5    1    12 1}

@@ -92,7 +92,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 740 -620 0 0 {name=M6
 L=2
-W=6
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,12 +134,12 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1760 -380 0 0 {name=R2
 W=0.35
-L=15
+L=22
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -260 0 0 {name=M9
-L=1
+L=0.7
 W=17.4
 nf=2
 mult=1
@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1760 -140 0 0 {name=R3
 W=0.35
-L=13
+L=11
 model=res_high_po
 spiceprefix=X
 mult=1}

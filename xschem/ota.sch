@@ -30,7 +30,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2
-L=1
+L=0.7
 W=100
 nf=10
 mult=1
@@ -44,7 +44,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 1 {name=M3
-L=1
+L=0.7
 W=100
 nf=10
 mult=1
