@@ -203,6 +203,18 @@ foreach d {-1 0 1} {
 set residuals [lmap d {-1 0 1} {dict get $fit $d residual_mv}]
 puts [format "fit_residual_mv = %.3f" [tcl::mathfunc::max {*}$residuals]]
 
+# Closed-loop gain error e of the stage, from its gain 2 (1 - e), worst
+# sub-range
+set gains [lmap d {-1 0 1} {dict get $fit $d gain}]
+set least_gain [tcl::mathfunc::min {*}$gains]
+set most_gain  [tcl::mathfunc::max {*}$gains]
+puts [format "gain_error_pct = %.3f" [expr {100 * (1 - $least_gain / 2)}]]
+puts [format "gain_error_least_pct = %.3f" [expr {100 * (1 - $most_gain / 2)}]]
+
+# Input range in LSB that one final decision covers after nine cycles at
+# the least gain, 1 for an exact gain of 2
+puts [format "sub_bin_width_lsb = %.4f" [expr {pow(2 / $least_gain, 9)}]]
+
 # Both stages share one schematic and mirrored loading, so stage A's pattern
 # stands for both until mismatch enters the model.
 set fits [dict create A $fit B $fit]

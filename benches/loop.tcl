@@ -42,6 +42,16 @@ set handle [open $dir/mdac_core_open.spice w]
 puts $handle $core
 close $handle
 
+# Input pair fingers of the outp side, whose gates moved to gatep
+set pair_gm {}
+foreach line [split $core \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[lindex $fields 2] eq "gatep" && [string match *_nfet_* [lindex $fields 5]]} {
+        lappend pair_gm "@m.xa.[string tolower [lindex $fields 0]].m[lindex $fields 5]\[gm\]"
+    }
+}
+if {[llength $pair_gm] == 0} { fail "no input pair finger on gatep" }
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -144,12 +154,17 @@ lbcm  bsrv bcmfb 1meg
 .control
 set num_threads = 1
 option sparse
-save ap an vcm vcmi asump asumn acmfb i(vxp) i(vxn) i(vxcm)
+save ap an vcm vcmi asump asumn agatep agaten acmfb i(vxp) i(vxn) i(vxcm)
 op
 let cm_error = 1000 * ((v(ap) + v(an)) / 2 - v(vcm))
 let sum_error = 1000 * ((v(asump) + v(asumn)) / 2 - v(vcmi))
 echo \"op_cm_error_mv = \$&cm_error\"
 echo \"op_sum_error_mv = \$&sum_error\"
+
+* transconductance of one side of the input pair at the amplify operating point
+let gm_side = 1e6 * ([join $pair_gm { + }])
+echo \"gm_us = \$&gm_side\"
+set gm_value = \"\$&gm_side\"
 
 alter vxp acmag = 0.5
 alter vxn acmag = 0.5
@@ -189,6 +204,18 @@ let tcm_dc = db(tcm_mag\[0\])
 echo \"loop_gain_diff_100k_db = \$&tdiff_dc\"
 echo \"loop_gain_cm_100k_db = \$&tcm_dc\"
 meas ac unity_diff when tdiff_mag = 1 fall = last
+
+* load of one output in amplify, from the output current gm vg over the output
+* voltage, read at 10 MHz where the output node is capacitive
+let vg1 = ac1.v(agatep) - ac1.v(agaten)
+let vo1 = ac1.v(ap) - ac1.v(an)
+let load_vec = 1e9 * \$gm_value * abs(vg1) / (2 * pi * frequency * abs(vo1))
+meas ac load_ff find load_vec at = 10e6
+
+* time constant of the differential settling, one over the loop's unity radian frequency
+let tau = 1e9 / (2 * pi * unity_diff)
+echo \"tau_ns = \$&tau\"
+echo \"load_ff = \$&load_ff\"
 meas ac phase_diff find tdiff_ph when tdiff_mag = 1 fall = last
 meas ac unity_cm when tcm_mag = 1 fall = last
 meas ac phase_cm find tcm_ph when tcm_mag = 1 fall = last
@@ -230,8 +257,8 @@ proc run_deck {name deck names} {
     }
 }
 
-run_deck loop $deck {op_cm_error_mv op_sum_error_mv loop_gain_diff_100k_db loop_gain_cm_100k_db
-                     unity_diff_hz unity_cm_hz pm_diff_deg pm_cm_deg}
+run_deck loop $deck {op_cm_error_mv op_sum_error_mv gm_us loop_gain_diff_100k_db loop_gain_cm_100k_db
+                     unity_diff_hz unity_cm_hz pm_diff_deg pm_cm_deg tau_ns load_ff}
 
 foreach net {sump sumn} {
     puts [format "${net}_wiring_ff = %.2f" [expr {[dict get $wiring $net] * 1e15}]]
