@@ -64,7 +64,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -620 0 1 {name=M4
 L=1
-W=5.0
+W=5.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,20 +161,6 @@ mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 2 1 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -370 2 1 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -590 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -350 0 0 {name=M10
-L=0.7
-W=17.4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
 N 160 -440 300 -440 {lab=ibias}
 N 300 -440 300 -340 {lab=ibias}
 N 300 -340 300 -290 {lab=ibias}
@@ -200,13 +186,7 @@ N 760 -500 1220 -500 {lab=vbpc}
 N 1260 -590 1260 -530 {lab=ycm}
 C {devices/lab_wire.sym} 1260 -560 0 0 {name=l1 lab=ycm}
 N 1260 -470 1260 -440 {lab=vbcm}
-N 1260 -440 1260 -380 {lab=vbcm}
-N 1260 -320 1260 -290 {lab=zr}
-C {devices/lab_wire.sym} 1260 -305 0 0 {name=l18 lab=zr}
-N 1220 -350 1180 -350 {lab=vcmi}
-C {devices/lab_pin.sym} 1180 -350 0 0 {name=l19 lab=vcmi}
-N 1260 -350 1350 -350 {lab=vssa}
-C {devices/lab_pin.sym} 1350 -350 0 1 {name=l20 lab=vssa}
+N 1260 -440 1260 -290 {lab=vbcm}
 N 1260 -440 1420 -440 {lab=vbcm}
 N 1420 -440 1420 -620 {lab=vbcm}
 N 1300 -620 1420 -620 {lab=vbcm}
