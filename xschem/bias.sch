@@ -260,16 +260,16 @@ C {devices/lab_pin.sym} 1700 -140 0 0 {name=l17 lab=vssa}
 T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for settling on the drawn core} 165 -275 0 1 0.2 0.2 {}
 T {tail gate filter, about 40 kOhm} 570 -430 0 0 0.2 0.2 {}
 T {tail gate filter, 0.8 pF} 500 -150 0 0 0.2 0.2 {}
-T {p cascode bias diode, weak to leave about 0.25 V across the load} 680 -640 0 1 0.2 0.2 {}
+T {p cascode bias diode, 7/2, strong enough to hold the loads at the edge of saturation} 680 -640 0 1 0.2 0.2 {}
 T {p cascode bias sink, 5 uA} 700 -285 0 1 0.2 0.2 {}
 T {cascode gate decoupling, 0.5 pF} 960 -545 0 0 0.2 0.2 {}
 T {load replica at the OTA density, gives vbcm} 1440 -650 0 0 0.2 0.2 {}
 T {p cascode replica at the OTA density} 1440 -525 0 0 0.2 0.2 {}
 T {load replica sink, 10 uA} 1420 -275 0 0 0.2 0.2 {}
 T {replica source, 10 uA from the load replica} 2260 -630 0 0 0.2 0.2 {}
-T {replica source cascode} 2260 -510 0 0 0.2 0.2 {}
-T {n cascode gate about 0.33 V over vcmi, lower for swing at ff_hot on the drawn core} 2260 -390 0 0 0.2 0.2 {}
+T {replica source cascode at the OTA density} 2260 -510 0 0 0.2 0.2 {}
+T {n cascode gate over vcmi, 22 um, lower costs settling at ss_hot and higher costs swing there} 2260 -390 0 0 0.2 0.2 {}
 T {input pair replica at the OTA density} 2260 -270 0 0 0.2 0.2 {}
-T {tail Vds about 0.19 V, shorter slows settling at ss_cold} 2260 -150 0 0 0.2 0.2 {}
+T {tail Vds, 11 um, low to leave the n cascode room at the bottom of the swing} 2260 -150 0 0 0.2 0.2 {}
 T {vcmi decoupling, 2 pF against top-plate kicks} 2120 -225 0 0 0.2 0.2 {}
 T {cascode gate decoupling, 0.5 pF} 2120 -320 0 0 0.2 0.2 {}

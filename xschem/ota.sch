@@ -200,12 +200,12 @@ C {devices/lab_wire.sym} 440 -490 0 0 {name=l55 lab=yp}
 C {devices/lab_wire.sym} 200 -260 0 0 {name=l56 lab=xn}
 C {devices/lab_wire.sym} 440 -260 0 0 {name=l57 lab=xp}
 C {devices/lab_wire.sym} 260 -120 0 0 {name=l58 lab=tail}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 40 -550 0 1 0.2 0.2 {}
-T {p cascode, sized with the n cascode} 40 -450 0 1 0.2 0.2 {}
-T {n cascode, short L for a fast pole at the pair drain} 40 -330 0 1 0.2 0.2 {}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 80 -235 0 1 0.2 0.2 {}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 600 -550 0 0 0.2 0.2 {}
-T {p cascode, sized with the n cascode} 600 -450 0 0 0.2 0.2 {}
-T {n cascode, short L for a fast pole at the pair drain} 600 -330 0 0 0.2 0.2 {}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 560 -235 0 0 0.2 0.2 {}
-T {tail, 11.5 x the bias diode for 115 uA} 470 -70 0 0 0.2 0.2 {}
+T {load, 30/1 held at the edge of saturation, its low and steady resistance sets the gain} 40 -550 0 1 0.2 0.2 {}
+T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 40 -450 0 1 0.2 0.2 {}
+T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 40 -330 0 1 0.2 0.2 {}
+T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 80 -235 0 1 0.2 0.2 {}
+T {load, 30/1 held at the edge of saturation, its low and steady resistance sets the gain} 600 -550 0 0 0.2 0.2 {}
+T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 600 -450 0 0 0.2 0.2 {}
+T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 600 -330 0 0 0.2 0.2 {}
+T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 560 -235 0 0 0.2 0.2 {}
+T {tail, 92/1, 14.4 times the 6.4 um bias diode} 470 -70 0 0 0.2 0.2 {}
