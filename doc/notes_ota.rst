@@ -147,6 +147,15 @@ convert bench at tt (t3_convert_tt, stage0) the output common mode held 13 to
 18 mV over vcm from 1.4 us to the end of the run, so most of the error is
 static.
 
+Two runs of the startup bench's deck at ff_hot on the extracted core of
+trial 2, with one bias device changed (explore/startup_m6w1_ff_hot and
+explore/startup_c4big_ff_hot), separate the causes. With the p-cascode bias
+diode back at 1/2, so that the loads sit in saturation, the error fell from
+81.4 to 26.2 mV. Four times the decoupling on vbpc left it at 81.7 mV, so
+kicks on the cascode gate are not the cause. The loads at the edge of
+saturation account for most of the error, and the rest of trial 2 for the
+remaining 16 mV over the baseline.
+
 Trial 3 cascoded the replica sink with a device at the pair density whose
 gate is on vcmi, which puts its drain near the tail's drain voltage, and
 trimmed the replica load to 5.0 um. The error rose at every corner. At
