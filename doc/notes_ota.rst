@@ -10,8 +10,8 @@ bench at one corner, and every bench simulated mdac_core from its extraction.
 ota-1. Stage gain set by the loads
 ==================================
 
-The stage gain at tt was 1.9943 to 1.9945, so the converter needed no
-calibration. A lower open-loop gain alone is not enough, because the stage
+The stage gain at tt was 1.9943 to 1.9945 (convert bench, in the review of
+the signed-off converter), so the converter needed no calibration. A lower open-loop gain alone is not enough, because the stage
 dispersion is set by how much the output conductance rises at the edges of
 the swing, not by its value at zero. A linear conductance across the output
 lowers the gain and leaves the dispersion as it was, while a gain taken from
