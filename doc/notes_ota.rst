@@ -166,3 +166,17 @@ A common-mode loop that does not pass through the gain-setting devices is
 needed, for example feedback on the tail or on a separate part of each load
 held in saturation, with the replica sink at the tail's drain voltage. That
 is not built, and the startup row stands missed at tt and ff_hot.
+
+ota-5. Offset bench stopped on one sample
+=========================================
+
+The offset bench at tt on commit c327c2e (run folder final_offset_tt, 30
+samples, 11.7 CPU minutes) gave no value on sample 5, so the offset row
+counts as not measured and fails. In its step frame stage A put out a residue
+of 80.2 mV and stage B decided hi on it, where the bench expects no decision.
+B's hi threshold in that sample is therefore more than about 45 mV below its
+nominal place. The output common mode of stage A sat 10 mV over vcm in that
+frame (ota-4), which can move the comparator thresholds, and the shorter input
+pair gives more offset. Which of the two tips this sample is not known. The
+other 29 samples gave offsets between -3.40 and +4.30 mV with a sigma of
+1.79 mV (1.40 mV over 30 samples before, CI run of e732ba8).
