@@ -176,7 +176,8 @@ counts as not measured and fails. In its step frame stage A put out a residue
 of 80.2 mV and stage B decided hi on it, where the bench expects no decision.
 B's hi threshold in that sample is therefore more than about 45 mV below its
 nominal place. The output common mode of stage A sat 10 mV over vcm in that
-frame (ota-4), which can move the comparator thresholds, and the shorter input
-pair gives more offset. Which of the two tips this sample is not known. The
-other 29 samples gave offsets between -3.40 and +4.30 mV with a sigma of
+frame (ota-4). The same deck run with the p-cascode bias diode at 1/2
+(explore/off5_m6w1), where stage A's output common mode sat 2 mV under vcm,
+gave no hi decision, so the common-mode error of ota-4 tips this sample and
+is the fix to make. The other 29 samples gave offsets between -3.40 and +4.30 mV with a sigma of
 1.79 mV (1.40 mV over 30 samples before, CI run of e732ba8).
