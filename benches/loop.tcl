@@ -19,7 +19,7 @@ file mkdir $dir
 # Core with its loops opened
 # ------------------------------------------------------------------------------
 # mdac_core comes flat from the netlist under test. The gates of the input
-# pair (on sump and sumn) and of the cmfb loads (on vcmfb) move to new ports,
+# pair (on sump and sumn) and of the tail (on vcmfb) move to new ports,
 # so each loop opens at a transistor gate and the wiring stays on its net.
 
 source [file join [file dirname [info script]] .. measure opened.tcl]
@@ -142,9 +142,9 @@ ixcm 0 acmfb dc 0 ac 0
 
 lsump asump vcmi 1k
 lsumn asumn vcmi 1k
-basrv asrv 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(ap) + v(an)) / 2 - v(vcm))))'
+basrv asrv 0 v = 'max(0, min(v(vdda), v(vbn) + 100 * ((v(ap) + v(an)) / 2 - v(vcm))))'
 lacm  asrv acmfb 1meg
-bbsrv bsrv 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(bp) + v(bn)) / 2 - v(vcm))))'
+bbsrv bsrv 0 v = 'max(0, min(v(vdda), v(vbn) + 100 * ((v(bp) + v(bn)) / 2 - v(vcm))))'
 lbcm  bsrv bcmfb 1meg
 
 * ------------------------------------------------------------------------------

@@ -479,8 +479,8 @@ proc group {row name x terminals {copies ""}} {
 # vcmfb floats between refreshes, so any charge coupled onto it stays as a
 # common-mode error. Its tracks and those of the refresh nodes lie beyond
 # every clock, decision, bottom-plate and input track, so no link of those
-# runs beside them or crosses them, and they sit between vbcm and nodes that
-# move only by vcmfb - vbcm.
+# runs beside them or crosses them, and they sit between vbn and nodes that
+# move only by vcmfb - vbn.
 
 # Nets of the switches and the amplifier share tracks where their spans do
 # not overlap, the amplifier's on the left and the switches' on the right.
@@ -490,14 +490,14 @@ set tracks(B) {
     smpe/ph_ref vcmi/ph_sh
     inp inn vcm sp sn
     - b1p - b2p - b1n - b2n -
-    vbcm/tail vcmfb/xn sgp/xp sgn/vbnc vbn
+    vbn/tail vcmfb xn sgp/xp sgn/vbnc
 }
 set tracks(T) {
     sumn/ph_sh_b/dn vrefn vdda - sump/ph_ref_b - vbpc/amp_b/dn_b yn/inp yp/inn vssa
     dp outp/dp_b dz outn/dz_b - b1p - b2p - b1n - b2n -
     smpe_b/smp_b
     - vcmi/vrefp vcm sp sn
-    sgn sgp vcmfb vbcm
+    sgn sgp vcmfb vbcm/vbn
 }
 
 # Nets in both channels, joined in blocks of columns: the summing nodes and
@@ -555,8 +555,8 @@ set gates {
     xm15 sgn  vcmfb ph_sh  ph_sh_b  c
     xm1  sp   vcm   ph_ref ph_ref_b c
     xm5  sn   vcm   ph_ref ph_ref_b c
-    xm3  sgp  vbcm  ph_ref ph_ref_b c
-    xm7  sgn  vbcm  ph_ref ph_ref_b c
+    xm3  sgp  vbn   ph_ref ph_ref_b c
+    xm7  sgn  vbn   ph_ref ph_ref_b c
 }
 
 # ------------------------------------------------------------------------------
@@ -576,7 +576,7 @@ proc joins {nets x} {
     return [expr {$x + 0.6}]
 }
 
-# The cmfb switches take b (vcmfb, outp, outn, vcm or vbcm) farthest from the
+# The cmfb switches take b (vcmfb, outp, outn, vcm or vbn) farthest from the
 # gate link and a supply shield before the gate link, so no phase line runs
 # beside vcmfb or a refresh node for the height of a channel: charge that a
 # phase edge couples onto them stays on vcmfb as a common-mode error.
@@ -621,7 +621,7 @@ array unset left_x
 set x [group N tail [expr {$x + 0.6}] {
     tail sd {0 {1 3 5 7}}
     vssa sd {0 {0 2 4 6 8}}
-    vbn  gate {0}
+    vcmfb gate {0}
 }]
 set x [group N ncas [expr {$x + 0.6}] {
     xn   sd {0 {0 2 4} 3 {0 2 4}}
@@ -636,7 +636,7 @@ set x [group P load $x_amp {
     yn   sd {0 {0 4 8 12}}
     yp   sd {0 {2 6 10}}
     vdda sd {0 {1 3 5 7 9 11}}
-    vcmfb gate {0}
+    vbcm gate {0}
 }]
 set x [group P pcas [expr {$x + 0.6}] {
     yn   sd {0 {0 2 4 6} 3 {0 2 4 6}}

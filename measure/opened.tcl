@@ -16,8 +16,8 @@ proc opened::core_text {netlist} {
 # Opened core
 # ------------------------------------------------------------------------------
 # mdac_core from the netlist under test as mdac_core_open, with the gates of
-# the input pair (on sump, sumn) and of the cmfb loads (on vcmfb) moved to new
-# ports, and sump, sumn and vcmfb brought out. Ports added, in order:
+# the input pair (on sump, sumn) and of the cmfb-driven tail (on vcmfb) moved
+# to new ports, and sump, sumn and vcmfb brought out. Ports added, in order:
 # sump sumn gatep gaten vcmfb gatecm.
 
 proc opened::core {netlist} {

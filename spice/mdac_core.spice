@@ -10,9 +10,11 @@
 * Amplifier and common-mode feedback
 * ------------------------------------------------------------------------------
 * sump holds the charge of inp, so it drives the inverting input for outp.
+* The loads sit on vbcm and the cmfb drives the tail, so its refresh level is
+* the tail bias vbn.
 
-xota  sumn sump outp outn vcmfb vbn vbnc vbpc vdda vssa ota
-xcmfb outp outn vcmfb vcm vbcm ph_ref ph_ref_b ph_sh ph_sh_b vdda vssa cmfb
+xota  sumn sump outp outn vbcm vcmfb vbnc vbpc vdda vssa ota
+xcmfb outp outn vcmfb vcm vbn ph_ref ph_ref_b ph_sh ph_sh_b vdda vssa cmfb
 
 * ------------------------------------------------------------------------------
 * Capacitor array

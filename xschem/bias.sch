@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias.sch  bias mirror and input common-mode replica} -200 -840 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 160 -440 0 1 {name=p0 lab=ibias}
-C {devices/opin.sym} 560 -320 0 0 {name=p1 lab=vbn}
+C {devices/opin.sym} 700 -340 0 0 {name=p1 lab=vbn}
 C {devices/opin.sym} 2100 -440 0 0 {name=p2 lab=vbnc}
 C {devices/opin.sym} 840 -440 0 0 {name=p3 lab=vbpc}
 C {devices/opin.sym} 1480 -440 0 0 {name=p4 lab=vbcm}
@@ -33,6 +33,16 @@ L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 -410 0 0 {name=R4
+W=0.35
+L=40
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 -410 0 0 {name=l18 lab=vssa}
+C {devices/lab_wire.sym} 560 -260 0 0 {name=l20 lab=vbm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -310 2 1 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -280 0 1 {name=l19 lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 2 1 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -260 0 0 {name=M2
 L=1
@@ -168,11 +178,14 @@ N 340 -260 360 -260 {lab=ibias}
 N 360 -260 360 -340 {lab=ibias}
 N 360 -340 300 -340 {lab=ibias}
 N 300 -440 480 -440 {lab=ibias}
-N 480 -380 480 -320 {lab=vbn}
-N 480 -320 480 -260 {lab=vbn}
-N 480 -260 480 -230 {lab=vbn}
-N 480 -320 560 -320 {lab=vbn}
-N 480 -260 720 -260 {lab=vbn}
+N 480 -440 640 -440 {lab=ibias}
+N 640 -380 640 -340 {lab=vbn}
+N 640 -340 700 -340 {lab=vbn}
+N 620 -410 600 -410 {lab=vssa}
+N 480 -380 480 -320 {lab=vbm}
+N 480 -320 480 -260 {lab=vbm}
+N 480 -260 480 -230 {lab=vbm}
+N 480 -260 720 -260 {lab=vbm}
 N 720 -620 700 -620 {lab=vbpc}
 N 700 -620 700 -560 {lab=vbpc}
 N 700 -560 760 -560 {lab=vbpc}
@@ -192,8 +205,8 @@ N 1420 -440 1420 -620 {lab=vbcm}
 N 1300 -620 1420 -620 {lab=vbcm}
 N 1420 -620 1720 -620 {lab=vbcm}
 N 1420 -440 1480 -440 {lab=vbcm}
-N 1220 -260 1180 -260 {lab=vbn}
-C {devices/lab_pin.sym} 1180 -260 0 0 {name=l2 lab=vbn}
+N 1220 -260 1180 -260 {lab=vbm}
+C {devices/lab_pin.sym} 1180 -260 0 0 {name=l2 lab=vbm}
 N 1720 -500 1680 -500 {lab=vbpc}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l3 lab=vbpc}
 N 1760 -590 1760 -530 {lab=yr}
@@ -258,8 +271,9 @@ C {devices/lab_pin.sym} 1700 -380 0 0 {name=l16 lab=vssa}
 N 1740 -140 1700 -140 {lab=vssa}
 C {devices/lab_pin.sym} 1700 -140 0 0 {name=l17 lab=vssa}
 T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for settling on the drawn core} 165 -275 0 1 0.2 0.2 {}
-T {tail gate filter, about 40 kOhm} 570 -430 0 0 0.2 0.2 {}
-T {tail gate filter, 0.8 pF} 500 -150 0 0 0.2 0.2 {}
+T {mirror gate filter, about 40 kOhm} 470 -480 0 1 0.2 0.2 {}
+T {mirror gate filter, 0.8 pF} 500 -150 0 0 0.2 0.2 {}
+T {cmfb refresh level, filtered apart from the mirrors so refresh charge never moves them} 720 -390 0 0 0.2 0.2 {}
 T {p cascode bias diode, 7/2, strong enough to hold the loads at the edge of saturation} 680 -640 0 1 0.2 0.2 {}
 T {p cascode bias sink, 5 uA} 700 -285 0 1 0.2 0.2 {}
 T {cascode gate decoupling, 0.5 pF} 960 -545 0 0 0.2 0.2 {}

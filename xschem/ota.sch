@@ -9,8 +9,8 @@ C {devices/ipin.sym} 100 -200 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 540 -200 0 1 {name=p1 lab=inn}
 C {devices/opin.sym} 540 -380 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} 100 -380 0 1 {name=p3 lab=outn}
-C {devices/ipin.sym} 280 -510 0 0 {name=p4 lab=vcmfb}
-C {devices/ipin.sym} 220 -60 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 280 -510 0 0 {name=p4 lab=vbp}
+C {devices/ipin.sym} 220 -60 0 0 {name=p5 lab=vcmfb}
 C {devices/ipin.sym} 280 -290 0 0 {name=p6 lab=vbnc}
 C {devices/ipin.sym} 280 -410 0 0 {name=p7 lab=vbpc}
 C {devices/iopin.sym} 100 -620 0 1 {name=p8 lab=vdda}
@@ -162,13 +162,13 @@ N 440 -170 440 -120 {lab=tail}
 N 200 -120 320 -120 {lab=tail}
 N 320 -120 440 -120 {lab=tail}
 N 320 -120 320 -90 {lab=tail}
-N 220 -60 280 -60 {lab=vbn}
+N 220 -60 280 -60 {lab=vcmfb}
 N 100 -200 160 -200 {lab=inp}
 N 480 -200 540 -200 {lab=inn}
-N 240 -540 320 -540 {lab=vcmfb}
-N 320 -540 400 -540 {lab=vcmfb}
-N 320 -540 320 -510 {lab=vcmfb}
-N 280 -510 320 -510 {lab=vcmfb}
+N 240 -540 320 -540 {lab=vbp}
+N 320 -540 400 -540 {lab=vbp}
+N 320 -540 320 -510 {lab=vbp}
+N 280 -510 320 -510 {lab=vbp}
 N 240 -440 320 -440 {lab=vbpc}
 N 320 -440 400 -440 {lab=vbpc}
 N 320 -440 320 -410 {lab=vbpc}
@@ -200,12 +200,12 @@ C {devices/lab_wire.sym} 440 -490 0 0 {name=l55 lab=yp}
 C {devices/lab_wire.sym} 200 -260 0 0 {name=l56 lab=xn}
 C {devices/lab_wire.sym} 440 -260 0 0 {name=l57 lab=xp}
 C {devices/lab_wire.sym} 260 -120 0 0 {name=l58 lab=tail}
-T {load, 30/1 held at the edge of saturation, its low and steady resistance sets the gain} 40 -550 0 1 0.2 0.2 {}
+T {load, 30/1 in triode on a fixed gate, its low and steady resistance sets the gain} 40 -550 0 1 0.2 0.2 {}
 T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 40 -450 0 1 0.2 0.2 {}
 T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 40 -330 0 1 0.2 0.2 {}
 T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 80 -235 0 1 0.2 0.2 {}
-T {load, 30/1 held at the edge of saturation, its low and steady resistance sets the gain} 600 -550 0 0 0.2 0.2 {}
+T {load, 30/1 in triode on a fixed gate, its low and steady resistance sets the gain} 600 -550 0 0 0.2 0.2 {}
 T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 600 -450 0 0 0.2 0.2 {}
 T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 600 -330 0 0 0.2 0.2 {}
 T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 560 -235 0 0 0.2 0.2 {}
-T {tail, 92/1, 14.4 times the 6.4 um bias diode} 470 -70 0 0 0.2 0.2 {}
+T {tail, 92/1, common-mode control on its gate, because the triode loads have too little gain for it} 470 -70 0 0 0.2 0.2 {}
