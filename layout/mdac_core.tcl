@@ -19,7 +19,7 @@ array set device {
     tg_p1     {pfet_01v8_lvt 8    0.35 1  1}
     cmfb_n    {nfet_01v8_lvt 0.42 0.15 1  1}
     cmfb_p    {pfet_01v8_lvt 0.84 0.35 1  1}
-    tail      {nfet_01v8     11.5 1    8  1}
+    tail      {nfet_01v8     10.4 1    10 1}
     pair      {nfet_01v8     10   0.7  20 1}
     ncas      {nfet_01v8     7.5  0.5  4  4}
     pcas      {pfet_01v8     5    0.5  6  4}
@@ -619,8 +619,8 @@ set x [group N pair $x_amp {
 }]
 array unset left_x
 set x [group N tail [expr {$x + 0.6}] {
-    tail sd {0 {1 3 5 7}}
-    vssa sd {0 {0 2 4 6 8}}
+    tail sd {0 {1 3 5 7 9}}
+    vssa sd {0 {0 2 4 6 8 10}}
     vcmfb gate {0}
 }]
 set x [group N ncas [expr {$x + 0.6}] {

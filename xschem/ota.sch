@@ -17,8 +17,8 @@ C {devices/iopin.sym} 100 -620 0 1 {name=p8 lab=vdda}
 C {devices/iopin.sym} 100 20 0 1 {name=p9 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=M1
 L=1
-W=92
-nf=8
+W=104
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,4 +208,4 @@ T {load, 30/1 in triode on a fixed gate, its low and steady resistance sets the 
 T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 600 -450 0 0 0.2 0.2 {}
 T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 600 -330 0 0 0.2 0.2 {}
 T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 560 -235 0 0 0.2 0.2 {}
-T {tail, 92/1, common-mode control on its gate, because the triode loads have too little gain for it} 470 -70 0 0 0.2 0.2 {}
+T {tail, 104/1, common-mode control on its gate, because the triode loads have too little gain for it, sized so its gate rests near vbn} 470 -70 0 0 0.2 0.2 {}
