@@ -181,3 +181,140 @@ frame (ota-4). The same deck run with the p-cascode bias diode at 1/2
 gave no hi decision, so the common-mode error of ota-4 tips this sample and
 is the fix to make. The other 29 samples gave offsets between -3.40 and +4.30 mV with a sigma of
 1.79 mV (1.40 mV over 30 samples before, CI run of e732ba8).
+
+ota-6. Common-mode feedback on the tail
+=======================================
+
+An operating point of the OTA on its bias block, with an ideal servo in
+place of the switched-capacitor feedback (quick decks in
+/work/runs/ota/t6/dc, schematic OTA, outside the project benches), showed
+that the loads of ota-1 are not at the edge of saturation but deep in triode.
+At tt their gate sat at 0.427 V and their drains at 1.663 V, a source-drain
+voltage of 0.14 V against a gate drive near 0.9 V. Such a load is a resistor
+whose current hardly follows its gate, so a few millivolts of difference
+between the drain of the load replica and that of a load moved the gate
+voltage that the loads need by tens of millivolts. The static output
+common-mode error of the switched-capacitor feedback is that gate difference
+(vcmfb - vbcm in the decks).
+
+Two replicas whose p-cascode replica drain was held at vcm by an ideal servo
+were tried in the same decks, one with the sink on that drain and one with
+the sink behind an input pair replica at the tail's drain voltage. Both
+spread the error over the corners instead of lowering it (-33.6 and
+-62.0 mV at ss_cold, 79.5 and 48.4 mV at ff_hot). The feedback was therefore
+moved to the tail, which is in saturation and has a
+far larger transconductance than the triode loads. The loads sit on vbcm
+from the bias, the cmfb drives the tail gate, and the refresh capacitors
+charge to the tail bias vbn. The static error in the decks is given below in
+millivolts.
+
+======================  ======  =======  ======  ======  ==========
+Feedback                tt      ss_cold  ff_hot  ss_hot  ff, 1.71 V
+======================  ======  =======  ======  ======  ==========
+loads (commit 76d3ff9)  17.3    -8.1     40.9    14.0    36.1
+tail, 92/1              3.3     -1.2     10.8    2.8     9.6
+tail, 100/1             -2.7    -6.4     3.3     -4.4    2.1
+tail, 108/1             -8.1    -11.0    -3.3    -10.8   -4.5
+======================  ======  =======  ======  ======  ==========
+
+The drawn core keeps its devices. In the layout script the tail gate joins
+vcmfb, the load gates join vbcm, and the refresh switches join vbn, on
+re-ordered tracks of the same count. DRC and LVS passed
+(/work/runs/ota/t6_mdac_core.log).
+
+The first version shared vbn between the refresh switches and the bias
+mirrors. It gave a startup error of 8.9 mV at tt and 20.8 mV at ff_hot
+(startup bench, t6/startup_CORNER), but a settling error of 0.1172 mV at tt
+(loop bench, t6/loop_tt) against 0.05 mV allowed. The loop bench's settling
+deck with more nodes saved (explore/t6/probe_tt) showed vbn dropping by 3 mV
+over the hold, as the refresh charge flowed through its 40 kOhm filter. The
+mirrors on vbn then moved vbpc and vbcm, and the triode replica that feeds
+vcmi lost 7 % of its current, so vcmi and vbnc drifted by 32 and 54 mV. Four
+picofarads more on vbcm raised the error to 0.1956 mV (probe_c4_tt). With
+vbn taken from the bias diode through its own 40 kOhm resistor and 0.8 pF
+(the mirrors keep theirs, now on vbm) the error fell to 0.0128 mV
+(probe_sep_tt). That is commit 44dd004, with the figures below (run folders
+under /work/runs/ota/t7). The convert runs of this commit were stopped for
+the change of ota-7 and give no figures.
+
+=====================  =====  =======  ======  ======  ==========
+Figure                 tt     ss_cold  ff_hot  ss_hot  ff, 1.71 V
+=====================  =====  =======  ======  ======  ==========
+startup (mV)           8.13   2.88     22.16   4.35    not run
+settling_error_mv      0.0128 0.0425   0.0424  0.0342  0.0345
+pm_diff_deg            92.7   98.8     90.2    95.9    91.0
+pm_cm_deg              111.7  110.2    133.8   110.9   136.7
+unity_cm_hz            2.09e7 2.91e7   1.09e7  1.87e7  9.97e6
+=====================  =====  =======  ======  ======  ==========
+
+The offset bench at tt ran through all 30 samples (t7/offset_tt), sample 5
+included at -1.67 mV, with a sigma of 1.82 mV. The startup row still missed
+at ff_hot, where the tail at a drain voltage of 0.15 V needs a gate 10.8 mV
+over vbn.
+
+ota-7. Tail width for the startup row
+=====================================
+
+With the feedback on the tail, the tail's width trims the static
+common-mode error at every corner together, because the cmfb must drive the
+tail gate to wherever the tail carries the current of the loads. The decks
+of ota-6 gave 0.75 mV less error for each micrometre of width (table in
+ota-6). An n diode of 1/1 to 8/1 under the p-cascode replica, tried in the
+same decks as another way to bring its drain towards vcm, raised the error
+at ff_hot to between 12.3 and 18.5 mV and was dropped. The tail is now 104/1
+in ten fingers of 10.4 um (92/1 in eight before), which spreads the static
+error from about -9 mV at ss_cold to +1 mV at ff_hot. The shorter fingers
+made the drawn core 30501 um2 (30622 before), and DRC and LVS passed
+(/work/runs/ota/t8_mdac_core.log).
+
+The figures of commit 94e6132 are given below. Run folders are under
+/work/runs/ota/t8 (bench_CORNER, the crossing ff, 1.71 V, 125 C as
+bench_ffls).
+
+=========================  ======  =======  ======  ======  ==========
+Figure                     tt      ss_cold  ff_hot  ss_hot  ff, 1.71 V
+=========================  ======  =======  ======  ======  ==========
+startup (mV)               7.78    11.83    6.29    13.42   not run
+settling_error_mv (loop)   0.0149  0.0437   0.0466  0.0351  0.0365
+pm_diff_deg (loop)         92.7    98.8     90.2    95.8    91.0
+pm_cm_deg (loop)           112.1   110.5    133.5   111.0   136.3
+gm_us (loop)               1426.7  1595.2   1213.6  1186.4  1188.6
+tau_ns (loop)              4.61    3.22     5.33    5.57    5.44
+unity_cm_hz (loop)         2.01e7  2.77e7   1.08e7  1.82e7  9.83e6
+loop_gain_cm_100k_db       9.7     13.7     4.2     10.7    3.8
+=========================  ======  =======  ======  ======  ==========
+
+The offset bench at tt ran through all 30 samples (t8/offset_tt) with a
+sigma of 1.38 mV. The model bench gave a residue against the transistors of
+0.436 mV at ss_hot and 0.564 mV at ff_hot (t8/model_CORNER). The same runs
+read an INL after calibration of 0.78 LSB at ss_hot, where it passes for the
+first time on this OTA, and 1.003 LSB at ff_hot, which misses the row of at
+most 1 LSB (0.864 LSB on commit f6688aa). The INL before calibration at
+ff_hot rose from 2.041 to 2.508 LSB and the OTA gain that the model reads
+fell from 55.9 to 55.0 dB, with cal_fail clear. The settling error at ff_hot
+is 0.0466 mV, within the 0.05 mV allowed but with less margin than the
+0.0349 mV of ota-1.
+
+The servos that hold the output common mode in the opened decks of the model
+bench still start from vbcm with a gain of 100. With the cmfb on the tail
+they settle with the outputs (vbn - vbcm) / 100 above vcm, about 2.6 mV at
+tt and 5.2 mV at ss_cold by the operating points of ota-6. The loop bench's
+servos now start from vbn.
+
+The convert bench gave the figures below on the same commit.
+
+==========================  ======  =======  ======  ======
+Figure (convert)            tt      ss_cold  ff_hot  ss_hot
+==========================  ======  =======  ======  ======
+gain_error_pct              0.581   0.547    0.693   0.685
+sub_bin_width_lsb           1.0538  1.0506   1.0646  1.0638
+fit_residual_mv             0.095   0.075    0.078   0.159
+error_lsb                   1       1        1       1
+power_mw                    0.6166  0.5632   0.6826  0.5977
+==========================  ======  =======  ======  ======
+
+The power at tt rose from 0.5957 to 0.6166 mW, within the row of at most
+1 mW. The tail now carries whatever current the loads on vbcm pass, which is
+about 4 % more than the mirror from vbn gave. The convert bench at the
+crossing ff, 1.71 V, 125 C was still running when this note was written
+(t8/convert_ffls).

@@ -274,7 +274,7 @@ T {input diode, 6.4 um, so every mirror carries 1.25 times its 8 um current, for
 T {mirror gate filter, about 40 kOhm} 470 -480 0 1 0.2 0.2 {}
 T {mirror gate filter, 0.8 pF} 500 -150 0 0 0.2 0.2 {}
 T {cmfb refresh level, filtered apart from the mirrors so refresh charge never moves them} 720 -390 0 0 0.2 0.2 {}
-T {p cascode bias diode, 7/2, strong enough to hold the loads at the edge of saturation} 680 -640 0 1 0.2 0.2 {}
+T {p cascode bias diode, 7/2, raises vbpc so the loads run in triode at a small drain-source voltage} 680 -640 0 1 0.2 0.2 {}
 T {p cascode bias sink, 5 uA} 700 -285 0 1 0.2 0.2 {}
 T {cascode gate decoupling, 0.5 pF} 960 -545 0 0 0.2 0.2 {}
 T {load replica at the OTA density, gives vbcm} 1440 -650 0 0 0.2 0.2 {}
