@@ -303,18 +303,16 @@ servos now start from vbn.
 
 The convert bench gave the figures below on the same commit.
 
-==========================  ======  =======  ======  ======
-Figure (convert)            tt      ss_cold  ff_hot  ss_hot
-==========================  ======  =======  ======  ======
-gain_error_pct              0.581   0.547    0.693   0.685
-sub_bin_width_lsb           1.0538  1.0506   1.0646  1.0638
-fit_residual_mv             0.095   0.075    0.078   0.159
-error_lsb                   1       1        1       1
-power_mw                    0.6166  0.5632   0.6826  0.5977
-==========================  ======  =======  ======  ======
+==========================  ======  =======  ======  ======  ==========
+Figure (convert)            tt      ss_cold  ff_hot  ss_hot  ff, 1.71 V
+==========================  ======  =======  ======  ======  ==========
+gain_error_pct              0.581   0.547    0.693   0.685   0.777
+sub_bin_width_lsb           1.0538  1.0506   1.0646  1.0638  1.0727
+fit_residual_mv             0.095   0.075    0.078   0.159   0.124
+error_lsb                   1       1        1       1       1
+power_mw                    0.6166  0.5632   0.6826  0.5977  0.6041
+==========================  ======  =======  ======  ======  ==========
 
 The power at tt rose from 0.5957 to 0.6166 mW, within the row of at most
 1 mW. The tail now carries whatever current the loads on vbcm pass, which is
-about 4 % more than the mirror from vbn gave. The convert bench at the
-crossing ff, 1.71 V, 125 C was still running when this note was written
-(t8/convert_ffls).
+about 4 % more than the mirror from vbn gave.
