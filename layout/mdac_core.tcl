@@ -19,10 +19,10 @@ array set device {
     tg_p1     {pfet_01v8_lvt 8    0.35 1  1}
     cmfb_n    {nfet_01v8_lvt 0.42 0.15 1  1}
     cmfb_p    {pfet_01v8_lvt 0.84 0.35 1  1}
-    tail      {nfet_01v8     11.5 1    8  1}
-    pair      {nfet_01v8     10   1    20 1}
-    ncas      {nfet_01v8     5    0.5  2  4}
-    pcas      {pfet_01v8     5    0.5  2  4}
+    tail      {nfet_01v8     10.4 1    10 1}
+    pair      {nfet_01v8     10   0.7  20 1}
+    ncas      {nfet_01v8     7.5  0.5  4  4}
+    pcas      {pfet_01v8     5    0.5  6  4}
     load      {pfet_01v8     5    1    12 1}
 }
 
@@ -479,8 +479,8 @@ proc group {row name x terminals {copies ""}} {
 # vcmfb floats between refreshes, so any charge coupled onto it stays as a
 # common-mode error. Its tracks and those of the refresh nodes lie beyond
 # every clock, decision, bottom-plate and input track, so no link of those
-# runs beside them or crosses them, and they sit between vbcm and nodes that
-# move only by vcmfb - vbcm.
+# runs beside them or crosses them, and they sit between vbn and nodes that
+# move only by vcmfb - vbn.
 
 # Nets of the switches and the amplifier share tracks where their spans do
 # not overlap, the amplifier's on the left and the switches' on the right.
@@ -490,14 +490,14 @@ set tracks(B) {
     smpe/ph_ref vcmi/ph_sh
     inp inn vcm sp sn
     - b1p - b2p - b1n - b2n -
-    vbcm/tail vcmfb/xn sgp/xp sgn/vbnc vbn
+    vbn/tail vcmfb xn sgp/xp sgn/vbnc
 }
 set tracks(T) {
     sumn/ph_sh_b/dn vrefn vdda - sump/ph_ref_b - vbpc/amp_b/dn_b yn/inp yp/inn vssa
     dp outp/dp_b dz outn/dz_b - b1p - b2p - b1n - b2n -
     smpe_b/smp_b
     - vcmi/vrefp vcm sp sn
-    sgn sgp vcmfb vbcm
+    sgn sgp vcmfb vbcm/vbn
 }
 
 # Nets in both channels, joined in blocks of columns: the summing nodes and
@@ -555,8 +555,8 @@ set gates {
     xm15 sgn  vcmfb ph_sh  ph_sh_b  c
     xm1  sp   vcm   ph_ref ph_ref_b c
     xm5  sn   vcm   ph_ref ph_ref_b c
-    xm3  sgp  vbcm  ph_ref ph_ref_b c
-    xm7  sgn  vbcm  ph_ref ph_ref_b c
+    xm3  sgp  vbn   ph_ref ph_ref_b c
+    xm7  sgn  vbn   ph_ref ph_ref_b c
 }
 
 # ------------------------------------------------------------------------------
@@ -576,7 +576,7 @@ proc joins {nets x} {
     return [expr {$x + 0.6}]
 }
 
-# The cmfb switches take b (vcmfb, outp, outn, vcm or vbcm) farthest from the
+# The cmfb switches take b (vcmfb, outp, outn, vcm or vbn) farthest from the
 # gate link and a supply shield before the gate link, so no phase line runs
 # beside vcmfb or a refresh node for the height of a channel: charge that a
 # phase edge couples onto them stays on vcmfb as a common-mode error.
@@ -619,15 +619,15 @@ set x [group N pair $x_amp {
 }]
 array unset left_x
 set x [group N tail [expr {$x + 0.6}] {
-    tail sd {0 {1 3 5 7}}
-    vssa sd {0 {0 2 4 6 8}}
-    vbn  gate {0}
+    tail sd {0 {1 3 5 7 9}}
+    vssa sd {0 {0 2 4 6 8 10}}
+    vcmfb gate {0}
 }]
 set x [group N ncas [expr {$x + 0.6}] {
-    xn   sd {0 {0 2} 3 {0 2}}
-    xp   sd {1 {0 2} 2 {0 2}}
-    outn sd {0 1 3 1}
-    outp sd {1 1 2 1}
+    xn   sd {0 {0 2 4} 3 {0 2 4}}
+    xp   sd {1 {0 2 4} 2 {0 2 4}}
+    outn sd {0 {1 3} 3 {1 3}}
+    outp sd {1 {1 3} 2 {1 3}}
     vbnc gate {0 1 2 3}
 }]
 set x_n $x
@@ -636,13 +636,13 @@ set x [group P load $x_amp {
     yn   sd {0 {0 4 8 12}}
     yp   sd {0 {2 6 10}}
     vdda sd {0 {1 3 5 7 9 11}}
-    vcmfb gate {0}
+    vbcm gate {0}
 }]
 set x [group P pcas [expr {$x + 0.6}] {
-    yn   sd {0 {0 2} 3 {0 2}}
-    yp   sd {1 {0 2} 2 {0 2}}
-    outn sd {0 1 3 1}
-    outp sd {1 1 2 1}
+    yn   sd {0 {0 2 4 6} 3 {0 2 4 6}}
+    yp   sd {1 {0 2 4 6} 2 {0 2 4 6}}
+    outn sd {0 {1 3 5} 3 {1 3 5}}
+    outp sd {1 {1 3 5} 2 {1 3 5}}
     vbpc gate {0 1 2 3}
 }]
 set x [expr {max($x_n, $x) + 0.6}]

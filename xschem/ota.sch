@@ -9,16 +9,16 @@ C {devices/ipin.sym} 100 -200 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} 540 -200 0 1 {name=p1 lab=inn}
 C {devices/opin.sym} 540 -380 0 0 {name=p2 lab=outp}
 C {devices/opin.sym} 100 -380 0 1 {name=p3 lab=outn}
-C {devices/ipin.sym} 280 -510 0 0 {name=p4 lab=vcmfb}
-C {devices/ipin.sym} 220 -60 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 280 -510 0 0 {name=p4 lab=vbp}
+C {devices/ipin.sym} 220 -60 0 0 {name=p5 lab=vcmfb}
 C {devices/ipin.sym} 280 -290 0 0 {name=p6 lab=vbnc}
 C {devices/ipin.sym} 280 -410 0 0 {name=p7 lab=vbpc}
 C {devices/iopin.sym} 100 -620 0 1 {name=p8 lab=vdda}
 C {devices/iopin.sym} 100 20 0 1 {name=p9 lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=M1
 L=1
-W=92
-nf=8
+W=104
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 180 -200 0 0 {name=M2
-L=1
+L=0.7
 W=100
 nf=10
 mult=1
@@ -44,7 +44,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 460 -200 0 1 {name=M3
-L=1
+L=0.7
 W=100
 nf=10
 mult=1
@@ -59,8 +59,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 220 -320 0 1 {name=M4
 L=0.5
-W=20
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,8 +73,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 420 -320 0 0 {name=M5
 L=0.5
-W=20
-nf=4
+W=60
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,8 +87,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 220 -440 0 1 {name=M6
 L=0.5
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,8 +101,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 420 -440 0 0 {name=M7
 L=0.5
-W=20
-nf=4
+W=60
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -162,13 +162,13 @@ N 440 -170 440 -120 {lab=tail}
 N 200 -120 320 -120 {lab=tail}
 N 320 -120 440 -120 {lab=tail}
 N 320 -120 320 -90 {lab=tail}
-N 220 -60 280 -60 {lab=vbn}
+N 220 -60 280 -60 {lab=vcmfb}
 N 100 -200 160 -200 {lab=inp}
 N 480 -200 540 -200 {lab=inn}
-N 240 -540 320 -540 {lab=vcmfb}
-N 320 -540 400 -540 {lab=vcmfb}
-N 320 -540 320 -510 {lab=vcmfb}
-N 280 -510 320 -510 {lab=vcmfb}
+N 240 -540 320 -540 {lab=vbp}
+N 320 -540 400 -540 {lab=vbp}
+N 320 -540 320 -510 {lab=vbp}
+N 280 -510 320 -510 {lab=vbp}
 N 240 -440 320 -440 {lab=vbpc}
 N 320 -440 400 -440 {lab=vbpc}
 N 320 -440 320 -410 {lab=vbpc}
@@ -200,12 +200,12 @@ C {devices/lab_wire.sym} 440 -490 0 0 {name=l55 lab=yp}
 C {devices/lab_wire.sym} 200 -260 0 0 {name=l56 lab=xn}
 C {devices/lab_wire.sym} 440 -260 0 0 {name=l57 lab=xp}
 C {devices/lab_wire.sym} 260 -120 0 0 {name=l58 lab=tail}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 40 -550 0 1 0.2 0.2 {}
-T {p cascode, sized with the n cascode} 40 -450 0 1 0.2 0.2 {}
-T {n cascode, short L for a fast pole at the pair drain} 40 -330 0 1 0.2 0.2 {}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 80 -235 0 1 0.2 0.2 {}
-T {load, L 1 and about 0.2 V overdrive for low offset and noise} 600 -550 0 0 0.2 0.2 {}
-T {p cascode, sized with the n cascode} 600 -450 0 0 0.2 0.2 {}
-T {n cascode, short L for a fast pole at the pair drain} 600 -330 0 0 0.2 0.2 {}
-T {input pair, W/L 100/1 for 1 mV offset sigma} 560 -235 0 0 0.2 0.2 {}
-T {tail, 11.5 x the bias diode for 115 uA} 470 -70 0 0 0.2 0.2 {}
+T {load, 30/1 in triode on a fixed gate, its low and steady resistance sets the gain} 40 -550 0 1 0.2 0.2 {}
+T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 40 -450 0 1 0.2 0.2 {}
+T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 40 -330 0 1 0.2 0.2 {}
+T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 80 -235 0 1 0.2 0.2 {}
+T {load, 30/1 in triode on a fixed gate, its low and steady resistance sets the gain} 600 -550 0 0 0.2 0.2 {}
+T {p cascode, 60/0.5 for a low saturation voltage at the top of the swing} 600 -450 0 0 0.2 0.2 {}
+T {n cascode, 60/0.5 for a low saturation voltage at the bottom of the swing} 600 -330 0 0 0.2 0.2 {}
+T {input pair, 100/0.7, area for offset, L below 1 to cut the gate load on the summing nodes} 560 -235 0 0 0.2 0.2 {}
+T {tail, 104/1, common-mode control on its gate, because the triode loads have too little gain for it, sized so its gate rests near vbn} 470 -70 0 0 0.2 0.2 {}
