@@ -283,7 +283,7 @@ ig_${s}_p 0 ${s}_gatep dc 0 ac 0
 ig_${s}_n 0 ${s}_gaten dc 0 ac 0
 l_${s}_p  ${s}_sump vcmi 1k
 l_${s}_n  ${s}_sumn vcmi 1k
-b_${s}_servo ${s}_servo 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(${s}_outp) + v(${s}_outn)) / 2 - v(vcm))))'
+b_${s}_servo ${s}_servo 0 v = 'max(0, min(v(vdda), v(vbn) + 100 * ((v(${s}_outp) + v(${s}_outn)) / 2 - v(vcm))))'
 l_${s}_cm ${s}_servo ${s}_cmfb 1meg
 }]
         append checks "let ${s}_cm = (v(${s}_outp) + v(${s}_outn)) / 2 - v(vcm)\n"

@@ -33,7 +33,7 @@ ccmpn aoutn 0 40f
 
 lsump asump vcmi 1k
 lsumn asumn vcmi 1k
-basrv asrv 0 v = 'max(0, min(v(vdda), v(vbcm) + 100 * ((v(aoutp) + v(aoutn)) / 2 - v(vcm))))'
+basrv asrv 0 v = 'max(0, min(v(vdda), v(vbn) + 100 * ((v(aoutp) + v(aoutn)) / 2 - v(vcm))))'
 lacm  asrv acmfb 1meg
 
 * Sampled charge of stage A per unit input capacitance, as a voltage. A probe
