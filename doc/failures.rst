@@ -1741,3 +1741,35 @@ old search's path. Its uneven stages read 0.929 LSB after calibration against
 0.665 LSB with the first cut. The bench took 8.5 CPU minutes. The bound is
 not kept until the bench passes with it, which needs a short count chosen on
 the new path and a look at the uneven case.
+
+66. End codes lost to the converter's own range
+===============================================
+
+With the lean OTA of note 52 and the calibration of note 55, the model bench
+at tt (commit 54b1c82 with the OTA of 76d3ff9, run folder /work/runs/lead/model1)
+read an INL after calibration of 1.164 LSB on set seed103, because codes
+1022 and 1023 were never produced. The raw code of every set saturates at
+inputs that span only 1024.0 to 1024.4 codes of the monitor's transfer at tt,
+ss_cold and ff_hot, and stage A of seed103 shifts that span by about 3 LSB
+(raw code saturated below -0.6036 V and above +0.5965 V). A calibration that
+holds its offset to the monitor then loses the codes beyond the saturated
+input at one end. Recovered off line with the ring's own vector and the
+code range centred between the recoveries of the two saturated raw codes
+(55555 and 2aaaa), the same ramp produced every code and read 0.506 LSB.
+
+cal_unit now recovers the two saturated ordinary codes with the best vector
+at the end of a calibration (phases CENTER_START and CENTER, ten clocks) and
+subtracts the midpoint of the two values from every recovered value, so the
+code range sits in the middle of the converter's own range. The ring of
+seed103 at tt then read 0.506 LSB with every code produced (commit e5011f2),
+and the logic bench checks that the saturated codes recover to equal
+distances from mid-scale. The converter keeps the offset of its range
+against the monitor, at most half the shift of that range (model.offset_lsb).
+The model bench at the four corners on commit bf6fbb3 lost no end code on any
+of its four sets and two floor rings.
+
+The floor rings' error-free stages now take 0.6 V as their reference. On the
+0.5985 V that reaches the core a stage of gain 2 ends 0.25 % short of the
+monitor's range, so it loses end codes whatever the calibration does, and the
+stretch of its half-LSB raw levels to the monitor's slope costs the sawtooth
+of note 61.
