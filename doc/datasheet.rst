@@ -14,12 +14,14 @@ conversion. Each stage holds a telescopic cascode OTA with switched-capacitor
 common-mode feedback, C1 = C2 = 0.5 pF in cap_mim_m3_1 units, low-threshold
 switches and two StrongARM comparators with thresholds at +-150 mV.
 
-The OTAs are biased lean, so their gain falls near the edges of the swing.
-The calibration unit fits a gain and an offset to each sub-range of each
-stage from 40 reference codes of the chip's 12-bit monitor converter, and
-recovers the 10-bit code from the 19-bit raw redundant code. The final bit
-stands for +-Vref/4 of the last residue, and the code is floor(x + 512)
-clipped to 0 to 1023.
+The OTAs are lean. Their p-channel loads work in triode and set a low,
+steady gain, so each stage's closed-loop gain lies 0.5 to 0.8 % below 2, and
+the gain changes near the edges of the swing. The calibration unit fits a
+gain and an offset to each sub-range of each stage from 40 reference codes
+of the chip's 12-bit monitor converter, and recovers the 10-bit code from
+the 19-bit raw redundant code. The final bit stands for +-Vref/4 of the last
+residue, and the code is floor(x - c + 512) clipped to 0 to 1023, where c
+centres the code range in the converter's own range (section 1.1).
 
 One conversion takes seven periods of the 7 MHz clock. While start is high
 the converter converts frame after frame, and done is high for one clock
@@ -29,9 +31,40 @@ tracking, and rst_n returns it there. Each rising edge of cal_en starts one
 calibration, and code[9:0] keeps the previous correction until the new one
 is complete. The adaptation pauses in every clock in which a conversion is
 recovered (5 of the 7 clocks of a frame), so it runs about 3.5 times faster
-with start low. A calibration of 2552 to 4096 evaluations took 0.64 to 1.02
-million clocks (91 to 146 ms) with start low in the ring runs of the model
-bench at tt (CI e732ba8).
+with start low.
+
+1.1 Calibration
+---------------
+
+Each training pair is one training frame, nine clock periods long, in which
+the ring resolves thirteen 1.5-bit cycles and the final bit (a 27-bit raw
+code, 1/16 LSB), so that each point is far finer than the output code.
+While a monitor code waits for its conversion the calibration unit asks the
+sequencer for a training frame, and the frame that starts next samples the
+input. A training frame gives no done. The input level must be held from the
+rise of mon_valid to the end of that frame. Ordinary conversions keep nine
+cycles and the final bit in seven clock periods.
+
+mon_code is taken at the clock edge at which the first synchroniser flop sees
+mon_valid high, so it must be settled when mon_valid rises and held for one
+clock period (143 ns) after the rise.
+
+The metric is the sum of the distances of the 40 recovered points from the
+monitor's own line, four monitor codes per LSB through mid-scale. The search
+adapts the twelve parameters from the vector in use until the metric is
+within its bound (4 LSB, rising by 0.5 LSB after four sweeps without a gain)
+or until 4096 evaluations, about 1.33 million clocks. A calibration whose
+best metric lies above 8 LSB, or whose pairs were garbled or all equal, ends
+with cal_fail set and keeps the vector in use. Good training reached 3.75 to
+5.98 LSB in the ring runs of design failure note 58.
+
+The converter's own range is only a few codes wider than the monitor's full
+scale, and a stage offset of a few millivolts moves it against the monitor.
+At the end of a calibration the unit recovers the two saturated raw codes
+(every cycle at d = +1, and every cycle at d = -1) with the new vector and
+subtracts their midpoint c from every recovered value, so that codes 0 and
+1023 are both produced. The calibrated converter then keeps the offset of
+its range against the monitor (model.offset_lsb).
 
 2. Block diagram
 ================
@@ -108,11 +141,11 @@ The converter pins are listed below. Differential values are taken as
    * - mon_code[11:0]
      - digital in
      - Monitor reference code, clip(floor((vin / 1.2 V + 0.5) x 4096), 0,
-       4095), stable while mon_valid is high
+       4095), settled when mon_valid rises and held for one clock period
    * - mon_valid
      - digital in
      - Asynchronous, each rising edge during a calibration pairs mon_code
-       with the next sampling instant
+       with the sampling instant of the next training frame
    * - code[9:0]
      - digital out
      - Calibrated code, valid with done
@@ -129,7 +162,8 @@ The converter pins are listed below. Differential values are taken as
    * - cal_fail
      - digital out
      - Set when a calibration ended with a best metric above 8 LSB, with
-       garbled pairs, or with all monitor codes equal
+       garbled pairs, or with all monitor codes equal; such a calibration
+       keeps the vector in use
    * - vdda, vssa
      - supply
      - Analog supply and ground
