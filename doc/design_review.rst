@@ -246,6 +246,29 @@ limit. They have not yet had a review by readers outside the design.
        cells alone.
      - Chains of kit cells spread 2.16 to 1 over the crossings, more than
        the 2 to 1 of the non-overlap window (design failure note 37).
+   * - Training conversions run in frames of nine clock periods with
+       thirteen 1.5-bit cycles, which the calibration unit asks the
+       sequencer for.
+     - Each training point of one ordinary conversion was up to 0.5 LSB off
+       its monitor code, more than the error that the calibration removed
+       (review finding G1). Ordinary conversions keep nine cycles and the
+       final bit in seven periods.
+   * - The metric measures each point against the monitor's own line, four
+       monitor codes per LSB through mid-scale, and not against the line
+       through the end points of the training points.
+     - A line through the end points leaves the overall gain free, and the
+       search stretched the transfer by several percent. The end points of
+       the monitor's transfer give the line.
+   * - The calibration centres the code range between the recoveries of the
+       two saturated raw codes.
+     - The converter's range is only a few codes wider than full scale, so
+       codes 0 and 1023 are produced only if the code range sits in the
+       middle of it (design failure note 66).
+   * - The common-mode feedback drives the OTA's tail, and the triode loads
+       sit on a fixed bias.
+     - The loads set the low differential gain, and in triode they carried
+       too little common-mode gain for the startup row (design failure
+       note 52).
 
 4. Review of the first circuit
 ==============================
@@ -394,3 +417,118 @@ in doc/failures.rst.
      - Row offset, the README's table of results, doc/datasheet.rst, and
        `make netlist`, which gives the same netlists as before the redraw
        (compared line by line for every leaf).
+
+5. Review of the signed-off converter
+=====================================
+
+The converter signed off at commit 65a5041 was read and run by reviewers
+outside the design: CI on a clean clone, the convert bench on levels of its
+own at tt, ss_cold and two crossings, the offset bench on another mismatch
+draw, the model ring on another training pattern and the calibration unit
+under bad monitor input. Their findings are listed below with the fix and the
+run or row that covers each. The CI figures are those of the run named in the
+README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The calibration moved the INL by -0.43 to +0.17 LSB and the SNDR by
+       -1.0 to +0.6 dB in the twelve CI runs. Trained on uneven levels in
+       shuffled order, 6 of 12 runs read 1.24 to 1.52 LSB after calibration
+       against 0.73 to 0.97 before. Each training point was one 10-bit
+       conversion, up to 0.5 LSB off its monitor code.
+     - serious
+     - Training frames of thirteen cycles (two clocks longer, used only for
+       training conversions) resolve each point to 1/16 LSB, and each point
+       is measured against the monitor's own line. Two training patterns,
+       evenly spaced and shuffled uneven levels with a smooth monitor INL,
+       in CI and in the sweep.
+     - Rows inl and sndr at four corners on two patterns, the INL and SNDR
+       before calibration printed beside them, figure model.floor_inl_reached_lsb
+       and ``make model_sweep``. The floor stays above its aim (design
+       failure note 61).
+   * - G2
+     - Stage gain 1.9943 to 1.9945 at tt, so the INL before calibration was
+       already within 1 LSB and the calibration had nothing to remove.
+     - serious
+     - OTA with lower gain from its loads and cascodes (design failure notes 47 and 52), a closed-loop
+       gain error of 0.547 to 0.693 % at the four corners.
+     - convert.gain_error_pct and convert.sub_bin_width_lsb at every corner,
+       loop.gm_us, loop.load_ff and loop.tau_ns, and the INL before
+       calibration (model.inl_before_lsb).
+   * - G3
+     - At ss, 1.71 V, 125 C the OTA ran out of swing (stage dispersion
+       1.463 mV, residue 2.45 mV, settling 0.0745 mV), and at ff, 1.71 V,
+       125 C the dispersion read 0.997 mV, a miss no list named.
+     - serious
+     - ss_hot is a locked corner. Wider cascodes, a lower n-cascode gate and
+       tail, and a shorter input pair give the cascodes headroom there.
+     - Every row at ss_hot, and the convert bench at ff, 1.71 V, 125 C in
+       ``make crossings``.
+   * - G4
+     - After calibration 1 to 3 end codes were never produced, and the code
+       density took the codes reached as its ends.
+     - serious
+     - Code density with the end codes 0 and 1023. The converter's range is
+       only a few codes wider than full scale, so the calibration unit
+       centres its code range between the recoveries of the two saturated
+       raw codes; the offset against the monitor is printed.
+     - Row end_codes_lost, and model.offset_lsb and model.gain_error_pct.
+   * - G5
+     - The INL margin of 0.027 LSB at ss_cold was smaller than its own
+       spread from noise and training draw.
+     - serious
+     - Two training patterns in CI and a sweep of eight sets on both patterns
+       at every corner outside CI.
+     - Row inl, and ``make model_sweep`` recorded in the crossings document.
+   * - G6
+     - SFDR 66.99 dB at ff_hot against the stretch aim of 72 dB.
+     - minor
+     - Traced to the calibration's vector (design failure note 42);
+       the model's own errors leave spurs near -85 dBc.
+     - Row sfdr (stretch).
+   * - G7
+     - Summing nodes of 101.6 and 111.6 fF, unequal.
+     - minor
+     - Left to the redrawn core of the layout work that follows.
+     - signoff/pending (mdac_core_area names the redraw).
+   * - G8
+     - The drawn core is 1.7 times its area budget.
+     - minor
+     - Left to the redrawn core of the layout work that follows.
+     - signoff/pending, row mdac_core_area.
+   * - G9
+     - A calibration takes up to a million clocks with conversions stopped.
+     - minor now
+     - Left to the background calibration.
+     - signoff/pending, row background_calibration.
+   * - G10
+     - The ring's 1 ps precision made the sine record 2039.012 cycles, and
+       the plotted spectrum leaked.
+     - minor
+     - The ring runs at 1 fs and takes the sine frequency from the clock
+       period as simulated.
+     - The model bench fails if a plain FFT and the sine fit differ by more
+       than 3 dB, and doc/spectrum.png is that record's.
+   * - G11
+     - A calibration that ended with cal_fail loaded its vector anyway (INL
+       0.698 to 8.342 LSB with a noisy monitor).
+     - serious
+     - A failed calibration keeps the vector in use.
+     - Logic bench case with monitor codes off by up to 10 LSB, and
+       ``make model_monitor`` with a noisy monitor in the ring.
+   * - G12
+     - mon_code was read three clocks after mon_valid rose.
+     - minor
+     - mon_code is taken at the clock edge at which the first synchroniser
+       flop sees mon_valid, and must be held one clock period (143 ns) from
+       the rise of mon_valid.
+     - Logic bench case with a one-clock mon_valid and mon_code changed
+       2 ns after it falls.
