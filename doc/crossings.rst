@@ -197,3 +197,22 @@ without losing the dispersion at ff_hot (failure note 24).
 ss_hot (ss, 1.71 V, 125 C, res and cap high) should become a locked corner. It
 is the slowest of all the crossings for the logic, the switches and the OTA
 together, and it is the only crossing at which an analog row misses.
+
+5. Lean OTA
+===========
+
+ss_hot is now a locked corner, so every row of signoff/spipwl.toml holds
+there in CI, and the sections above keep the history of the telescopic OTA
+that ran out of swing. The lean OTA has wider cascodes (60/0.5), a shorter
+input pair (100/0.7), triode loads on a fixed bias and its common-mode
+feedback on the tail (design failure notes 47 and 52). `make crossings` now
+also runs the convert bench at ff_hot_low_supply, where the old OTA's stage
+dispersion read 0.997 mV, a miss that no list named.
+
+On the circuit of commit 94e6132 the convert bench at ff_hot_low_supply gave
+a gain error of 0.777 %, a stage dispersion of 0.124 mV, a worst code error
+of 1 LSB and 0.6041 mW, and the loop bench there a settling error of
+0.0365 mV with phase margins of 91.0 and 136.3 degrees (`signoff sim
+benches/crossings.toml` on one bench at that crossing, outside CI). The
+startup deck was not run at that crossing, and the other four crossings were
+not rerun with the lean OTA.
