@@ -5,10 +5,13 @@ multi-rail power-management chip. A bottom-plate sampling front end loads a
 differential input of 1.2 Vpp around 0.9 V onto stage A. Two identical 1.5-bit
 MDAC stages, A and B, pass the residue back and forth for nine cycles, and a
 final bit ends each conversion of seven 7 MHz clock periods. The residue
-amplifiers are lean telescopic cascode OTAs whose gain falls near the edges of
-their swing. Logic fits a gain and an offset to each sub-range of each stage
-and recovers the code from the 19-bit raw redundant code (a final bit worth
-+-Vref/4, code = floor(x + 512)).
+amplifiers are lean telescopic cascode OTAs whose triode loads hold each
+stage's closed-loop gain 0.5 to 0.8 % below 2, so the converter reads about
+2 LSB of INL before calibration. Logic fits a gain and an offset to each
+sub-range of each stage from 40 training conversions of thirteen cycles, and
+recovers the code from the 19-bit raw redundant code (a final bit worth
++-Vref/4, code = floor(x - c + 512), with c centring the code range in the
+converter's own range).
 
 Every analog block exists in transistors, and the whole converter, with its
 synthesised sequencer and clock generator in sky130_fd_sc_hd cells, converts
@@ -39,17 +42,17 @@ The converter is built from the blocks below.
 | Block | Source | Contents |
 |---|---|---|
 | tg | xschem/tg.sch | transmission gate, nfet_01v8_lvt 2/0.15 and pfet_01v8_lvt 8/0.35, scaled with m |
-| ota | xschem/ota.sch | telescopic cascode, NMOS pair 100/1 |
+| ota | xschem/ota.sch | telescopic cascode, NMOS pair 100/0.7, cascodes 60/0.5, triode loads, cmfb on the tail |
 | cmfb | xschem/cmfb.sch | switched-capacitor common-mode feedback with minimum low-threshold switches |
-| bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi replica |
+| bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi and load replicas, filtered tail level vbn |
 | comparator | xschem/comparator.sch | StrongARM with threshold inputs and a cleared set-reset latch |
 | ladder | xschem/ladder.sch | res_high_po ladder, taps 0.975, 0.9 and 0.825 V, MIM decoupling |
-| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 224.1 x 134.4 um |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 30501 um2 |
 | mdac_stage | spice/mdac_stage.spice | core, two comparators, threshold select, DAC decoder |
 | frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
 | clkgen | spice/clkgen.spice | non-overlapping phases in kit cells, lead and gap from RC sections of res_high_po and nfet gates |
-| sequencer | rtl/sequencer.sv | frame of seven periods, raw code capture, synthesised by Yosys |
-| cal_unit | rtl/cal_unit.sv | stage error vector of 12 values, recovery with two multiply-adds a clock, training on 40 monitor codes |
+| sequencer | rtl/sequencer.sv | frame of seven periods, training frame of nine, raw code capture, synthesised by Yosys |
+| cal_unit | rtl/cal_unit.sv | stage error vector of 12 values, recovery with two multiply-adds a clock, training on 40 monitor codes in training frames, centred code range |
 | model | model/stage.sv, model/ring_tb.sv | real-number stage and the ring with the sequencer and cal_unit in Icarus |
 | adc_core | spice/adc_core.spice | the whole converter |
 
