@@ -47,7 +47,7 @@ The converter is built from the blocks below.
 | bias | xschem/bias.sch | mirror of the 10 uA bench current, vcmi and load replicas, filtered tail level vbn |
 | comparator | xschem/comparator.sch | StrongARM with threshold inputs and a cleared set-reset latch |
 | ladder | xschem/ladder.sch | res_high_po ladder, taps 0.975, 0.9 and 0.825 V, MIM decoupling |
-| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 30501 um2 |
+| mdac_core | spice/mdac_core.spice, layout/mdac_core.tcl | OTA, cmfb, C1 = C2 = 0.5 pF in 0.25 pF MIM units, switches; drawn, 227.0 x 134.4 um |
 | mdac_stage | spice/mdac_stage.spice | core, two comparators, threshold select, DAC decoder |
 | frontend | spice/frontend.spice | track and ring switch pairs with their drivers and break-before-make, and the matching dummy on stage B |
 | clkgen | spice/clkgen.spice | non-overlapping phases in kit cells, lead and gap from RC sections of res_high_po and nfet gates |
