@@ -69,79 +69,90 @@ rest of those rows, with the routing channels above and below them.
 
 The table below holds every locked row and the project's own rows, as
 `signoff run signoff/spipwl.toml` measured them in .ci/run on a clean clone
-of commit e732ba8 with an empty HOME. That run ended SIGNOFF PASS, as did
-signoff/mdac_core.toml. Each value is the worst over the corners that the
-row covers. The netlist column says whether mdac_core was simulated from its
-extraction or everything from schematics. CPU is the figure that a command
-bench printed in that run, on eight cores shared by every bench. The decks
-print no CPU figure, so their column gives the CPU of runs of the same bench
-outside CI, marked "outside CI".
+of commit 7d450f7 with an empty HOME. signoff/mdac_core.toml ended SIGNOFF
+PASS in that run, and signoff/spipwl.toml SIGNOFF OPEN, with the project's
+own row calibration_floor as its one open item, which stands in
+`signoff/pending`. Each value is the worst over the four locked corners
+(tt, ss_cold, ff_hot, ss_hot) unless the row names fewer. Every bench that
+holds mdac_core simulated it from its extraction, and the other blocks from
+their schematics. CPU is the figure that a command bench printed in that
+run, a machine shared by every bench of the run.
 
-| Row | Limit | Value | Margin | Corner of the value | Bench | Netlist | CPU (min) |
+| Row | Limit | Value | Margin | Corner of the value (others) | Bench | CPU (min) |
+|---|---|---|---|---|---|---|
+| convert_tt, worst code error | at most 2 LSB | 1 LSB | 1 LSB | tt | convert | 13.8 at tt |
+| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | every corner | convert | 13.4 to 14.7 a corner |
+| power while converting | at most 1.0 mW | 0.6166 mW | 0.383 mW | tt | convert | with convert |
+| offset, sigma of 30 samples | at most 3.0 mV | 1.38 mV | 1.62 mV | tt, 30 seeds | offset | not printed |
+| pm_diff | at least 60 deg | 90.2 deg | 30.2 deg | ff_hot (tt 92.7, ss_cold 98.8, ss_hot 95.8) | loop | not printed |
+| pm_cm | at least 50 deg | 110.5 deg | 60.5 deg | ss_cold (tt 112.1, ff_hot 133.5, ss_hot 110.9) | loop | with loop |
+| startup, common-mode error 4 us after the ramp | at most 20 mV | 13.4 mV | 6.6 mV | ss_hot (tt 7.9, ss_cold 11.8, ff_hot 6.2) | startup | not printed |
+| inl, after calibration | at most 1 LSB | 0.877 LSB | 0.123 LSB | tt (ss_cold 0.811, ff_hot 0.725, ss_hot 0.800), worst of four stage sets | model | 16.1 to 16.8 a corner |
+| sndr, after calibration | at least 56 dB | 58.16 dB | 2.16 dB | ss_hot (tt 58.87, ss_cold 58.31, ff_hot 58.59), noise estimated | model | with model |
+| residue, model against transistors | at most 2 mV | 0.565 mV | 1.435 mV | ff_hot (tt 0.564, ss_cold 0.511, ss_hot 0.429) | model | with model |
+| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 70.34 dB, 0.877 LSB | | ss_cold, tt | model | with model |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | no corner (Icarus) | logic | not printed |
+| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.455 ns, 0.031 ns | | slow and fast Liberty corners, 5 % derate | flow | not printed |
+| stage_dispersion (own) | at most 0.3 mV | 0.159 mV | 0.141 mV | ss_hot (tt 0.095, ss_cold 0.075, ff_hot 0.078) | convert | with convert |
+| settling (own) | at most 0.05 mV | 0.0466 mV | 0.0034 mV | ff_hot (tt 0.0149, ss_cold 0.0437, ss_hot 0.0351) | loop | with loop |
+| end_codes_lost (own) | 0 | 0 | | every corner | model | with model |
+| cal_fail_good (own) | 0 | 0 | | every corner | model | with model |
+| calibration_floor (own, open) | at most 0.25 LSB | 0.479 LSB | -0.229 LSB | ss_hot (tt 0.143, ss_cold 0.125, ff_hot 0.445) | model | with model |
+| startup_judge_time (own) | 5 us | 5 us | | every corner | startup | with startup |
+| frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | not printed |
+| track_break, track_edge (own) | at least 0.3 ns, at most 1 ns | 0.69 ns, 0.78 ns | 0.39 ns, 0.22 ns | ff_hot, ss_hot | frontend | not printed |
+| comparator_decision (own) | at most 2 ns | 0.89 ns | 1.11 ns | ss_cold | comparator | not printed |
+| comparator_threshold (own) | at most 30 mV | 9.0 mV | 21 mV | ff_hot | comparator | not printed |
+| comparator_mismatch (own) | at most 150 mV, every sample | 38.1 mV | 111.9 mV | tt, sample 17 of 30 | comparator_mismatch | not printed |
+| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.76, 2.89 ns | 0.26, 0.11 ns | ff_hot, ss_cold | clkgen | not printed |
+| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.56, 0.96 ns | 0.06, 0.04 ns | ff_hot, ss_hot | clkgen | not printed |
+| sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | not printed |
+| sndr_nominal (own) | at least 56 dB | 59.0 dB | 3.0 dB | tt, nominal stages | model_nominal | not printed |
+
+The calibration is judged by what it gains. The table below gives, at each
+corner, the worst INL and SNDR of the four stage sets before calibration
+(the same records recovered with the ideal vector) and after it, in the same
+CI run. Two sets train on evenly spaced levels and two on a shuffled pattern
+of uneven levels whose monitor codes carry a smooth INL of 0.3 monitor codes.
+
+| Corner | Closed-loop gain error | INL before (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) | SFDR after (dB) | Floor (LSB) |
 |---|---|---|---|---|---|---|---|
-| convert_tt, worst code error | at most 2 LSB | 1 LSB | 1 LSB | tt | convert | extracted core | 15.5 at tt |
-| convert, worst code error | at most 3 LSB | 1 LSB | 2 LSB | every corner | convert | extracted core | 16.2 ss_cold, 14.8 ff_hot |
-| power while converting | at most 1.0 mW | 0.615 mW | 0.385 mW | tt | convert | extracted core | with convert |
-| offset, sigma of 30 samples | at most 3.0 mV | 1.40 mV | 1.60 mV | tt, 30 seeds | offset | extracted core | 22.1 for 30 samples |
-| pm_diff | at least 60 deg | 89.7 deg | 29.7 deg | ff_hot (tt 92.2, ss_cold 98.3) | loop | extracted core | under 1 a corner, outside CI |
-| pm_cm | at least 50 deg | 105.4 deg | 55.4 deg | tt (ss_cold 107.4, ff_hot 110.1) | loop | extracted core | with loop |
-| startup, common-mode error 4 us after the ramp | at most 20 mV | 11.3 mV | 8.7 mV | ss_cold (tt 3.3, ff_hot 10.6) | startup | extracted core | 10.6 at ss_cold in `signoff sim` on 0c663eb, outside CI |
-| inl, after calibration | at most 1 LSB | 0.973 LSB | 0.027 LSB | ss_cold (tt 0.914, ff_hot 0.853), worst of four stage sets | model | model, extracted core | 15.6 tt, 15.8 ss_cold, 16.0 ff_hot |
-| sndr, after calibration | at least 56 dB | 57.28 dB | 1.28 dB | ss_cold (tt 58.56, ff_hot 57.90), noise estimated | model | model, extracted core | with model |
-| residue, model against transistors | at most 2 mV | 1.545 mV | 0.455 mV | ff_hot (tt 0.876, ss_cold 0.622) | model | extracted core | with model |
-| sfdr, inl_fine (stretch) | 72 dB, 0.5 LSB | 66.99 dB, 0.973 LSB | | ff_hot, ss_cold | model | model | with model |
-| logic_bench, logic_reset | 0, 0 | 0 of 126800 checks, 0 | | no corner (Icarus) | logic | RTL | 5.4 to 6.0, outside CI |
-| route, setup_slack, hold_slack | 0, 0 ns, 0 ns | 0, 39.421 ns, 0.022 ns | 0, 39.421 ns, 0.022 ns | slow and fast Liberty corners, 5 % derate | flow | RTL through Yosys and OpenROAD | 17.5 |
-| stage_dispersion (own) | at most 0.3 mV | 0.244 mV | 0.056 mV | ff_hot (tt 0.141, ss_cold 0.150) | convert | extracted core | with convert |
-| settling (own) | at most 0.05 mV | 0.0401 mV | 0.0099 mV | ss_cold (tt 0.0119, ff_hot 0.0184) | loop | extracted core | with loop |
-| startup_judge_time (own) | 5 us | 5 us | | every corner | startup | extracted core | with startup |
-| frontend_ron (own) | at most 270 ohm | 123 ohm | 147 ohm | ss_cold | frontend | schematic | 0.2 a corner, outside CI |
-| track_break (own) | at least 0.3 ns | 0.69 ns | 0.39 ns | ff_hot | frontend | schematic | with frontend |
-| track_edge (own) | at most 1 ns | 0.55 ns | 0.45 ns | ff_hot | frontend | schematic | with frontend |
-| comparator_decision (own) | at most 2 ns | 0.89 ns | 1.11 ns | ss_cold | comparator | schematic | 1 to 2 a corner, outside CI |
-| comparator_threshold (own) | at most 30 mV | 9.0 mV | 21 mV | ff_hot | comparator | schematic | with comparator |
-| comparator_mismatch (own) | at most 150 mV, every sample | 38.1 mV | 111.9 mV | tt, sample 17 of 30 | comparator_mismatch | schematic | 4.1 for 30 samples, outside CI |
-| nonoverlap_min, nonoverlap_max (own) | 1.5 to 3 ns | 1.76, 2.89 ns | 0.26, 0.11 ns | ff_hot, ss_cold | clkgen | schematic | 1.5 to 2.9 a corner in `signoff sim` on 0099fc9, outside CI |
-| early_lead_min, early_lead_max (own) | 0.5 to 1 ns | 0.56, 0.94 ns | 0.06, 0.06 ns | ff_hot, ss_cold | clkgen | schematic | with clkgen |
-| sequencer_rtl, sequencer_gate, sequencer_reset (own) | 0 | 0, 0, 0 | | no corner (Icarus) | sequencer | RTL and gates | under 0.1 |
-| sndr_nominal (own) | at least 56 dB | 58.92 dB | 2.92 dB | tt, nominal stages | model_nominal | model, extracted core | 2.3 |
+| tt | 0.581 % | 1.881 | 0.877 | 55.39 | 58.87 | 71.91 | 0.143 |
+| ss_cold | 0.547 % | 2.028 | 0.811 | 54.34 | 58.31 | 70.34 | 0.125 |
+| ff_hot | 0.693 % | 2.448 | 0.725 | 53.26 | 58.59 | 73.40 | 0.445 |
+| ss_hot | 0.685 % | 2.534 | 0.800 | 52.95 | 58.16 | 72.66 | 0.479 |
+
+The calibration took the worst INL of a corner down by 1.00 to 1.73 LSB and
+its worst SNDR up by 3.0 to 5.2 dB, and no good training raised cal_fail. The floor is the INL after calibration of two rings whose
+stages are free of error, with the corner's noise. It misses its aim of
+0.25 LSB at ff_hot and ss_hot, where the same records recovered with the
+ideal vector already read 0.362 to 0.377 and 0.272 to 0.307 LSB. Nine 1.5-bit
+cycles and the final bit resolve half an LSB, so a calibrated transfer whose
+slope differs from the raw levels' grid collects one or three raw levels in
+some codes (design failure note 61). After calibration every code 0 to 1023
+is produced at every corner and set, because the calibration centres the
+code range in the converter's own range (design failure note 66). The
+converter then keeps an offset of up to 3.17 LSB against the monitor (ff_hot,
+model.offset_lsb), and a gain error within 0.041 %.
 
 The drawn core has its own configuration, signoff/mdac_core.toml, which ended
 SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
 capacitor_centroid (0 um between the centroids of C1 and C2, at most 0.5 um).
-The capacitors bench also prints the effective C1 and C2 with the extracted
-coupling (520.57 and 520.61 fF, a ratio error of -0.037 %) beside the kit's
-random ratio spread (0.042 % per sigma), and the loop bench prints the
-extracted summing-node wiring (101.6 fF on sump, 111.6 fF on sumn). The
-planted layout fault (two capacitor units swapped in the script) passes DRC
-and LVS and is caught by capacitor_centroid. The planted switch fault (a
-transmission gate in regular-threshold devices) is caught by frontend_ron
-(162 ohm to 89.7 kOhm of spread). The planted ladder fault (the two centre
-ladder resistors ten times too long) is caught by sndr_nominal (22.22 dB).
-The planted logic fault (stage A's vector in stage B's cycles) is caught by
-logic_bench (7065 failures). The three faults of the converter took 123 s.
+The loop bench prints the extracted summing-node wiring (96.81 fF on sump,
+106.98 fF on sumn) and, at each corner, gm, the summing-node load and the
+closed-loop time constant (1426.7 uS, 2221 fF and 4.61 ns at tt; 1186.4 uS,
+2408 fF and 5.57 ns at ss_hot). The planted layout fault (two capacitor units
+swapped in the script) passes DRC and LVS and is caught by
+capacitor_centroid. The planted switch fault (a transmission gate in
+regular-threshold devices), the ladder fault (the two centre ladder resistors
+ten times too long) and the logic fault (stage A's vector in stage B's
+cycles) were caught in the same run (3 of 3, 185 s).
 
-The INL after calibration is set mostly by the 40 training conversions, each
-of which is up to 0.5 LSB off its monitor code, and it moves by about
-0.25 LSB from one stage set or noise draw to another (design failure note
-35). Its margin at ss_cold is small for that reason. After calibration the
-converter does not reach up to 3 end codes, because the search leaves the
-overall offset free, and the code density takes the codes reached as its
-end codes (model.end_codes_lost 2, 3 and 2 at tt, ss_cold and ff_hot).
-
-At ss, 1.71 V, 125 C with res and cap high, a crossing that the locked
-corners leave out, the telescopic OTA runs out of swing. The INL after
-calibration is 1.471 LSB there and three rows of the stage miss as well
-(doc/crossings.rst, run outside CI); the case stands in `signoff/pending`.
-
-The CI run of e732ba8 took 174.9 CPU minutes with every ngspice run counted
-(the closing line of .ci/run) and 25.8 minutes of wall time on eight cores,
-within the 240 CPU minutes and 30 minutes aimed at. The convert and offset
-benches run their transient decks on ngspice's KLU solver. doc/cpu_budget.rst
-holds the predicted and measured tables. .ci/run on a clean clone of
-commit 7a35be1, the tree of this README's circuit with later documents,
-gave the same value for every row and figure of both configurations and
-ended SIGNOFF PASS on both, in 114.2 CPU minutes and 18.0 minutes.
+The CI run of 7d450f7 took 197.9 CPU minutes with every ngspice and vvp run
+counted (the closing line of .ci/run) and 30.9 minutes of wall time on eight
+cores, within the 240 CPU minutes but 0.9 minutes over the 30 minutes aimed
+at (doc/cpu_budget.rst, section 16). The miss stands in `signoff/pending`.
+Power is printed for the whole converter only; no bench splits it by block.
 
 ### 2.1 Startup
 
@@ -150,8 +161,11 @@ after the supply ramp, with the converter converting. In the CI run of
 97819c4 it missed at every corner (22.7, 31.1 and 22.1 mV), because clock and
 bottom-plate lines of the drawn core coupled charge onto vcmfb, which floats
 between refreshes. The layout now keeps vcmfb and the cmfb refresh nodes
-clear of every switching line (design failure note 25). The CI run of e732ba8
-gave 3.3, 11.3 and 10.6 mV at tt, ss_cold and ff_hot.
+clear of every switching line (design failure note 25). The lean OTA first
+missed it again (28.9 mV at tt and 81.4 mV at ff_hot), because its triode
+loads carried the common-mode feedback with too little gain, and the
+feedback now drives the tail (design failure notes 50 to 53). The CI run of
+7d450f7 gave 7.9, 11.8, 6.2 and 13.4 mV at tt, ss_cold, ff_hot and ss_hot.
 
 ### 2.2 Sequencer in Icarus
 
@@ -185,13 +199,18 @@ make test
 
 `make bench BENCH=loop CORNER=ss_cold` runs one bench at one corner, and
 `make signoff` runs every check of the converter. `make crossings` runs the
-short benches at the five crossings of doc/crossings.rst, `make cosim-check`
+short benches at the five crossings of doc/crossings.rst and the convert
+bench at the fast and hot one on the low supply, `make cosim-check`
 compares the two sequencers, and `make layout_png` redraws the layout plot.
 `make model` and `make logic` run the model and logic benches at tt, and
 `make flow` puts the sequencer and the calibration unit through the stock
 OpenROAD flow into build/flow (about 20 CPU minutes), as the flow bench of
 CI does. `make plots` draws the datasheet's plots, the model plots from the files
-that the model bench writes into `PLOT_RUN`.
+that the model bench writes into `PLOT_RUN`. `make model_sweep` runs the model
+bench at the four corners with eight mismatch sets, each trained on both
+patterns, and gathers the worst figure and the spread of each corner into
+build/model_sweep/sweep.txt, and `make model_monitor` runs the nominal stages
+with a monitor whose codes carry a random error of 8 LSB. Both run outside CI.
 
 The project needs `signoff`, the sign-off command of this machine, with
 ngspice 45, xschem, Magic, netgen, KLayout, Yosys with read_slang, Icarus
