@@ -95,7 +95,7 @@ gates are driven by the common-mode feedback (vcmfb).
 
 The drawn MDAC core (OTA, common-mode feedback, capacitors and switches) is
 shown below (doc/mdac_core.png, made by ``make layout_png``). It measures
-224.1 x 134.4 um. The capacitor array with its ring of dummies is at the top
+227.0 x 134.4 um. The capacitor array with its ring of dummies is at the top
 left, the common-mode feedback capacitors are to its right and the six
 reference switches sit in a row of their own at the top right.
 
@@ -252,11 +252,12 @@ comes from the real-number model of the stages in Icarus, and a schematic
 figure from ngspice on the xschem and SPICE netlists. An extracted figure
 comes from ngspice with the drawn mdac_core simulated from its extraction,
 while the blocks that are not drawn stay schematics. Each value is the worst
-over the corners that its row covers. Unless a row says otherwise, the run
-is CI e732ba8, ``signoff run`` of signoff/spipwl.toml and
-signoff/mdac_core.toml in .ci/run on a clean clone of commit e732ba8 with an
-empty HOME, which ended SIGNOFF PASS on both. The same run on commit
-7a35be1, whose circuit is the same, gave the same value for every figure.
+over the four locked corners (tt, ss_cold, ff_hot and ss_hot) unless its
+row names fewer. Unless a row says otherwise, the run is CI 7d450f7,
+``signoff run`` of signoff/mdac_core.toml and signoff/spipwl.toml in .ci/run
+on a clean clone of commit 7d450f7 with an empty HOME, which ended SIGNOFF
+PASS on the first and SIGNOFF OPEN on the second, whose one open item is the
+project's own row calibration_floor (section 6).
 
 5.1 Converter
 -------------
@@ -265,7 +266,7 @@ The rows of the specification are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 20 22 12 8
+   :widths: 24 14 18 26 12 8
 
    * - Row
      - Limit
@@ -278,124 +279,175 @@ The rows of the specification are listed below.
      - 1 LSB
      - tt
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - convert, worst code error
      - at most 3 LSB
      - 1 LSB
      - every corner
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - power while converting
      - at most 1.0 mW
-     - 0.615 mW
+     - 0.6166 mW
      - tt
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - offset, sigma of 30 samples
      - at most 3.0 mV
-     - 1.40 mV
+     - 1.38 mV
      - tt, 30 seeds
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - pm_diff
      - at least 60 deg
-     - 89.7 deg
-     - ff_hot (tt 92.2, ss_cold 98.3)
+     - 90.2 deg
+     - ff_hot (tt 92.7, ss_cold 98.8, ss_hot 95.8)
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - pm_cm
      - at least 50 deg
-     - 105.4 deg
-     - tt (ss_cold 107.4, ff_hot 110.1)
+     - 110.5 deg
+     - ss_cold (tt 112.1, ff_hot 133.5, ss_hot 110.9)
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - startup, common-mode error 4 us after the ramp
      - at most 20 mV
-     - 11.3 mV
-     - ss_cold (tt 3.3, ff_hot 10.6)
+     - 13.4 mV
+     - ss_hot (tt 7.9, ss_cold 11.8, ff_hot 6.2)
      - extracted
-     - CI e732ba8
+     - CI 7d450f7
    * - inl
      - at most 1 LSB
-     - 0.973 LSB
-     - ss_cold (tt 0.914, ff_hot 0.853)
+     - 0.877 LSB
+     - tt (ss_cold 0.811, ff_hot 0.725, ss_hot 0.800)
      - model
-     - CI e732ba8
+     - CI 7d450f7
    * - sndr
      - at least 56 dB
-     - 57.28 dB
-     - ss_cold (tt 58.56, ff_hot 57.90)
+     - 58.16 dB
+     - ss_hot (tt 58.87, ss_cold 58.31, ff_hot 58.59)
      - model, noise estimated
-     - CI e732ba8
+     - CI 7d450f7
    * - residue, model against transistors
      - at most 2 mV
-     - 1.545 mV
-     - ff_hot (tt 0.876, ss_cold 0.622)
-     - model and extracted
-     - CI e732ba8
+     - 0.565 mV
+     - ff_hot (tt 0.564, ss_cold 0.511, ss_hot 0.429)
+     - model, extracted
+     - CI 7d450f7
    * - sfdr (stretch)
      - at least 72 dB
-     - 66.99 dB, missed
-     - ff_hot (tt 72.54, ss_cold 68.65)
+     - 70.34 dB (miss)
+     - ss_cold (tt 71.91, ff_hot 73.40, ss_hot 72.66)
      - model
-     - CI e732ba8
+     - CI 7d450f7
    * - inl_fine (stretch)
      - at most 0.5 LSB
-     - 0.973 LSB, missed
-     - ss_cold
+     - 0.877 LSB (miss)
+     - tt
      - model
-     - CI e732ba8
+     - CI 7d450f7
    * - logic_bench
      - 0 failures
-     - 0 of 126800 checks
-     - no corner
-     - logic, Icarus
-     - CI e732ba8
+     - 0
+     - no corner (Icarus)
+     - RTL
+     - CI 7d450f7
    * - logic_reset
      - 0 unknown outputs
      - 0
-     - no corner
-     - logic, Icarus
-     - CI e732ba8
+     - no corner (Icarus)
+     - RTL
+     - CI 7d450f7
    * - route
      - 0 violations
      - 0
-     - no corner
      - flow
-     - CI e732ba8
+     - routed gates
+     - CI 7d450f7
    * - setup_slack
      - at least 0 ns
-     - 39.421 ns
-     - slow (fast 41.452)
+     - 39.455 ns
+     - slow and fast Liberty, 5 % derate
      - flow
-     - CI e732ba8
+     - CI 7d450f7
    * - hold_slack
      - at least 0 ns
-     - 0.022 ns
-     - fast (slow 0.550)
+     - 0.031 ns
+     - slow and fast Liberty, 5 % derate
      - flow
-     - CI e732ba8
+     - CI 7d450f7
 
 Each model figure is the worst of the nominal stage set and three fixed-seed
-mismatch sets. Every calibration ended within its 4096 evaluations. Before
-calibration the worst INL was 0.768, 0.967 and 1.060 LSB at tt, ss_cold and
-ff_hot. The INL after calibration is set mostly by the 40 training
-conversions, each up to 0.5 LSB off its monitor code, and it moves by about
-0.25 LSB from one stage set or noise draw to another (design failure note
-35), so its margin is small. On set seed102 at ss_cold the calibration left
-0.973 LSB where the ideal recovery gave 0.837 LSB. After calibration the
-converter loses up to 3 end codes (model.end_codes_lost 2, 3 and 2 at tt,
-ss_cold and ff_hot), because the search leaves the overall offset free, and
-the code density takes the codes reached as its end codes. The SNDR of the
-model is an estimate, because ngspice devices are silent in transient and
-the model takes its noise from .noise. The flow put 7715 cells through
-Yosys and the stock OpenROAD flow for sky130hd in 17.5 CPU minutes.
+mismatch sets. The nominal set and seed101 train on 40 evenly spaced levels,
+and seed102 and seed103 on 40 uneven levels in shuffled order whose monitor
+codes carry a smooth INL of 0.3 monitor codes. The INL and DNL are read by
+code density with the end codes 0 and 1023, and every code was produced at
+every corner and set. The table below gives the calibration's gain at each
+corner, the worst set before calibration (its records recovered with the
+ideal vector) against the worst set after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 12 12 12 14
+
+   * - Corner
+     - Gain error of the stage
+     - INL before (LSB)
+     - INL after (LSB)
+     - SNDR before (dB)
+     - SNDR after (dB)
+     - SFDR after (dB)
+     - Offset against the monitor (LSB)
+   * - tt
+     - 0.581 %
+     - 1.881
+     - 0.877
+     - 55.39
+     - 58.87
+     - 71.91
+     - 3.02
+   * - ss_cold
+     - 0.547 %
+     - 2.028
+     - 0.811
+     - 54.34
+     - 58.31
+     - 70.34
+     - 2.85
+   * - ff_hot
+     - 0.693 %
+     - 2.448
+     - 0.725
+     - 53.26
+     - 58.59
+     - 73.40
+     - 3.17
+   * - ss_hot
+     - 0.685 %
+     - 2.534
+     - 0.800
+     - 52.95
+     - 58.16
+     - 72.66
+     - 2.96
+
+The gain error is the convert bench's, the worst of the three sub-ranges of
+stage A on the extracted core. The offset is that of the calibrated transfer
+against the monitor's, the worst set, and comes from centring the code range
+in the converter's own range (section 1.1); the gain error of the calibrated
+transfer is within 0.041 %. The calibration's floor, the INL after
+calibration of two rings whose stages are free of error, reads 0.143, 0.125,
+0.445 and 0.479 LSB at tt, ss_cold, ff_hot and ss_hot, against an aim of
+0.25 LSB (section 6). The SNDR of the model is an estimate, because ngspice
+devices are silent in transient and the model takes its noise from .noise.
+The flow put the sequencer and the calibration unit through Yosys and the
+stock OpenROAD flow for sky130hd.
 
 5.2 Blocks
 ----------
 
-The project's own rows on the blocks are listed below, all from run
-CI e732ba8.
+The project's own rows on the blocks and the calibration are listed below,
+all from run CI 7d450f7.
 
 .. list-table::
    :header-rows: 1
@@ -408,13 +460,13 @@ CI e732ba8.
      - Source
    * - stage_dispersion
      - at most 0.3 mV
-     - 0.244 mV
-     - ff_hot (tt 0.141, ss_cold 0.150)
+     - 0.159 mV
+     - ss_hot (tt 0.095, ss_cold 0.075, ff_hot 0.078)
      - extracted
    * - settling
      - at most 0.05 mV
-     - 0.0401 mV
-     - ss_cold (tt 0.0119, ff_hot 0.0184)
+     - 0.0466 mV
+     - ff_hot (tt 0.0149, ss_cold 0.0437, ss_hot 0.0351)
      - extracted
    * - startup_judge_time
      - 5 us
@@ -433,8 +485,8 @@ CI e732ba8.
      - schematic
    * - track_edge
      - at most 1 ns
-     - 0.55 ns
-     - ff_hot
+     - 0.78 ns
+     - ss_hot
      - schematic
    * - comparator_decision
      - at most 2 ns
@@ -458,8 +510,8 @@ CI e732ba8.
      - schematic
    * - early_lead_min, early_lead_max
      - 0.5 to 1 ns
-     - 0.56, 0.94 ns
-     - ff_hot, ss_cold
+     - 0.56, 0.96 ns
+     - ff_hot, ss_hot
      - schematic
    * - sequencer_rtl, sequencer_gate, sequencer_reset
      - 0
@@ -468,14 +520,29 @@ CI e732ba8.
      - RTL and gates, Icarus
    * - sndr_nominal
      - at least 56 dB
-     - 58.92 dB
+     - 59.0 dB
      - tt, nominal stages
+     - model
+   * - end_codes_lost
+     - 0
+     - 0
+     - every corner, four sets
+     - model
+   * - cal_fail_good
+     - 0
+     - 0
+     - every corner, four sets
+     - model
+   * - calibration_floor
+     - at most 0.25 LSB
+     - 0.479 LSB (miss)
+     - ss_hot (tt 0.143, ss_cold 0.125, ff_hot 0.445)
      - model
 
 5.3 Drawn core
 --------------
 
-The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI e732ba8.
+The drawn mdac_core passed KLayout and Magic DRC and LVS in run CI 7d450f7.
 Its own figures from that run are listed below.
 
 .. list-table::
@@ -500,11 +567,11 @@ Its own figures from that run are listed below.
      - extracted
    * - Wiring on the summing nodes sump, sumn
      -
-     - 101.6 fF, 111.6 fF
+     - 96.81 fF, 106.98 fF
      - extracted
    * - Area
      - about 150 x 120 um in the plan
-     - 224.1 x 134.4 um (30111 um2), missed
+     - 227.0 x 134.4 um (30501 um2), missed
      - layout
 
 5.4 Model plots
@@ -512,7 +579,7 @@ Its own figures from that run are listed below.
 
 The plots below are drawn by ``make inl_png``, ``make spectrum_png`` and
 ``make residue_png`` from the files that the model bench wrote into its run
-folder at tt in run CI e732ba8 (``make plots PLOT_RUN=`` that run's
+folder at tt in run CI 7d450f7 (``make plots PLOT_RUN=`` that run's
 build/signoff/spipwl/spec/model/tt). The codes of the INL plot and the
 spectrum are those of the calibration unit after its calibration had ended.
 
@@ -520,19 +587,19 @@ spectrum are those of the calibration unit after its calibration had ended.
    :width: 100%
 
    DNL and INL after calibration of the worst mismatch set (model, run CI
-   e732ba8, tt).
+   7d450f7, tt).
 
 .. figure:: spectrum.png
    :width: 100%
 
    Output spectrum of the near-Nyquist sine at -1 dBFS after calibration
-   (model, run CI e732ba8, tt).
+   (model, run CI 7d450f7, tt).
 
 .. figure:: residue.png
    :width: 100%
 
    Stage residue of the transistors against the model at 64 inputs (run CI
-   e732ba8, tt).
+   7d450f7, tt).
 
 5.5 Model
 ---------
@@ -549,68 +616,84 @@ start, the front end's tracking delay and the noise from .noise. The noise
 is an estimate. Stages A and B take unequal capacitor ratios, offsets and
 thresholds from three fixed-seed mismatch runs, and inl and sndr are the
 worst over these sets and the nominal one. The parameters of the nominal
-stage at each corner (run CI e732ba8) are listed below.
+stage at each corner (run CI 7d450f7) are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 36 16 16 16 16
 
    * - Parameter
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - Feedback capacitance (fF)
      - 519.7
      - 586.4
      - 457.5
+     - 586.4
    * - Summing-node total (fF)
-     - 1706
-     - 1846
-     - 1599
+     - 1519
+     - 1660
+     - 1396
+     - 1635
    * - Feedback factor
-     - 0.3046
-     - 0.3177
-     - 0.2861
-   * - Stage gain
+     - 0.3421
+     - 0.3532
+     - 0.3277
+     - 0.3587
+   * - Stage gain, capacitors
      - 1.9989
      - 1.9990
      - 1.9988
+     - 1.9990
    * - OTA DC gain (dB)
-     - 68.7
-     - 66.5
-     - 66.0
+     - 56.0
+     - 56.1
+     - 55.0
+     - 54.1
    * - Comparator thresholds (mV)
      - +134.0, -149.9
      - +106.7, -152.7
      - +137.9, -159.9
+     - +125.0, -153.0
    * - Time constant (ns)
-     - 5.93
-     - 6.87
-     - 7.60
+     - 4.86
+     - 6.90
+     - 9.71
+     - 9.13
    * - Slew rate (V/us)
-     - 151
-     - 198
-     - 119
+     - 147
+     - 170
+     - 112
+     - 91
    * - Sampled noise, input referred (uV rms)
-     - 76.8
-     - 60.4
-     - 94.4
+     - 77.7
+     - 60.6
+     - 95.1
+     - 84.3
    * - Amplify noise, output (uV rms)
-     - 227
-     - 235
-     - 262
+     - 217
+     - 228
+     - 250
+     - 259
    * - Tracking delay (ns)
-     - 2.26
+     - 2.27
      - 2.46
-     - 2.11
+     - 2.09
+     - 2.52
+
+The time constant here is the model's, fitted to the settling deck's error
+at 15 and 30 ns into amplify, slewing included; the loop bench's small-signal
+figure is 4.61, 3.22, 5.33 and 5.57 ns at the same corners.
 
 6. Misses
 =========
 
 The figures and parts below are not met or not built. Each of them stands
-in signoff/pending. Every row of the specification that gates, and every row
-of the project's own, is met at the three corners in run CI e732ba8; the two
-stretch rows are printed as misses.
+in signoff/pending. Every row of the specification that gates is met at the
+four corners in run CI 7d450f7, and so is every row of the project's own but
+calibration_floor. The two stretch rows are printed as misses.
 
 .. list-table::
    :header-rows: 1
@@ -618,23 +701,31 @@ stretch rows are printed as misses.
 
    * - Part
      - Miss
+   * - calibration_floor
+     - 0.479 LSB at ss_hot and 0.445 LSB at ff_hot against an aim of
+       0.25 LSB (model), where the same records recovered with the ideal
+       vector read 0.272 to 0.377 LSB. An ordinary conversion resolves half
+       an LSB, which sets the rest (design failure note 61, with the
+       attempts of notes 54 to 56 and 62 to 65).
+   * - calibration_sweep
+     - worst INL over eight stage sets on both patterns at most 0.75 LSB, an
+       aim: 1.011 LSB at ff_hot in ring runs outside the bench (design
+       failure note 63).
    * - stretch_sfdr
-     - 66.99 dB at ff_hot against the stretch goal of 72 dB (model)
+     - 70.34 dB at ss_cold against the stretch goal of 72 dB (model). The
+       largest spur comes from the calibration's vector (design failure
+       note 42).
    * - stretch_inl_fine
-     - 0.973 LSB at ss_cold against the stretch goal of 0.5 LSB (model)
+     - 0.877 LSB at tt against the stretch goal of 0.5 LSB (model)
+   * - power_aim
+     - 0.6166 mW at tt, over the 0.615 mW of the OTA before it was made
+       lean. The row power (at most 1.0 mW) is met.
+   * - ci_wall_minutes
+     - CI took 30.9 minutes on eight cores against the 30 aimed at.
    * - mdac_core_area
-     - 224.1 x 134.4 um against the plan's budget of about 150 x 120 um.
+     - 227.0 x 134.4 um against the plan's budget of about 150 x 120 um.
        Three floor plans on one wiring scheme gave 38912, 30111 and
-       25534 um2 (design failure notes 36 and 39). The third was not kept,
-       because the INL after calibration then read 1.007 LSB at ff_hot on
-       one stage set. The budget needs another wiring scheme.
-   * - crossings_stage
-     - at ss, 1.71 V, 125 C with res and cap high, outside CI: INL after
-       calibration 1.471 LSB against at most 1 LSB and model residue
-       2.446 mV against at most 2 mV (model bench, commit c1a65d1),
-       settling error 0.0745 mV against at most 0.05 mV (loop bench,
-       commit 8e5e69c) and stage dispersion 1.437 mV against at most 0.3 mV
-       (convert bench, commit e1294e6). The telescopic OTA runs out of
-       swing there (doc/crossings.rst). The SNDR, 56.77 dB, holds.
+       25534 um2 (design failure notes 36 and 39). The budget needs another
+       wiring scheme.
    * - background_calibration
      - calibration interleaved with conversion is left to later work
