@@ -749,3 +749,53 @@ The prediction keeps the run within the 240 CPU minutes aimed at. The model
 bench now runs its rings in parallel, so its wall time at a corner is about
 that of its block decks and two rings, and the run should stay near 25
 minutes on eight cores.
+
+16. CI run of 7d450f7, four corners
+===================================
+
+.ci/run on a clean clone of commit 7d450f7 with an empty HOME counted 197.9
+CPU minutes (user 196.0, system 1.9) and took 30.9 minutes on eight cores,
+with no other simulation on the machine. The spec step of
+signoff/spipwl.toml took 1646 s of wall time and its faults step 185 s. The
+table below sets the CPU that each command bench printed in that run beside
+the prediction of section 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Bench
+     - Predicted (CPU min)
+     - Run of 7d450f7 (CPU min)
+   * - convert
+     - 40
+     - 55.4 (13.8 tt, 14.7 ss_cold, 13.5 ff_hot, 13.4 ss_hot)
+   * - model
+     - 54
+     - 65.5 (16.2 tt, 16.1 ss_cold, 16.8 ff_hot, 16.5 ss_hot)
+   * - model_nominal
+     - with model_nominal, logic, sequencer
+     - 2.4
+   * - flow
+     - 14
+     - 15.6
+   * - offset, startup, loop, frontend, comparator, comparator_mismatch,
+       clkgen, logic, sequencer, faults, build, tests and
+       signoff/mdac_core.toml
+     - 75
+     - 59.0 (the rest of the whole run; these print no CPU figure)
+   * - whole run
+     - 183
+     - 197.9
+
+The convert and model benches came out a quarter above their prediction.
+Their runs of section 14 were made on a machine with three corners' benches
+sharing eight cores, and this run had four corners' benches, about 24
+processes at its peak, on the same eight cores. The whole run stays within
+the 240 CPU minutes aimed at, but its 30.9 minutes miss the 30 aimed at. The
+run is CPU-bound: 198 CPU minutes over eight cores take at least 25 minutes,
+and the build, the tests and the faults step add about five minutes that
+run on one or two cores. Meeting the aim needs about 10 CPU minutes less,
+for example fewer block decks in the model bench, whose eight block and
+comparator decks a corner cost about 12 CPU minutes (design failure note
+67). The miss stands in signoff/pending as ci_wall_minutes.

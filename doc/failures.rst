@@ -1773,3 +1773,19 @@ The floor rings' error-free stages now take 0.6 V as their reference. On the
 monitor's range, so it loses end codes whatever the calibration does, and the
 stretch of its half-LSB raw levels to the monitor's slope costs the sawtooth
 of note 61.
+
+67. CI over its wall-time aim with four corners
+===============================================
+
+The CI run on a clean clone of commit 7d450f7, the first with the fourth
+locked corner ss_hot, took 30.9 minutes on eight cores against the 30 aimed
+at, and 197.9 CPU minutes against the 240 allowed. The three-corner run of
+7a35be1 took 18.0 minutes and 114.2 CPU minutes. The fourth corner adds a
+run of every bench that holds a corner, the model bench now runs two floor
+rings a corner and takes training frames of thirteen cycles, and the logic
+bench runs about 3.5 CPU minutes, once for its row and once for the planted
+logic fault. The run is bound by CPU, so its wall time falls only with less
+CPU. The candidates are the model bench's block and comparator decks of the
+three mismatch sets (about 12 CPU minutes a corner), the startup deck at four
+corners, and the logic bench's long search cases. None was changed in this
+run, so the miss is listed.
