@@ -450,10 +450,11 @@ README's results.
        is measured against the monitor's own line. Two training patterns,
        evenly spaced and shuffled uneven levels with a smooth monitor INL,
        in CI and in the sweep.
-     - Rows inl and sndr at four corners on two patterns, the INL and SNDR
-       before calibration printed beside them, figure model.floor_inl_reached_lsb
-       and ``make model_sweep``. The floor stays above its aim (design
-       failure note 61).
+     - Rows inl and sndr at four corners on two patterns, with the INL and
+       SNDR before calibration printed beside them (CI 7d450f7: 1.88 to
+       2.53 LSB before, 0.73 to 0.88 after), row calibration_floor and
+       ``make model_sweep``. The floor misses its aim of 0.25 LSB at ff_hot
+       and ss_hot and stands in signoff/pending (design failure note 61).
    * - G2
      - Stage gain 1.9943 to 1.9945 at tt, so the INL before calibration was
        already within 1 LSB and the calibration had nothing to remove.
@@ -487,7 +488,8 @@ README's results.
      - serious
      - Two training patterns in CI and a sweep of eight sets on both patterns
        at every corner outside CI.
-     - Row inl, and ``make model_sweep`` recorded in the crossings document.
+     - Row inl at four corners, and ``make model_sweep`` recorded in
+       section 6 of the crossings document.
    * - G6
      - SFDR 66.99 dB at ff_hot against the stretch aim of 72 dB.
      - minor
