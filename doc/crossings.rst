@@ -216,3 +216,35 @@ of 1 LSB and 0.6041 mW, and the loop bench there a settling error of
 benches/crossings.toml` on one bench at that crossing, outside CI). The
 startup deck was not run at that crossing, and the other four crossings were
 not rerun with the lean OTA.
+
+6. Model sweep
+==============
+
+`make model_sweep` ran the model bench at the four locked corners with eight
+mismatch sets (seeds 101 to 108) and the nominal set, each trained once on
+the evenly spaced levels and once on the shuffled uneven ones, 18 rings a
+corner, on commit 7d450f7 (153.9 CPU minutes and 21.7 minutes on eight
+cores, outside CI). The table below gives the lowest and the worst figure of
+the 18 rings of each corner.
+
+=========  ===============  ===============  ===============  ==============  ===============
+Corner     INL before       INL after        SNDR after       SFDR after      Best metric
+           (LSB)            (LSB)            (dB)             (dB)            (LSB)
+=========  ===============  ===============  ===============  ==============  ===============
+tt         1.781 to 2.023   0.487 to 0.835   58.57 to 59.25   71.89 to 80.16  3.97 to 4.86
+ss_cold    1.843 to 2.152   0.529 to 0.901   57.85 to 59.03   69.66 to 73.28  3.92 to 4.68
+ff_hot     2.339 to 2.606   0.549 to 1.020   58.39 to 59.18   69.80 to 80.36  3.97 to 5.89
+ss_hot     2.384 to 2.786   0.466 to 0.880   58.11 to 58.98   71.24 to 77.92  3.98 to 5.46
+=========  ===============  ===============  ===============  ==============  ===============
+
+No ring lost a code or raised cal_fail, so the fail bound of 8 LSB stands
+1.36 times above the worst metric of good training (5.89 LSB), and every
+calibration ended within 1.33 million clocks. The offset against the monitor
+after calibration lies between -0.74 and +3.32 LSB and the gain error within
+0.051 %. The INL after calibration spreads by 0.35 to 0.47 LSB over the sets
+of a corner. Its worst, 1.020 LSB at ff_hot on set seed106 with the shuffled
+pattern, is above the row's 1 LSB, and 20 of the 72 rings read above the aim
+of 0.75 LSB, so the margin of the inl row seen in CI (0.123 LSB on four sets)
+is smaller than the spread of the sets. The spread comes from the half-LSB
+raw levels of design failure note 61, and the aim stands in signoff/pending
+as calibration_sweep.
