@@ -709,8 +709,9 @@ calibration_floor. The two stretch rows are printed as misses.
        attempts of notes 54 to 56 and 62 to 65).
    * - calibration_sweep
      - worst INL over eight stage sets on both patterns at most 0.75 LSB, an
-       aim: 1.011 LSB at ff_hot in ring runs outside the bench (design
-       failure note 63).
+       aim: 1.020 LSB at ff_hot on one ring of 72, and 20 rings above
+       0.75 LSB, in ``make model_sweep`` on commit 7d450f7 outside CI
+       (doc/crossings.rst, section 6).
    * - stretch_sfdr
      - 70.34 dB at ss_cold against the stretch goal of 72 dB (model). The
        largest spur comes from the calibration's vector (design failure

@@ -135,6 +135,13 @@ code range in the converter's own range (design failure note 66). The
 converter then keeps an offset of up to 3.17 LSB against the monitor (ff_hot,
 model.offset_lsb), and a gain error within 0.041 %.
 
+`make model_sweep` on the same commit, outside CI, trained eight mismatch
+sets and the nominal one on both patterns at the four corners (72 rings).
+The INL after calibration spread from 0.466 to 1.020 LSB, and the worst ring
+(ff_hot, seed106, shuffled pattern) is above the row's 1 LSB, so the margin
+of the inl row is smaller than the spread of the sets (doc/crossings.rst,
+section 6). No ring lost a code or raised cal_fail.
+
 The drawn core has its own configuration, signoff/mdac_core.toml, which ended
 SIGNOFF PASS in the same CI run: KLayout and Magic DRC, LVS, and the row
 capacitor_centroid (0 um between the centroids of C1 and C2, at most 0.5 um).
