@@ -233,7 +233,7 @@ the input and the reference through the source impedances given here.
      -
      - 1.2 V / 1024
 
-The figures of section 5 are taken at the three corners below. vddd follows
+The figures of section 5 are taken at the four corners below. vddd follows
 vdda at each of them.
 
 =========  =======  ======  =======  ==========
@@ -242,6 +242,7 @@ Corner     Process  Supply  Temp     Res, cap
 tt         tt       1.8 V   27 C     typical
 ss_cold    ss       1.71 V  -40 C    high
 ff_hot     ff       1.89 V  125 C    low
+ss_hot     ss       1.71 V  125 C    high
 =========  =======  ======  =======  ==========
 
 5. Results

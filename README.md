@@ -15,7 +15,7 @@ converter's own range).
 
 Every analog block exists in transistors, and the whole converter, with its
 synthesised sequencer and clock generator in sky130_fd_sc_hd cells, converts
-on transistors at tt, ss_cold and ff_hot. The MDAC core (OTA, cmfb,
+on transistors at tt, ss_cold, ff_hot and ss_hot. The MDAC core (OTA, cmfb,
 capacitors and switches) is drawn by a Magic Tcl script, passes DRC and LVS,
 and every bench simulates its extraction. A real-number model of the stage,
 with parameters from block simulations of the extracted core at each corner,
