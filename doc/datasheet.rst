@@ -55,8 +55,9 @@ adapts the twelve parameters from the vector in use until the metric is
 within its bound (4 LSB, rising by 0.5 LSB after four sweeps without a gain)
 or until 4096 evaluations, about 1.33 million clocks. A calibration whose
 best metric lies above 8 LSB, or whose pairs were garbled or all equal, ends
-with cal_fail set and keeps the vector in use. Good training reached 3.75 to
-5.98 LSB in the ring runs of design failure note 58.
+with cal_fail set and keeps the vector in use. Good training reached 3.92 to
+5.89 LSB over the 72 rings of the eight-set sweep on commit 7d450f7
+(crossings document, section 6), and none raised cal_fail.
 
 The converter's own range is only a few codes wider than the monitor's full
 scale, and a stage offset of a few millivolts moves it against the monitor.
@@ -385,7 +386,8 @@ codes carry a smooth INL of 0.3 monitor codes. The INL and DNL are read by
 code density with the end codes 0 and 1023, and every code was produced at
 every corner and set. The table below gives the calibration's gain at each
 corner, the worst set before calibration (its records recovered with the
-ideal vector) against the worst set after it.
+ideal vector) against the worst set after it. The SFDR is that of the set
+with the worst SFDR after calibration, before and after.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +399,7 @@ ideal vector) against the worst set after it.
      - INL after (LSB)
      - SNDR before (dB)
      - SNDR after (dB)
-     - SFDR after (dB)
+     - SFDR before / after (dB)
      - Offset against the monitor (LSB)
    * - tt
      - 0.581 %
@@ -405,7 +407,7 @@ ideal vector) against the worst set after it.
      - 0.877
      - 55.39
      - 58.87
-     - 71.91
+     - 59.41 / 71.91
      - 3.02
    * - ss_cold
      - 0.547 %
@@ -413,7 +415,7 @@ ideal vector) against the worst set after it.
      - 0.811
      - 54.34
      - 58.31
-     - 70.34
+     - 60.88 / 70.34
      - 2.85
    * - ff_hot
      - 0.693 %
@@ -421,7 +423,7 @@ ideal vector) against the worst set after it.
      - 0.725
      - 53.26
      - 58.59
-     - 73.40
+     - 56.21 / 73.40
      - 3.17
    * - ss_hot
      - 0.685 %
@@ -429,7 +431,7 @@ ideal vector) against the worst set after it.
      - 0.800
      - 52.95
      - 58.16
-     - 72.66
+     - 54.95 / 72.66
      - 2.96
 
 The gain error is the convert bench's, the worst of the three sub-ranges of
@@ -722,6 +724,9 @@ calibration_floor. The two stretch rows are printed as misses.
    * - power_aim
      - 0.6166 mW at tt, over the 0.615 mW of the OTA before it was made
        lean. The row power (at most 1.0 mW) is met.
+   * - power_split
+     - no bench prints the power split by block; only the whole
+       converter's 0.6166 mW at tt is measured.
    * - ci_wall_minutes
      - CI took 30.9 minutes on eight cores against the 30 aimed at.
    * - mdac_core_area

@@ -114,13 +114,14 @@ corner, the worst INL and SNDR of the four stage sets before calibration
 (the same records recovered with the ideal vector) and after it, in the same
 CI run. Two sets train on evenly spaced levels and two on a shuffled pattern
 of uneven levels whose monitor codes carry a smooth INL of 0.3 monitor codes.
+The SFDR is that of the set with the worst SFDR after calibration.
 
-| Corner | Closed-loop gain error | INL before (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) | SFDR after (dB) | Floor (LSB) |
+| Corner | Closed-loop gain error | INL before (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) | SFDR before / after (dB) | Floor (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.581 % | 1.881 | 0.877 | 55.39 | 58.87 | 71.91 | 0.143 |
-| ss_cold | 0.547 % | 2.028 | 0.811 | 54.34 | 58.31 | 70.34 | 0.125 |
-| ff_hot | 0.693 % | 2.448 | 0.725 | 53.26 | 58.59 | 73.40 | 0.445 |
-| ss_hot | 0.685 % | 2.534 | 0.800 | 52.95 | 58.16 | 72.66 | 0.479 |
+| tt | 0.581 % | 1.881 | 0.877 | 55.39 | 58.87 | 59.41 / 71.91 | 0.143 |
+| ss_cold | 0.547 % | 2.028 | 0.811 | 54.34 | 58.31 | 60.88 / 70.34 | 0.125 |
+| ff_hot | 0.693 % | 2.448 | 0.725 | 53.26 | 58.59 | 56.21 / 73.40 | 0.445 |
+| ss_hot | 0.685 % | 2.534 | 0.800 | 52.95 | 58.16 | 54.95 / 72.66 | 0.479 |
 
 The calibration took the worst INL of a corner down by 1.00 to 1.73 LSB and
 its worst SNDR up by 3.0 to 5.2 dB, and no good training raised cal_fail. The floor is the INL after calibration of two rings whose
