@@ -799,3 +799,9 @@ run on one or two cores. Meeting the aim needs about 10 CPU minutes less,
 for example fewer block decks in the model bench, whose eight block and
 comparator decks a corner cost about 12 CPU minutes (design failure note
 67). The miss stands in signoff/pending as ci_wall_minutes.
+
+A second run of .ci/run on a clean clone of commit d7ea578, whose circuit,
+benches and configuration are those of 7d450f7 with later documents, ended
+the same way (SIGNOFF PASS on signoff/mdac_core.toml, SIGNOFF OPEN on
+signoff/spipwl.toml with calibration_floor its one open item) in 212.7 CPU
+minutes and 33.1 minutes of wall time.
