@@ -30,8 +30,9 @@ in progress always completes. With start low the sequencer waits in
 tracking, and rst_n returns it there. Each rising edge of cal_en starts one
 calibration, and code[9:0] keeps the previous correction until the new one
 is complete. The adaptation pauses in every clock in which a conversion is
-recovered (5 of the 7 clocks of a frame), so it runs about 3.5 times faster
-with start low.
+recovered (5 of the 7 clocks of a frame), so once the 40th pair has been
+taken it runs about 3.5 times faster with start low. The pairs themselves
+are collected only while start is high (section 1.1).
 
 1.1 Calibration
 ---------------
@@ -41,9 +42,33 @@ the ring resolves thirteen 1.5-bit cycles and the final bit (a 27-bit raw
 code, 1/16 LSB), so that each point is far finer than the output code.
 While a monitor code waits for its conversion the calibration unit asks the
 sequencer for a training frame, and the frame that starts next samples the
-input. A training frame gives no done. The input level must be held from the
-rise of mon_valid to the end of that frame. Ordinary conversions keep nine
-cycles and the final bit in seven clock periods.
+input. A training frame gives no done. Ordinary conversions keep nine cycles
+and the final bit in seven clock periods.
+
+Training frames start only while start is high, so start must be high while
+the pairs are collected. The calibration unit takes a rising edge of
+mon_valid only while it collects pairs, only after the end of the first
+conversion that follows the latest rise of start (five clock periods before
+that conversion's done, so a mon_valid rise after that done meets this
+condition), and only once the previous pair's training frame has ended. It
+ignores every other edge.
+
+The training frame that takes a mon_valid edge ends at most 19 clock periods
+(2.71 us at 7 MHz) after the rise of mon_valid, as read from the sequencer
+and the calibration unit: up to one period until the first synchroniser flop
+sees the rise, two more through the synchroniser, up to seven for the rest
+of the ordinary frame in progress, and the nine-clock training frame. Each
+input level must therefore be held for 19 clock periods from the rise of its
+mon_valid, and the rises of mon_valid must lie at least 19 clock periods
+apart.
+
+Otherwise fewer than 40 pairs are taken, and cal_busy stays high, with
+cal_fail keeping its previous value (low after reset), until cal_en falls,
+which abandons the calibration and keeps the vector in use. Two cases fail
+in this way: start held low while the 40 levels and their mon_valid pulses
+are applied, which takes no pair at all, and a new level with its mon_valid
+pulse every 6 clock periods with start high, whose edges that come while a
+pair waits are ignored.
 
 mon_code is taken at the clock edge at which the first synchroniser flop sees
 mon_valid high, so it must be settled when mon_valid rises and held for one
@@ -135,7 +160,9 @@ The converter pins are listed below. Differential values are taken as
      - Asynchronous reset, active low
    * - start
      - digital in
-     - Converts frame after frame while high
+     - Converts frame after frame while high; must be high while a
+       calibration collects its pairs, because training frames start only
+       while start is high
    * - cal_en
      - digital in
      - Asynchronous, each rising edge starts one calibration
@@ -145,8 +172,13 @@ The converter pins are listed below. Differential values are taken as
        4095), settled when mon_valid rises and held for one clock period
    * - mon_valid
      - digital in
-     - Asynchronous, each rising edge during a calibration pairs mon_code
-       with the sampling instant of the next training frame
+     - Asynchronous. A rising edge pairs mon_code with the sampling instant
+       of the next training frame only while a calibration collects its
+       pairs, after the end of the first conversion that follows the latest
+       rise of start (a rise after that conversion's done meets this), and
+       once the previous pair's training frame has ended; every other edge
+       is ignored. Rises at least 19 clock periods apart, each input level
+       held 19 clock periods from its rise (section 1.1)
    * - code[9:0]
      - digital out
      - Calibrated code, valid with done

@@ -534,3 +534,23 @@ README's results.
        the rise of mon_valid.
      - Logic bench case with a one-clock mon_valid and mon_code changed
        2 ns after it falls.
+
+6. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The datasheet omitted that pairs need start high and mon_valid rises
+       19 clock periods apart; otherwise cal_busy stays high until cal_en
+       falls.
+     - minor
+     - Datasheet sections 1, 1.1 and pins say so.
+     - Datasheet text; logic unchanged.
