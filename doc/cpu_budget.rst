@@ -805,3 +805,8 @@ benches and configuration are those of 7d450f7 with later documents, ended
 the same way (SIGNOFF PASS on signoff/mdac_core.toml, SIGNOFF OPEN on
 signoff/spipwl.toml with calibration_floor its one open item) in 212.7 CPU
 minutes and 33.1 minutes of wall time.
+A third run, on a clean clone of commit c26053b (the circuit, benches and
+configuration of 7d450f7, with only the datasheet and the design review
+changed), ended the same way in 172.2 CPU minutes (user 170.5, system 1.7)
+and 28.4 minutes of wall time. One of the three runs met the 30-minute aim,
+so the row stays pending until the CPU is cut.
